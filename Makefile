@@ -1,0 +1,56 @@
+# Roatix: 4.000 GHz bang-bang digital PLL with an LC DCO and a duty-cycle corrector.
+#   make        the main job at typical: build, characterise the blocks, run the
+#               transistor loop, write its figures and plots
+#   make test   the project's tests, then the whole sign-off (signoff run)
+SHELL := /bin/bash
+PY ?= python3
+CFG := signoff/roatix.toml
+export TMPDIR := /tmp
+
+.PHONY: all build rtl va test pytest tb signoff blocks loop behav ten plots clean
+
+all: build blocks loop plots
+
+build: rtl va
+
+# ---- logic: loop filter for d_cosim (Icarus), its synthesis
+rtl: build/rtl/dlf_cosim.vvp
+
+# unit bench on RTL and netlist, synthesis, the d_cosim objects, the replay
+# bench for the logic's power (rtl/build.sh says each step)
+build/rtl/dlf_cosim.vvp: rtl/dlf.sv rtl/dlf_cosim.sv rtl/syn.tcl rtl/build.sh tb/dlf_tb.sv tb/dlf_replay.sv
+	bash rtl/build.sh
+
+# ---- behavioural DCO (Verilog-A, compiled by OpenVAF)
+va: build/va/dco_behav.osdi
+
+build/va/dco_behav.osdi: model/va/dco_behav.va
+	mkdir -p build/va
+	openvaf -o $@ $<
+
+# ---- benches at typical, while designing and for the datasheet figures
+blocks loop behav ten: build
+	signoff sim $(CFG) $@ --corner tt | tee build/$@_tt.txt
+
+plots: build
+	$(PY) model/plots.py tuning build/signoff/roatix.sim.blocks/spec/blocks/tt/tuning.csv docs/tuning_tt.png --title "DCO tuning, blocks bench at tt (schematic)"
+	$(PY) model/plots.py lock build/signoff/roatix.sim.loop/spec/loop/tt/lock.csv docs/lock_tt.png --title "Lock transient, loop bench at tt (schematic)"
+
+# ---- tests
+test: build pytest tb signoff
+
+pytest:
+	$(PY) -m pytest -q tests
+
+tb: build/rtl/dlf_tb.vvp
+	vvp -n build/rtl/dlf_tb.vvp
+
+build/rtl/dlf_tb.vvp: rtl/dlf.sv tb/dlf_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/dlf.sv tb/dlf_tb.sv
+
+signoff: build
+	signoff run $(CFG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""Roatix `behav` bench: the settling run of use case 1 at one corner.
+
+The loop with the Verilog-A DCO (model/va/dco_behav.va) and the XSPICE
+divider (model/xspice/divbehav.sp), both fitted at this corner to their
+transistor benches, while the reference buffer, the detector and the loop
+filter (d_cosim) stay real (benches/behav_loop.sp):
+  DCO      1/f^2 = (2 pi)^2 L C is linear in every control bit, so with the
+           coil's L the measured points (benches/dco.sp: base, each bit alone,
+           fine 64, prop) give c0, cb0..cb5, cf and cp directly; amplitude
+           from the same runs.
+  divider  tdiv, tank crossing to fb at vdd/2, from benches/divchain.sp at
+           4 GHz; fb's edges keep the deck's 40 ps ramps (not fitted yet).
+  windows  the deck's fine time steps sit at the lock point: the reference
+           buffer's delay (benches/refbuf.sp) and the detector's balance point
+           (benches/bbpd_char.py).
+It starts as the transistor loop does: the code PRESET_OFF LSB above the
+fitted lock code, fb late by E0 against the reference at vdd/2 (the loop
+bench's start), acquisition gains for N_ACQ cycles, then tracking. Prints
+settle_ns (from the first loop edge until the phase error stays within 5 ps
+of its final mean) and hold_pp_ps (the last 32 reference cycles).
+"""
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import ngrun  # noqa: E402
+import roatix_bench as rb  # noqa: E402
+import bbpd_char  # noqa: E402
+import measure  # noqa: E402
+import loop as lp  # noqa: E402  (the transistor loop's start and gains)
+
+L_COIL = 1.0e-9        # circuits/coil.sp, differential inductance
+N_RUN = 100            # loop cycles run (settle, then the last 32 held)
+KREL = 48              # the deck's divider release, in DCO cycles
+
+
+def main():
+    c = rb.Corner()
+    pts = [(0, 0, 0), (0, 64, 0), (0, 0, 1)] + [(1 << i, 0, 0) for i in range(6)]
+    freq, extra = rb.dco_measure(c, pts, "behav_dco")
+    fit = rb.DcoFit(freq)
+    k = 1.0 / (4 * math.pi ** 2 * L_COIL)        # C = k * (1/f^2)
+    band, _ = fit.lock_point()
+    # the lock band itself, at both ends of the fine range
+    more, extra2 = rb.dco_measure(c, [(band, 0, 0), (band, 64, 0)], "behav_dco")
+    freq.update(more)
+    fit = rb.DcoFit(freq)
+    # the model is linear in the bits; it is made exact at the lock band by
+    # taking that band's fitted base and fine weight (the bank's small
+    # non-linearity then only moves bands far from lock)
+    base = fit.x(band, 0) - sum(((band >> i) & 1) * fit.w[i] for i in range(6))
+    dco = {"dL": L_COIL, "dc0": k * base, "dcf": k * fit.wf_at(band), "dcp": k * fit.wp,
+           "damp": extra[(0, 0, 0)][0]["amp_vpk"]}
+    for i in range(6):
+        dco["dcb%d" % i] = k * fit.w[i]
+    # lock with prop toggling: the mean carries half a prop step
+    lock = (1.0 / rb.F_OUT ** 2 + fit.wp / 2 - fit.x(band, 0)) / fit.wf_at(band)
+    preset = int(round(lock)) + lp.PRESET_OFF
+    rb.say("lock_band", band, "%d")
+    rb.say("lock_code", lock, "%.3f")
+    rb.say("preset_code", preset, "%d")
+
+    res = rb.run_many(c, {
+        "behav_chain": ("divchain.sp", {"fin": 4.0}, ("t_div_ps",)),
+        "behav_refbuf": ("refbuf.sp", {}, ("tpd_ps",))})
+    tdiv = res["behav_chain"][0]["t_div_ps"] * 1e-12
+    tpdref = res["behav_refbuf"][0]["tpd_ps"] * 1e-12
+    tlock = bbpd_char.characterise_corner(c, span=60.0, res_fs=20.0, hspan=0.2,
+                                          deltas=(3.0, 1.0, 0.3))["offset_ps"] * 1e-12
+    rb.say("fit_tdiv_ps", tdiv * 1e12, "%.2f")
+    rb.say("fit_tpdref_ps", tpdref * 1e12, "%.2f")
+    rb.say("fit_tlock_ps", tlock * 1e12, "%.2f")
+    rb.say("fit_amp_vpk", dco["damp"], "%.4f")
+
+    # the deck's own start: fb first rises tph after the lock point of the
+    # second reference edge; tph = E0 - tlock gives fb E0 after ref at vdd/2
+    tper = rb.T_REF
+    ctot0 = dco["dc0"] + sum(((band >> i) & 1) * dco["dcb%d" % i] for i in range(6)) \
+        + preset * dco["dcf"]
+    f0 = 1.0 / (2 * math.pi * math.sqrt(L_COIL * ctot0))
+    tph = lp.E0 - tlock
+    tref = (KREL + 1) / f0 + tdiv - 1.5 * tper - tpdref - tlock - tph
+    if tref < 0:
+        tref += tper * math.ceil(-tref / tper)
+    t_start = tref + 1.5 * tper + tpdref
+    g = rb.GAINS
+    params = dict(dco)
+    params.update({"tdiv": tdiv, "band": band, "fine0": preset, "tref": tref,
+                   "krel": KREL, "tpdref": tpdref, "tlock": tlock,
+                   "tgear": t_start + lp.N_ACQ * tper + 1e-9,
+                   "tstop": t_start + (N_RUN + 0.5) * tper,
+                   "kpa": g["kp_acq"], "kia": g["ki_acq"], "kpt": g["kp_trk"],
+                   "kit": g["ki_trk"]})
+    figs, st = rb.run_deck(c, "behav_loop", "behav_loop.sp", params, ("f0_ghz",))
+    if st:
+        rb.say("behav_ms_per_step", st["ms_per_step"], "%.3f")
+        rb.say("behav_sim_s", st["seconds"], "%.1f")
+    w = measure.read_wrdata(os.path.join(c.rundir("behav_loop"), "behav_loop.txt"),
+                            ["v(ref)", "v(fb)"])
+    ref = measure.crossings(w["time"], w["v(ref)"], c.vdd / 2, "rise")
+    fb = measure.crossings(w["time"], w["v(fb)"], c.vdd / 2, "rise")
+    tr, e = measure.phase_error(ref, fb)
+    keep = tr >= t_start - 1e-9
+    tr, e = tr[keep], e[keep]
+    if tr.size < N_RUN - 2:
+        raise ngrun.BenchError("behav: only %d reference cycles with an fb edge" % tr.size)
+    final = float(e[-32:].mean())
+    rb.say("e0_ps", e[0] * 1e12, "%.2f")
+    rb.say("e0_from_lock_ps", (e[0] - final) * 1e12, "%.2f")
+    try:
+        t_set = measure.settle_time(tr, e, lp.SETTLE_BAND_PS)
+        rb.say("settle_ns", (t_set - tr[0]) * 1e9, "%.1f")
+    except ValueError as exc:
+        print("note: behavioural loop did not settle: %s" % exc)
+    rb.say("hold_pp_ps", measure.hold_pp(e, 32) * 1e12, "%.3f")
+    p = measure.limit_cycle_period(e, 32)
+    if p is not None:
+        rb.say("limit_cycle_period", p, "%d")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngrun.BenchError, ValueError, KeyError) as exc:
+        print("bench error: %s" % exc, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,129 @@
+* dco_bank: 6-bit binary switched-capacitor coarse bank of the Roatix DCO
+* (first-cut schematic; the block drawn in use case 3)
+*
+* tp, tn   tank nodes
+* b0..b5   band code, binary, b0 = LSB, CMOS levels. b_i = 1 switches
+*          capacitance IN (lower f). Band 0 = all off = highest frequency.
+*
+* Unit cell (one per LSB). Bit k is 2^k parallel copies of the same unit,
+* written as m = 2^k on each of the unit's devices (Cu, Cu, Cx, Msw), so the
+* top bits are built from unit cells like the bottom ones. Each bit owns one
+* bias-resistor pair and one driver, which do not scale with the bit.
+*
+*     tp --Cu-- a --+-- Cx --+-- c --Cu-- tn      Cu : cap_cmim 5.65 x 5.65 um
+*                   +--Msw---+                    Cx : cap_cmim 4.62 x 4.62 um
+*     a --Rb-- bb,  c --Rb-- bb                   Msw: NMOS 40/0.13 um, gate g
+*
+*   on  (g = vdd, bb = 0): a and c at 0 V, Msw shorts Cx:
+*       C_diff = Cu/2 = 23.9 fF, in series with Msw's ~18 ohm: unit Q ~ 90 at
+*       4 GHz (AC, tt: Q = 101 with all 63 units on).
+*   off (g = 0, bb = vdd): a and c at vdd, Msw off with its junctions reverse
+*       biased by 1.2 V: C_diff = 1/(2/Cu + 1/(Cx + switch parasitics))
+*       ~ 15.5 fF.
+*   Step (on - off) = 8.7 fF differential = one band, 11.0 MHz at 4 GHz.
+*
+* Why Cx across the switch: in the off state it is the largest capacitance on
+*   a and c, so the off-state capacitance is set by linear cmim (it tracks the
+*   cmim corner with the rest of the bank) and is desensitised to the switch
+*   junctions and to each bit's bias resistors, the one part that does not
+*   scale with 2^k (poly-to-substrate capacitance and conductance on a, c).
+*   Without Cx the carry 011111 -> 100000 read +0.16 LSB of DNL (AC, tt); with
+*   it the transient carries all read within 0.015 LSB (benches/dco.sp, tt).
+*   The bank's off-state capacitance (0.98 pF differential at band 0) is also
+*   the tank's fixed capacitance, so Cx costs no tuning range.
+*
+* Cmim orientation: the bottom plate (MINUS) of each Cu is on the tank node
+*   (low impedance), so its substrate parasitic is a fixed tank load and not a
+*   load on the switched inner nodes. Cx has its bottom plate on c here; the
+*   drawn cell alternates it between a and c from copy to copy.
+*
+* Junction areas and perimeters (as/ad/ps/pd) are left 0: the kit computes
+* them from w and ng. Internal nets stay within the cell (no estimated wire
+* loads); the drawn, extracted bank replaces this schematic's parasitics.
+*
+.subckt dco_bank tp tn b0 b1 b2 b3 b4 b5 vdd vss
+* ---- bit 0: 1 unit (device reasons given here hold for every bit) ----
+* Driver, stage 1: b -> bb, minimum length, 0.5/1 um. bb is the bit's
+* inverted control; it only feeds stage 2 and the bias resistors (DC).
+XI1n0 bb0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XI1p0 bb0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+* Driver, stage 2: bb -> g, 1/2 um. Bit 5's gates (32 x 40 um, ~1.5 pF)
+* switch in ~4 ns; band changes are slow, so one driver size serves all bits.
+XI2n0 g0 bb0 vss vss sg13_lv_nmos w=1u l=0.13u
+XI2p0 g0 bb0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+* Cu, 5.65 x 5.65 um = 47.9 fF: with Cx below it sets the step to 8.7 fF
+* differential (11.0 MHz at 4 GHz); top plate on a/c, bottom on the tank.
+* The step is 2.5 % under the 11.3 MHz plan on purpose: at slow the cmim
+* step grows ~13 % while the MOS fine range shrinks ~14 %, and with 11.3 MHz
+* the slow-corner overlap read 0.34 band (plan: >= 0.35 with DNL).
+XCa0 a0 tp cap_cmim w=5.65u l=5.65u m=1
+XCb0 c0 tn cap_cmim w=5.65u l=5.65u m=1
+* Cx, 4.62 x 4.62 um = 32.0 fF: off-state capacitance (with Cu) of 15.5 fF,
+* which together with the core, fine DAC and loads puts band 0 at 4.36 GHz.
+XCx0 a0 c0 cap_cmim w=4.62u l=4.62u m=1
+* Msw, 40/0.13 um in 8 fingers of 5 um: ~18 ohm on (Vgs = 1.2 V), unit
+* Q ~ 90 at 4 GHz; wider adds off-state junction capacitance for little Q.
+XS0 a0 g0 c0 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+* Rb, rppd 0.5 x 19 um, ~10 kohm: defines a and c (vdd off, 0 V on). Lower
+* values load the off-state inner nodes (loss); longer ones add substrate
+* capacitance on a and c (carry DNL). Bank parallel loss at band 0: ~21 kohm
+* differential (AC, tt), 1.2 % of the coil's 254 ohm. Bit 5 settles with
+* tau = 10 kohm x ~2.7 pF ~ 27 ns after a band change.
+XRa0 a0 bb0 vss rppd w=0.5u l=19u b=0
+XRc0 c0 bb0 vss rppd w=0.5u l=19u b=0
+* ---- bit 1: 2 units ----
+XI1n1 bb1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XI1p1 bb1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XI2n1 g1 bb1 vss vss sg13_lv_nmos w=1u l=0.13u
+XI2p1 g1 bb1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XCa1 a1 tp cap_cmim w=5.65u l=5.65u m=2
+XCb1 c1 tn cap_cmim w=5.65u l=5.65u m=2
+XCx1 a1 c1 cap_cmim w=4.62u l=4.62u m=2
+XS1 a1 g1 c1 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=2
+XRa1 a1 bb1 vss rppd w=0.5u l=19u b=0
+XRc1 c1 bb1 vss rppd w=0.5u l=19u b=0
+* ---- bit 2: 4 units ----
+XI1n2 bb2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XI1p2 bb2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XI2n2 g2 bb2 vss vss sg13_lv_nmos w=1u l=0.13u
+XI2p2 g2 bb2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XCa2 a2 tp cap_cmim w=5.65u l=5.65u m=4
+XCb2 c2 tn cap_cmim w=5.65u l=5.65u m=4
+XCx2 a2 c2 cap_cmim w=4.62u l=4.62u m=4
+XS2 a2 g2 c2 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=4
+XRa2 a2 bb2 vss rppd w=0.5u l=19u b=0
+XRc2 c2 bb2 vss rppd w=0.5u l=19u b=0
+* ---- bit 3: 8 units ----
+XI1n3 bb3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XI1p3 bb3 b3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XI2n3 g3 bb3 vss vss sg13_lv_nmos w=1u l=0.13u
+XI2p3 g3 bb3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XCa3 a3 tp cap_cmim w=5.65u l=5.65u m=8
+XCb3 c3 tn cap_cmim w=5.65u l=5.65u m=8
+XCx3 a3 c3 cap_cmim w=4.62u l=4.62u m=8
+XS3 a3 g3 c3 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=8
+XRa3 a3 bb3 vss rppd w=0.5u l=19u b=0
+XRc3 c3 bb3 vss rppd w=0.5u l=19u b=0
+* ---- bit 4: 16 units ----
+XI1n4 bb4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XI1p4 bb4 b4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XI2n4 g4 bb4 vss vss sg13_lv_nmos w=1u l=0.13u
+XI2p4 g4 bb4 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XCa4 a4 tp cap_cmim w=5.65u l=5.65u m=16
+XCb4 c4 tn cap_cmim w=5.65u l=5.65u m=16
+XCx4 a4 c4 cap_cmim w=4.62u l=4.62u m=16
+XS4 a4 g4 c4 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=16
+XRa4 a4 bb4 vss rppd w=0.5u l=19u b=0
+XRc4 c4 bb4 vss rppd w=0.5u l=19u b=0
+* ---- bit 5: 32 units ----
+XI1n5 bb5 b5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XI1p5 bb5 b5 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XI2n5 g5 bb5 vss vss sg13_lv_nmos w=1u l=0.13u
+XI2p5 g5 bb5 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XCa5 a5 tp cap_cmim w=5.65u l=5.65u m=32
+XCb5 c5 tn cap_cmim w=5.65u l=5.65u m=32
+XCx5 a5 c5 cap_cmim w=4.62u l=4.62u m=32
+XS5 a5 g5 c5 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=32
+XRa5 a5 bb5 vss rppd w=0.5u l=19u b=0
+XRc5 c5 bb5 vss rppd w=0.5u l=19u b=0
+.ends dco_bank

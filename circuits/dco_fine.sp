@@ -1,0 +1,128 @@
+* dco_fine: fine-tuning MOS-varactor array of the Roatix DCO (first-cut schematic)
+*
+* tp, tn   tank nodes
+* f0..f63  thermometer fine code, CMOS levels. f_i = 1 ADDS one LSB of
+*          capacitance (lower f), ~0.30 MHz at 4 GHz.
+* p0, p1   proportional path (both driven by bbpd.prop). p = 1 REMOVES
+*          capacitance (raises f). p0's unit sits on tp, p1's on tn; each is
+*          half a fine unit, so p0 = p1 = 1 together make one prop step equal to
+*          one fine LSB, and the tank stays balanced when they move together.
+*
+* Varactor: sg13_lv_nmos, 0.86 um x 0.13 um, quasi-static model (rfmode=0;
+* svaricap is not used, it stops a transient above 50 C). Gate on the tank node
+* (common mode ~vdd/2), source and drain tied together to the unit's driver
+* output s, bulk on vss:
+*   s = 0    (f = 1): Vgs ~ +0.6 V, channel inverted, high capacitance
+*   s = vdd  (f = 0): Vgs ~ -0.6 V, depleted, low capacitance (overlap, fringe)
+* Why rfmode=0 and 0.86 um: the kit's RF card (rfmode=1) turns on the
+* non-quasi-static charge model and widens the charge model by 0.48 um
+* (dwq), so its 0.15 um minimum device holds the capacitance swing of a
+* 0.86 um quasi-static one at 4 GHz (dco bench, band 0: 0.38 MHz a unit with
+* either). At L = 0.13 um the non-quasi-static correction at 4 GHz is
+* negligible, while its internal nodes made the whole loop five times slower
+* (2705 against 7914 equations, 1229 against 4518 time points for 6 ns of the
+* loop deck; docs/failures.md), too slow for the transistor loop in CI.
+* A unit has one device on each tank node.
+* Every unit is identical and a thermometer code only ever adds units, so the
+* fine DAC is monotonic by construction.
+*
+* Driver: each unit has its own inverter (0.3/0.45 um, minimum length) from
+* f_i to s. The two devices of a unit draw opposite currents at f0 into s, so
+* s carries only even harmonics and the driver's size hardly matters to Q.
+* The prop units have two inverters (p -> pb -> s) so that p = 1 puts s at vdd
+* (low capacitance).
+*
+* Junction areas and perimeters (as/ad/ps/pd) are left 0: the kit computes
+* them from w and ng. All nets stay within the cell (no wire loads).
+*
+* One fine unit: f = 1 adds ~1 LSB.
+.subckt dco_fine_unit tp tn f vdd vss
+XMn s f vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMp s f vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XVp s tp s vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0   ; one LSB (~0.3 MHz at 4 GHz) with XVn
+XVn s tn s vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0
+.ends dco_fine_unit
+*
+* One prop half-unit on tank node t: p = 1 removes ~1/2 LSB.
+.subckt dco_fine_prop t p vdd vss
+XM1n pb p vss vss sg13_lv_nmos w=0.3u l=0.13u
+XM1p pb p vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XM2n s pb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XM2p s pb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XV s t s vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0    ; half a fine unit: p0 and p1 make one LSB
+.ends dco_fine_prop
+*
+.subckt dco_fine tp tn f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
++ f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
++ f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
++ f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
++ p0 p1 vdd vss
+* 64 thermometer units
+XU0 tp tn f0 vdd vss dco_fine_unit
+XU1 tp tn f1 vdd vss dco_fine_unit
+XU2 tp tn f2 vdd vss dco_fine_unit
+XU3 tp tn f3 vdd vss dco_fine_unit
+XU4 tp tn f4 vdd vss dco_fine_unit
+XU5 tp tn f5 vdd vss dco_fine_unit
+XU6 tp tn f6 vdd vss dco_fine_unit
+XU7 tp tn f7 vdd vss dco_fine_unit
+XU8 tp tn f8 vdd vss dco_fine_unit
+XU9 tp tn f9 vdd vss dco_fine_unit
+XU10 tp tn f10 vdd vss dco_fine_unit
+XU11 tp tn f11 vdd vss dco_fine_unit
+XU12 tp tn f12 vdd vss dco_fine_unit
+XU13 tp tn f13 vdd vss dco_fine_unit
+XU14 tp tn f14 vdd vss dco_fine_unit
+XU15 tp tn f15 vdd vss dco_fine_unit
+XU16 tp tn f16 vdd vss dco_fine_unit
+XU17 tp tn f17 vdd vss dco_fine_unit
+XU18 tp tn f18 vdd vss dco_fine_unit
+XU19 tp tn f19 vdd vss dco_fine_unit
+XU20 tp tn f20 vdd vss dco_fine_unit
+XU21 tp tn f21 vdd vss dco_fine_unit
+XU22 tp tn f22 vdd vss dco_fine_unit
+XU23 tp tn f23 vdd vss dco_fine_unit
+XU24 tp tn f24 vdd vss dco_fine_unit
+XU25 tp tn f25 vdd vss dco_fine_unit
+XU26 tp tn f26 vdd vss dco_fine_unit
+XU27 tp tn f27 vdd vss dco_fine_unit
+XU28 tp tn f28 vdd vss dco_fine_unit
+XU29 tp tn f29 vdd vss dco_fine_unit
+XU30 tp tn f30 vdd vss dco_fine_unit
+XU31 tp tn f31 vdd vss dco_fine_unit
+XU32 tp tn f32 vdd vss dco_fine_unit
+XU33 tp tn f33 vdd vss dco_fine_unit
+XU34 tp tn f34 vdd vss dco_fine_unit
+XU35 tp tn f35 vdd vss dco_fine_unit
+XU36 tp tn f36 vdd vss dco_fine_unit
+XU37 tp tn f37 vdd vss dco_fine_unit
+XU38 tp tn f38 vdd vss dco_fine_unit
+XU39 tp tn f39 vdd vss dco_fine_unit
+XU40 tp tn f40 vdd vss dco_fine_unit
+XU41 tp tn f41 vdd vss dco_fine_unit
+XU42 tp tn f42 vdd vss dco_fine_unit
+XU43 tp tn f43 vdd vss dco_fine_unit
+XU44 tp tn f44 vdd vss dco_fine_unit
+XU45 tp tn f45 vdd vss dco_fine_unit
+XU46 tp tn f46 vdd vss dco_fine_unit
+XU47 tp tn f47 vdd vss dco_fine_unit
+XU48 tp tn f48 vdd vss dco_fine_unit
+XU49 tp tn f49 vdd vss dco_fine_unit
+XU50 tp tn f50 vdd vss dco_fine_unit
+XU51 tp tn f51 vdd vss dco_fine_unit
+XU52 tp tn f52 vdd vss dco_fine_unit
+XU53 tp tn f53 vdd vss dco_fine_unit
+XU54 tp tn f54 vdd vss dco_fine_unit
+XU55 tp tn f55 vdd vss dco_fine_unit
+XU56 tp tn f56 vdd vss dco_fine_unit
+XU57 tp tn f57 vdd vss dco_fine_unit
+XU58 tp tn f58 vdd vss dco_fine_unit
+XU59 tp tn f59 vdd vss dco_fine_unit
+XU60 tp tn f60 vdd vss dco_fine_unit
+XU61 tp tn f61 vdd vss dco_fine_unit
+XU62 tp tn f62 vdd vss dco_fine_unit
+XU63 tp tn f63 vdd vss dco_fine_unit
+* 2 prop half-units: p0 on tp, p1 on tn
+XP0 tp p0 vdd vss dco_fine_prop
+XP1 tn p1 vdd vss dco_fine_prop
+.ends dco_fine

@@ -1,0 +1,66 @@
+# Synthesis of dlf to the sg13g2 standard cells, typical Liberty (1.2 V, 25 C).
+#   TMPDIR=/tmp yosys -c rtl/syn.tcl        (from the project root)
+# Writes build/rtl/dlf_syn.v (flat gate netlist, module dlf, the same ports as
+# rtl/dlf.sv) and build/rtl/dlf_syn_stat.txt, and prints
+#   dlf_cells = N        standard cells in the netlist
+#   dlf_flops = N        of which flip-flops
+#   dlf_area_um2 = X     cell area from the Liberty
+# Cells the kit's own flow keeps out of synthesis
+# (libs.tech/librelane/sg13g2_stdcell/synth_exclude.cells) are kept out here.
+
+yosys -import
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out  [file join $root build rtl]
+file mkdir $out
+if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+set lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
+             sg13g2_stdcell_typ_1p20V_25C.lib]
+if {![file exists $lib]} { error "missing Liberty $lib" }
+set excl {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_sdfbbp_1 sg13g2_dfrbp_2}
+set du {}
+foreach c $excl { lappend du -dont_use $c }
+
+# the cells as black boxes with their pin directions, for check
+read_liberty -lib $lib
+read_slang [file join $root rtl dlf.sv] --top dlf
+hierarchy -check -top dlf
+synth -top dlf -flatten
+# flops: the design has a synchronous reset only (in the D logic); the kit
+# has no flop without reset, so each one becomes a reset flop with RESET_B
+# tied high
+dfflegalize -cell {$_DFF_PN0_} 01
+dfflibmap -liberty $lib {*}$du
+opt
+# 8 ns clock: delay target for abc in ps
+abc -liberty $lib -D 8000 {*}$du
+opt_clean
+hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+setundef -zero
+splitnets
+opt_clean -purge
+# port-to-port or constant connections become buffers, no assign statements
+insbuf -buf sg13g2_buf_1 A X
+check -assert
+tee -q -o [file join $out dlf_syn_stat.txt] stat -liberty $lib
+write_verilog -noattr -noexpr -nohex -nodec [file join $out dlf_syn.v]
+
+# figures from the stat report: one line a cell type, "count area name"
+set f [open [file join $out dlf_syn_stat.txt]]
+set txt [read $f]
+close $f
+set ncell 0
+set nflop 0
+foreach line [split $txt "\n"] {
+    if {[regexp {^\s*(\d+)\s+\S+\s+(sg13g2_\w+)\s*$} $line -> n cell]} {
+        incr ncell $n
+        if {[string match {sg13g2_*df*} $cell]} { incr nflop $n }
+    }
+}
+if {![regexp {Chip area for module '\\?dlf':\s+([0-9.]+)} $txt -> area]} {
+    error "could not read the chip area from stat"
+}
+if {$ncell == 0 || $nflop == 0} { error "could not read the cell count from stat" }
+puts "dlf_cells = $ncell"
+puts "dlf_flops = $nflop"
+puts "dlf_area_um2 = [format %.1f $area]"

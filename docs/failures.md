@@ -1,0 +1,97 @@
+# Design failures
+
+Each failure met while building the first transistor loop: symptom / cause / fix.
+Runs were schematic, at tt unless said; their folders are outside the repository.
+
+## Loop and benches
+- Whole-loop deck at 23 ms a step with 7914 equations, 4518 time points for 6 ns
+  (an hour-long loop became five) / the varactors' RF card (rfmode=1) turns on the
+  non-quasi-static charge model, about 40 internal nodes a device and shorter
+  steps / quasi-static varactors of the same capacitance swing (0.86 um instead
+  of 0.15 um; circuits/dco_fine.sp says why): 2705 equations, 1229 points.
+- Quasi-static varactors at 0.15 um gave a fine LSB of 73 kHz instead of 0.38 MHz
+  and no band overlap / the RF card widens the charge model by 0.48 um (dwq), so
+  the two models of the same drawn device differ fourfold in capacitance / the
+  width was matched to the RF card's capacitance swing at band 0.
+- Even quasi-static, the whole loop costs about 20 ms a step (about 600 PSP
+  devices at about 9 us each, three Newton iterations) / the device count /
+  40 steps a DCO cycle in the loop and ten benches, whose DCO lock point is
+  measured at the same step (docs/loop-design.md), KLU, and a run of 124 cycles.
+- Loop pre-run: "reference delay out of range" / the predicted fb edge ignored the
+  reference buffer's delay / the pre-run measures the buffer's delay at its last
+  edge and predicts the first fb edge after it.
+- Blocks bench: band overlap 0.15 at the bottom pair, 0.69 elsewhere / the bank is
+  not exactly linear in 1/f^2 (band 63 measured 4 MHz below the single-bit
+  prediction) and the overlap mixed measured and predicted points / the fit
+  interpolates the measured residual and fine weight between measured bands.
+- Loop lock code from a band picked by the single-bit fit came out 15 LSB from
+  mid-range / the same non-linearity / one run at the picked band's mid code
+  corrects the band before the two bracketing runs.
+- A killed run (SIGTERM from a process clean-up in the lead's session) showed as a
+  failed bench in three helpers' work / a `pkill -f` on the deck's command line /
+  runs are stopped by their process id only.
+
+## Bias and dividers
+- Replica swing 9 % low / the PMOS driving vbn was too small and the amplifier's
+  output pinned at 0.44 V / 20 um.
+- Replica swing off by the amplifier's offset / its input pair in triode under a
+  0.73 V PMOS diode / pair 4/1 um, mirror 8/1 um.
+- Divider latches lost their state / 1 um fingers at 0.13 um length have a much
+  higher threshold in this kit, so a "10-unit" pair carried a tenth of its current /
+  2 um fingers for every unit switching device (written in circuits/bias.sp).
+- Second divider would not divide / its clock DC-coupled at the data common mode put
+  the clock pair in triode / each stage's clock AC-coupled to 0.85 vdd, second
+  stage's track and hold pairs three units wide.
+- Operating point "singular matrix" / the AC-coupled clock gates are held only by an
+  rppd at DC / .nodeset of those gates in every deck that holds a divider.
+- Operating point failed at fast (-40 C) with tspcdiv8 / TSPC stack nodes with no DC
+  path / keepers on two nodes and rshunt of 10 Gohm in the decks.
+- A noiseless divider sat at its balanced point / perfect symmetry / a small current
+  kick on each stage output in the divider benches; in the loop the tank's start.
+- cml2cmos stuck low at slow in the chain / a cross-coupled tie between its two
+  inverter chains latched / tie removed.
+
+## Reference buffer and detector
+- fb 20 ps late still read early / the StrongARM samples about 34 ps after the
+  reference's midpoint (integration before regeneration) / a static phase offset,
+  printed as bbpd_offset_ps; sign checks at +-100 ps.
+- Near the flip prop changed during precharge / with fb rising during evaluation, fbb
+  at 0 V cut the losing side's only path to ground / two regeneration helpers.
+- About 0.1 ps of hysteresis / the NAND latch loaded the StrongARM outputs by its own
+  state / inverter buffers and a NOR latch: 1 to 2 fs.
+- A PMOS set device driven straight from the StrongARM put a 0.48 V glitch on prop /
+  it conducts while the outputs sit near mid-rail in metastability / rejected.
+- Reference buffer's last stage saturated at the operating point / 1.5 um fingers in
+  stage 2 against 2 um in stage 1 moved its trip point / equal finger width.
+- Reference buffer jitter estimate "5.9 ps" / a later node's total noise over its
+  slope counted stage 1 again, amplified / each stage's own noise over its slope.
+- Resolve times near the flip depended on the step cap by up to 50 ps / trap at the
+  cap through the slow divergence / a breakpoint grid over the test cycle.
+- A .noise run that did not happen left the previous plot current and gave a jitter
+  from stale vectors / the deck checks the plot name after each noise run.
+
+## Duty-cycle corrector path
+- DAC step at bit 3 only 7.6 LSB / one switch per cell ran at four times the current
+  density of the small cells / every cell built of identical slices.
+- Transient step 31 to 32 read 0.00 % / the big cells' switch gates, driven by one
+  minimum NAND, bounced by 60 mV at 4 GHz / one NAND per slice: 0.178 %.
+- Comparator alternated at a 1.3 mV input / the SR latch loaded the StrongARM by its
+  state / inverters and a NOR latch, as in the detector.
+
+## Logic and co-simulation
+- A 40-bit d_cosim port hung ngspice / the Icarus shim keeps a port in one 32-bit
+  word / ports of at most 32 bits, read in declaration order.
+- OpenSTA annotated 97 of 2444 pins / read_vcd matches pins, not nets / the
+  activity comes from the synthesised netlist, dumped at cell pins.
+- The kit has only reset flops, so synthesis left plain flops unmapped /
+  dfflegalize to the reset flop with its reset tied off.
+
+## Behavioural loop
+- Phase error frozen for many cycles, or noisy by 20 to 40 ps / the XSPICE divider
+  sees a tank crossing only at the next time point (40 ps) / breakpoint windows at
+  the lock point, placed from the reference buffer's delay and the detector's balance
+  point at the corner; the deck fails when fb leaves the window.
+- Limit cycle read as period 4 / edge timing error (0.4 to 0.8 ps) above the prop
+  step / a 0.1 ps window: period 2.
+- A "lock" with 0.13 ps peak-to-peak / the hand model put 4.000 GHz exactly at a code
+  with prop off, so the phase froze / 4.000 GHz needs prop half on, as in silicon.
