@@ -52,7 +52,8 @@ LONG_RUN_CORNERS = ("tt",)
 
 def main():
     c = rb.Corner()
-    lk = rb.lock_code(c, "lock", TMAX)
+    # the longest bench: its DCO runs take three cores while the others start
+    lk = rb.lock_code(c, "lock", TMAX, workers=3)
     lock = lk["code"]
     preset = int(round(lock)) + PRESET_OFF
     if not 0 <= preset <= 64:

@@ -44,9 +44,11 @@ class Corner:
 
 
 def jobs():
-    """How many ngspice runs a bench starts at once (signoff runs the corners
-    and benches side by side, so a bench takes a share of the cores)."""
-    return max(1, int(os.environ.get("ROATIX_JOBS", "2")))
+    """How many ngspice runs a bench starts at once by default: signoff runs
+    every bench at every corner side by side, so each takes one core unless
+    ROATIX_JOBS says otherwise; the loop bench, the longest, takes more for
+    its own DCO characterisation (benches/loop.py)."""
+    return max(1, int(os.environ.get("ROATIX_JOBS", "1")))
 
 
 def run_deck(corner, name, deck, params=None, expect=(), files=None):
@@ -56,10 +58,10 @@ def run_deck(corner, name, deck, params=None, expect=(), files=None):
                      params=params, files=files)
 
 
-def run_many(corner, tasks):
+def run_many(corner, tasks, workers=None):
     """Run tasks {name: (deck, params, expect)} in parallel; all must pass."""
     out, errors = {}, []
-    with cf.ProcessPoolExecutor(max_workers=jobs()) as ex:
+    with cf.ProcessPoolExecutor(max_workers=workers or jobs()) as ex:
         futs = {ex.submit(run_deck, corner, n, d, p, e): n
                 for n, (d, p, e) in tasks.items()}
         for fut in cf.as_completed(futs):
@@ -102,7 +104,7 @@ def dco_plan():
     return sorted(pts)
 
 
-def dco_measure(corner, points, prefix="dco", tmax=None):
+def dco_measure(corner, points, prefix="dco", tmax=None, workers=None):
     """Frequency (Hz) at each (band, fine, prop), from benches/dco.sp. tmax
     sets the deck's largest time step: trap shifts a tank's frequency by
     about (2 pi f h)^2 / 12, so a bench that uses DCO frequencies must
@@ -113,7 +115,7 @@ def dco_measure(corner, points, prefix="dco", tmax=None):
         if tmax:
             params["tmax"] = tmax
         tasks["%s_b%02d_f%02d_p%d" % (prefix, b, f, p)] = ("dco.sp", params, ("f_ghz",))
-    res = run_many(corner, tasks)
+    res = run_many(corner, tasks, workers)
     freq, extra = {}, {}
     for (b, f, p) in points:
         figs, st = res["%s_b%02d_f%02d_p%d" % (prefix, b, f, p)]
@@ -325,14 +327,14 @@ def predict_fb(wave_path, vdd, t_after):
     return fb[-1] + k * per, per
 
 
-def lock_code(corner, prefix="lock", tmax=None):
+def lock_code(corner, prefix="lock", tmax=None, workers=None):
     """Characterise the DCO at this corner and find the lock point: the band
     whose fine code for 4.000 GHz lies nearest mid-range, and the fractional
     fine code there, bracketed by two measured codes. The bank's fit (single
     bits) picks the first band; a run at its mid code corrects it when the
     code there falls outside 12..52 (at most three moves)."""
     pts = [(0, 0, 0), (0, 64, 0), (0, 0, 1)] + [(1 << i, 0, 0) for i in range(6)]
-    freq, _ = dco_measure(corner, pts, prefix, tmax)
+    freq, _ = dco_measure(corner, pts, prefix, tmax, workers)
     fit = DcoFit(freq)
     band, c = fit.lock_point()
     # in lock prop toggles, so the mean frequency carries half a prop step;
@@ -341,14 +343,14 @@ def lock_code(corner, prefix="lock", tmax=None):
     lsb = (fit.f(0, 0, 0) - fit.f(0, 64, 0)) / 64 * (F_OUT / fit.f(0, 0, 0)) ** 3
     step = (fit.f(0, 0, 0) - fit.f(1, 0, 0)) * (F_OUT / fit.f(0, 0, 0)) ** 3
     for _ in range(3):
-        fm, _ = dco_measure(corner, [(band, 32, 0)], prefix, tmax)
+        fm, _ = dco_measure(corner, [(band, 32, 0)], prefix, tmax, workers)
         c = 32 + (fm[(band, 32, 0)] + prop / 2 - F_OUT) / lsb
         if 12 <= c <= 52:
             break
         move = int(round((c - 32) * lsb / step))
         band = min(63, max(0, band + (move if move else (1 if c > 32 else -1))))
     lo = max(0, min(63, int(math.floor(c))))
-    fr, _ = dco_measure(corner, [(band, lo, 0), (band, lo + 1, 0)], prefix, tmax)
+    fr, _ = dco_measure(corner, [(band, lo, 0), (band, lo + 1, 0)], prefix, tmax, workers)
     fa, fb = fr[(band, lo, 0)], fr[(band, lo + 1, 0)]
     lsb = fa - fb
     if lsb <= 0:

@@ -16,11 +16,12 @@
 *
 *   on  (g = vdd, bb = 0): a and c at 0 V, Msw shorts Cx:
 *       C_diff = Cu/2 = 23.9 fF, in series with Msw's ~18 ohm: unit Q ~ 90 at
-*       4 GHz (AC, tt: Q = 101 with all 63 units on).
+*       4 GHz (AC, tt: Q = 103 with all 63 units on, 68 at slow).
 *   off (g = 0, bb = vdd): a and c at vdd, Msw off with its junctions reverse
 *       biased by 1.2 V: C_diff = 1/(2/Cu + 1/(Cx + switch parasitics))
 *       ~ 15.5 fF.
-*   Step (on - off) = 8.7 fF differential = one band, 11.0 MHz at 4 GHz.
+*   Step (on - off) = 8.6 fF differential = one band, 10.9 MHz at 4 GHz
+*   (measured, tt: 8.64 fF average over the bank, 10.92 MHz at 4 GHz).
 *
 * Why Cx across the switch: in the off state it is the largest capacitance on
 *   a and c, so the off-state capacitance is set by linear cmim (it tracks the
@@ -28,7 +29,8 @@
 *   junctions and to each bit's bias resistors, the one part that does not
 *   scale with 2^k (poly-to-substrate capacitance and conductance on a, c).
 *   Without Cx the carry 011111 -> 100000 read +0.16 LSB of DNL (AC, tt); with
-*   it the transient carries all read within 0.015 LSB (benches/dco.sp, tt).
+*   it every carry step reads within 0.013 LSB of the average step in the
+*   oscillator (benches/dco.sp, tt; 011111 -> 100000: -0.006 tt, +0.007 slow).
 *   The bank's off-state capacitance (0.98 pF differential at band 0) is also
 *   the tank's fixed capacitance, so Cx costs no tuning range.
 *
@@ -51,11 +53,11 @@ XI1p0 bb0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * switch in ~4 ns; band changes are slow, so one driver size serves all bits.
 XI2n0 g0 bb0 vss vss sg13_lv_nmos w=1u l=0.13u
 XI2p0 g0 bb0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-* Cu, 5.65 x 5.65 um = 47.9 fF: with Cx below it sets the step to 8.7 fF
-* differential (11.0 MHz at 4 GHz); top plate on a/c, bottom on the tank.
-* The step is 2.5 % under the 11.3 MHz plan on purpose: at slow the cmim
+* Cu, 5.65 x 5.65 um = 47.9 fF: with Cx below it sets the step to 8.6 fF
+* differential (10.9 MHz at 4 GHz); top plate on a/c, bottom on the tank.
+* The step is 3 % under the 11.3 MHz plan on purpose: at slow the cmim
 * step grows ~13 % while the MOS fine range shrinks ~14 %, and with 11.3 MHz
-* the slow-corner overlap read 0.34 band (plan: >= 0.35 with DNL).
+* the slow-corner overlap read 0.34 band (plan: >= 0.35 with DNL); now 0.365.
 XCa0 a0 tp cap_cmim w=5.65u l=5.65u m=1
 XCb0 c0 tn cap_cmim w=5.65u l=5.65u m=1
 * Cx, 4.62 x 4.62 um = 32.0 fF: off-state capacitance (with Cu) of 15.5 fF,

@@ -25,6 +25,13 @@
 * A unit has one device on each tank node.
 * Every unit is identical and a thermometer code only ever adds units, so the
 * fine DAC is monotonic by construction.
+* Measured (benches/dco.sp with placeholder tank loads, schematic, band 28):
+*   tt   0.308 MHz a unit at 4.007 GHz (fine 0 -> 64: 19.69 MHz = 1.79 band
+*        steps), 0.305 to 0.309 MHz/LSB near fine 32; prop step 0.297 MHz
+*   slow 0.241 MHz a unit at 3.879 GHz (0.264 scaled to 4 GHz by f^3): the
+*        MOS step shrinks ~14 % (tank common mode 0.64 V, smaller swing) while
+*        the cmim band step grows ~13 %; prop step 0.241 MHz
+*   fast 0.403 MHz a unit at 4.139 GHz (0.364 at 4 GHz)
 *
 * Driver: each unit has its own inverter (0.3/0.45 um, minimum length) from
 * f_i to s. The two devices of a unit draw opposite currents at f0 into s, so
