@@ -79,10 +79,12 @@ def main():
     if st:
         rb.say("dco_ms_per_step", st["ms_per_step"], "%.3f")
     with open(os.path.join(c.dir, "tuning.csv"), "w") as f:
-        f.write("# blocks bench at %s (schematic): measured DCO points\nband,fine,f_ghz\n" % c.name)
-        for (b, fi, p), v in sorted(freq.items()):
-            if p == 0:
-                f.write("%d,%d,%.6f\n" % (b, fi, v / 1e9))
+        f.write("# blocks bench at %s (schematic): DCO at fine 0 and 64 of every band,\n"
+                "# measured where the point was run (%d points), else the fit of\n"
+                "# benches/roatix_bench.py (DcoFit)\nband,fine,f_ghz\n" % (c.name, len(freq)))
+        for b in range(64):
+            for fi in (0, 64):
+                f.write("%d,%d,%.6f\n" % (b, fi, fit.f(b, fi) / 1e9))
 
     # ---- the other blocks
     res = rb.run_many(c, {n: (d, p, e) for n, (d, p, e, _) in DECKS.items()})

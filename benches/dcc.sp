@@ -20,13 +20,15 @@
 * The sensor's filter nodes start at the common mode (.ic): the run skips the
 * filter's power-up charge, not the settling of the duty's own difference.
 * Checks (checks = 1): short runs (12 ns, 8 cycles from 9.5 ns, 7 input-coupling
-* time constants): 50 % at trim 0
-* within 0.3 % of 50; trim +63 and -63 move it 10 to 14 % each way (step_pct =
-* range / 126); inputs of 42 and 58 %: the code predicted from the step, then
-* one code at a time until the error changes sign; the better code must leave
-* |duty - 50| <= 0.15 %. Full runs at 50 % and trim +4, -4 (~0.75 % each way):
+* time constants): 50 % at trim 0 within 0.3 % of 50; trim +63 and -63 move it
+* 10 to 14 % each way (step_pct = range / 126); inputs of 42 and 58 %: the code
+* predicted from the step, then one code at a time until the error changes sign;
+* the better code must leave |duty - 50| <= 0.15 %. Full runs at 50 % and trim +4, -4 (~0.75 % each way):
 * dec must be 1/0 (chop 0/1) above 50 % and 0/1 below. checks_ok = 1 when all hold.
 * Every measure starts from a sentinel; a measure that fails prints ERROR.
+* .nodeset on vbn: without it the bias block's operating point can pass through a
+* "singular matrix" warning (gmin stepping), which benches/ngrun.py rejects.
+* Cost (tt): 3.3 ms a step; main case ~1.7 min, with checks ~7 min.
 .include header.spice
 .include cells.spice
 .include root/benches/fixtures/serload.sp

@@ -239,9 +239,14 @@ def pwl(name, node, points):
 
 
 def ref_source(vdd, edges):
-    """Reference: a 125 MHz square wave 0..vdd with real edges through 50 ohm."""
-    pts = [(0.0, 0.0)]
-    for t in edges:
+    """Reference: a 125 MHz square wave 0..vdd with real edges through 50 ohm.
+    It holds its mean, vdd/2, until the first edge and starts half way up it,
+    so the reference buffer's coupling capacitor (100 kohm x 1.5 pF) starts
+    at its steady state instead of wandering for a microsecond."""
+    t0 = edges[0]
+    pts = [(0.0, vdd / 2), (t0 + T_EDGE / 2, vdd / 2), (t0 + T_EDGE, vdd),
+           (t0 + T_REF / 2, vdd), (t0 + T_REF / 2 + T_EDGE, 0.0)]
+    for t in edges[1:]:
         pts += [(t, 0.0), (t + T_EDGE, vdd), (t + T_REF / 2, vdd),
                 (t + T_REF / 2 + T_EDGE, 0.0)]
     return "\n".join([

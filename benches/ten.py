@@ -47,7 +47,9 @@ def one(c, name, lk, e_start, e_bal):
     t_start = edges[rb.K_ALIGN]
     stim = "\n".join([rb.ref_source(vdd, edges), stub,
                       rb.dlf_instance(vdd, preset, t_start + 1e-9, None)])
-    tstop = edges[rb.K_ALIGN + N_CYC] + 1e-9
+    # the reference rises on the source's falling edge (refbuf inverts): run
+    # one period past the last source edge so cycle N_CYC - 1 has its next fb edge
+    tstop = edges[rb.K_ALIGN + N_CYC] + rb.T_REF + 1e-9
     rb.run_deck(c, name, "loop.sp", {"tstop": tstop, "tmax": TMAX,
                                      "tpow0": t_start, "tpow1": tstop},
                 ("idd_ma",), files={"stim.spice": stim})

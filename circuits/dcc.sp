@@ -29,7 +29,7 @@
 * from w, l and ng. Nets inside this cell are shorter than a cell: no wire estimate;
 * the tank-to-dcc route belongs to the assembly.
 * Measured (benches/dcc.sp, tt): input 13.9 fF a side at 4 GHz (pin alone), 2.27 mW,
-* step 0.188 %, trim +63/-63 -> 61.9 / 38.2 % at a 50 % input (slow 0.200 %, fast 0.199 %).
+* step 0.188 %, trim +63/-63 -> 61.9 / 38.2 % at a 50 % input (slow 0.202 %, fast 0.200 %).
 *
 .subckt dcc ip in op on t0 t1 t2 t3 t4 t5 tsgn vbn vdd vss
 *
