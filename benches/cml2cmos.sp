@@ -17,7 +17,7 @@ Vp sp 0 pulse({vlo} {vhi} {tper/4} {tedge} {tedge} {dutyin*tper-tedge} {tper})
 Vn sn 0 pulse({vhi} {vlo} {tper/4} {tedge} {tedge} {dutyin*tper-tedge} {tper})
 Rp sp ip {rs}
 Rn sn in {rs}
-XCW1 ip vss cparasitic c=5f     ; route from cmldiv2b, ~30 um
+XCW1 ip vss cparasitic c=5f     ; route from the second cmldiv2, ~30 um
 XCW2 in vss cparasitic c=5f
 XC ip in o vdd1 vss cml2cmos
 XCW3 o vss cparasitic c=5f      ; route to tspcdiv8, ~30 um

@@ -1,4 +1,4 @@
-* cmldiv2 bench: tank-like differential sine -> cmldiv2 (m=20) -> cmldiv2b (m=10) -> cml2cmos
+* cmldiv2 bench: tank-like differential sine -> cmldiv2 (m=20) -> cmldiv2 (m=10, second-stage sizes) -> cml2cmos
 * vbn from the real bias block. Prints per run at fin (GHz): out_ghz (stage 1, must be
 * fin/2), out2_ghz (stage 2, fin/4), divides (1/0), swing1_mv and swing2_mv (single-ended
 * peak-to-peak of each stage's op), power1_mw, power2_mw.
@@ -30,7 +30,7 @@ Rsn sn tn {rsrc}
 XD1 tp tn o1p o1n vbn vdd1 vss cmldiv2 m=20
 XCW1 o1p vss cparasitic c=5f      ; stage 1 -> stage 2, ~30 um
 XCW2 o1n vss cparasitic c=5f
-XD2 o1p o1n o2p o2n vbn vdd2 vss cmldiv2b m=10
+XD2 o1p o1n o2p o2n vbn vdd2 vss cmldiv2 m=10 cf=1 df=3 hf=3 cc=14u
 XCW3 o2p vss cparasitic c=5f      ; stage 2 -> cml2cmos, ~30 um
 XCW4 o2n vss cparasitic c=5f
 XC o2p o2n ck vdd3 vss cml2cmos
@@ -39,7 +39,7 @@ XCW5 ck vss cparasitic c=10f      ; cml2cmos -> tspcdiv8 clock gates and ~30 um
 .option method=trap
 * initial guess for the AC-coupled clock gates (only an rppd holds them at DC): without
 * it the first Newton step can hit a singular matrix and fall back to gmin stepping
-.nodeset v(xd1.ckp)={0.85*vdd} v(xd1.ckn)={0.85*vdd} v(xd2.xd.ckp)={0.85*vdd} v(xd2.xd.ckn)={0.85*vdd}
+.nodeset v(xd1.ckp)={0.85*vdd} v(xd1.ckn)={0.85*vdd} v(xd2.ckp)={0.85*vdd} v(xd2.ckn)={0.85*vdd}
 * the dividers are symmetric: a noiseless simulation would keep them at their balanced
 * (metastable) point; a 100 uA, 100 ps current kick (on a 2 uA offset that keeps the
 * operating point off the balanced solution) into one output of each stage stands

@@ -23,8 +23,9 @@
 * time constants): 50 % at trim 0 within 0.3 % of 50; trim +63 and -63 move it
 * 10 to 14 % each way (step_pct = range / 126); inputs of 42 and 58 %: the code
 * predicted from the step, then one code at a time until the error changes sign;
-* the better code must leave |duty - 50| <= 0.15 %. Full runs at 50 % and trim +4, -4 (~0.75 % each way):
-* dec must be 1/0 (chop 0/1) above 50 % and 0/1 below. checks_ok = 1 when all hold.
+* the better code must leave |duty - 50| <= 0.15 %. Full runs at 50 % and trim +4
+* and -4 (~0.75 % each way): dec must be 1/0 (chop 0/1) above 50 % and 0/1 below.
+* checks_ok = 1 when all hold.
 * Every measure starts from a sentinel; a measure that fails prints ERROR.
 * .nodeset on vbn: without it the bias block's operating point can pass through a
 * "singular matrix" warning (gmin stepping), which benches/ngrun.py rejects.

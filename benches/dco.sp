@@ -129,7 +129,7 @@ Xwc2c clk1g 0 cparasitic c=1.5f
 Vddl vddl 0 {vdd}
 Xload sp sn vddl 0 serload
 .nodeset v(xtl.xd1.ckp)={0.85*vdd} v(xtl.xd1.ckn)={0.85*vdd}
-+ v(xtl.xd2.xd.ckp)={0.85*vdd} v(xtl.xd2.xd.ckn)={0.85*vdd}
++ v(xtl.xd2.ckp)={0.85*vdd} v(xtl.xd2.ckn)={0.85*vdd}
 
 * ---- start: a small differential initial condition on the tank ----
 * Holding tp and tn 2 x vic apart in the operating point puts a current of

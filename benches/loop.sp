@@ -39,7 +39,7 @@ Xload sp sn vddl 0 serload
 * The AC-coupled clock gates of the CML dividers are held only by an rppd at DC:
 * an initial guess keeps the operating point's first Newton steps regular.
 .nodeset v(xcore.xtl.xd1.ckp)={0.85*vdd} v(xcore.xtl.xd1.ckn)={0.85*vdd}
-+ v(xcore.xtl.xd2.xd.ckp)={0.85*vdd} v(xcore.xtl.xd2.xd.ckn)={0.85*vdd}
++ v(xcore.xtl.xd2.ckp)={0.85*vdd} v(xcore.xtl.xd2.ckn)={0.85*vdd}
 * KLU factors the matrix (about 10 % faster here; transient only, no .noise).
 * tspcdiv8 has stack nodes with no DC path while both series devices are off;
 * at -40 C the operating point needs 100 pA/V to ground on every node (10 Gohm:

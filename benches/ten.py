@@ -29,7 +29,10 @@ import roatix_bench as rb  # noqa: E402
 import bbpd_char  # noqa: E402
 import measure  # noqa: E402
 
-E_START = 20e-12      # |phase error| from the balance point at the first of the ten edges
+E_START = 50e-12      # |phase error| from the balance point at the first of the ten edges:
+                      # the loop balances up to ~12 ps away from the detector bench's
+                      # point (fb's edges come from the divider), and ten cycles drift
+                      # by at most ~15 ps, so the sign of the error stays known
 N_CYC = 10
 TMAX = 6.25e-12       # the loop bench's step (benches/loop.py)
 T_PROP = 1.0e-9       # prop read this long after the reference edge (latch ~0.2 ns)

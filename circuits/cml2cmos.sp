@@ -1,4 +1,4 @@
-* cml2cmos: Roatix CML (1 GHz, 0.3 * vdd per side from cmldiv2b) to rail-to-rail CMOS
+* cml2cmos: Roatix CML (1 GHz, 0.3 * vdd per side from the second cmldiv2) to rail-to-rail CMOS
 *
 * cml2cmos ip in o vdd vss
 * Each input is AC-coupled (cap_cmim) into an inverter self-biased at its own trip point by
@@ -11,7 +11,7 @@
 * the slow corner (see /work/notes/div.md); tspcdiv8 uses only rising edges.
 *
 * Junction areas and perimeters are left 0: the kit computes them from w and ng.
-* All wires inside are shorter than a cell; the route from cmldiv2b and the route to
+* All wires inside are shorter than a cell; the route from the second cmldiv2 and the route to
 * tspcdiv8 carry their cparasitic where the blocks are joined.
 
 .subckt cml2cmos ip in o vdd vss

@@ -5,9 +5,10 @@
 *   LC tank: cap_cmim in series (bottom plate on the gate side, so the plate's parasitic
 *   loads the divider, not the tank) and an rppd to the clock common mode vck = 0.85 * vdd
 *   from an rppd divider. Tank load ~30 fF a side (benches/cmldiv2.sp prints cin_ff).
-* cmldiv2b  ip in op on vbn vdd vss  params: m=10
-*   Second stage, 2 -> 1 GHz, m = 10 units = 1 mA: the same circuit with wider pairs and a
-*   larger coupling cap (see the instance below).
+*   Second stage, 2 -> 1 GHz: the same subcircuit with
+*     m=10 cf=1 df=3 hf=3 cc=14u
+*   10 units = 1 mA, 5 unit clock devices, 3x track and hold pairs, 294 fF coupling
+*   (one subcircuit, so that a netlist of the cell alone carries both stages).
 *
 * op/on are the slave latch's outputs: op - on is a square wave at half the clock rate.
 * CML unit convention (circuits/bias.sp header): unit tail w=4u l=0.26u at vbn, unit
@@ -70,7 +71,3 @@ XCV vck vss cap_cmim w=10u l=10u       ; 150 fF: holds vck against the gates' ki
 XD ckp ckn op on vbn vdd vss div_ms n={m/2} cf={cf} df={df} hf={hf}
 .ends cmldiv2
 
-* second stage: 5 unit clock devices, 3x track and hold pairs, 294 fF coupling
-.subckt cmldiv2b ip in op on vbn vdd vss params: m=10
-XD ip in op on vbn vdd vss cmldiv2 m={m} cf=1 df=3 hf=3 cc=14u
-.ends cmldiv2b

@@ -19,8 +19,7 @@
 * by ref (NMOS input pair at the ~1 V common mode of the CML clock), inverters and a
 * NOR SR latch that holds the decision through precharge, and a static master-slave
 * flop on ref falling (R8), as in bbpd. Offset: the 2 um^2 pair gives ~4 mV sigma;
-* the logic cancels it by chopping
-* (R9).
+* the logic cancels it by chopping (R9).
 * MOS junction areas and perimeters are left 0: the kit computes them from w, l, ng.
 * Nets inside the cell are shorter than a cell: no wire estimate here; the cell
 * sits at the serializer input, so sp and sn need no route of their own.

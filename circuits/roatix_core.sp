@@ -36,7 +36,7 @@ Xwtn tn vss cparasitic c=15f
 Xd1 tp tn d1p d1n vbn vdd vss cmldiv2
 Xwd1p d1p vss cparasitic c=3f
 Xwd1n d1n vss cparasitic c=3f
-Xd2 d1p d1n d2p d2n vbn vdd vss cmldiv2b
+Xd2 d1p d1n d2p d2n vbn vdd vss cmldiv2 m=10 cf=1 df=3 hf=3 cc=14u
 Xwd2p d2p vss cparasitic c=3f
 Xwd2n d2n vss cparasitic c=3f
 * duty-cycle corrector path to the serializer's clock input
