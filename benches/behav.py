@@ -68,8 +68,7 @@ def main():
         "behav_refbuf": ("refbuf.sp", {}, ("tpd_ps",))})
     tdiv = res["behav_chain"][0]["t_div_ps"] * 1e-12
     tpdref = res["behav_refbuf"][0]["tpd_ps"] * 1e-12
-    tlock = bbpd_char.characterise_corner(c, span=60.0, res_fs=20.0, hspan=0.2,
-                                          deltas=(3.0, 1.0, 0.3))["offset_ps"] * 1e-12
+    tlock = bbpd_char.characterise_corner(c)["offset_ps"] * 1e-12
     rb.say("fit_tdiv_ps", tdiv * 1e12, "%.2f")
     rb.say("fit_tpdref_ps", tpdref * 1e12, "%.2f")
     rb.say("fit_tlock_ps", tlock * 1e12, "%.2f")

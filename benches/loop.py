@@ -52,6 +52,10 @@ LONG_RUN_CORNERS = ("tt",)
 
 def main():
     c = rb.Corner()
+    if c.name not in LONG_RUN_CORNERS:
+        print("note: the transistor loop is not run at corner %s in this stage "
+              "(signoff/pending: lock_settle, lock_hold)" % c.name)
+        return
     # the longest bench: its DCO runs take three cores while the others start
     lk = rb.lock_code(c, "lock", TMAX, workers=3)
     lock = lk["code"]
@@ -63,10 +67,6 @@ def main():
     rb.say("preset_code", preset, "%d")
     rb.say("dco_lsb_mhz", lk["lsb_hz"] / 1e6, "%.4f")
     rb.say("dco_prop_mhz", lk["prop_hz"] / 1e6, "%.4f")
-    if c.name not in LONG_RUN_CORNERS:
-        print("note: the transistor loop is not run at corner %s in this stage "
-              "(signoff/pending: lock_settle, lock_hold)" % c.name)
-        return
 
     vdd = c.vdd
     t_loop0 = rb.T_REF0 + rb.K_ALIGN * rb.T_REF          # edge K_ALIGN with delta = 0

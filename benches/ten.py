@@ -95,8 +95,7 @@ def main():
     lk = rb.lock_code(c, "ten", TMAX)
     rb.say("lock_band", lk["band"], "%d")
     rb.say("lock_code", lk["code"], "%.3f")
-    e_bal = bbpd_char.characterise_corner(c, span=60.0, res_fs=20.0, hspan=0.2,
-                                          deltas=(3.0, 1.0, 0.3))["offset_ps"] * 1e-12
+    e_bal = bbpd_char.characterise_corner(c)["offset_ps"] * 1e-12
     rb.say("e_balance_ps", e_bal * 1e12, "%.2f")
     ce_l, se_l, e_l = one(c, "ten_late", lk, +E_START, e_bal)
     ce_e, se_e, e_e = one(c, "ten_early", lk, -E_START, e_bal)
