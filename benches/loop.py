@@ -12,8 +12,8 @@
    tracking after, a reference phase step of STEP at cycle K_STEP, to cycle
    K_END.
 4. Figures from the saved waveforms (model/measure.py): settle_ns, hold_pp_ps
-   (the last 32 reference cycles of the run), the tracking limit cycle's
-   period and TIE peak-to-peak in the 32 cycles before the step, the analog
+   (the last 32 reference cycles of the hold, before the step), the tracking
+   limit cycle's period and TIE peak-to-peak in the same 32 cycles, the analog
    power over the same window, the logic's power from OpenSTA on the
    synthesised filter with this run's activity (rtl/power.tcl), power_mw.
 Writes lock.csv (cycle, phase error) and step.csv (the phase-step response
@@ -31,7 +31,12 @@ import ngrun  # noqa: E402
 import roatix_bench as rb  # noqa: E402
 import measure  # noqa: E402
 
-PRESET_OFF = 4        # LSB above the lock code: the DCO starts slow
+PRESET_OFF = 6        # LSB above the DCO bench's lock code: the DCO starts slow.
+                      # In the loop the DCO holds about 2 LSB above that code
+                      # (trap's frequency shift is smaller with the loop's shorter
+                      # steps: 6.1 against 6.25 ps on average), so the start is
+                      # about 4 LSB from the loop's own lock code, which the bench
+                      # prints as start_offset_lsb
 E0 = 110e-12          # fb late by this much against the reference (both at vdd/2)
                       # at the first loop edge: the detector balances with fb about
                       # 25 to 50 ps late, so the start is 60 to 85 ps from lock
@@ -73,7 +78,7 @@ def main():
     stub = rb.logic_stub(vdd, lk["band"])
 
     # ---- pre-run: the reference delay that starts the loop E0 off
-    delta = rb.align(c, "loop_pre", "loop.sp", E0, TMAX, lambda edges: "\n".join(
+    delta, t_buf = rb.align(c, "loop_pre", "loop.sp", E0, TMAX, lambda edges: "\n".join(
         [rb.ref_source(vdd, edges), stub,
          rb.dlf_instance(vdd, preset, t_loop0 + rb.T_REF, None)]))
 
@@ -81,7 +86,7 @@ def main():
     n_edges = rb.K_ALIGN + K_END + 1
     edges = rb.ref_edges(n_edges, delta, rb.K_ALIGN + K_STEP, STEP)
     t_start = edges[rb.K_ALIGN]
-    t_rst_n = t_start + 1e-9          # the filter leaves its preset after the first loop edge
+    t_rst_n = t_start + t_buf + 1e-9  # the filter leaves its preset after the first loop edge
     t_gear = t_start + N_ACQ * rb.T_REF + 1e-9
     t_hold0 = t_start + (K_STEP - 32) * rb.T_REF
     t_hold1 = t_start + K_STEP * rb.T_REF
@@ -121,8 +126,10 @@ def main():
         rb.say("settle_ns", (t_set - tr[0]) * 1e9, "%.1f")
     except ValueError as exc:
         print("note: loop did not settle before the step: %s" % exc)
-    rb.say("hold_pp_ps", measure.hold_pp(e, 32) * 1e12, "%.3f")
-    rb.say("hold_pre_step_pp_ps", measure.hold_pp(pre_e, 32) * 1e12, "%.3f")
+    # hold: the last 32 reference cycles of the hold, just before the step;
+    # the last 32 of the run (the step's recovery in them) are printed too
+    rb.say("hold_pp_ps", measure.hold_pp(pre_e, 32) * 1e12, "%.3f")
+    rb.say("hold_end_pp_ps", measure.hold_pp(e, 32) * 1e12, "%.3f")
     p = measure.limit_cycle_period(pre_e, 32)
     if p is None:
         print("note: no limit-cycle period of 1..16 cycles in the 32 cycles before the step")

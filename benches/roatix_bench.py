@@ -370,7 +370,8 @@ def lock_code(corner, prefix="lock", tmax=None, workers=None):
 def align(corner, name, deck, e0, tmax, stim_fn):
     """Pre-run a loop deck up to just before reference edge K_ALIGN and return
     the delay delta of that edge (0..8 ns) that puts it e0 ahead of the next fb
-    edge (e0 > 0: fb late). stim_fn(edges) gives the deck's stim.spice; the
+    edge (e0 > 0: fb late), and the reference buffer's delay t_buf from a
+    source edge to ref's rising edge (the buffer inverts: about half a period). stim_fn(edges) gives the deck's stim.spice; the
     deck takes tstop, tmax, tpow0, tpow1, writes wave.txt with v(ref) and
     v(fb), and prints idd_ma. Until edge K_ALIGN nothing depends on delta,
     so the pre-run predicts fb exactly."""
@@ -394,4 +395,4 @@ def align(corner, name, deck, e0, tmax, stim_fn):
     delta = t_fb - e0 - t_buf - t_loop0
     if not 0 <= delta < T_REF:
         raise ngrun.BenchError("pre-run: reference delay %.4g ns out of range" % (delta * 1e9))
-    return delta
+    return delta, t_buf

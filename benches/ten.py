@@ -44,12 +44,12 @@ def one(c, name, lk, e_start, e_bal):
     preset = int(round(lk["code"]))
     stub = rb.logic_stub(vdd, lk["band"])
     t_loop0 = rb.T_REF0 + rb.K_ALIGN * rb.T_REF
-    delta = rb.align(c, name + "_pre", "loop.sp", e_bal + e_start, TMAX, lambda edges: "\n".join(
+    delta, t_buf = rb.align(c, name + "_pre", "loop.sp", e_bal + e_start, TMAX, lambda edges: "\n".join(
         [rb.ref_source(vdd, edges), stub, rb.dlf_instance(vdd, preset, t_loop0 + rb.T_REF, None)]))
     edges = rb.ref_edges(rb.K_ALIGN + N_CYC + 2, delta)
     t_start = edges[rb.K_ALIGN]
     stim = "\n".join([rb.ref_source(vdd, edges), stub,
-                      rb.dlf_instance(vdd, preset, t_start + 1e-9, None)])
+                      rb.dlf_instance(vdd, preset, t_start + t_buf + 1e-9, None)])
     # the reference rises on the source's falling edge (refbuf inverts): run
     # one period past the last source edge so cycle N_CYC - 1 has its next fb edge
     tstop = edges[rb.K_ALIGN + N_CYC] + rb.T_REF + 1e-9
