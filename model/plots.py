@@ -11,11 +11,12 @@ or model). Input files are comma-separated text:
     in that order;
   - every following line holds one number per column.
 
-tuning CSV: header `band,fine,f_ghz`; one row per measured (band code, fine
+tuning CSV: header `band,fine,f_ghz`; one row per (band code, fine
     code) point, f_ghz the DCO frequency in GHz. Bands are integers 0..63,
     fine codes integers 0..64. Each band is drawn as the range between its
     lowest and highest frequency over the fine codes given (normally fine = 0
-    and fine = 64), with a marker at each measured point.
+    and fine = 64), with a marker at each point of the file (the file says which
+    points were measured and which fitted).
 lock CSV: header `cycle,e_ps`; one row per reference cycle, cycle the
     reference-cycle index, e_ps the phase error t_fb - t_ref in ps
     (positive = fb late). The gear shift, if given with --gear-shift, is drawn
@@ -106,7 +107,7 @@ def plot_tuning(in_csv, out_png, title, span=REQUIRED_SPAN_GHZ):
     """DCO frequency against band code, the fine range drawn as a band.
 
     For each band b: f_lo(b) = min over fine codes, f_hi(b) = max; the shaded
-    area is f_lo..f_hi, the markers the measured points. span (GHz) is drawn
+    area is f_lo..f_hi, the markers the points of the file. span (GHz) is drawn
     as the required range. Returns the PNG size in bytes.
     """
     title = _title(title)
@@ -124,7 +125,7 @@ def plot_tuning(in_csv, out_png, title, span=REQUIRED_SPAN_GHZ):
                    label=f"required {span[0]:.2f}-{span[1]:.2f} GHz")
     ax.fill_between(bands, f_lo, f_hi, color="tab:blue", alpha=0.35,
                     label="fine range")
-    ax.plot(d["band"], d["f_ghz"], ".", color="tab:blue", ms=3, label="measured")
+    ax.plot(d["band"], d["f_ghz"], ".", color="tab:blue", ms=3, label="points of the CSV")
     ax.set_xlabel("band code")
     ax.set_ylabel("DCO frequency (GHz)")
     ax.set_title(title, fontsize=10)
