@@ -35,47 +35,50 @@ Stage: the first whole loop, at the typical corner; the logic beyond the loop
 filter, the model, the drawn bank, the DCC trim loop and the flow are not built
 yet (`signoff/pending`).
 
-Runs: **CI** is the whole `signoff run` of commit CI_COMMIT in a clean clone
-(`.ci/run`, CI_TIME); its logs are build/signoff/roatix/spec/BENCH/CORNER. Every
-figure is schematic (transistors, no layout) unless it says model.
+State at this commit: the transistor loop's figures at tt are not yet measured
+on it. Its last whole run (the loop bench at tt, an earlier commit whose
+reference source started at 0 V, so the reference buffer's coupling capacitor
+wandered through acquisition) reached lock but did not settle before the
+reference step: 25 ps peak-to-peak in the 32 cycles before the step, 4.7 ps in
+the last 32 cycles of the run. The source now starts at its mean; the loop
+bench's figures come with the next whole sign-off run (about an hour of ngspice
+at tt). The other figures below come from two runs named beside them:
+**S** is a whole sign-off run of commit 9b7af92 in a clean clone with the
+decks at reltol 1e-4 (an option since removed, docs/failures.md), **D** are
+runs of the same benches outside CI on the same circuits at ngspice's default
+tolerance. Every figure is schematic (transistors, no layout) unless it says
+model.
 
 | row (limit) | tt | slow | fast | run, kind |
 |---|---|---|---|---|
-| lock_tt_settle: settle_ns (<= 2000) | LOOP_SETTLE | not run | not run | CI loop, schematic |
-| lock_tt_hold: hold_pp_ps (<= 10) | LOOP_HOLD | not run | not run | CI loop, schematic |
-| power_mw (<= 50, tt) | LOOP_PMW | | | CI loop: analog (transistors) + logic (OpenSTA) |
-| behavioural_settle: settle_ns (<= 2000) | 384 | 280 | 392 | CI behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd |
-| behavioural_hold: hold_pp_ps (<= 10) | 1.18 | 0.40 | 3.22 | CI behav, as above |
-| ten_cycles_count (0) | TEN_TT_C | TEN_SL_C | TEN_FA_C | CI ten, schematic |
-| ten_cycles_sign (0) | TEN_TT_S | TEN_SL_S | TEN_FA_S | CI ten, schematic |
-| dco_band_low: dco_f_low_ghz (<= 3.90) | 3.675 | 3.543 | BL_FA_LO | CI blocks, schematic |
-| dco_band_high: dco_f_high_ghz (>= 4.10) | 4.390 | 4.269 | BL_FA_HI | CI blocks, schematic |
-| dco_band_overlap (>= 0.25 band) | 0.742 | 0.313 | BL_FA_OV | CI blocks, schematic |
+| lock_tt_settle: settle_ns (<= 2000) | not yet measured | not run | not run | loop, schematic |
+| lock_tt_hold: hold_pp_ps (<= 10) | not yet measured | not run | not run | loop, schematic |
+| power_mw (<= 50, tt) | 13.46 (12.65 analog + 0.81 logic) | | | D loop, earlier commit: analog from the transistors' supply current, logic from OpenSTA with the run's own decisions |
+| behavioural_settle: settle_ns (<= 2000) | 384 | 280 | 392 | S behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd; start 6 LSB and 52 to 74 ps from lock |
+| behavioural_hold: hold_pp_ps (<= 10) | 1.18 | 0.40 | 3.22 | S behav, as above |
+| ten_cycles_count (0) | not yet measured | 0 | 0 | D ten, schematic |
+| ten_cycles_sign (0) | not yet measured | 0 | 0 | D ten, schematic (S read 3 at slow, with reltol 1e-4) |
+| dco_band_low: dco_f_low_ghz (<= 3.90) | 3.675 | 3.543 | 3.814 | S blocks tt, fast; D slow; schematic |
+| dco_band_high: dco_f_high_ghz (>= 4.10) | 4.390 | 4.269 | 4.514 | as above |
+| dco_band_overlap (>= 0.25 band) | 0.742 | 0.313 | 1.369 | as above |
 | model_agreement, cold_lock, jitter_random, jitter_deterministic, reference_spur, duty_after_trim, logic_*, flow_* | pending | | | not built yet (signoff/pending) |
 
 Other figures of the same runs (not rows):
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| loop: start from lock (ps; LSB) | LOOP_START | | | CI loop |
-| loop: tracking limit-cycle period; DCO TIE p-p in the hold (ps) | LOOP_LCTIE | | | CI loop (noiseless: deterministic only) |
-| loop: hold_end_pp_ps (last 32 cycles, 5 ps step inside) | LOOP_HOLDEND | | | CI loop |
-| DCO fine LSB; prop step (MHz, at band 0) | 0.387; 0.376 | 0.302; 0.301 | 0.505; 0.469 | blocks |
-| DCO band step at band 0 (MHz); fine range (bands) | 14.2; 1.74 | 14.7; 1.32 | 13.6; 2.37 | blocks |
-| first divider: highest frequency (GHz) | 6.5 | 5.0 | 8.0 | blocks |
-| CML DC swing, divider 1 / 2 (mV) | 341 / 360 | 320 / 348 | 360 / 376 | blocks |
-| serializer input swing (mV p-p); DCC path power (mW) | 633; 5.14 | 560; 4.18 | 677; 6.33 | blocks (dcc deck, trim 0) |
-| detector: balance offset; tau (ps) | 34.0; 47 | 47.4; 60 | 25.5; 34 | blocks (bbpd_char) |
-| reference buffer added jitter (fs rms, .noise estimate) | 61 | 85 | 47 | blocks (refbuf) |
+| DCO fine LSB; prop step (MHz, at band 0) | 0.387; 0.376 | 0.302; 0.301 | 0.505; 0.469 | S tt, D slow and fast (blocks) |
+| DCO band step at band 0 (MHz); fine range (bands) | 14.2; 1.74 | 14.7; 1.32 | 13.6; 2.37 | as above |
+| first divider: highest frequency (GHz) | 6.5 | 5.0 | 8.0 | as above |
+| CML DC swing, divider 1 / 2 (mV; 0.3 vdd = 360 / 342 / 378) | 341 / 360 | 320 / 348 | 360 / 376 | as above |
+| serializer input swing (mV p-p); DCC path power (mW) | 633; 5.14 | 560; 4.18 | 677; 6.33 | as above (dcc deck, trim 0) |
+| detector balance offset (ps); metastability tau (ps) | 34.0; 47 | 47.4; 60 | 25.5; 34 | as above (bbpd_char) |
+| reference buffer added jitter (fs rms, .noise estimate) | 61 | 85 | 47 | as above (refbuf) |
+| DCO supply current with its loads (mA) | 10.3 | | | S blocks (dco deck: bias, DCO, dividers, DCC path) |
 
-The slow and fast figures of the "other figures" table come from the blocks
-bench run outside CI on the same circuits (commit 8da4593, before the second
-divider became a parameter set of cmldiv2 with the same devices).
-
-
-Plots (generated by `model/plots.py` from the benches' CSV files):
-`docs/tuning_tt.png` (DCO tuning, blocks bench at tt) and `docs/lock_tt.png`
-(phase error against reference cycle, loop bench at tt).
+Plot (generated by `model/plots.py` from the blocks bench's tuning.csv of run S
+at tt): `docs/tuning_tt.png`. The lock transient's plot (`make plots`,
+docs/lock_tt.png) comes with the loop bench's next run.
 
 ## Commands
 
@@ -92,9 +95,10 @@ Plots (generated by `model/plots.py` from the benches' CSV files):
 The project needs the `signoff` command (on this machine's PATH; `signoff help`).
 It runs the benches of `signoff/roatix.toml` at the typical, slow and fast corners
 and holds each figure to the locked limits. Its last line is the verdict: only
-SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN: every row not
-met yet, and every part not built yet, is listed with its reason in
-`signoff/pending`.
+SIGNOFF PASS is signed off. Every row not met yet, and every part not built
+yet, is listed with its reason in `signoff/pending`; the rows of the transistor
+loop at tt (lock_tt_settle, lock_tt_hold) are not listed there, so the verdict
+of the next whole run is SIGNOFF OPEN only if that loop meets them.
 
 ## Layout of the repository
 

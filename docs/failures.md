@@ -17,6 +17,28 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   devices at about 9 us each, three Newton iterations) / the device count /
   40 steps a DCO cycle in the loop and ten benches, whose DCO lock point is
   measured at the same step (docs/loop-design.md), KLU, and a run of 124 cycles.
+- Sign-off's whole run: the loop deck took twice the time points (10669 against
+  5461 for its 33 ns pre-run) and ten at slow read 3 sign errors, its DCO 12 LSB
+  fast in the loop / the configuration's [spice] options (reltol=1e-4) reach
+  every deck through signoff's header, while the benches and their lock codes
+  were designed at ngspice's default reltol (1e-3): tighter steps shift the
+  tank's frequency (trap's warp) and double the run / option removed, the
+  benches' own decks set what they need.
+- Loop and ten benches: the phase error drifted by 18, 11, 7, 5 ps over the first
+  cycles, then slower / the reference source started at 0 V, so the reference
+  buffer's coupling capacitor (100 kohm x 1.5 pF) wandered for a microsecond /
+  the source holds its mean until the first edge and starts half way up it.
+- Ten bench: the DCO 48 LSB fast at the "lock" code / dco.sp loaded the tank with
+  placeholder capacitances (60 fF and 25 fF of wire a side against the real
+  loads' ~45 fF) / dco.sp loads the tank with the real blocks through
+  roatix_tankload (circuits/roatix_core.sp).
+- Whole sign-off run: "unknown subckt cmldiv2b" in every deck / signoff's netlist
+  of a cell carries that cell's subcircuit and what it calls, not other
+  subcircuits of the same file / the second divider is cmldiv2 with its own
+  parameter set.
+- Ten bench: a sign "error" at 12 ps from the detector bench's balance point /
+  in the loop the detector balances about 12 ps later (fb's edges come from the
+  divider, not ideal sources) / the ten cycles start 50 ps from balance.
 - Loop pre-run: "reference delay out of range" / the predicted fb edge ignored the
   reference buffer's delay / the pre-run measures the buffer's delay at its last
   edge and predicts the first fb edge after it.
