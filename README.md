@@ -43,10 +43,11 @@ reference step: 25 ps peak-to-peak in the 32 cycles before the step, 4.7 ps in
 the last 32 cycles of the run. The source now starts at its mean; the loop
 bench's figures come with the next whole sign-off run (about an hour of ngspice
 at tt). The other figures below come from two runs named beside them:
-**S** is a whole sign-off run of commit 9b7af92 in a clean clone with the
-decks at reltol 1e-4 (an option since removed, docs/failures.md), **D** are
-runs of the same benches outside CI on the same circuits at ngspice's default
-tolerance. Every figure is schematic (transistors, no layout) unless it says
+**C** is the sign-off run of commit 77de607 (this code) in a clean clone,
+read while it was still running (its loop bench had not finished); **S** is a
+whole sign-off run of commit 9b7af92 in a clean clone with the decks at reltol
+1e-4 (an option since removed, docs/failures.md); **D** are runs of the same
+benches outside CI on the same circuits at ngspice's default tolerance. Every figure is schematic (transistors, no layout) unless it says
 model.
 
 | row (limit) | tt | slow | fast | run, kind |
@@ -54,11 +55,11 @@ model.
 | lock_tt_settle: settle_ns (<= 2000) | not yet measured | not run | not run | loop, schematic |
 | lock_tt_hold: hold_pp_ps (<= 10) | not yet measured | not run | not run | loop, schematic |
 | power_mw (<= 50, tt) | 13.46 (12.65 analog + 0.81 logic) | | | D loop, earlier commit: analog from the transistors' supply current, logic from OpenSTA with the run's own decisions |
-| behavioural_settle: settle_ns (<= 2000) | 384 | 280 | 392 | S behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd; start 6 LSB and 52 to 74 ps from lock |
-| behavioural_hold: hold_pp_ps (<= 10) | 1.18 | 0.40 | 3.22 | S behav, as above |
+| behavioural_settle: settle_ns (<= 2000) | 296 | 280 | 352 | C behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd; start 6 LSB and 53 to 74 ps from lock |
+| behavioural_hold: hold_pp_ps (<= 10) | 1.50 | 1.28 | 1.45 | C behav, as above |
 | ten_cycles_count (0) | not yet measured | 0 | 0 | D ten, schematic |
 | ten_cycles_sign (0) | not yet measured | 0 | 0 | D ten, schematic (S read 3 at slow, with reltol 1e-4) |
-| dco_band_low: dco_f_low_ghz (<= 3.90) | 3.675 | 3.543 | 3.814 | S blocks tt, fast; D slow; schematic |
+| dco_band_low: dco_f_low_ghz (<= 3.90) | 3.675 | 3.543 | 3.814 | C blocks tt (S the same), S fast, D slow; schematic |
 | dco_band_high: dco_f_high_ghz (>= 4.10) | 4.390 | 4.269 | 4.514 | as above |
 | dco_band_overlap (>= 0.25 band) | 0.742 | 0.313 | 1.369 | as above |
 | model_agreement, cold_lock, jitter_random, jitter_deterministic, reference_spur, duty_after_trim, logic_*, flow_* | pending | | | not built yet (signoff/pending) |
