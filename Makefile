@@ -33,8 +33,8 @@ blocks loop behav ten: build
 	signoff sim $(CFG) $@ --corner tt | tee build/$@_tt.txt
 
 plots: build
-	$(PY) model/plots.py tuning build/signoff/roatix.sim.blocks/spec/blocks/tt/tuning.csv docs/tuning_tt.png --title "DCO tuning, blocks bench at tt (schematic)"
-	$(PY) model/plots.py lock build/signoff/roatix.sim.loop/spec/loop/tt/lock.csv docs/lock_tt.png --gear-shift 60 --title "Lock transient, loop bench at tt (schematic)"
+	$(PY) model/plots.py tuning build/signoff/roatix.sim.blocks/spec/blocks/tt/tuning.csv doc/tuning_tt.png --title "DCO tuning, blocks bench at tt (schematic)"
+	$(PY) model/plots.py lock build/signoff/roatix.sim.loop/spec/loop/tt/lock.csv doc/lock_tt.png --gear-shift 60 --title "Lock transient, loop bench at tt (schematic)"
 
 # ---- tests
 test: build pytest tb signoff

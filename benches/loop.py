@@ -46,7 +46,7 @@ STEP = 5e-12          # reference phase step (reference later by 5 ps)
 K_END = 124           # loop cycles run
 SETTLE_BAND_PS = 5.0  # settled: within +-5 ps of the final mean (hold row: 10 ps p-p)
 TMAX = 6.25e-12       # largest time step: 40 steps a 4 GHz cycle (the DCO's lock
-                      # point is measured at the same step; docs/loop-design.md)
+                      # point is measured at the same step; doc/loop-design.md)
 
 
 # The transistor loop runs at these corners in this stage: about 600 PSP

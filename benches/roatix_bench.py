@@ -280,7 +280,7 @@ def logic_stub(vdd, band, t_rstb=T_RSTB):
 # moves the fb phase by LSB/f0 * 8 ns each reference cycle (about 0.6 ps at
 # 0.3 MHz); with 60 cycles of acquisition these settle a 4-LSB, 55-70 ps
 # start within about 61 cycles for an LSB of 0.25 to 0.35 MHz in the
-# bang-bang picture of docs/loop-design.md.
+# bang-bang picture of doc/loop-design.md.
 GAINS = {"kp_acq": 4, "kp_trk": 0, "ki_acq": 1, "ki_trk": 5}
 
 

@@ -21,7 +21,7 @@
 * either). At L = 0.13 um the non-quasi-static correction at 4 GHz is
 * negligible, while its internal nodes made the whole loop five times slower
 * (2705 against 7914 equations, 1229 against 4518 time points for 6 ns of the
-* loop deck; docs/failures.md), too slow for the transistor loop in CI.
+* loop deck; doc/failures.md), too slow for the transistor loop in CI.
 * A unit has one device on each tank node.
 * Every unit is identical and a thermometer code only ever adds units, so the
 * fine DAC is monotonic by construction.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Phase-domain picture of the Roatix bang-bang loop, used to choose the
-loop filter's gains from the measured DCO gain (docs/loop-design.md).
+loop filter's gains from the measured DCO gain (doc/loop-design.md).
 
 One step per reference cycle k (T = 8 ns, f0 = 4 GHz). e_k is the fb edge
 time minus the reference edge time (positive: fb late, DCO slow).

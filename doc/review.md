@@ -23,6 +23,6 @@ that will answer, and stands in signoff/pending.
 | C1 | lock flag can rise far from lock; the cold-lock row stops at the flag | lockdet (pending): lock also needs a correct counter window and no run of more than 16 equal decisions in the 256 cycles; the cold_lock bench must check phase and frequency after the flag | not built yet; rule kept in signoff/pending (case_c1_false_lock) |
 | C2 | trim code read as sign-magnitude by the DCC and two's complement by the logic | circuits/dcc.sp states the encoding: sign-magnitude, t5..t0 magnitude, tsgn = 1 lowers the output duty; dccsense.sp states dec's sign in each chop state; one run of the RTL trim search against the transistor DCC and sensor (pending) | encoding stated on the circuit side; the logic and the joint run are not built yet (case_c2_trim_encoding) |
 | C3 | saturation after lock: conflicting responses, false FAIL on re-warming | seq, fcal, lockdet (pending): on saturation after lock, drop lock, return to acquisition, walk and relock; clear the walk count at each lock; prefer the band whose code is nearest mid-range | not built yet (case_c3_drift_walk); the loop and ten benches already pick the band nearest mid-range |
-| B1 | the period-2 triangle is half of the architecture's K | docs/loop-design.md: the mean frequency sits between prop off and on, so the triangle is (prop step / f0) x T / 2 peak-to-peak and its sideband 6 dB lower than the architecture's figure; tests/test_measure.py checks the closed form | closed form -50.3 dBc for 0.6 ps at 62.5 MHz (the architecture's -50 is for a 0.6 ps triangle; the designed prop step gives about 0.3 ps) |
+| B1 | the period-2 triangle is half of the architecture's K | doc/loop-design.md: the mean frequency sits between prop off and on, so the triangle is (prop step / f0) x T / 2 peak-to-peak and its sideband 6 dB lower than the architecture's figure; tests/test_measure.py checks the closed form | closed form -50.3 dBc for 0.6 ps at 62.5 MHz (the architecture's -50 is for a 0.6 ps triangle; the designed prop step gives about 0.3 ps) |
 | B2 | one d_cosim vector over 32 bits hangs the Icarus shim | benches/dlf_cosim.sp: one 25-bit input and three output ports of at most 32 bits, read in declaration order | benches/dlf_cosim_test.sp passes on RTL and netlist |
-| B3 | the RF varactor card makes the loop five times slower | circuits/dco_fine.sp: quasi-static varactors of the same capacitance swing | docs/failures.md |
+| B3 | the RF varactor card makes the loop five times slower | circuits/dco_fine.sp: quasi-static varactors of the same capacitance swing | doc/failures.md |

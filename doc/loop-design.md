@@ -63,5 +63,5 @@ presets codes from DCO frequencies must measure them at its own step, so the loo
 and ten benches characterise the DCO with the step they run at. The loop runs at
 6.25 ps (40 steps a cycle) rather than 50 steps a cycle: about 600 PSP devices at
 about 20 ms a step make the run an hour long at 50 steps (recorded in
-docs/failures.md); the blocks bench keeps 4.5 ps for the datasheet's
+doc/failures.md); the blocks bench keeps 4.5 ps for the datasheet's
 frequencies.

@@ -16,7 +16,7 @@ Runs were schematic, at tt unless said; their folders are outside the repository
 - Even quasi-static, the whole loop costs about 20 ms a step (about 600 PSP
   devices at about 9 us each, three Newton iterations) / the device count /
   40 steps a DCO cycle in the loop and ten benches, whose DCO lock point is
-  measured at the same step (docs/loop-design.md), KLU, and a run of 124 cycles.
+  measured at the same step (doc/loop-design.md), KLU, and a run of 124 cycles.
 - Sign-off's whole run: the loop deck took twice the time points (10669 against
   5461 for its 33 ns pre-run) and ten at slow read 3 sign errors, its DCO 12 LSB
   fast in the loop / the configuration's [spice] options (reltol=1e-4) reach
