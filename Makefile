@@ -3,15 +3,26 @@
 #               transistor loop, write its figures and plots
 #   make test   the project's tests, then the whole sign-off (signoff run)
 SHELL := /bin/bash
-PY ?= python3
 CFG := signoff/roatix.toml
+VENV := build/venv
+PY := $(VENV)/bin/python
+# every Python step, the benches that signoff starts too, takes the venv's python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all build rtl va test pytest tb signoff blocks loop behav ten plots clean
+.PHONY: all build venv rtl va test pytest tb signoff blocks loop behav ten plots clean
 
 all: build blocks loop plots
 
-build: rtl va
+build: venv rtl va
+
+# ---- Python: numpy, matplotlib, pytest
+venv: $(VENV)/stamp
+
+$(VENV)/stamp: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
 
 # ---- logic: loop filter for d_cosim (Icarus), its synthesis
 rtl: build/rtl/dlf_cosim.vvp
