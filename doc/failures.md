@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while building the first transistor loop: symptom / cause / fix.
+Each failure met while building Roatix: symptom / cause / fix.
 Runs were schematic, at tt unless said; their folders are outside the repository.
 
 ## Loop and benches
@@ -49,9 +49,9 @@ Runs were schematic, at tt unless said; their folders are outside the repository
 - Loop lock code from a band picked by the single-bit fit came out 15 LSB from
   mid-range / the same non-linearity / one run at the picked band's mid code
   corrects the band before the two bracketing runs.
-- A killed run (SIGTERM from a process clean-up in the lead's session) showed as a
-  failed bench in three helpers' work / a `pkill -f` on the deck's command line /
-  runs are stopped by their process id only.
+- Three benches failed at once with ngspice killed by SIGTERM / a broad process
+  clean-up (`pkill -f` on the deck's command line) stopped every run that matched,
+  not only its own / runs are stopped by their process id only.
 
 ## Bias and dividers
 - Replica swing 9 % low / the PMOS driving vbn was too small and the amplifier's
