@@ -1,0 +1,203 @@
+Design review table
+===================
+
+Each finding of the design review, the cases read from the plan (C1 to C3) and
+the findings made while building (B1 and on), with the case that fails, its
+severity, the fix, the test or run that answers it and its result. Schematic
+figures are transistor runs of ``circuits/`` at the corner named; model figures
+come from the behavioural or real-number models. A part not built yet is named
+as the part that will answer, and stands in ``signoff/pending``.
+
+Severity: *high* breaks a binding row or the loop, *medium* costs margin or CI
+time, *low* costs clarity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 20 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - R1
+     - prop driven from the falling-edge retime flop is half a cycle late, so
+       tracking settles in ++-- (period 4), 1.12 ps p-p at 31.25 MHz, -44.9 dBc
+     - high
+     - prop comes from the detector's SR latch (``circuits/bbpd.sp``); the
+       retime flop feeds only the logic
+     - loop bench prints ``limit_cycle_period`` and ``tie_pp_ps``;
+       ``tests/test_measure.py`` reads the 1.12 ps triangle
+     - pytest: -44.87 dBc against -44.88 closed form. Loop at tt, CI run of
+       bf92d12 (schematic): no limit cycle of period 1 to 16, TIE 1.395 ps p-p
+       in the hold, a pattern of about six cycles (R12)
+   * - R2
+     - a model that only computes fb edges aliases the spur and reads DJ at half
+     - high
+     - the real-number DCO logs every frequency change; TIE from the
+       breakpoints, spur from 16 samples a cycle
+     - model tests with period-2 and period-4 prop patterns; blocks bench
+       ``dj_pp_ps``, ``ref_spur_dbc``
+     - pending (``model_rnm``)
+   * - R3
+     - band overlap did not close, 0.25 band at slow before DNL
+     - high
+     - range 3.65 to 4.35 GHz, fine range at least 1.6 band steps, top bits
+       from unit cells
+     - blocks bench: overlap of every adjacent pair, carry pairs measured
+     - schematic: 0.742 band at tt, 0.313 at slow, 1.37 at fast (row 0.25);
+       carry DNL within 0.013 LSB
+   * - R4
+     - the band walk could ping-pong, and the DCO jumped a band at each walk
+     - high
+     - saturation judged on the integral alone, held 16 cycles; the walk shifts
+       the integral by the band step; one walk back at most
+     - ``tb/dlf_tb.sv`` (saturation); logic bench cases at a band's edges and
+       across a gap
+     - dlf part: unit bench passes; walk cases pending (``logic_fcal``)
+   * - R5
+     - the counter check sampled the Gray count on the edge it counts, so a
+       locked window could read 511 or 513
+     - high
+     - lockdet samples its fb count on the falling ref edge
+     - logic bench: fb swept +-1 ns about ref in lock, one cycle slip
+     - pending (``logic_lockdet``)
+   * - R6
+     - the fb domain was timed at 8 ns but runs to 145 MHz
+     - medium
+     - fb is its own 6.5 ns clock, Gray bits under set_max_delay
+     - flow's SDC and slack rows; logic bench at the top frequency
+     - pending (``flow``, ``logic_fcal``)
+   * - R7
+     - a constant-gm tail moves CML swing x1.4 at slow and x0.76 at fast
+     - high
+     - replica-biased CML tails; constant-gm current for the DCO only
+     - blocks bench: each CML stage's swing, first divider's highest frequency
+     - schematic DC swing of divider 1 / 2: 341 / 360 mV at tt, 320 / 348 at
+       slow, 360 / 376 at fast; first divider divides to 6.5 / 5.0 / 8.0 GHz
+       (4.6 needed). At speed the first stage swings 186 mV at 4.6 GHz, slow
+   * - R8
+     - the duty sensor's decision was read on the edge that makes it
+     - high
+     - SR latch and falling-edge retime flop in ``dccsense``
+     - ``benches/dcc.sp`` checks the decision's sign in both chop states
+     - schematic, tt: decision (chop 0, chop 1) = (1, 0) at trim +4 and
+       (0, 1) at trim -4
+   * - R9
+     - a chopped comparator stepping up and down keeps its whole offset
+     - high
+     - flip code in each chop state, trim at their mean
+     - dcc bench with five mismatch samples prints both flip codes and the
+       residual duty
+     - pending (``dcc_trim_loop``)
+   * - R10
+     - the power row missed the logic, which draws no current in d_cosim
+     - medium
+     - the loop bench adds OpenSTA's power of the synthesised logic with the
+       run's own activity
+     - loop bench: ``power_analog_mw``, ``power_logic_mw``, ``power_mw``
+     - CI run of bf92d12, tt, schematic: 12.656 + 0.834 = 13.489 mW (row 50);
+       the logic is the loop filter alone
+   * - R11
+     - bench times did not close, and the CI aim contradicted the
+       specification
+     - medium
+     - DCC poles near 30 MHz; the loop starts 4 LSB and 50 ps off; overlap from
+       bit weights and carry steps; each bench's time measured
+     - each bench prints its ms per step; CI prints ``ci_seconds``
+     - CI of bf92d12: 5828 s on one machine (the loop deck at 30 ms a step,
+       169,000 steps), 3563 s on another; the loop is cut to at most 90,000
+       steps a corner (``README.md``, bench times)
+   * - R12
+     - the prop step is smaller than one fine LSB, so some targets are held by
+       no fixed code and the integral's toggling sets the spur (-38 dBc at
+       fast for a target inside the gap)
+     - high
+     - half and quarter varactor units driven by the integral's top two
+       fractional bits, so the integral's smallest step is at most a third of
+       prop
+     - blocks bench: quarter step against prop at every corner; model sweep of
+       the target over one LSB in 40 steps; loop bench: longest run of equal
+       decisions in the hold
+     - pending (``model_rnm``). CI run of bf92d12 at tt held the code between
+       32 and 33 with no period of 1 to 16
+   * - R13
+     - acquisition cannot remove the up to 4 ns that the search leaves
+     - high
+     - realign fb to ref (divider reset released from a ref edge) before each
+       acquisition; the counter counts f/16
+     - logic bench at the slow set: start phase over a period, codes 8 to 56
+     - pending (``logic_seq``)
+   * - R14
+     - a reference that no band reaches hangs the sequencer
+     - high
+     - direction and reachability from the counter, which keeps running; a
+       watchdog raises FAIL
+     - logic bench: targets 20, 60, 300 MHz beyond each end, 5 to 15 MHz past
+       a rail
+     - pending (``logic_seq``)
+   * - R15
+     - the centring walk cannot centre at slow, and its reversal gives FAIL
+     - high
+     - centre only when min(c, 64 - c) grows; not counted toward the walk-back
+       limit
+     - logic bench at the slow set: settled codes 8, 12, 15, 49, 56
+     - pending (``logic_seq``)
+   * - R16
+     - the dcc bench does not fit in CI
+     - medium
+     - one decision a trial, 50 ns after a change; binary search in one chop
+       state, +-16 codes in the other
+     - one dcc run at tt with its ms per step and wall time
+     - pending (``dcc_trim_loop``)
+   * - C1
+     - the lock flag can rise with hundreds of ps left and the cold-lock row
+       accepts it
+     - high
+     - lock needs a steady code, an fb count of exactly 256 and no run of over
+       16 equal decisions in one window; the cold-lock run checks the phase
+       after the flag
+     - logic bench: tracking entered 500 ps off, a slipping detector; blocks
+       bench's cold lock
+     - pending (``case_c1_false_lock``)
+   * - C2
+     - the trim code is sign-magnitude in the cell and may be read as two's
+       complement by the logic: -1 becomes -63 steps
+     - high
+     - ``dcc_trim[6:0] = {tsgn, t5..t0}``, tsgn = 1 lowers the duty, as
+       ``circuits/dcc.sp`` states
+     - logic bench with a negative trim; RTL trim search against the
+       transistor DCC and sensor
+     - encoding stated on the circuit side; ``benches/dcc.sp`` at tt: trim -63
+       gives 38.2 % duty. Logic side pending (``case_c2_trim_encoding``)
+   * - C3
+     - drift after lock saturates the integral; fcal walks while lockdet drops
+       lock, and re-warming ends in a false FAIL
+     - high
+     - saturation after lock drops lock, returns to acquisition, walks and
+       relocks; the walk count clears at each lock
+     - logic bench: drift of two band steps up and back; a search landing at
+       the range's edge
+     - pending (``case_c3_drift_walk``)
+   * - B1
+     - the period-2 triangle is half the architecture's K: the mean frequency
+       sits between prop off and on
+     - low
+     - ``doc/loop-design.md`` gives the triangle as (prop step / f0) x T / 2
+       peak-to-peak
+     - ``tests/test_measure.py`` checks the closed form
+     - closed form -50.3 dBc for a 0.6 ps triangle at 62.5 MHz
+   * - B2
+     - one d_cosim vector over 32 bits hangs the Icarus shim
+     - medium
+     - one input vector, output ports of at most 32 bits, read in declaration
+       order
+     - ``benches/dlf_cosim_test.sp``
+     - passes on the RTL and on the netlist
+   * - B3
+     - the RF varactor card makes the whole loop five times slower
+     - medium
+     - quasi-static varactors of the same capacitance swing
+     - the loop deck's equations and time points (``doc/failures.md``)
+     - 2705 equations against 7914; 1229 time points against 4518 for 6 ns
