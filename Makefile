@@ -24,12 +24,11 @@ $(VENV)/stamp: requirements.txt
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
 	touch $@
 
-# ---- logic: loop filter for d_cosim (Icarus), its synthesis
-rtl: build/rtl/dlf_cosim.vvp
+# ---- logic: unit benches, lint, synthesis, the d_cosim objects (rtl/build.sh)
+rtl: build/rtl/ctrl_cosim.vvp
 
-# unit bench on RTL and netlist, synthesis, the d_cosim objects, the replay
-# bench for the logic's power (rtl/build.sh says each step)
-build/rtl/dlf_cosim.vvp: rtl/dlf.sv rtl/dlf_cosim.sv rtl/syn.tcl rtl/build.sh tb/dlf_tb.sv tb/dlf_replay.sv
+build/rtl/ctrl_cosim.vvp: $(wildcard rtl/*.sv rtl/*.tcl) rtl/build.sh tb/dlf_tb.sv tb/dlf_replay.sv \
+		tb/ctrl_unit_tb.sv tb/reset_tb.sv tb/reset.sh
 	bash rtl/build.sh
 
 # ---- behavioural DCO (Verilog-A, compiled by OpenVAF)

@@ -15,6 +15,7 @@
 *   f0..f63          fine thermometer, f_i = 1 for i < code (to dco_fine)
 *   c0..c6           code, binary (c0 LSB)
 *   sat              integral at a rail for 16 consecutive cycles
+*   fh fq            the integral's half and quarter LSB (to dco_fine's fractional units)
 *   vdd vss          supply pins of the logic; the bridges refer to ground and
 *                    take their levels from .param vdd, so vss must be node 0
 *                    (the logic's own supply current is not modelled here: its
@@ -37,8 +38,8 @@
 * Timing, all from the kit's typical Liberty
 * libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib (1.2 V, 25 C;
 * delays at 50 %, transitions 20-80 %), at grid points of its tables:
-*   clock in  : the clock tree is one sg13g2_buf_8 driving the 93 flops of the
-*               netlist (93 x 2.77 fF CLK pin + ~50 fF wire = 0.312 pF, a table
+*   clock in  : the clock tree is one sg13g2_buf_8 driving the 94 flops of the
+*               netlist (94 x 2.77 fF CLK pin + ~50 fF wire = 0.310 pF, near the table
 *               point), input slew 96.6 ps: cell_rise 211.4 ps, cell_fall 202.7 ps,
 *               rise_transition 167.7 ps (the flops' clock slew)
 *   data in   : sg13g2_buf_1 at 96.6 ps slew into 23.4 fF: cell_rise 149.2 ps,
@@ -89,7 +90,7 @@
 + kia2 kia3 kit0 kit1 kit2 kit3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36
 + f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57
-+ f58 f59 f60 f61 f62 f63 c0 c1 c2 c3 c4 c5 c6 sat vdd vss
++ f58 f59 f60 f61 f62 f63 c0 c1 c2 c3 c4 c5 c6 sat fh fq vdd vss
 
 * clock input: buffer of the clock tree (see the header)
 aclk [clk] [d_clk] dlf_in_clk
@@ -108,7 +109,7 @@ adata [
 + rise_delay={dlf_tin_r} fall_delay={dlf_tin_f})
 
 * the logic: din[24:0] = clk rst_n early gear preset[6:0] kp_acq kp_trk ki_acq ki_trk;
-* out = fine[63:0] code[6:0] sat
+* out = fine[63:0] code[6:0] sat fh fq
 acosim [ d_clk
 + d_rst_n d_early d_gear d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_kpa2 d_kpa1 d_kpa0 d_kpt2
 + d_kpt1 d_kpt0 d_kia3 d_kia2 d_kia1 d_kia0 d_kit3 d_kit2 d_kit1 d_kit0
@@ -118,6 +119,7 @@ acosim [ d_clk
 + d_f35 d_f34 d_f33 d_f32 d_f31 d_f30 d_f29 d_f28 d_f27 d_f26 d_f25 d_f24 d_f23 d_f22
 + d_f21 d_f20 d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8
 + d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_sat
++ d_fh d_fq
 + ] dlf_cosim
 .if (dlf_gate == 1)
 .model dlf_cosim d_cosim(simulation="ivlng"
@@ -128,7 +130,7 @@ acosim [ d_clk
 .endif
 
 * outputs: flop Q edges (see the header); x shows as vdd/2. One bridge a bit:
-* 72 scalar instances cost about 25 % less time per step than one 72-wide one.
+* 74 scalar instances cost about 25 % less time per step than one 74-wide one.
 aout_f0 [d_f0] [f0] dlf_out
 aout_f1 [d_f1] [f1] dlf_out
 aout_f2 [d_f2] [f2] dlf_out
@@ -201,6 +203,8 @@ aout_c4 [d_c4] [c4] dlf_out
 aout_c5 [d_c5] [c5] dlf_out
 aout_c6 [d_c6] [c6] dlf_out
 aout_sat [d_sat] [sat] dlf_out
+aout_fh [d_fh] [fh] dlf_out
+aout_fq [d_fq] [fq] dlf_out
 .model dlf_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise={dlf_tr} t_fall={dlf_tf})
 

@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
-# Build and check the dlf logic; run from anywhere, writes into build/rtl/.
-#   rtl/build.sh            unit bench (RTL), synthesis, unit bench (netlist),
-#                           both d_cosim objects
-#   rtl/build.sh power VCD  OpenSTA power of the netlist with the activity in VCD
+# Build and check the logic; run from anywhere, writes into build/rtl/.
+#   rtl/build.sh            dlf: unit bench (RTL), synthesis, unit bench (netlist), its
+#                           d_cosim objects and replay bench; roatix_ctrl: lint, unit
+#                           bench, reset test, synthesis, its d_cosim objects
+#   rtl/build.sh power VCD  OpenSTA power of the dlf netlist with the activity in VCD
 #                           (a dlf_act.vcd written by a deck run with dlf_gate=1)
 # Each step stops the script on failure (set -e, pipefail).
-# Tools: Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, OpenSTA (sta).
+# Tools: Icarus Verilog 13, Verilator 5, Yosys with read_slang, OpenSTA (sta).
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -47,3 +48,23 @@ ivl -g2012 -s dlf_cosim -o "$OUT/dlf_cosim_gate.vvp" rtl/dlf_cosim.sv \
 ivl -g2012 -s dlf_replay -o "$OUT/dlf_replay.vvp" tb/dlf_replay.sv \
     "$OUT/dlf_syn.v" "$CELLS/sg13g2_stdcell.v" "$CELLS/sg13g2_udp.v"
 echo "built $OUT/dlf_cosim.vvp $OUT/dlf_cosim_gate.vvp $OUT/dlf_replay.vvp"
+
+# 6. roatix_ctrl: lint, unit bench of fcal, lockdet and dcc_trim, reset test
+CTRL=()
+for m in gray_counter dlf fcal lockdet seq dcc_trim regs roatix_ctrl; do CTRL+=("rtl/$m.sv"); done
+verilator --lint-only -Wall --top-module roatix_ctrl "${CTRL[@]}"
+echo "roatix_ctrl lint: clean"
+iverilog -g2012 -s ctrl_unit_tb -o "$OUT/ctrl_unit_tb.vvp" tb/ctrl_unit_tb.sv \
+    rtl/gray_counter.sv rtl/fcal.sv rtl/lockdet.sv rtl/dcc_trim.sv
+vvp -n "$OUT/ctrl_unit_tb.vvp" > "$OUT/ctrl_unit_tb.log"
+grep -E "^ctrl_unit: [0-9]+ passed, 0 failed$" "$OUT/ctrl_unit_tb.log"
+SIGNOFF_DIR=$OUT/reset bash tb/reset.sh | grep -E "^unknown_outputs = 0$"
+
+# 7. synthesis of roatix_ctrl, typical Liberty
+TMPDIR=/tmp yosys -q -l "$OUT/syn_ctrl.log" -c rtl/syn_ctrl.tcl
+
+# 8. its d_cosim objects: RTL, and the netlist (activity dump with +vcd)
+iverilog -g2012 -s ctrl_cosim -o "$OUT/ctrl_cosim.vvp" rtl/ctrl_cosim.sv "${CTRL[@]}"
+ivl -g2012 -s ctrl_cosim -o "$OUT/ctrl_cosim_gate.vvp" rtl/ctrl_cosim.sv \
+    "$OUT/roatix_ctrl_syn.v" "$CELLS/sg13g2_stdcell.v" "$CELLS/sg13g2_udp.v"
+echo "built $OUT/ctrl_cosim.vvp $OUT/ctrl_cosim_gate.vvp"

@@ -1,78 +1,57 @@
-// dlf: proportional-integral loop filter of the Roatix bang-bang PLL.
+// Proportional-integral loop filter of the Roatix bang-bang PLL, clocked by the
+// 125 MHz reference. Each cycle the integral (6.10 fixed point) moves by
+// 2^-ki LSB towards the decision and saturates at 0 and 64.0; the DCO sees it
+// rounded to a quarter LSB, the integer part on the thermometer (plus, in
+// acquisition, a proportional term of kp LSB) and the two fractional bits on
+// the half and quarter varactor units. The saturation flag is judged on the
+// integral alone and rises after 16 cycles at a rail.
 //
-// One clock domain: clk is the 125 MHz reference (8 ns), every flop on its
-// rising edge. Reset is SYNCHRONOUS: while rst_n is low at a rising edge the
-// integral loads preset << 10, the outputs show the preset code and the
-// saturation counter clears. The same mechanism lets a controller reload the
-// integral (for example after a band change) by holding rst_n low for one
-// cycle with a new preset. Until the first rising edge with rst_n low the
-// flops hold no defined value: the caller starts with rst_n low.
-//
-// Sign convention: early = 1 means fb was early, the DCO runs fast; adding
-// fine code adds varactor capacitance and lowers the frequency, so the error
-// D is +1 when early = 1 and -1 when early = 0. early comes from a flop on the
-// falling reference edge, so it is stable at the rising edge sampled here.
-//
-// Integral: unsigned 6.10 fixed point in 17 bits (the 17th bit holds code 64:
-// 64 << 10 = 65536), registered with an offset of half an LSB (acc, below). Each cycle it moves by D * (1024 >> ki) in units of
-// 1/1024 LSB (ki 0 gives 1 LSB a cycle, ki 10 gives 1/1024 LSB, ki >= 11
-// freezes the integral), and saturates at 0 and at 64.0.
-// Code: round half up, code = (integral + 512) >> 10, so the residual of the
-// integral path is at most half an LSB.
-// Total: code_total = clamp(code + P * D, 0, 64), P = kp_acq when gear = 0
-// (acquisition), kp_trk when gear = 1 (tracking); P is meant to be 0..4.
-// The total uses the integral after this cycle's update, so a decision
-// reaches the fine code one clock-to-output after the edge that samples it.
-//
-// Outputs, all registered on the rising edge:
-//   fine[63:0]  thermometer of code_total, fine[i] = 1 for i < code_total
-//   code[6:0]   code_total itself (for benches and the lock detector)
-//   sat         1 from the 16th consecutive rising edge at which the
-//               integral register (alone, not the total) takes a rail value,
-//               0 or 64.0; stays 1 while it remains there, clears at the first
-//               edge that leaves the rail and on reset.
-// Which rail: code is >= 60 at the top rail and <= 4 at the bottom one
-// (P <= 4), so code[6:5] tells them apart.
+// early = 1 means fb was early and the DCO runs fast; more fine code adds
+// capacitance, so early raises the integral. early comes from the detector's
+// falling-edge flop and is stable half a cycle before the edge that samples it.
+// Reset is synchronous: while rst_n is low at a rising edge the integral loads
+// preset, which also lets a controller reload it for one cycle (a band walk).
 
 module dlf (
     input  logic        clk,
-    input  logic        rst_n,     // synchronous, active low
-    input  logic        early,     // 1: fb early, DCO fast, raise the code
-    input  logic        gear,      // 0: acquisition, 1: tracking
-    input  logic [6:0]  preset,    // code 0..64 loaded on reset (above 64 reads 64)
-    input  logic [2:0]  kp_acq,    // proportional step in LSB, acquisition
-    input  logic [2:0]  kp_trk,    // proportional step in LSB, tracking (normally 0)
-    input  logic [3:0]  ki_acq,    // integral step 2^-ki LSB a cycle, acquisition
-    input  logic [3:0]  ki_trk,    // integral step 2^-ki LSB a cycle, tracking
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic        gear,      // 0 acquisition, 1 tracking
+    input  logic [6:0]  preset,    // above 64 reads 64
+    input  logic [2:0]  kp_acq,
+    input  logic [2:0]  kp_trk,
+    input  logic [3:0]  ki_acq,    // step 2^-ki LSB, 11 and above freeze the integral
+    input  logic [3:0]  ki_trk,
     output logic [63:0] fine,
-    output logic [6:0]  code,
+    output logic [6:0]  code,      // integer part of the total, 0..64
+    output logic [1:0]  frac,      // {fh, fq}: half and quarter LSB of the integral
+    output logic [8:0]  level,     // the integral rounded to a quarter LSB, 0..256
     output logic        sat
 );
 
-    localparam int FRAC = 10;                   // fraction bits of the integral
-    localparam int IW   = 17;                   // 6 integer + 10 fraction + headroom for 64
-    localparam logic [IW-1:0] TOP = IW'(64) << FRAC;  // 64.0
+    localparam int FRAC = 10;
+    localparam int IW   = 17;
+    localparam logic [IW-1:0] TOP = IW'(64) << FRAC;
     localparam int CODE_MAX = 64;
     localparam int SAT_CYCLES = 16;
 
-    // The register holds the integral plus half an LSB (acc = integral + 512),
-    // so the rounded code is its top bits with no adder: code = acc >> 10.
-    localparam logic [IW-1:0] HALF = IW'(1) << (FRAC - 1);
-    localparam logic [IW-1:0] ACC_LO = HALF;             // integral 0
-    localparam logic [IW-1:0] ACC_HI = TOP + HALF;       // integral 64.0
-    logic [IW-1:0] acc;                         // registered integral + 0.5 LSB
-    logic [4:0]    rail_cnt;                    // consecutive cycles at a rail, saturates at 16
+    // The register holds the integral plus an eighth of an LSB, so its top
+    // nine bits are the integral rounded half up to a quarter LSB (residual at
+    // most 1/8 LSB) and no adder sits in front of the outputs.
+    localparam logic [IW-1:0] EIGHTH = IW'(1) << (FRAC - 3);
+    localparam logic [IW-1:0] ACC_LO = EIGHTH;
+    localparam logic [IW-1:0] ACC_HI = TOP + EIGHTH;
+    logic [IW-1:0] acc;
+    logic [4:0]    rail_cnt;
 
-    // Both outcomes of this cycle's decision are computed from the registered
-    // state and the gains alone; early only selects between them in front of
-    // the flops. early leaves the detector's falling-edge flop half a cycle
-    // (4 ns) before the edge that samples it, so its cone must stay shallow
-    // (after synthesis about 1 ns at typical, most of it the fanout of ~100).
+    // Both outcomes of the decision are computed from the registered state;
+    // early only selects between them in front of the flops, because it
+    // arrives half a cycle before the edge and its cone must stay shallow.
 
-    // ---- gains of the current gear -------------------------------------------
+    // gains of the current gear
     logic [3:0]    ki;
     logic [2:0]    kp;
-    logic [10:0]   step;                        // 1024 >> ki, 0..1024
+    logic [10:0]   step;
     logic [6:0]    preset_c;
 
     assign ki       = gear ? ki_trk : ki_acq;
@@ -80,57 +59,63 @@ module dlf (
     assign step     = 11'd1024 >> ki;
     assign preset_c = (preset > 7'd64) ? 7'd64 : preset;
 
-    // ---- next integral, both directions --------------------------------------
-    logic [IW:0]   sum_up;                      // one bit more for the carry past the top
+    // next integral, both directions
+    logic [IW:0]   sum_up;
     logic [IW-1:0] acc_up, acc_dn;
 
     assign sum_up = {1'b0, acc} + (IW + 1)'(step);
-    assign acc_up = (sum_up > {1'b0, ACC_HI}) ? ACC_HI : sum_up[IW-1:0];   // saturate at 64.0
-    assign acc_dn = (acc < ACC_LO + IW'(step)) ? ACC_LO : acc - IW'(step);  // saturate at 0
+    assign acc_up = (sum_up > {1'b0, ACC_HI}) ? ACC_HI : sum_up[IW-1:0];
+    assign acc_dn = (acc < ACC_LO + IW'(step)) ? ACC_LO : acc - IW'(step);
 
-    // ---- code: round half up (the register's offset), then the P term -------
+    // integer code plus the P term, clamped
     /* verilator lint_off UNUSEDSIGNAL */
-    logic [IW-1:0] integ;                       // the integral itself, for benches only
+    logic [IW-1:0] integ;                       // the integral itself, for benches
     /* verilator lint_on UNUSEDSIGNAL */
-    logic [6:0]    code_up, code_dn;            // 0..64
-    logic [7:0]    sum_p;                       // code_up + kp, 0..71
-    logic [6:0]    total_up, total_dn;          // clamp(code + kp, ., 64), clamp(code - kp, 0, .)
+    logic [6:0]    code_up, code_dn;
+    logic [7:0]    sum_p;
+    logic [6:0]    total_up, total_dn;
 
-    assign integ    = acc - HALF;
+    assign integ    = acc - EIGHTH;
+    assign level    = acc[IW-1:FRAC-2];
     assign code_up  = acc_up[IW-1:FRAC];
     assign code_dn  = acc_dn[IW-1:FRAC];
     assign sum_p    = {1'b0, code_up} + {5'd0, kp};
     assign total_up = (sum_p > 8'(CODE_MAX)) ? 7'(CODE_MAX) : sum_p[6:0];
     assign total_dn = (code_dn < {4'd0, kp}) ? 7'd0 : code_dn - {4'd0, kp};
 
-    // ---- thermometers --------------------------------------------------------
-    logic [63:0] therm_up, therm_dn, therm_preset;
+    // thermometers: the integral's code decoded, then shifted by the P term,
+    // which fills ones from below going up and drops bits past either end,
+    // the clamp to 0..64 included; no adder sits in front of the fine bits
+    logic [63:0] therm_code_up, therm_code_dn, therm_up, therm_dn, therm_preset;
     always_comb begin
         for (int i = 0; i < 64; i++) begin
-            therm_up[i]     = (7'(i) < total_up);
-            therm_dn[i]     = (7'(i) < total_dn);
-            therm_preset[i] = (7'(i) < preset_c);
+            therm_code_up[i] = (7'(i) < code_up);
+            therm_code_dn[i] = (7'(i) < code_dn);
+            therm_preset[i]  = (7'(i) < preset_c);
         end
     end
+    assign therm_up = (therm_code_up << kp) | ~({64{1'b1}} << kp);
+    assign therm_dn = therm_code_dn >> kp;
 
-    // ---- rails, judged on the integral alone ---------------------------------
+    // rails, on the integral alone
     logic rail_up, rail_dn, at_rail_next;
     assign rail_up      = (acc_up == ACC_LO) || (acc_up == ACC_HI);
     assign rail_dn      = (acc_dn == ACC_LO) || (acc_dn == ACC_HI);
     assign at_rail_next = early ? rail_up : rail_dn;
 
-    // ---- registers -----------------------------------------------------------
     always_ff @(posedge clk) begin
         if (!rst_n) begin
-            acc      <= {preset_c, 1'b1, {(FRAC - 1){1'b0}}};   // preset + 0.5
+            acc      <= {preset_c, 3'b001, {(FRAC - 3){1'b0}}};
             fine     <= therm_preset;
             code     <= preset_c;
+            frac     <= 2'b00;
             rail_cnt <= '0;
             sat      <= 1'b0;
         end else begin
             acc   <= early ? acc_up : acc_dn;
             fine  <= early ? therm_up : therm_dn;
             code  <= early ? total_up : total_dn;
+            frac  <= early ? acc_up[FRAC-1:FRAC-2] : acc_dn[FRAC-1:FRAC-2];
             if (!at_rail_next) begin
                 rail_cnt <= '0;
                 sat      <= 1'b0;

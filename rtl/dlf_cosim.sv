@@ -6,7 +6,8 @@
 // being its most significant bit, and it handles at most 32 bits a port
 // (it keeps each port in one 32-bit VPI vector word). So the inputs are one
 // 25-bit vector and the outputs three vectors that read, concatenated in
-// declaration order, as one 72-bit MSB-first stream {fine[63:0], code, sat}.
+// declaration order, as one 74-bit MSB-first stream {fine[63:0], code, sat,
+// frac}.
 //
 // Input din[24:0], d_cosim input node order = din[24] first:
 //   din[24]     clk       reference clock, rising edge active
@@ -21,8 +22,9 @@
 // Outputs, d_cosim output node order = fine[63] first:
 //   fine_hi[31:0] = fine[63:32]
 //   fine_lo[31:0] = fine[31:0]
-//   stat[7:1]     = code[6:0]
-//   stat[0]       = sat
+//   stat[9:3]     = code[6:0]
+//   stat[2]       = sat
+//   stat[1:0]     = frac[1:0] = {fh, fq}
 //
 // The outputs are undefined (x, the dac_bridge's out_undef) until the first
 // rising clk with rst_n low; the shim drives every input 0 at time 0.
@@ -44,11 +46,12 @@ module dlf_cosim (
     input  logic [24:0] din,
     output logic [31:0] fine_hi,
     output logic [31:0] fine_lo,
-    output logic [7:0]  stat
+    output logic [9:0]  stat
 );
 
     logic [63:0] fine;
     logic [6:0]  code;
+    logic [1:0]  frac;
     logic        sat;
 
     dlf u_dlf (
@@ -63,12 +66,14 @@ module dlf_cosim (
         .ki_trk (din[3:0]),
         .fine   (fine),
         .code   (code),
+        .frac   (frac),
+        .level  (),
         .sat    (sat)
     );
 
     assign fine_hi = fine[63:32];
     assign fine_lo = fine[31:0];
-    assign stat    = {code, sat};
+    assign stat    = {code, sat, frac};
 
     // depth 2: in the netlist, the ports of every cell instance
     // (u_dlf._0566_.X ...), which are the pins OpenSTA's read_vcd annotates

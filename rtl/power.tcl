@@ -10,7 +10,7 @@
 # the script fails when fewer than 95 % of the cell pins are annotated.
 # Around the netlist, the same conditions as the bridges of benches/dlf_cosim.sp:
 #   clock tree: one sg13g2_buf_8 (clkbuf) inserted here between the port clk
-#     and the 93 flop clocks, plus 50 fF of wire on that net
+#     and the 94 flop clocks, plus 50 fF of wire on that net
 #   inputs: 96.6 ps transitions; outputs: 23.4 fF each (wire to dco_fine)
 # Prints power_logic_mw (total, clock buffer included), its parts, and the
 # annotation count. Optional: DLF_NETLIST (default build/rtl/dlf_syn.v).

@@ -21,12 +21,13 @@ module dlf_replay;
     logic [3:0]  ki_acq, ki_trk;
     logic [63:0] fine;
     logic [6:0]  code;
+    logic [1:0]  frac;
     logic        sat;
 
     dlf u_dlf (.clk(clk), .rst_n(rst_n), .early(early), .gear(gear),
                .preset(preset), .kp_acq(kp_acq), .kp_trk(kp_trk),
                .ki_acq(ki_acq), .ki_trk(ki_trk), .fine(fine), .code(code),
-               .sat(sat));
+               .frac(frac), .level(), .sat(sat));
 
     always #4000 clk = ~clk;
 

@@ -1,9 +1,10 @@
 // dlf_tb: self-checking unit bench of rtl/dlf.sv (Icarus Verilog 13, -g2012).
 //
 // Known-answer cases: preset load, integral step for every ki in both gears,
-// round half up at .5, saturation at both rails with the 16-cycle sat flag,
-// sat judged on the integral alone, thermometer encoding of every code 0..64,
-// sign and clamp of the proportional term in both gears; then a seeded
+// rounding to the nearest quarter LSB (code and frac), saturation at both
+// rails with the 16-cycle sat flag, sat judged on the integral alone,
+// thermometer encoding of every code 0..64, sign and clamp of the
+// proportional term in both gears (frac untouched by it); then a seeded
 // random run against an independent reference model, cycle by cycle.
 // Inputs change on the falling clock edge (as early does, from the detector's
 // falling-edge flop); outputs are checked just before the next rising edge.
@@ -29,11 +30,13 @@ module dlf_tb;
     logic [3:0]  ki_acq = 4'd15, ki_trk = 4'd15;
     logic [63:0] fine;
     logic [6:0]  code;
+    logic [1:0]  frac;
+    logic [8:0]  level;
     logic        sat;
 
     dlf dut (.*);
 
-    // The integral: rtl/dlf.sv's integ (its register acc holds integral + 512),
+    // The integral: rtl/dlf.sv's integ (its register acc holds integral + 128),
     // or in the synthesised netlist (compiled with -DDLF_GATE) the flop
     // outputs that Yosys names after acc. The gate run checks the same answers.
 `ifdef DLF_GATE
@@ -42,7 +45,7 @@ module dlf_tb;
                          dut.\acc[8] , dut.\acc[7] , dut.\acc[6] , dut.\acc[5] ,
                          dut.\acc[4] , dut.\acc[3] , dut.\acc[2] , dut.\acc[1] ,
                          dut.\acc[0] };
-    wire [16:0] integ_w = acc_w - 17'd512;
+    wire [16:0] integ_w = acc_w - 17'd128;
 `else
     wire [16:0] integ_w = dut.integ;
 `endif
@@ -84,14 +87,15 @@ module dlf_tb;
         rst_n  = 1'b1;
     endtask
 
-    task automatic check_out(input string what, input int c);
+    task automatic check_out(input string what, input int c, input int f = 0);
         check({what, " code"}, code, c);
         check({what, " fine"}, fine, therm(c));
+        check({what, " frac"}, frac, f);
     endtask
 
     // -------------------------------------------------------------------------
     // reference model for the random run (integer arithmetic, 1/1024 LSB units)
-    int  m_integ, m_code, m_cnt;
+    int  m_integ, m_code, m_frac, m_cnt;
     bit  m_sat;
     task automatic model_step(input bit r_n, input bit e, input bit g, input int p,
                               input int kpa, input int kpt, input int kia, input int kit);
@@ -99,6 +103,7 @@ module dlf_tb;
         if (!r_n) begin
             m_integ = (p > 64 ? 64 : p) * 1024;
             m_code  = (p > 64 ? 64 : p);
+            m_frac  = 0;
             m_cnt   = 0;
             m_sat   = 0;
             return;
@@ -108,7 +113,10 @@ module dlf_tb;
         m_integ = e ? m_integ + st : m_integ - st;
         if (m_integ > 65536) m_integ = 65536;
         if (m_integ < 0)     m_integ = 0;
-        c = (m_integ + 512) / 1024;
+        // nearest quarter LSB, half up: q = floor(4 integral + 1/2)
+        c = (m_integ + 128) / 256;
+        m_frac = c % 4;
+        c = c / 4;
         c = e ? c + kp : c - kp;
         m_code = c > 64 ? 64 : (c < 0 ? 0 : c);
         if (m_integ == 0 || m_integ == 65536) begin
@@ -154,30 +162,49 @@ module dlf_tb;
             check($sformatf("trk ki=%0d down integral", k), integ_w, 32 * 1024 - step);
         end
 
-        // ---- round half up: cycles to the first code change -------------------
-        // ki=3: 1/8 LSB a cycle. Up from 32.0: 32.375 reads 32, 32.5 reads 33.
-        gear = 1'b0; kp_acq = 3'd0; ki_acq = 4'd3;
-        load(32); early = 1'b1;
-        cycle(3); check_out("ki3 up 3 cycles (32.375)", 32);
-        cycle(1); check_out("ki3 up 4 cycles (32.5)", 33);
-        // Down from 32.0: 31.5 reads 32 (half up), 31.375 reads 31.
-        load(32); early = 1'b0;
-        cycle(4); check_out("ki3 down 4 cycles (31.5)", 32);
-        cycle(1); check_out("ki3 down 5 cycles (31.375)", 31);
-        // ki=1: half an LSB a cycle: 10 -> 10.5 reads 11; 10 -> 9.5 reads 10.
+        // ---- rounding to the nearest quarter LSB, half up ----------------------
+        // ki=3: 1/8 LSB a cycle. Up from 32.0, the integral after n cycles is
+        // 32 + n/8 and the DCO sees floor(4 integral + 1/2) / 4: 32.125 reads
+        // 32.25, 32.375 reads 32.5, 32.875 reads 33.0.
+        begin
+            static int up_code[9] = '{32, 32, 32, 32, 32, 32, 32, 33, 33};
+            static int up_frac[9] = '{0, 1, 1, 2, 2, 3, 3, 0, 0};
+            static int dn_code[9] = '{32, 32, 31, 31, 31, 31, 31, 31, 31};
+            static int dn_frac[9] = '{0, 0, 3, 3, 2, 2, 1, 1, 0};
+            gear = 1'b0; kp_acq = 3'd0; ki_acq = 4'd3;
+            load(32); early = 1'b1;
+            for (int n = 1; n <= 8; n++) begin
+                cycle();
+                check_out($sformatf("ki3 up %0d cycles", n), up_code[n], up_frac[n]);
+            end
+            // down from 32.0: 31.875 reads 32.0, 31.75 and 31.625 read 31.75
+            load(32); early = 1'b0;
+            for (int n = 1; n <= 8; n++) begin
+                cycle();
+                check_out($sformatf("ki3 down %0d cycles", n), dn_code[n], dn_frac[n]);
+            end
+        end
+        // ki=1: half an LSB a cycle: 10 -> 10.5 reads 10 + fh; 10 -> 9.5 reads 9 + fh.
         ki_acq = 4'd1;
-        load(10); early = 1'b1; cycle(); check_out("ki1 10.5", 11);
-        load(10); early = 1'b0; cycle(); check_out("ki1 9.5", 10);
-        // ki=6: 1/64 LSB a cycle: 31 cycles 32.484 reads 32, 32 cycles 32.5 reads 33.
+        load(10); early = 1'b1; cycle(); check_out("ki1 10.5", 10, 2);
+        load(10); early = 1'b0; cycle(); check_out("ki1 9.5", 9, 2);
+        // ki=2: a quarter a cycle, each step shows on fq
+        ki_acq = 4'd2;
+        load(10); early = 1'b1;
+        cycle(); check_out("ki2 10.25", 10, 1);
+        cycle(); check_out("ki2 10.5", 10, 2);
+        cycle(); check_out("ki2 10.75", 10, 3);
+        cycle(); check_out("ki2 11.0", 11, 0);
+        // ki=6: 1/64 LSB a cycle: 7 cycles 32.109 reads 32.0, 8 cycles 32.125 reads 32.25.
         ki_acq = 4'd6;
         load(32); early = 1'b1;
-        cycle(31); check_out("ki6 up 31 cycles", 32);
-        cycle(1);  check_out("ki6 up 32 cycles", 33);
-        // ki=10: 1/1024 LSB a cycle: 512 cycles to 32.5.
+        cycle(7); check_out("ki6 up 7 cycles", 32, 0);
+        cycle(1); check_out("ki6 up 8 cycles", 32, 1);
+        // ki=10: 1/1024 LSB a cycle: 128 cycles to 32.125.
         ki_acq = 4'd10;
         load(32); early = 1'b1;
-        cycle(511); check_out("ki10 up 511 cycles", 32);
-        cycle(1);   check_out("ki10 up 512 cycles", 33);
+        cycle(127); check_out("ki10 up 127 cycles", 32, 0);
+        cycle(1);   check_out("ki10 up 128 cycles", 32, 1);
         // ki=11..15: frozen.
         ki_acq = 4'd11;
         load(32); early = 1'b1;
@@ -219,6 +246,7 @@ module dlf_tb;
         ki_acq = 4'd1;
         load(1); early = 1'b0;
         cycle(); check("ki1 1.0 -> 0.5", integ_w, 512);
+        check_out("ki1 0.5", 0, 2);
         cycle(); check("ki1 0.5 -> 0", integ_w, 0);
         cycle(); check("ki1 stays 0", integ_w, 0);
         // the top with a big step from 64.0 stays at 64.0
@@ -265,6 +293,13 @@ module dlf_tb;
         load(62); early = 1'b1; cycle(); check_out("clamp at 64", 64);
         load(64); early = 1'b1; cycle(); check_out("64 + 4", 64);
         load(0);  early = 1'b0; cycle(); check_out("0 - 4", 0);
+        // frac is the integral's, whatever the P term and its clamp do
+        ki_acq = 4'd1; kp_acq = 3'd3;
+        load(20); early = 1'b1; cycle(); check_out("acq kp3 integral 20.5", 23, 2);
+        early = 1'b0; cycle(); check_out("acq kp3 integral 20.0", 17, 0);
+        ki_acq = 4'd2; kp_acq = 3'd4;
+        load(63); early = 1'b1; cycle(3); check_out("clamp at 64, integral 63.75", 64, 3);
+        load(1); early = 1'b0; cycle(3); check_out("clamp at 0, integral 0.25", 0, 1);
 
         // ---- seeded random run against the model ----------------------------
         begin
@@ -297,6 +332,8 @@ module dlf_tb;
                 cycle();
                 check("random code", code, m_code);
                 check("random fine", fine, therm(m_code));
+                check("random frac", frac, m_frac);
+                check("random level", level, (m_integ + 128) / 256);
                 check("random sat", sat, m_sat);
                 check("random integral", integ_w, m_integ);
             end

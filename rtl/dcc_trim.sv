@@ -1,0 +1,180 @@
+// Duty-cycle trim search on the signed trim s (-63..63, the duty rises with
+// s): in each chop state it finds the flip code, the highest code the sensor
+// reads as below 50 %, by a binary search with chop 0 and a step search of at
+// most 16 codes each way with chop 1. The trim is then the mean of the two
+// switch points, the lower code on a tie, so the comparator's offset cancels;
+// each trial takes one decision, read one edge after the comparator's edge
+// that lies settle cycles after the change, and the cell gets {tsgn, t5..t0}.
+
+module dcc_trim (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       go,
+    input  logic       manual,
+    input  logic [6:0] manual_trim,
+    input  logic [3:0] settle,
+    input  logic       dec,
+    output logic [6:0] trim,
+    output logic       chop,
+    output logic       busy,
+    output logic       done,
+    output logic       miss,
+    output logic [7:0] flip0,
+    output logic [7:0] flip1
+);
+
+    localparam logic [1:0] IDLE   = 2'd0;
+    localparam logic [1:0] BINARY = 2'd1;
+    localparam logic [1:0] STEP   = 2'd2;
+    localparam logic [1:0] DONE   = 2'd3;
+    localparam int SPAN = 16;
+
+    typedef struct packed {
+        logic [1:0]        phase;
+        logic signed [7:0] s;
+        logic [6:0]        u;
+        logic [2:0]        bitpos;
+        logic signed [7:0] l0;
+        logic signed [7:0] l1;
+        logic [4:0]        steps;
+        logic              up;
+        logic              heading;
+        logic              chop;
+        logic              miss;
+    } search_t;
+
+    search_t    cur, next_low, next_high, next;
+    logic [3:0] timer;
+    logic       read;
+
+    assign read = (cur.phase == BINARY || cur.phase == STEP) && (timer >= settle);
+
+    function automatic logic signed [7:0] clamp63(input logic signed [8:0] v);
+        if (v > 9'sd63)
+            return 8'sd63;
+        else if (v < -9'sd63)
+            return -8'sd63;
+        else
+            return 8'(v);
+    endfunction
+
+    function automatic logic [6:0] sign_magnitude(input logic signed [7:0] v);
+        logic [5:0] mag;
+        mag = v[7] ? 6'(-v) : 6'(v);
+        return {v[7], mag};
+    endfunction
+
+    function automatic logic [7:0] flip_code(input logic signed [7:0] v);
+        logic [6:0] mag;
+        mag = v[7] ? 7'(-v) : 7'(v);
+        return {v[7], mag};
+    endfunction
+
+    // One step of the search for a given reading: "high" is the sensor saying
+    // the duty is above 50 %. Both readings are worked out from the registers
+    // and the decision only picks one, because it arrives half a cycle late.
+    function automatic search_t advance(input search_t c, input logic high, input logic rd,
+                                        input logic start, input logic en);
+        search_t n;
+        logic [6:0] u_new, bit_next;
+        n      = c;
+        n.miss = 1'b0;
+        case (c.phase)
+            IDLE: begin
+                n.s = 8'sd0;
+                if (start) begin
+                    n.phase  = BINARY;
+                    n.u      = '0;
+                    n.bitpos = 3'd6;
+                    n.chop   = 1'b0;
+                end
+            end
+            BINARY:
+                if (rd) begin
+                    u_new = high ? c.u : (c.u | (7'd1 << c.bitpos));
+                    n.u   = u_new;
+                    if (c.bitpos == 3'd0) begin
+                        n.phase   = STEP;
+                        n.l0      = 8'(u_new) - 8'sd64;
+                        n.s       = clamp63(9'(n.l0));
+                        n.chop    = 1'b1;
+                        n.steps   = '0;
+                        n.heading = 1'b0;
+                    end else begin
+                        bit_next = 7'd1 << (c.bitpos - 3'd1);
+                        n.bitpos = c.bitpos - 3'd1;
+                        n.s      = 8'(u_new | bit_next) - 8'sd64;
+                    end
+                end
+            STEP:
+                if (rd) begin
+                    if (!c.heading) begin
+                        n.heading = 1'b1;
+                        n.up      = !high;
+                    end
+                    if (!high) begin
+                        n.l1 = c.s;
+                        if (c.heading && !c.up) begin
+                            n.phase = DONE;
+                        end else if (c.s == 8'sd63 || c.steps == 5'(SPAN)) begin
+                            n.phase = DONE;
+                            n.miss  = 1'b1;
+                        end else begin
+                            n.s     = c.s + 8'sd1;
+                            n.steps = c.steps + 5'd1;
+                        end
+                    end else begin
+                        if (c.heading && c.up) begin
+                            n.phase = DONE;
+                        end else if (c.s == -8'sd63 || c.steps == 5'(SPAN)) begin
+                            n.l1    = c.s - 8'sd1;
+                            n.phase = DONE;
+                            n.miss  = 1'b1;
+                        end else begin
+                            n.s     = c.s - 8'sd1;
+                            n.steps = c.steps + 5'd1;
+                        end
+                    end
+                    // the mean of the switch points L + 1/2, rounded down
+                    if (n.phase == DONE) begin
+                        n.s    = clamp63((9'(c.l0) + 9'(n.l1) + 9'sd1) >>> 1);
+                        n.chop = 1'b0;
+                    end
+                end
+            default:
+                if (!en)
+                    n.phase = IDLE;
+        endcase
+        return n;
+    endfunction
+
+    assign next_low  = advance(cur, 1'b0, read, enable && go, enable);
+    assign next_high = advance(cur, 1'b1, read, enable && go, enable);
+    assign next      = (dec ^ cur.chop) ? next_high : next_low;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cur   <= '0;
+            timer <= '0;
+            trim  <= '0;
+            flip0 <= '0;
+            flip1 <= '0;
+        end else begin
+            cur   <= next;
+            flip0 <= flip_code(next.l0);
+            flip1 <= flip_code(next.l1);
+            trim  <= manual ? manual_trim : sign_magnitude(next.s);
+            if (next.s != cur.s || next.chop != cur.chop || cur.phase == IDLE)
+                timer <= '0;
+            else if (timer != 4'hF)
+                timer <= timer + 4'd1;
+        end
+    end
+
+    assign chop = cur.chop;
+    assign miss = cur.miss;
+    assign busy = (cur.phase == BINARY) || (cur.phase == STEP);
+    assign done = cur.phase == DONE;
+
+endmodule

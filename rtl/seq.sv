@@ -1,0 +1,233 @@
+// Start-up and lock sequencer. After reset it enables the bias, then the DCO
+// and divider, runs the band search (or takes the preset band), realigns the
+// divider to the reference, and acquires with the filter's acquisition gains
+// until the decisions toggle, where it either makes the centring walk or
+// shifts to tracking. Lock is flagged on lockdet's first good window; a walk
+// or a wrong fb count sends the loop back through realign and acquisition, and
+// a watchdog ends in fail when no lock comes in time.
+
+module seq (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        preset_mode,
+    input  logic [6:0]  preset_code,
+    input  logic [7:0]  bias_wait,
+    input  logic [5:0]  dco_wait,
+    input  logic [9:0]  acq_min,
+    input  logic [12:0] watchdog,
+
+    input  logic        early,
+    input  logic [8:0]  level,
+
+    input  logic        search_done,
+    input  logic        walk,
+    input  logic [6:0]  walk_code,
+    input  logic        walk_fail,
+    input  logic [2:0]  walk_cause,
+    input  logic        centre_ok,
+
+    input  logic        win_end,
+    input  logic        win_good,
+    input  logic        count_bad,
+
+    output logic [3:0]  state,
+    output logic        en_bias,
+    output logic        en_dco,
+    output logic        en_div,
+    output logic        div_rst_n,
+    output logic        gear,
+    output logic        lock,
+    output logic        fail,
+    output logic [2:0]  fail_cause,
+
+    output logic        hold,
+    output logic        search_start,
+    output logic        watch,
+    output logic        sat_watch,
+    output logic        centre_req,
+    output logic        clear_walks,
+    output logic        lock_run,
+    output logic        lock_lost,
+    output logic        pull,
+    output logic        filter_load,
+    output logic [6:0]  filter_preset
+);
+
+    localparam logic [3:0] RESET   = 4'd0;
+    localparam logic [3:0] BIAS    = 4'd1;
+    localparam logic [3:0] DCO     = 4'd2;
+    localparam logic [3:0] SEARCH  = 4'd3;
+    localparam logic [3:0] REALIGN = 4'd4;
+    localparam logic [3:0] ACQ     = 4'd5;
+    localparam logic [3:0] TRACK   = 4'd6;
+    localparam logic [3:0] LOCK    = 4'd7;
+    localparam logic [3:0] FAIL    = 4'd8;
+
+    localparam logic [2:0] CAUSE_WATCHDOG = 3'd4;
+    localparam int TOGGLE_CYCLES = 32;
+    localparam int TOGGLE_RUN = 4;
+    localparam logic [6:0] MID = 7'd32;
+
+    logic [9:0]  timer, timer_next;
+    logic [12:0] wd;
+    logic        wd_fire;
+    logic [3:0]  state_next;
+    logic [6:0]  realign_code, realign_next;
+    logic        gear_point;
+
+    // decisions toggling: runs of at most 4 for the last 32 cycles
+    logic       early_prev;
+    logic [2:0] run_len, run_next;
+    logic [5:0] calm;
+
+    assign run_next = (early != early_prev) ? 3'd1
+                    : (run_len == 3'd7)    ? run_len
+                    : run_len + 3'd1;
+
+    assign gear_point = (timer >= acq_min) && (calm >= 6'(TOGGLE_CYCLES));
+    assign wd_fire    = (watchdog != '0) && (wd >= watchdog)
+                        && (state != LOCK) && (state != FAIL);
+
+    always_comb begin
+        state_next   = state;
+        realign_next = realign_code;
+        centre_req   = 1'b0;
+        case (state)
+            RESET:
+                state_next = BIAS;
+            BIAS:
+                if (timer >= 10'(bias_wait))
+                    state_next = DCO;
+            DCO:
+                if (timer >= 10'(dco_wait)) begin
+                    if (preset_mode) begin
+                        state_next   = REALIGN;
+                        realign_next = preset_code;
+                    end else begin
+                        state_next = SEARCH;
+                    end
+                end
+            SEARCH:
+                if (search_done) begin
+                    state_next   = REALIGN;
+                    realign_next = MID;
+                end
+            REALIGN:
+                if (timer == 10'd3)
+                    state_next = ACQ;
+            ACQ, TRACK, LOCK:
+                if (walk_fail) begin
+                    state_next = FAIL;
+                end else if (walk) begin
+                    state_next   = REALIGN;
+                    realign_next = walk_code;
+                end else if (state == ACQ) begin
+                    if (gear_point) begin
+                        if (centre_ok)
+                            centre_req = 1'b1;
+                        else
+                            state_next = TRACK;
+                    end
+                end else if (state == TRACK) begin
+                    if (win_end && win_good)
+                        state_next = LOCK;
+                end else if (win_end && count_bad) begin
+                    state_next   = REALIGN;
+                    realign_next = 7'((10'(level) + 10'd2) >> 2);
+                end
+            default:
+                state_next = FAIL;
+        endcase
+        if (wd_fire) begin
+            state_next = FAIL;
+            centre_req = 1'b0;
+        end
+        if (state == FAIL)
+            state_next = FAIL;
+    end
+
+    // the preset start skips the divider's hold: the release is its realign
+    always_comb begin
+        if (state_next != state)
+            timer_next = (state_next == REALIGN && state == DCO) ? 10'd2 : 10'd0;
+        else
+            timer_next = (timer == 10'h3FF) ? timer : timer + 10'd1;
+    end
+
+    assign hold         = (state == RESET) || (state == BIAS) || (state == DCO);
+    assign search_start = (state == DCO) && (state_next == SEARCH);
+    assign watch        = (state == ACQ) || (state == TRACK);
+    assign sat_watch    = watch || (state == LOCK);
+    assign clear_walks  = (state == TRACK) && (state_next == LOCK);
+    assign lock_run     = (state == TRACK) || (state == LOCK);
+    assign lock_lost    = (state == LOCK) && (state_next != LOCK);
+    assign filter_load  = hold || (state == SEARCH) || (state == REALIGN);
+
+    always_comb begin
+        case (state)
+            SEARCH:  filter_preset = MID;
+            REALIGN: filter_preset = realign_code;
+            default: filter_preset = preset_code;
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= RESET;
+            timer        <= '0;
+            wd           <= '0;
+            realign_code <= MID;
+            early_prev   <= 1'b0;
+            run_len      <= '0;
+            calm         <= '0;
+            pull         <= 1'b1;
+            en_bias      <= 1'b0;
+            en_dco       <= 1'b0;
+            en_div       <= 1'b0;
+            div_rst_n    <= 1'b0;
+            gear         <= 1'b0;
+            lock         <= 1'b0;
+            fail         <= 1'b0;
+            fail_cause   <= '0;
+        end else begin
+            state        <= state_next;
+            timer        <= timer_next;
+            realign_code <= realign_next;
+            early_prev   <= early;
+            run_len      <= run_next;
+
+            if (state != ACQ)
+                pull <= 1'b1;
+            else if (early != early_prev)
+                pull <= 1'b0;
+
+            if (state != ACQ || run_next > 3'(TOGGLE_RUN))
+                calm <= '0;
+            else if (calm != 6'(TOGGLE_CYCLES))
+                calm <= calm + 6'd1;
+
+            if (state_next == LOCK || state_next == FAIL)
+                wd <= '0;
+            else if (wd != 13'h1FFF)
+                wd <= wd + 13'd1;
+
+            en_bias   <= state_next != RESET;
+            en_dco    <= (state_next != RESET) && (state_next != BIAS);
+            en_div    <= (state_next != RESET) && (state_next != BIAS);
+            div_rst_n <= !((state_next == RESET) || (state_next == BIAS) || (state_next == DCO)
+                           || (state_next == REALIGN && timer_next < 10'd2));
+            if (state_next == TRACK || state_next == LOCK)
+                gear <= 1'b1;
+            else if (state_next != FAIL)
+                gear <= 1'b0;
+            lock <= state_next == LOCK;
+
+            if (state != FAIL && state_next == FAIL) begin
+                fail       <= 1'b1;
+                fail_cause <= wd_fire ? CAUSE_WATCHDOG : walk_cause;
+            end
+        end
+    end
+
+endmodule
