@@ -79,7 +79,8 @@ module fcal (
             bin_now <= gray_to_binary(gray_s2);
     end
 
-    // window: SETTLE cycles, then 512 between the two snapshots
+    // window: SETTLE cycles, then 512 between the two snapshots; while
+    // watching, each window starts where the last one ended
     logic          wrun;
     logic [9:0]    wtime;
     logic [CW-1:0] start_bin, count_now;
@@ -89,6 +90,19 @@ module fcal (
     assign win_done  = wrun && (wtime == LAST);
     assign fast      = count_now >= TARGET + CW'(2);
     assign slow      = count_now <= TARGET - CW'(2);
+
+    // Phase slipped since the first window, in counts: the windows telescope,
+    // so their sum carries one count of quantisation however many there are.
+    // A loop that pulls in moves its phase by well under one count (4 ns), so
+    // two counts either way say that the band does not reach.
+    logic [1:0] slip;                  // -1..1, two's complement
+    logic [2:0] slip_sum;
+    logic       slip_fast, slip_slow;
+
+    assign slip_sum  = {slip[1], slip} + ((count_now == TARGET + CW'(1)) ? 3'b001
+                                        : (count_now == TARGET - CW'(1)) ? 3'b111 : 3'b000);
+    assign slip_fast = fast || slip_sum == 3'b010;
+    assign slip_slow = slow || slip_sum == 3'b110;
 
     // search state
     logic          searching;
@@ -109,7 +123,17 @@ module fcal (
             pick = band - 6'd1;
     end
 
+    // Rail time before a lock: acquisition swings the integral onto a rail
+    // for as long as it takes to pull in the realign's phase, a few hundred
+    // cycles at most, so only a rail held for a whole window walks there.
+    logic [8:0] rail_time;
+    logic       rail_held;
+
+    assign rail_held = sat && (!watch || rail_time == 9'd511);
+
     // centring: band step in quarter LSB; the walk must raise min(c, 64 - c)
+    // by at least a quarter LSB, so that the limit cycle's dither in level
+    // cannot turn it into a loss
     logic [8:0]  step_q;
     logic [10:0] twice_level;
     logic        centre_down, centre_up, centred;
@@ -117,25 +141,27 @@ module fcal (
     assign step_q      = 9'((11'(band_step) + 11'd2) >> 2);
     assign twice_level = {1'b0, level, 1'b0};
     assign centre_down = (level < 9'd64) && (band != 6'd0) && (step_q != 9'd0)
-                         && (twice_level + 11'(step_q) < 11'd256);
+                         && (twice_level + 11'(step_q) + 11'd2 < 11'd256);
     assign centre_up   = (level > 9'd192) && (band != 6'd63) && (step_q != 9'd0)
-                         && (twice_level > 11'd256 + 11'(step_q));
+                         && (twice_level > 11'd258 + 11'(step_q));
     assign centre_ok   = !centred && (centre_down || centre_up);
 
     // walk requests; up = band + 1 = more capacitance = lower frequency
-    logic req, req_up, req_centre;
+    logic req, req_up, req_centre, req_count;
 
     always_comb begin
         req        = 1'b0;
         req_up     = 1'b0;
         req_centre = 1'b0;
+        req_count  = 1'b0;
         if (!walk && !fail) begin
-            if (sat_watch && sat) begin
+            if (watch && !searching && win_done && (slip_fast || slip_slow)) begin
+                req       = 1'b1;
+                req_up    = slip_fast;
+                req_count = 1'b1;
+            end else if (sat_watch && rail_held) begin
                 req    = 1'b1;
                 req_up = level >= 9'd128;
-            end else if (watch && !searching && win_done && (fast || slow)) begin
-                req    = 1'b1;
-                req_up = fast;
             end else if (centre_req && centre_ok) begin
                 req        = 1'b1;
                 req_up     = centre_up;
@@ -144,12 +170,19 @@ module fcal (
         end
     end
 
-    // integral after the walk, rounded to a whole code
-    logic [9:0] level_up, level_dn, level_new;
+    // Integral after the walk, rounded to a whole code. A rail or centring
+    // walk shifts it by the band step, so the frequency stays put. A counter
+    // walk comes from a loop that slips, whose integral means nothing: the
+    // target lies past the old band's edge, so it restarts half a band step
+    // inside the new band's matching edge.
+    logic [9:0] level_up, level_dn, level_new, half_q;
 
-    assign level_up  = (level > step_q) ? 10'(level) - 10'(step_q) : 10'd0;
-    assign level_dn  = (10'(level) + 10'(step_q) > 10'd256) ? 10'd256
-                                                            : 10'(level) + 10'(step_q);
+    assign half_q    = 10'(step_q >> 1);
+    assign level_up  = req_count ? 10'd256 - half_q
+                     : (level > step_q) ? 10'(level) - 10'(step_q) : 10'd0;
+    assign level_dn  = req_count ? half_q
+                     : (10'(level) + 10'(step_q) > 10'd256) ? 10'd256
+                                                           : 10'(level) + 10'(step_q);
     assign level_new = req_up ? level_up : level_dn;
 
     // the band moves one edge after the walk pulse, once seq holds the divider
@@ -163,6 +196,8 @@ module fcal (
             wtime       <= '0;
             start_bin   <= '0;
             count       <= '0;
+            slip        <= '0;
+            rail_time   <= '0;
             searching   <= 1'b0;
             bitpos      <= '0;
             result      <= '0;
@@ -187,6 +222,11 @@ module fcal (
             walked_back <= 1'b0;
             walk_centre <= 1'b0;
             fail        <= 1'b0;
+
+            if (!watch || walk)
+                rail_time <= '0;
+            else if (sat && rail_time != 9'd511)
+                rail_time <= rail_time + 9'd1;
 
             // window timing
             if (wrun) begin
@@ -223,8 +263,14 @@ module fcal (
                 end
             end else begin
                 wrun <= watch && !walk;
-                if (!wrun)
+                if (!wrun) begin
                     wtime <= '0;
+                    slip  <= '0;
+                end else if (win_done) begin
+                    wtime     <= 10'(SETTLE);
+                    start_bin <= bin_now;
+                    slip      <= slip_sum[1:0];
+                end
             end
 
             // walks

@@ -1,9 +1,11 @@
-// Lock detector. While run is high it judges back-to-back windows of 256
-// reference cycles: a window is good when fb counted exactly 256 edges, the
-// integral (in quarter LSB) stayed within the window register, and no run of
-// more than 16 equal decisions occurred. fb is counted by its own Gray counter
-// and synchronised on the falling reference edge, which lies 4 ns from every
-// fb edge in lock, so a locked window never reads 255 or 257.
+// Lock detector. While run is high it judges windows of 256 reference cycles:
+// a window is good when fb counted exactly 256 edges, the integral (in quarter
+// LSB) stayed within the window register, and no run of more than 16 equal
+// decisions occurred. In lock the windows run back to back; while seeking a
+// lock, a window starts afresh at the cycle that spoils it, so the flag comes
+// 256 clean cycles after the last transient. fb is counted by its own Gray
+// counter and synchronised on the falling reference edge, which lies 4 ns
+// from every fb edge in lock, so a locked window never reads 255 or 257.
 
 module lockdet (
     input  logic       clk,
@@ -12,6 +14,7 @@ module lockdet (
     input  logic       fb,
     input  logic       early,
     input  logic       run,
+    input  logic       seek,           // restart a spoilt window at once
     input  logic [8:0] level,          // integral in quarter LSB
     input  logic [2:0] window,
     output logic       win_end,
@@ -67,12 +70,13 @@ module lockdet (
     logic [7:0]    tcnt;
     logic [CW-1:0] snap, count_now;
     logic [8:0]    qmin, qmax, qmin_next, qmax_next;
-    logic          run_bad, run_bad_next;
+    logic          run_bad, run_bad_next, spoilt;
 
     assign count_now    = bin_now - snap;
     assign qmin_next    = (level < qmin) ? level : qmin;
     assign qmax_next    = (level > qmax) ? level : qmax;
     assign run_bad_next = run_bad || (run_next > 5'(RUN_MAX));
+    assign spoilt       = seek && (run_bad_next || (qmax_next - qmin_next > 9'(window)));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -94,7 +98,7 @@ module lockdet (
             win_good   <= 1'b0;
             count_bad  <= 1'b0;
 
-            if (!run || tcnt == 8'd255) begin
+            if (!run || tcnt == 8'd255 || spoilt) begin
                 tcnt    <= '0;
                 snap    <= bin_now;
                 qmin    <= level;
@@ -107,7 +111,7 @@ module lockdet (
                 run_bad <= run_bad_next;
             end
 
-            if (run && tcnt == 8'd255) begin
+            if (run && tcnt == 8'd255 && !spoilt) begin
                 fb_count  <= count_now;
                 win_end   <= 1'b1;
                 count_bad <= count_now != TARGET;

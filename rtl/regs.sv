@@ -24,7 +24,6 @@ module regs (
     output logic [6:0]  preset_code,
     output logic [9:0]  band_step,
     output logic [9:0]  acq_min,
-    output logic [3:0]  ki_pull,
     output logic [6:0]  manual_trim,
     output logic [3:0]  dcc_settle,
     output logic [7:0]  bias_wait,
@@ -91,7 +90,7 @@ module regs (
             A_GAIN:      read_value = {2'd0, ki_trk, ki_acq, kp_trk, kp_acq};
             A_PRESET:    read_value = {3'd0, preset_code, preset_band};
             A_BAND_STEP: read_value = {6'd0, band_step};
-            A_ACQ_MIN:   read_value = {2'd0, ki_pull, acq_min};
+            A_ACQ_MIN:   read_value = {6'd0, acq_min};
             A_DCC_TRIM:  read_value = {4'd0, dcc_settle, 1'b0, manual_trim};
             A_WAIT:      read_value = {2'd0, dco_wait, bias_wait};
             A_LOCK:      read_value = {lock_window, watchdog};
@@ -121,7 +120,6 @@ module regs (
             preset_code <= 7'd32;
             band_step   <= 10'd581;
             acq_min     <= 10'd128;
-            ki_pull     <= 4'd3;
             manual_trim <= 7'd0;
             dcc_settle  <= 4'd7;
             bias_wait   <= 8'd96;
@@ -140,7 +138,7 @@ module regs (
                         preset_code <= (wdata[12:6] > 7'd64) ? 7'd64 : wdata[12:6];
                     end
                     A_BAND_STEP: band_step <= wdata[9:0];
-                    A_ACQ_MIN:   {ki_pull, acq_min} <= wdata[13:0];
+                    A_ACQ_MIN:   acq_min <= wdata[9:0];
                     A_DCC_TRIM: begin
                         manual_trim <= wdata[6:0];
                         dcc_settle  <= wdata[11:8];

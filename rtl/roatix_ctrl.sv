@@ -44,7 +44,7 @@ module roatix_ctrl (
     // register fields
     logic        preset_mode, dcc_en, dcc_manual, dcc_free;
     logic [2:0]  kp_acq, kp_trk;
-    logic [3:0]  ki_acq, ki_trk, ki_pull;
+    logic [3:0]  ki_acq, ki_trk;
     logic [5:0]  preset_band;
     logic [6:0]  preset_code;
     logic [9:0]  band_step, acq_min;
@@ -60,10 +60,9 @@ module roatix_ctrl (
     logic [8:0] level;
     logic       sat, filter_load;
     logic [6:0] filter_preset;
-    logic       pull;
 
-    // The gains in use are registered here, a cycle after the gear or the pull
-    // changes, so the filter's own gear mux drops out of its longest path.
+    // The gains in use are registered here, a cycle after the gear changes,
+    // so the filter's own gear mux drops out of its longest path.
     logic [2:0] kp_now;
     logic [3:0] ki_now;
 
@@ -73,7 +72,7 @@ module roatix_ctrl (
             ki_now <= 4'd15;
         end else begin
             kp_now <= gear ? kp_trk : kp_acq;
-            ki_now <= gear ? ki_trk : (pull ? ki_pull : ki_acq);
+            ki_now <= gear ? ki_trk : ki_acq;
         end
     end
 
@@ -130,7 +129,7 @@ module roatix_ctrl (
     );
 
     // lock detector
-    logic       lock_run, win_end, win_good, count_bad;
+    logic       lock_run, lock_seek, win_end, win_good, count_bad;
     logic [8:0] fb_count;
 
     lockdet u_lockdet (
@@ -140,6 +139,7 @@ module roatix_ctrl (
         .fb        (fb),
         .early     (early),
         .run       (lock_run),
+        .seek      (lock_seek),
         .level     (level),
         .window    (lock_window),
         .win_end   (win_end),
@@ -164,6 +164,7 @@ module roatix_ctrl (
         .watchdog      (watchdog),
         .early         (early),
         .level         (level),
+        .sat           (sat),
         .search_done   (search_done),
         .walk          (walk),
         .walk_code     (walk_code),
@@ -189,8 +190,8 @@ module roatix_ctrl (
         .centre_req    (centre_req),
         .clear_walks   (clear_walks),
         .lock_run      (lock_run),
+        .lock_seek     (lock_seek),
         .lock_lost     (lock_lost),
-        .pull          (pull),
         .filter_load   (filter_load),
         .filter_preset (filter_preset)
     );
@@ -237,7 +238,6 @@ module roatix_ctrl (
         .preset_code  (preset_code),
         .band_step    (band_step),
         .acq_min      (acq_min),
-        .ki_pull      (ki_pull),
         .manual_trim  (manual_trim),
         .dcc_settle   (dcc_settle),
         .bias_wait    (bias_wait),

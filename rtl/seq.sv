@@ -19,6 +19,7 @@ module seq (
 
     input  logic        early,
     input  logic [8:0]  level,
+    input  logic        sat,
 
     input  logic        search_done,
     input  logic        walk,
@@ -48,8 +49,8 @@ module seq (
     output logic        centre_req,
     output logic        clear_walks,
     output logic        lock_run,
+    output logic        lock_seek,
     output logic        lock_lost,
-    output logic        pull,
     output logic        filter_load,
     output logic [6:0]  filter_preset
 );
@@ -85,7 +86,12 @@ module seq (
                     : (run_len == 3'd7)    ? run_len
                     : run_len + 3'd1;
 
-    assign gear_point = (timer >= acq_min) && (calm >= 6'(TOGGLE_CYCLES));
+    // Within a few codes of a rail the clamp cuts the P term on one side and
+    // the runs stay long although the phase is in, so acquisition also ends
+    // after 512 cycles unless the integral still sits on the rail; lockdet
+    // still has to see a clean window.
+    assign gear_point = (timer >= acq_min)
+                        && ((calm >= 6'(TOGGLE_CYCLES)) || (timer[9] && !sat));
     assign wd_fire    = (watchdog != '0) && (wd >= watchdog)
                         && (state != LOCK) && (state != FAIL);
 
@@ -123,15 +129,15 @@ module seq (
                     state_next   = REALIGN;
                     realign_next = walk_code;
                 end else if (state == ACQ) begin
-                    if (gear_point) begin
+                    if (gear_point)
+                        state_next = TRACK;
+                end else if (state == TRACK) begin
+                    if (win_end && win_good) begin
                         if (centre_ok)
                             centre_req = 1'b1;
                         else
-                            state_next = TRACK;
+                            state_next = LOCK;
                     end
-                end else if (state == TRACK) begin
-                    if (win_end && win_good)
-                        state_next = LOCK;
                 end else if (win_end && count_bad) begin
                     state_next   = REALIGN;
                     realign_next = 7'((10'(level) + 10'd2) >> 2);
@@ -161,6 +167,7 @@ module seq (
     assign sat_watch    = watch || (state == LOCK);
     assign clear_walks  = (state == TRACK) && (state_next == LOCK);
     assign lock_run     = (state == TRACK) || (state == LOCK);
+    assign lock_seek    = state == TRACK;
     assign lock_lost    = (state == LOCK) && (state_next != LOCK);
     assign filter_load  = hold || (state == SEARCH) || (state == REALIGN);
 
@@ -181,7 +188,6 @@ module seq (
             early_prev   <= 1'b0;
             run_len      <= '0;
             calm         <= '0;
-            pull         <= 1'b1;
             en_bias      <= 1'b0;
             en_dco       <= 1'b0;
             en_div       <= 1'b0;
@@ -196,11 +202,6 @@ module seq (
             realign_code <= realign_next;
             early_prev   <= early;
             run_len      <= run_next;
-
-            if (state != ACQ)
-                pull <= 1'b1;
-            else if (early != early_prev)
-                pull <= 1'b0;
 
             if (state != ACQ || run_next > 3'(TOGGLE_RUN))
                 calm <= '0;

@@ -99,7 +99,7 @@ module ctrl_unit_tb;
     endtask
 
     // ---------------------------------------------------------------- lockdet
-    logic       fb = 1'b0, l_early = 1'b0, l_run = 1'b0;
+    logic       fb = 1'b0, l_early = 1'b0, l_run = 1'b0, l_seek = 1'b0;
     logic [8:0] l_level = 9'd100;
     logic [2:0] l_window = 3'd4;
     logic       win_end, win_good, count_bad;
@@ -107,7 +107,7 @@ module ctrl_unit_tb;
 
     lockdet u_lockdet (
         .clk (clk), .rst_n (rst_n), .fb_rst_n (rst_n), .fb (fb), .early (l_early),
-        .run (l_run), .level (l_level), .window (l_window), .win_end (win_end),
+        .run (l_run), .seek (l_seek), .level (l_level), .window (l_window), .win_end (win_end),
         .win_good (win_good), .count_bad (count_bad), .fb_count (fb_count)
     );
 
@@ -260,16 +260,18 @@ module ctrl_unit_tb;
 
     // tt band step 36.3 codes (145 quarters): level 32 walks (lands at 177,
     // headroom 79), 60 does not (205, headroom 51); slow 48.5 codes (194
-    // quarters): 32 lands at 226, headroom 30, so no walk; 224 at tt walks
-    int centre_step[5]  = '{581, 581, 776, 581, 581};
-    int centre_level[5] = '{32, 60, 32, 224, 180};
-    int centre_want[5]  = '{1, 0, 0, 1, 0};
+    // quarters): 32 lands at 226, headroom 30, so no walk; 224 at tt walks;
+    // 54 gains 1.5 quarters of headroom and walks, 55 gains half a quarter
+    // and stays
+    int centre_step[7]  = '{581, 581, 776, 581, 581, 581, 581};
+    int centre_level[7] = '{32, 60, 32, 224, 180, 54, 55};
+    int centre_want[7]  = '{1, 0, 0, 1, 0, 1, 0};
 
     // offsets in an order whose steps the fb source can make (at most -4 ns)
     real fb_case[4] = '{1000.0, 3000.0, -1000.0, -3000.0};
 
     initial begin : main
-        int c, fbc;
+        int c, fbc, n;
         bit good, bad;
 
         // a real reset edge: the fb counter sees no clock edge during reset
@@ -315,8 +317,8 @@ module ctrl_unit_tb;
                   search_band[i]);
         end
 
-        // fcal walks on the count: 3 counts fast walks up, with the integral
-        // lowered by the band step (128 - 145 quarters clamps to code 0)
+        // fcal walks on the count: 3 counts fast walks up and restarts the
+        // integral half a band step inside the new band's edge
         f_top = 4.35e9;
         f_hold = 1'b1; f_preset_band = 6'd31;
         @(negedge clk);
@@ -327,14 +329,14 @@ module ctrl_unit_tb;
         do @(negedge clk); while (!((walk || f_fail)));
         check("fcal fast window walks", walk, 1);
         check("fcal band held in the walk's cycle", band, 31);
-        check("fcal fast window code, 200 - 145 quarters", walk_code, 14);
+        check("fcal fast window code, 256 - 72 quarters", walk_code, 46);
         @(negedge clk);
         check("fcal fast window band", band, 32);
         cnt_fixed_ps = 16.0e12 / 3.9883e9;           // 1021
         do @(negedge clk); while (!((walk || f_fail)));
         @(negedge clk);
         check("fcal slow window walks back", band, 31);
-        check("fcal slow window code, 200 + 145 quarters clamps", walk_code, 64);
+        check("fcal slow window code, 72 quarters", walk_code, 18);
         check("fcal walked back", u_fcal.backed, 1);
         cnt_fixed_ps = 16.0e12 / 4.0117e9;
         do @(negedge clk); while (!((walk || f_fail)));
@@ -391,6 +393,55 @@ module ctrl_unit_tb;
         check("fcal centring code, 32 + 145 quarters", walk_code, 44);
         check("fcal centring not a walk", walks, 0);
         check("fcal centring once", centre_ok, 0);
+
+        // windows that each read one count fast add up: a DCO 0.6 count a
+        // window fast walks once the sum reaches two, not at the first window
+        f_clear = 1'b1;
+        @(negedge clk);
+        f_clear = 1'b0;
+        f_hold = 1'b1; f_preset_band = 6'd20;
+        @(negedge clk);
+        f_hold = 1'b0;
+        cnt_fixed_ps = 16.0e12 / 4.00234e9;          // 1024.6 a window
+        f_watch = 1'b1;
+        n = 0;
+        do begin
+            @(negedge clk);
+            n += u_fcal.win_done;
+        end while (!((walk || f_fail)) && n < 10);
+        check_range("fcal creeping count: windows before the walk", n, 2, 5);
+        check("fcal creeping count walks", walk, 1);
+        check("fcal creeping count walks up", u_fcal.band_target, 21);
+        f_watch = 1'b0;
+
+        // windows alternating about 1024 never walk
+        cnt_fixed_ps = 4000.0;
+        f_hold = 1'b1; f_preset_band = 6'd20;
+        @(negedge clk);
+        f_hold = 1'b0;
+        f_watch = 1'b1;
+        n = 0;
+        do begin
+            @(negedge clk);
+            n += u_fcal.win_done;
+        end while (!((walk || f_fail)) && n < 6);
+        check("fcal 250.0 MHz: no walk in six windows", walk || f_fail, 0);
+
+        // before the lock the rail walks only after 512 cycles on it
+        f_level = 9'd0;
+        f_sat = 1'b1;
+        f_sat_watch = 1'b1;
+        n = 0;
+        do begin
+            @(negedge clk);
+            n++;
+        end while (!((walk || f_fail)) && n < 2000);
+        check_range("fcal rail before lock: cycles to the walk", n, 511, 514);
+        check("fcal rail before lock walks down", u_fcal.band_target, 19);
+        f_sat = 1'b0;
+        f_sat_watch = 1'b0;
+        f_watch = 1'b0;
+        f_level = 9'd128;
 
         // lockdet: fb on the reference edge, decisions alternating, code steady
         l_run = 1'b1;
@@ -450,6 +501,24 @@ module ctrl_unit_tb;
         check("lockdet slip: count_bad", bad, 1);
         check("lockdet slip: good", good, 0);
         fb_period_ps = 8000.0;
+
+        // seeking a lock: a window spoilt by a code step starts afresh at it,
+        // so the next good window ends 256 cycles later
+        l_seek = 1'b1;
+        lock_window("seek", good, bad, fbc);
+        lock_window("seek", good, bad, fbc);
+        check("lockdet seek: steady window good", good, 1);
+        repeat (100) @(negedge clk);
+        l_level = 9'd108;
+        n = 0;
+        do begin
+            @(negedge clk);
+            n++;
+        end while (!win_end);
+        check_range("lockdet seek: cycles from the step to the window's end", n, 256, 258);
+        check("lockdet seek: window after the step good", win_good, 1);
+        l_seek = 1'b0;
+        l_level = 9'd100;
         l_run = 1'b0;
 
         // dcc_trim: both signs, offsets of both signs, a trim of -1

@@ -1,0 +1,114 @@
+// The analog part of Roatix as the logic sees it: reference, DCO, divider, detector
+`timescale 1ps/1fs
+
+module rnm_analog (
+    input  logic        start,
+    input  logic        en_bias,
+    input  logic        en_dco,
+    input  logic        en_div,
+    input  logic [5:0]  band,
+    input  logic [63:0] fine,
+    input  logic [1:0]  fine_frac,
+    input  logic        div_rst_n,
+    input  logic        band_change_ok,
+    output logic        clk_ref,
+    output logic        fb,
+    output logic        cnt,
+    output logic        early,
+    output logic        prop,
+
+    // knobs
+    input  real         f_ref_hz,
+    input  real         ref_delay_ps,
+    input  real         drift_hz_per_us,
+    input  int          gap_band,
+    input  real         gap_hz,
+    input  real         fb_shift_ps,
+    input  int          det_mode,
+    input  logic [15:0] det_pattern,
+    input  int          det_pattern_len,
+    input  int          seed,
+    input  logic        div_start_free,
+    input  real         div_start_fb_ps
+);
+
+    logic refin;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic fbb;                  // the StrongARM's other input, modelled through fb
+    /* verilator lint_on UNUSEDSIGNAL */
+    real  t_seg, phi_seg, f_seg;
+    int   seg;
+    real  fb_rise_last, fb_rise_prev, fb_fall_last, fb_fall_prev, fb_rise_next, fb_fall_next;
+
+    rnm_refsrc u_refsrc (
+        .start    (start),
+        .f_ref_hz (f_ref_hz),
+        .delay_ps (ref_delay_ps),
+        .refin    (refin)
+    );
+
+    rnm_refbuf u_refbuf (
+        .refin   (refin),
+        .clk_ref (clk_ref)
+    );
+
+    rnm_dco u_dco (
+        .en              (en_bias & en_dco),
+        .band            (band),
+        .fine            (fine),
+        .fine_frac       (fine_frac),
+        .prop            (prop),
+        .clk             (clk_ref),
+        .band_change_ok  (band_change_ok),
+        .drift_hz_per_us (drift_hz_per_us),
+        .gap_band        (gap_band),
+        .gap_hz          (gap_hz),
+        .t_seg           (t_seg),
+        .phi_seg         (phi_seg),
+        .f_seg           (f_seg),
+        .seg             (seg)
+    );
+
+    rnm_div u_div (
+        .t_seg        (t_seg),
+        .phi_seg      (phi_seg),
+        .f_seg        (f_seg),
+        .seg          (seg),
+        .en           (en_div),
+        .rst_n        (div_rst_n),
+        .clk          (clk_ref),
+        .start_free   (div_start_free),
+        .start_fb_ps  (div_start_fb_ps),
+        .fb           (fb),
+        .fbb          (fbb),
+        .cnt          (cnt),
+        .fb_rise_last (fb_rise_last),
+        .fb_rise_prev (fb_rise_prev),
+        .fb_fall_last (fb_fall_last),
+        .fb_fall_prev (fb_fall_prev),
+        .fb_rise_next (fb_rise_next),
+        .fb_fall_next (fb_fall_next)
+    );
+
+    rnm_bbpd u_bbpd (
+        .clk          (clk_ref),
+        .fb_rise_last (fb_rise_last),
+        .fb_rise_prev (fb_rise_prev),
+        .fb_fall_last (fb_fall_last),
+        .fb_fall_prev (fb_fall_prev),
+        .fb_rise_next (fb_rise_next),
+        .fb_fall_next (fb_fall_next),
+        .fb_shift_ps  (fb_shift_ps),
+        .mode         (det_mode),
+        .pattern      (det_pattern),
+        .pattern_len  (det_pattern_len),
+        .seed         (seed),
+        .prop         (prop),
+        .early        (early)
+    );
+
+    always @(posedge en_dco)
+        if (en_bias !== 1'b1)
+            rnm_pkg::fail("dco", "en_dco rose while en_bias is low");
+
+endmodule

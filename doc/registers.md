@@ -50,7 +50,7 @@ read-only addresses and to unused bits are ignored. Unused bits read 0.
 | 1 | GAIN | rw | [2:0] kp_acq, [5:3] kp_trk, [9:6] ki_acq, [13:10] ki_trk | 0x1444 |
 | 2 | PRESET | rw | [5:0] band, [12:6] code (0..64, above 64 reads 64) | 0x0820 |
 | 3 | BAND_STEP | rw | [9:0] band step in fine codes, unsigned 6.4 fixed point | 0x0245 |
-| 4 | ACQ_MIN | rw | [9:0] least cycles in acquisition before the gear shift, [13:10] ki_pull | 0x0C80 |
+| 4 | ACQ_MIN | rw | [9:0] least cycles in acquisition before the gear shift | 0x0080 |
 | 5 | DCC_TRIM | rw | [6:0] manual trim {tsgn, t5..t0}, [11:8] dcc_settle | 0x0700 |
 | 6 | WAIT | rw | [7:0] bias_wait, [13:8] dco_wait, both in reference cycles | 0x2060 |
 | 7 | LOCK | rw | [12:0] watchdog in reference cycles (0 disables), [15:13] lock_window | 0x9388 |
@@ -69,14 +69,13 @@ The reset values give, with no write at all:
 |---|---|---|
 | kp_acq, kp_trk | 4, 0 | proportional step in LSB |
 | ki_acq, ki_trk | 1, 5 | integral step 2^-ki LSB a cycle (1/2 and 1/32) |
-| ki_pull | 3 | integral step (1/8 LSB) in acquisition until the first decision changes sign |
 | PRESET | band 32, code 32 | used only in preset mode |
 | BAND_STEP | 581 = 36.31 codes | the typical band step (10.9 MHz over a 0.30 MHz LSB) |
 | acq_min | 128 cycles | 1.02 us |
 | dcc_settle | 7 cycles | the decision is taken 56 ns after a trim or chop change |
 | bias_wait, dco_wait | 96, 32 cycles | 1.02 us from reset release to the search |
 | watchdog | 5000 cycles | 40 us |
-| lock_window | 4 | one LSB, in quarter LSB |
+| lock_window | 4 | one LSB, in quarter LSB (the DCO may drift by at most this in a 256-cycle window, about 0.15 MHz/us at tt, for lock to be flagged) |
 | dcc_en | 1 | the duty trim runs after the first lock |
 
 BAND_STEP should be written from the bank's measured step at the corner (about
@@ -106,37 +105,69 @@ and counts `cnt` over 512 cycles. A count of 1024 or more (the DCO at or above
 measured last when that count was within one of 1024, and otherwise moves one band
 from it toward the target.
 
-The filter takes its gains from registers loaded at every edge, so a gear shift or
-the end of the pull reaches it one cycle later. Each acquisition starts with the
-integral step 2^-ki_pull LSB and changes to ki_acq at the first decision that differs
-from the one before, once the phase left by the realign (up to a few ns) has been
-pulled in. With ki_acq alone the integral would
-swing to a rail while pulling in 1 ns and walk a band that did reach.
+The filter takes its gains from registers loaded at every edge, so a gear shift
+reaches it one cycle later.
+
+Acquisition starts from the realign with up to about a nanosecond of phase error
+and the frequency error the search left (up to about 25 codes). The integral ramps
+until the phase error changes sign, so it swings past the target by about the
+frequency error it started with, plus what pulling in the phase takes. When the
+target lies within that swing of a rail, the integral runs onto the rail and stays
+there while the DCO, a few codes beyond the target, pulls the phase in. At slow
+this takes up to about 300 cycles in the logic testbench's model, and the rail alone is therefore no sign that the
+band does not reach (see Walks). The swing is kept short with ki_acq at 1/2 LSB,
+because a slower integral lets the frequency error pile up more phase before it
+turns.
 
 The gear shifts from ACQ to TRACK once acq_min cycles have passed and the last 32
-decisions held no run of more than 4 equal values. At that moment the settled code
-is checked for a centring walk. LOCK is entered at the end of a 256-cycle lockdet
-window in TRACK in which the integral, rounded to a quarter LSB, moved by at most
-lock_window, fb counted exactly 256, and no run of more than 16 equal decisions
-occurred. The fb
-count is sampled on the falling reference edge.
+decisions held no run of more than 4 equal values. It also shifts after 512 cycles
+in ACQ if the integral is not on a rail at that moment. A target within the P term
+of a rail needs this, because the clamp cuts the P term on one side and the runs
+stay long although the phase is in.
+
+LOCK is entered at the end of a 256-cycle lockdet window in TRACK in which the
+integral, rounded to a quarter LSB, moved by at most lock_window, fb counted exactly
+256, and no run of more than 16 equal decisions occurred. In TRACK a window that a
+long run or a move of the integral spoils starts afresh at that cycle, so the flag
+comes 256 clean cycles after the last transient. In LOCK the windows run back to
+back. The fb count is sampled on the falling reference edge. At the end of the
+first good window the settled integral is checked for a centring walk, which is
+made instead of the lock when it is due.
 
 ### Walks
 
-A walk moves the band by one and shifts the integral by the band step, so the
-frequency stays where it was: band + 1 (more capacitance) with the integral lowered
-by BAND_STEP, or band - 1 with it raised, clamped to 0..64 and rounded to a whole
-code. Every walk is followed by REALIGN and ACQ, and the band moves one edge after
-the decision, when the divider is already held in reset. A walk is made when:
+A walk moves the band by one. Every walk is followed by REALIGN and ACQ, and the
+band moves one edge after the decision, when the divider is already held in reset.
+The counter decides the direction and whether the band reaches, and the integral's
+rail decides only near a band edge, where the counter cannot tell. A walk is made
+when:
 
-- a 512-cycle fcal window in ACQ or TRACK reads 1026 or more (band + 1) or 1022 or
-  less (band - 1),
-- the integral sits on a rail for 16 cycles (`sat`) in ACQ, TRACK or LOCK: the top
-  rail walks to band + 1, the bottom rail to band - 1,
-- the settled integral c at the gear shift is outside 16..48 and the walk toward
-  mid-range increases min(c, 64 - c), computed in quarter LSB with BAND_STEP
-  (the centring walk). At the typical step of 36.3 codes, c = 8 walks to 44.3 while
-  c = 15 stays, since 51.3 would leave only 12.7 codes of headroom.
+- the counter shows the DCO slipping. In ACQ and TRACK the 512-cycle fcal windows
+  run back to back, so the counts added up since the acquisition began give the
+  phase the DCO has slipped, in counts of 16 DCO cycles (4 ns), with one count of
+  quantisation however many windows there are. A loop that pulls in moves its phase
+  by well under one count. At the end of a window, a window that reads 1026 or more
+  (band + 1) or 1022 or less (band - 1), or a sum that has reached two counts fast
+  (band + 1) or slow (band - 1), walks.
+- the integral sits on a rail for 16 cycles (`sat`) in LOCK, or for 512 cycles in all
+  (sat high) since the acquisition began in ACQ and TRACK. The top rail walks to
+  band + 1, the bottom rail to band - 1. In the logic testbench's model, a target
+  up to 0.2 band past a rail walks by the rail 512 cycles into acquisition, and one
+  0.3 band past it by the counter at the end of the first window.
+- the settled integral c at the end of the first good lockdet window is outside
+  16..48 and the walk toward mid-range increases min(c, 64 - c) by at least a
+  quarter LSB, computed in quarter LSB with BAND_STEP (the centring walk). At the
+  typical step of 36.3 codes, c = 8 walks to 44.3 while c = 15 stays, since 51.3
+  would leave only 12.7 codes of headroom. The quarter LSB of margin keeps the
+  limit cycle's dither in the integral from turning the walk into a loss.
+
+A rail or centring walk shifts the integral by the band step, so the frequency stays
+where it was: band + 1 (more capacitance) with the integral lowered by BAND_STEP, or
+band - 1 with it raised, clamped to 0..64 and rounded to a whole code. A counter walk
+comes from a loop that slips, whose integral means nothing, and the target lies past
+the old band's edge. It restarts the integral half a band step inside the new band's
+edge that meets the old band: at 64 - BAND_STEP/2 after band + 1 and at BAND_STEP/2
+after band - 1, rounded to a whole code.
 
 A walk in the direction opposite to the previous one is a walk back. The second walk
 back before a lock raises FAIL. The centring walk is made at most once between two
@@ -163,7 +194,7 @@ PRESET.code (32 and 32 after reset). With CTRL.preset_mode = 1 the sequencer ski
 the search: at the end of DCO it releases the divider from that reference edge,
 holds the filter at PRESET.code for two more cycles and enters ACQ (no REALIGN),
 then TRACK and LOCK as above. Walks work as in a cold start, and so do the counter windows in ACQ and TRACK:
-cnt must run, since a window that reads two or more counts off walks. The transistor loop bench and the model's
+cnt must run, since windows that read two or more counts off walk. The transistor loop bench and the model's
 tracking runs start this way. To start at once, write after reset release, one
 write a cycle, in this order: CTRL = 0x0001 (or 0x0003 to keep the duty trim),
 PRESET, GAIN or ACQ_MIN if needed, and WAIT = 0 last. The sequencer then leaves
