@@ -10,11 +10,11 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all build venv rtl va test pytest tb signoff blocks loop behav ten plots clean
+.PHONY: all build venv rtl va model test pytest tb signoff blocks loop behav ten plots clean
 
 all: build blocks loop plots
 
-build: venv rtl va
+build: venv rtl va model
 
 # ---- Python: numpy, matplotlib, pytest
 venv: $(VENV)/stamp
@@ -30,6 +30,12 @@ rtl: build/rtl/ctrl_cosim.vvp
 build/rtl/ctrl_cosim.vvp: $(wildcard rtl/*.sv rtl/*.tcl) rtl/build.sh tb/dlf_tb.sv tb/dlf_replay.sv \
 		tb/ctrl_unit_tb.sv tb/reset_tb.sv tb/reset.sh
 	bash rtl/build.sh
+
+# ---- real-number model around the real logic (Verilator)
+model: build/model/rnm_ctrl
+
+build/model/rnm_ctrl: $(wildcard model/rnm/*.sv) $(filter-out %_cosim.sv,$(wildcard rtl/*.sv)) model/build_rnm.sh
+	bash model/build_rnm.sh
 
 # ---- behavioural DCO (Verilog-A, compiled by OpenVAF)
 va: build/va/dco_behav.osdi
