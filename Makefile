@@ -51,6 +51,7 @@ blocks loop behav ten: build
 plots: build
 	$(PY) model/plots.py tuning build/signoff/roatix.sim.blocks/spec/blocks/tt/tuning.csv doc/tuning_tt.png --title "DCO tuning, blocks bench at tt (schematic)"
 	$(PY) model/plots.py lock build/signoff/roatix.sim.loop/spec/loop/tt/lock.csv doc/lock_tt.png --gear-shift 60 --title "Lock transient, loop bench at tt (schematic)"
+	$(PY) model/noise_budget.py plot build/signoff/roatix.sim.blocks/spec/blocks/tt/phase_noise.csv doc/phase_noise_tt.png --title "Phase noise by source, estimate, schematic, blocks bench at tt"
 
 # ---- tests
 test: build pytest tb signoff
