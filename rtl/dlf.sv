@@ -44,58 +44,85 @@ module dlf (
     logic [IW-1:0] acc;
     logic [4:0]    rail_cnt;
 
-    // Both outcomes of the decision are computed from the registered state;
-    // early only selects between them in front of the flops, because it
-    // arrives half a cycle before the edge and its cone must stay shallow.
+    // Both outcomes of the decision are computed from the registered state,
+    // thermometers included, and early only selects between them in front of
+    // the flops, because it arrives half a cycle before the edge and its cone
+    // must stay shallow. The step is a power of two, so the integer
+    // part moves by at most one: its carry and borrow come from the fraction's
+    // bits at and above the step, and the four candidate totals with the P
+    // term are formed from the register in parallel with them.
 
     // gains of the current gear
     logic [3:0]    ki;
     logic [2:0]    kp;
     logic [10:0]   step;
+    logic [9:0]    below;                       // fraction bits below the step
+    logic          moves;
     logic [6:0]    preset_c;
 
     assign ki       = gear ? ki_trk : ki_acq;
     assign kp       = gear ? kp_trk : kp_acq;
     assign step     = 11'd1024 >> ki;
+    assign below    = step[9:0] - 10'd1;
+    assign moves    = step != 11'd0;
     assign preset_c = (preset > 7'd64) ? 7'd64 : preset;
 
-    // next integral, both directions
-    logic [IW:0]   sum_up;
-    logic [IW-1:0] acc_up, acc_dn;
+    // integer part and fraction, each way
+    logic [6:0]    whole, whole_inc, whole_dec;
+    logic [9:0]    part, part_up, part_dn;
+    logic          carry, borrow;
 
-    assign sum_up = {1'b0, acc} + (IW + 1)'(step);
-    assign acc_up = (sum_up > {1'b0, ACC_HI}) ? ACC_HI : sum_up[IW-1:0];
-    assign acc_dn = (acc < ACC_LO + IW'(step)) ? ACC_LO : acc - IW'(step);
+    assign whole     = acc[IW-1:FRAC];
+    assign part      = acc[FRAC-1:0];
+    assign whole_inc = whole + 7'd1;
+    assign whole_dec = whole - 7'd1;
+    assign part_up   = part + step[9:0];
+    assign part_dn   = part - step[9:0];
+    assign carry     = step[10] || (moves && (&(part | below)));
+    assign borrow    = step[10] || (moves && !(|(part & ~below)));
 
-    // integer code plus the P term, clamped
+    // next integral, clamped to the rails
+    logic [IW-1:0] sum_up, sum_dn, acc_up, acc_dn;
+    logic          clamp_up, clamp_dn;
+
+    assign sum_up   = {carry ? whole_inc : whole, part_up};
+    assign sum_dn   = {borrow ? whole_dec : whole, part_dn};
+    assign clamp_up = sum_up > ACC_HI;
+    assign clamp_dn = (borrow && whole == 7'd0) || sum_dn < ACC_LO;
+    assign acc_up   = clamp_up ? ACC_HI : sum_up;
+    assign acc_dn   = clamp_dn ? ACC_LO : sum_dn;
+
+    // totals with the P term, clamped to 0..64, for each integer part
     /* verilator lint_off UNUSEDSIGNAL */
     logic [IW-1:0] integ;                       // the integral itself, for benches
     /* verilator lint_on UNUSEDSIGNAL */
-    logic [6:0]    code_up, code_dn;
-    logic [7:0]    sum_p;
-    logic [6:0]    total_up, total_dn;
+    logic [7:0]    sum_p0, sum_p1;
+    logic [6:0]    up_stay, up_carry, dn_stay, dn_borrow, total_up, total_dn;
 
-    assign integ    = acc - EIGHTH;
-    assign level    = acc[IW-1:FRAC-2];
-    assign code_up  = acc_up[IW-1:FRAC];
-    assign code_dn  = acc_dn[IW-1:FRAC];
-    assign sum_p    = {1'b0, code_up} + {5'd0, kp};
-    assign total_up = (sum_p > 8'(CODE_MAX)) ? 7'(CODE_MAX) : sum_p[6:0];
-    assign total_dn = (code_dn < {4'd0, kp}) ? 7'd0 : code_dn - {4'd0, kp};
+    assign integ     = acc - EIGHTH;
+    assign level     = acc[IW-1:FRAC-2];
+    assign sum_p0    = {1'b0, whole} + {5'd0, kp};
+    assign sum_p1    = {1'b0, whole} + {5'd0, kp} + 8'd1;
+    assign up_stay   = (sum_p0 > 8'(CODE_MAX)) ? 7'(CODE_MAX) : sum_p0[6:0];
+    assign up_carry  = (sum_p1 > 8'(CODE_MAX)) ? 7'(CODE_MAX) : sum_p1[6:0];
+    assign dn_stay   = (whole < {4'd0, kp}) ? 7'd0 : whole - {4'd0, kp};
+    assign dn_borrow = (whole < {4'd0, kp} + 7'd1) ? 7'd0 : whole - {4'd0, kp} - 7'd1;
+    assign total_up  = clamp_up ? 7'(CODE_MAX) : (carry ? up_carry : up_stay);
+    assign total_dn  = clamp_dn ? 7'd0 : (borrow ? dn_borrow : dn_stay);
 
-    // thermometers: the integral's code decoded, then shifted by the P term,
-    // which fills ones from below going up and drops bits past either end,
-    // the clamp to 0..64 included; no adder sits in front of the fine bits
-    logic [63:0] therm_code_up, therm_code_dn, therm_up, therm_dn, therm_preset;
-    always_comb begin
+    // next code each way, the preset on reset, and their thermometers
+    logic [6:0]  next_up, next_dn, code_next;
+    logic [63:0] therm_up, therm_dn, therm_next;
+
+    assign next_up = rst_n ? total_up : preset_c;
+    assign next_dn = rst_n ? total_dn : preset_c;
+    always_comb
         for (int i = 0; i < 64; i++) begin
-            therm_code_up[i] = (7'(i) < code_up);
-            therm_code_dn[i] = (7'(i) < code_dn);
-            therm_preset[i]  = (7'(i) < preset_c);
+            therm_up[i] = (7'(i) < next_up);
+            therm_dn[i] = (7'(i) < next_dn);
         end
-    end
-    assign therm_up = (therm_code_up << kp) | ~({64{1'b1}} << kp);
-    assign therm_dn = therm_code_dn >> kp;
+    assign code_next  = early ? next_up : next_dn;
+    assign therm_next = early ? therm_up : therm_dn;
 
     // rails, on the integral alone
     logic rail_up, rail_dn, at_rail_next;
@@ -106,15 +133,15 @@ module dlf (
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             acc      <= {preset_c, 3'b001, {(FRAC - 3){1'b0}}};
-            fine     <= therm_preset;
-            code     <= preset_c;
+            fine     <= therm_next;
+            code     <= code_next;
             frac     <= 2'b00;
             rail_cnt <= '0;
             sat      <= 1'b0;
         end else begin
             acc   <= early ? acc_up : acc_dn;
-            fine  <= early ? therm_up : therm_dn;
-            code  <= early ? total_up : total_dn;
+            fine  <= therm_next;
+            code  <= code_next;
             frac  <= early ? acc_up[FRAC-1:FRAC-2] : acc_dn[FRAC-1:FRAC-2];
             if (!at_rail_next) begin
                 rail_cnt <= '0;

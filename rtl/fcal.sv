@@ -1,11 +1,12 @@
 // Counter frequency detector and band control: a Gray counter in the cnt
 // domain (f_DCO/16) crosses through a two-flop synchroniser, and each window
 // counts its edges over 512 reference cycles (1024 at 4.000 GHz, 3.9 MHz a
-// count). The search sets the band MSB first, one window a bit; afterwards the
-// windows keep running and, with the integral's rail and the centring request,
-// move the band one step at a time with the integral shifted by the band step,
-// so the frequency stays put. A second walk back, or a walk past either end
-// band, raises fail.
+// count). The search sets the band MSB first, one window a bit. Afterwards the
+// windows run back to back and add up the phase the DCO has slipped since
+// acquisition began, and two counts either way walk the band that way. The
+// integral's rail walks at once in lock, but before a lock only after 512
+// cycles on it, and the centring request walks toward mid-range. A walk past
+// either end band, or a second walk back, raises fail.
 
 module fcal (
     input  logic        clk,
@@ -94,15 +95,18 @@ module fcal (
     // Phase slipped since the first window, in counts: the windows telescope,
     // so their sum carries one count of quantisation however many there are.
     // A loop that pulls in moves its phase by well under one count (4 ns), so
-    // two counts either way say that the band does not reach.
+    // two counts either way say that the band does not reach. Each window is
+    // judged from the COUNT register a cycle after its end, to keep the
+    // subtraction out of the walk's path.
+    logic       judge;
     logic [1:0] slip;                  // -1..1, two's complement
     logic [2:0] slip_sum;
     logic       slip_fast, slip_slow;
 
-    assign slip_sum  = {slip[1], slip} + ((count_now == TARGET + CW'(1)) ? 3'b001
-                                        : (count_now == TARGET - CW'(1)) ? 3'b111 : 3'b000);
-    assign slip_fast = fast || slip_sum == 3'b010;
-    assign slip_slow = slow || slip_sum == 3'b110;
+    assign slip_sum  = {slip[1], slip} + ((count == TARGET + CW'(1)) ? 3'b001
+                                        : (count == TARGET - CW'(1)) ? 3'b111 : 3'b000);
+    assign slip_fast = (count >= TARGET + CW'(2)) || slip_sum == 3'b010;
+    assign slip_slow = (count <= TARGET - CW'(2)) || slip_sum == 3'b110;
 
     // search state
     logic          searching;
@@ -125,7 +129,7 @@ module fcal (
 
     // Rail time before a lock: acquisition swings the integral onto a rail
     // for as long as it takes to pull in the realign's phase, a few hundred
-    // cycles at most, so only a rail held for a whole window walks there.
+    // cycles at most, so only 512 cycles on a rail in all walk there.
     logic [8:0] rail_time;
     logic       rail_held;
 
@@ -155,7 +159,7 @@ module fcal (
         req_centre = 1'b0;
         req_count  = 1'b0;
         if (!walk && !fail) begin
-            if (watch && !searching && win_done && (slip_fast || slip_slow)) begin
+            if (watch && judge && (slip_fast || slip_slow)) begin
                 req       = 1'b1;
                 req_up    = slip_fast;
                 req_count = 1'b1;
@@ -197,6 +201,7 @@ module fcal (
             start_bin   <= '0;
             count       <= '0;
             slip        <= '0;
+            judge       <= 1'b0;
             rail_time   <= '0;
             searching   <= 1'b0;
             bitpos      <= '0;
@@ -222,6 +227,7 @@ module fcal (
             walked_back <= 1'b0;
             walk_centre <= 1'b0;
             fail        <= 1'b0;
+            judge       <= 1'b0;
 
             if (!watch || walk)
                 rail_time <= '0;
@@ -266,10 +272,14 @@ module fcal (
                 if (!wrun) begin
                     wtime <= '0;
                     slip  <= '0;
-                end else if (win_done) begin
-                    wtime     <= 10'(SETTLE);
-                    start_bin <= bin_now;
-                    slip      <= slip_sum[1:0];
+                end else begin
+                    if (win_done) begin
+                        wtime     <= 10'(SETTLE);
+                        start_bin <= bin_now;
+                        judge     <= 1'b1;
+                    end
+                    if (judge)
+                        slip <= slip_sum[1:0];
                 end
             end
 

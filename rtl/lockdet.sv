@@ -1,11 +1,12 @@
 // Lock detector. While run is high it judges windows of 256 reference cycles:
 // a window is good when fb counted exactly 256 edges, the integral (in quarter
 // LSB) stayed within the window register, and no run of more than 16 equal
-// decisions occurred. In lock the windows run back to back; while seeking a
-// lock, a window starts afresh at the cycle that spoils it, so the flag comes
-// 256 clean cycles after the last transient. fb is counted by its own Gray
-// counter and synchronised on the falling reference edge, which lies 4 ns
-// from every fb edge in lock, so a locked window never reads 255 or 257.
+// decisions occurred. In lock the windows run back to back, while seeking a
+// lock a window starts afresh on the cycle after the one that spoils it, so
+// the flag comes 256 clean cycles after the last transient. fb is counted by
+// its own Gray counter and synchronised on the falling reference edge, which
+// lies 4 ns from every fb edge in lock, so a locked window never reads 255 or
+// 257.
 
 module lockdet (
     input  logic       clk,
@@ -14,7 +15,7 @@ module lockdet (
     input  logic       fb,
     input  logic       early,
     input  logic       run,
-    input  logic       seek,           // restart a spoilt window at once
+    input  logic       seek,           // restart a spoilt window
     input  logic [8:0] level,          // integral in quarter LSB
     input  logic [2:0] window,
     output logic       win_end,
@@ -76,7 +77,9 @@ module lockdet (
     assign qmin_next    = (level < qmin) ? level : qmin;
     assign qmax_next    = (level > qmax) ? level : qmax;
     assign run_bad_next = run_bad || (run_next > 5'(RUN_MAX));
-    assign spoilt       = seek && (run_bad_next || (qmax_next - qmin_next > 9'(window)));
+    // judged on the registered window, a cycle late, because early arrives
+    // only half a cycle before the edge
+    assign spoilt       = seek && (run_bad || (qmax - qmin > 9'(window)));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -1,10 +1,10 @@
 // Start-up and lock sequencer. After reset it enables the bias, then the DCO
 // and divider, runs the band search (or takes the preset band), realigns the
 // divider to the reference, and acquires with the filter's acquisition gains
-// until the decisions toggle, where it either makes the centring walk or
-// shifts to tracking. Lock is flagged on lockdet's first good window; a walk
-// or a wrong fb count sends the loop back through realign and acquisition, and
-// a watchdog ends in fail when no lock comes in time.
+// until the decisions toggle, then shifts to tracking. At lockdet's first good
+// window it either makes the centring walk or flags lock. A walk or a wrong fb
+// count sends the loop back through realign and acquisition, and a watchdog
+// ends in fail when no lock comes in time.
 
 module seq (
     input  logic        clk,

@@ -502,8 +502,8 @@ module ctrl_unit_tb;
         check("lockdet slip: good", good, 0);
         fb_period_ps = 8000.0;
 
-        // seeking a lock: a window spoilt by a code step starts afresh at it,
-        // so the next good window ends 256 cycles later
+        // seeking a lock: a window spoilt by a code step starts afresh a cycle
+        // later, so the next good window ends 257 cycles after the step
         l_seek = 1'b1;
         lock_window("seek", good, bad, fbc);
         lock_window("seek", good, bad, fbc);

@@ -128,7 +128,7 @@ stay long although the phase is in.
 LOCK is entered at the end of a 256-cycle lockdet window in TRACK in which the
 integral, rounded to a quarter LSB, moved by at most lock_window, fb counted exactly
 256, and no run of more than 16 equal decisions occurred. In TRACK a window that a
-long run or a move of the integral spoils starts afresh at that cycle, so the flag
+long run or a move of the integral spoils starts afresh on the next cycle, so the flag
 comes 256 clean cycles after the last transient. In LOCK the windows run back to
 back. The fb count is sampled on the falling reference edge. At the end of the
 first good window the settled integral is checked for a centring walk, which is
