@@ -13,13 +13,11 @@ import os
 import sys
 import textwrap
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from rnm import BBPD_WINDOW_PS, NAMES, SCALARS, TABLE, Params, read_params  # noqa: E402, F401
+from rnm import ModelError as ParamError  # noqa: E402
+
 NBANDS = 64
-SCALARS = ("dco_prop_step_hz", "dco_half_unit_lsb", "dco_quarter_unit_lsb",
-           "dco_frac_units_measured", "div_delay_ps", "refbuf_delay_ps",
-           "bbpd_offset_ps", "bbpd_tau_ps", "bbpd_latch_ps", "bbpd_window_ps",
-           "logic_rise_ps", "logic_fall_ps")
-TABLE = tuple("dco_b%02d_f%s_hz" % (b, f) for b in range(NBANDS) for f in ("00", "64"))
-NAMES = SCALARS + TABLE
 
 # Schematic figures of the README's results tables (blocks bench, runs S and D):
 # band extremes (the highest with prop on), and at band 0 the fine LSB, the prop
@@ -36,58 +34,25 @@ README = {
 # Not in the README's tables: the architecture's latch time and values of the
 # first loop's order, the same at every corner until a blocks run writes them.
 ASSUMED = dict(div_delay_ps=150.0, refbuf_delay_ps=100.0, bbpd_latch_ps=200.0,
-               bbpd_window_ps=10.0, logic_rise_ps=500.0, logic_fall_ps=500.0)
-
-
-class ParamError(ValueError):
-    pass
+               logic_rise_ps=500.0, logic_fall_ps=500.0)
 
 
 def read(path):
-    """Parameters of a file in the model's format; every name exactly once."""
-    values = {}
-    try:
-        with open(path) as f:
-            lines = f.readlines()
-    except OSError as exc:
-        raise ParamError("cannot read %s: %s" % (path, exc))
-    for n, raw in enumerate(lines, 1):
-        line = raw.strip()
-        if not line or line.startswith("#"):
-            continue
-        name, sep, text = line.partition("=")
-        name, text = name.strip(), text.strip()
-        if not sep or not name or not text:
-            raise ParamError("%s:%d: not a 'name = value' line" % (path, n))
-        if name not in NAMES:
-            raise ParamError("%s:%d: unknown name %s" % (path, n, name))
-        if name in values:
-            raise ParamError("%s:%d: %s given twice" % (path, n, name))
-        try:
-            v = float(text)
-        except ValueError:
-            raise ParamError("%s:%d: value of %s is not a number" % (path, n, name))
-        if not math.isfinite(v):
-            raise ParamError("%s:%d: value of %s is not finite" % (path, n, name))
-        values[name] = v
-    missing = [k for k in NAMES if k not in values]
-    if missing:
-        raise ParamError("%s: missing %s" % (path, ", ".join(missing[:4])
-                                              + (" and %d more" % (len(missing) - 4)
-                                                 if len(missing) > 4 else "")))
-    check(values, path)
-    return values
+    """Parameters of a file in the model's format, as a dict; the bands in order."""
+    p = dict(read_params(path).values)
+    check(p, path)
+    return p
 
 
 def check(p, where):
-    for b in range(NBANDS):
-        f0, f64 = p["dco_b%02d_f00_hz" % b], p["dco_b%02d_f64_hz" % b]
-        if not 0 < f64 < f0:
-            raise ParamError("%s: band %d: fine 64 must lie below fine 0" % (where, b))
-        if b and not f0 < p["dco_b%02d_f00_hz" % (b - 1)]:
+    """The model's own checks, and every band below the one before it."""
+    try:
+        Params(p)
+    except ParamError as exc:
+        raise ParamError("%s: %s" % (where, exc)) from None
+    for b in range(1, NBANDS):
+        if not p["dco_b%02d_f00_hz" % b] < p["dco_b%02d_f00_hz" % (b - 1)]:
             raise ParamError("%s: band %d is not below band %d" % (where, b, b - 1))
-    if p["dco_prop_step_hz"] <= 0:
-        raise ParamError("%s: prop step must be positive" % where)
 
 
 def write(path, p, first_line, notes=()):
@@ -97,10 +62,8 @@ def write(path, p, first_line, notes=()):
             f.write("# %s\n" % line)
         for k in SCALARS:
             f.write("%s = %.6g\n" % (k, p[k]))
-        for b in range(NBANDS):
-            for fc in ("00", "64"):
-                k = "dco_b%02d_f%s_hz" % (b, fc)
-                f.write("%s = %.1f\n" % (k, p[k]))
+        for k in TABLE:
+            f.write("%s = %.1f\n" % (k, p[k]))
 
 
 def from_readme(corner):
@@ -118,7 +81,7 @@ def from_readme(corner):
     p = dict(ASSUMED)
     p.update(dco_prop_step_hz=prop, dco_half_unit_lsb=0.5, dco_quarter_unit_lsb=0.25,
              dco_frac_units_measured=0.0, bbpd_offset_ps=r["offset_ps"],
-             bbpd_tau_ps=r["tau_ps"])
+             bbpd_tau_ps=r["tau_ps"], bbpd_window_ps=BBPD_WINDOW_PS)
     for b in range(NBANDS):
         p["dco_b%02d_f00_hz" % b] = 1.0 / math.sqrt(x0 + b * wb)
         p["dco_b%02d_f64_hz" % b] = 1.0 / math.sqrt(x0 + b * wb + 64 * wf)
@@ -129,11 +92,12 @@ def from_readme(corner):
             "schematic figures at %s: band extremes %.3f and %.3f GHz, fine range %.2f "
             "bands, prop %.3f MHz, detector offset %.1f ps and tau %.0f ps. The bank is "
             "taken as 1/f^2 linear in its capacitance, so at band 0 the LSB reads %.3f MHz "
-            "(README %.3f) and the band step %.2f MHz. Delays, the metastability window "
-            "and the logic's clock-to-output are assumed (%s)."
+            "(README %.3f) and the band step %.2f MHz. Delays and the logic's clock-to-output "
+            "are assumed (%s). The metastability window is the blocks bench's, %g ps, "
+            "the span of its latch-delay runs."
             % (corner, r["f_low_ghz"], r["f_high_ghz"], r["range_bands"], r["prop_mhz"],
                r["offset_ps"], r["tau_ps"], lsb / 1e6, r["lsb_mhz"], step / 1e6,
-               ", ".join("%s %g" % (k, v) for k, v in ASSUMED.items())))
+               ", ".join("%s %g" % (k, v) for k, v in ASSUMED.items()), BBPD_WINDOW_PS))
     return p, textwrap.wrap(text, 84)
 
 

@@ -38,12 +38,12 @@ class ModelError(ValueError):
 
 # ---------------------------------------------------------------- parameters
 
-TABLE = ["dco_b%02d_f%02d_hz" % (b, c) for b in range(64) for c in (0, 64)]
+TABLE = tuple("dco_b%02d_f%02d_hz" % (b, c) for b in range(64) for c in (0, 64))
 SCALARS = ("dco_prop_step_hz", "dco_half_unit_lsb", "dco_quarter_unit_lsb",
            "dco_frac_units_measured", "div_delay_ps", "refbuf_delay_ps",
            "bbpd_offset_ps", "bbpd_tau_ps", "bbpd_latch_ps", "bbpd_window_ps",
            "logic_rise_ps", "logic_fall_ps")
-NAMES = tuple(TABLE) + SCALARS
+NAMES = TABLE + SCALARS
 
 # The logic's clock-to-output at the DCO, ref rising edge to a fine bit at 50 %:
 # clock tree + flop delay + half the output ramp, from the kit's Liberty
@@ -54,6 +54,10 @@ LIBERTY_PS = {
     "slow": (309.6 + 295.0 + 265.7 / 2, 309.6 + 295.0 + 216.2 / 2),
     "fast": (147.2 + 144.0 + 110.7 / 2, 147.2 + 144.0 + 89.9 / 2),
 }
+
+# bbpd_char's span: the latch delay is measured with fb this far from the
+# balance point, so the metastability law of the model starts there.
+BBPD_WINDOW_PS = 100.0
 
 
 class Params:
@@ -180,7 +184,8 @@ def write_params(path, params, comments=()):
     return params
 
 
-def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, frac=None, window_ps=100.0):
+def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, frac=None,
+                       window_ps=BBPD_WINDOW_PS):
     """Model parameters from the blocks bench's measurements at a corner.
 
     fit: the DcoFit of benches/roatix_bench.py; freq: its measured points

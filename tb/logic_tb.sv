@@ -11,12 +11,7 @@ module logic_tb;
     localparam int ST_SEARCH  = 3;
     localparam int ST_REALIGN = 4;
 
-    // register addresses
-    localparam logic [3:0] A_CTRL      = 4'd0;
-    localparam logic [3:0] A_GAIN      = 4'd1;
-    localparam logic [3:0] A_PRESET    = 4'd2;
-    localparam logic [3:0] A_BAND_STEP = 4'd3;
-    localparam logic [3:0] A_WAIT      = 4'd6;
+    // register addresses read back
     localparam logic [3:0] A_STATUS    = 4'd8;
     localparam logic [3:0] A_CODE      = 4'd9;
     localparam logic [3:0] A_STICKY    = 4'd10;
@@ -76,72 +71,16 @@ module logic_tb;
     logic        re = 1'b0;
     logic [15:0] rdata;
 
-    real  f_ref_hz = 125.0e6;
-    real  ref_delay_ps = 0.0;
-    real  drift_hz_per_us = 0.0;
-    int   gap_band = -1;
-    real  gap_hz = 0.0;
-    real  fb_shift_ps = 0.0;
+    rnm_pkg::knobs_t knobs = rnm_pkg::KNOBS;
 
     // The band may move in the search and while the divider is held.
     logic band_change_ok;
 
     assign band_change_ok = (u_ctrl.state <= 4'(ST_SEARCH)) || !div_rst_n;
 
-    rnm_analog u_model (
-        .start           (start),
-        .en_bias         (en_bias),
-        .en_dco          (en_dco),
-        .en_div          (en_div),
-        .band            (band),
-        .fine            (fine),
-        .fine_frac       (fine_frac),
-        .div_rst_n       (div_rst_n),
-        .band_change_ok  (band_change_ok),
-        .clk_ref         (clk_ref),
-        .fb              (fb),
-        .cnt             (cnt),
-        .early           (early),
-        .prop            (prop),
-        .f_ref_hz        (f_ref_hz),
-        .ref_delay_ps    (ref_delay_ps),
-        .drift_hz_per_us (drift_hz_per_us),
-        .gap_band        (gap_band),
-        .gap_hz          (gap_hz),
-        .fb_shift_ps     (fb_shift_ps),
-        .det_mode        (0),
-        .det_pattern     (16'd0),
-        .det_pattern_len (1),
-        .seed            (1),
-        .div_start_free  (1'b0),
-        .div_start_fb_ps (0.0)
-    );
+    rnm_analog u_model (.*);
 
-    roatix_ctrl u_ctrl (
-        .clk_ref   (clk_ref),
-        .rst_n     (rst_n),
-        .fb        (fb),
-        .cnt       (cnt),
-        .early     (early),
-        .dcc_dec   (dcc_dec),
-        .band      (band),
-        .fine      (fine),
-        .fine_frac (fine_frac),
-        .div_rst_n (div_rst_n),
-        .gear      (gear),
-        .dcc_trim  (dcc_trim),
-        .dcc_chop  (dcc_chop),
-        .en_bias   (en_bias),
-        .en_dco    (en_dco),
-        .en_div    (en_div),
-        .lock      (lock),
-        .fail      (fail),
-        .addr      (addr),
-        .wdata     (wdata),
-        .we        (we),
-        .re        (re),
-        .rdata     (rdata)
-    );
+    roatix_ctrl u_ctrl (.*);
 
     logic_dcc u_dcc (
         .clk_ref (clk_ref),
@@ -177,7 +116,7 @@ module logic_tb;
     endfunction
 
     function automatic real gap_of(int b);
-        return (gap_band >= 0 && b > gap_band) ? gap_hz : 0.0;
+        return (knobs.gap_band >= 0 && b > knobs.gap_band) ? knobs.gap_hz : 0.0;
     endfunction
 
     // Code of band b whose mean frequency, prop on half the time, is f.
@@ -321,9 +260,9 @@ module logic_tb;
     end
 
     always @(negedge clk_ref) begin
-        automatic real half = 0.5e12 / f_ref_hz;
+        automatic real half = 0.5e12 / knobs.f_ref_hz;
         if (t_fb_last > t_ref_last - half)
-            e_ps = t_fb_last - t_ref_last - rnm_pkg::bbpd_offset_ps - fb_shift_ps;
+            e_ps = t_fb_last - t_ref_last - rnm_pkg::bbpd_offset_ps - knobs.fb_shift_ps;
         else
             e_ps = NEVER;
         if (!(e_ps <= E_MAX_PS && e_ps >= -E_MAX_PS)) cyc_big = cyc;
@@ -559,17 +498,17 @@ module logic_tb;
         reg_read(A_STICKY, sticky);
         for (real s = 0.0; s < sweep_ps; s += sweep_step_ps) begin
             @(posedge clk_ref);
-            fb_shift_ps = s;
+            knobs.fb_shift_ps = s;
         end
         for (real s = sweep_ps; s > -sweep_ps; s -= sweep_step_ps) begin
             @(posedge clk_ref);
-            fb_shift_ps = s;
+            knobs.fb_shift_ps = s;
         end
         for (real s = -sweep_ps; s < 0.0; s += sweep_step_ps) begin
             @(posedge clk_ref);
-            fb_shift_ps = s;
+            knobs.fb_shift_ps = s;
         end
-        fb_shift_ps = 0.0;
+        knobs.fb_shift_ps = 0.0;
         repeat (2 * WINDOW) @(posedge clk_ref);
         reg_read(A_STICKY, sticky);
         note($sformatf("fb swept +-%0.0f ps: %0d losses of lock, sticky %03b (count, walk, lost)",
@@ -586,7 +525,7 @@ module logic_tb;
         rises_before = lock_rises;
         reg_read(A_STICKY, sticky);
         @(posedge clk_ref);
-        ref_delay_ps += 1.0e12 / f_ref_hz;
+        knobs.ref_delay_ps += 1.0e12 / knobs.f_ref_hz;
         t_slip = $realtime;
         fork
             wait (lock_falls > falls_before);
@@ -616,13 +555,13 @@ module logic_tb;
         real ramp_us = drift_span_hz / drift_rate;
         int  falls0 = lock_falls;
         #(10.0e6);
-        drift_hz_per_us = drift_rate;
+        knobs.drift_hz_per_us = drift_rate;
         #(ramp_us * 1.0e6);
-        drift_hz_per_us = 0.0;
+        knobs.drift_hz_per_us = 0.0;
         #(20.0e6);
-        drift_hz_per_us = -drift_rate;
+        knobs.drift_hz_per_us = -drift_rate;
         #(ramp_us * 1.0e6);
-        drift_hz_per_us = 0.0;
+        knobs.drift_hz_per_us = 0.0;
         fork
             wait (lock === 1'b1);
             #(lock_us * 1.0e6);
@@ -700,15 +639,11 @@ module logic_tb;
 
     // ------------------------------------------------------------- stimulus
     task automatic setup();
-        bit preset = (mode == "preset");
+        rnm_pkg::reg_writes_t writes;
+        writes = rnm_pkg::start_writes($rtoi(band_step * 16.0 + 0.5), gain, mode == "preset",
+                                       preset_band, preset_code);
         bus_on = 1;
-        reg_write(A_BAND_STEP, 16'($rtoi(band_step * 16.0 + 0.5)));
-        if (preset) begin
-            reg_write(A_CTRL, 16'h0003);
-            reg_write(A_PRESET, 16'({7'(preset_code), 6'(preset_band)}));
-        end
-        if (gain >= 0) reg_write(A_GAIN, 16'(gain));
-        if (preset) reg_write(A_WAIT, 16'h0000);
+        foreach (writes[i]) reg_write(writes[i].addr, writes[i].data);
     endtask
 
     // a phase step of the reference during the search
@@ -716,7 +651,7 @@ module logic_tb;
         wait (released);
         wait (state_now() == ST_SEARCH);
         @(posedge clk_ref);
-        ref_delay_ps += search_shift_ps;
+        knobs.ref_delay_ps += search_shift_ps;
     end
 
     // tracking entered with a phase error, or with a frequency error and the
@@ -725,9 +660,9 @@ module logic_tb;
         wait (t_gear != NEVER);
         @(posedge clk_ref);
         if (at_gear == "phase")
-            ref_delay_ps += gear_phase_ps;
+            knobs.ref_delay_ps += gear_phase_ps;
         else if (at_gear == "slip")
-            f_ref_hz = f_ref_hz + gear_df_hz / 32.0;
+            knobs.f_ref_hz = knobs.f_ref_hz + gear_df_hz / 32.0;
     end
 
     task automatic run_case();
@@ -788,8 +723,8 @@ module logic_tb;
         void'($value$plusargs("pre_window=%d", pre_window));
         void'($value$plusargs("trace=%d", trace));
         void'($value$plusargs("log=%s", log_path));
-        void'($value$plusargs("gap_band=%d", gap_band));
-        void'($value$plusargs("gap_hz=%f", gap_hz));
+        void'($value$plusargs("gap_band=%d", knobs.gap_band));
+        void'($value$plusargs("gap_hz=%f", knobs.gap_hz));
 
         errors = rnm_pkg::load_params(params);
         if (errors != 0) begin
@@ -798,7 +733,7 @@ module logic_tb;
         end
         if (log_path != "" && rnm_pkg::open_log(log_path) == 0)
             miss($sformatf("cannot open the model's log %s", log_path));
-        f_ref_hz = target_hz / 32.0;
+        knobs.f_ref_hz = target_hz / 32.0;
         u_dcc.set_input(duty_pct, offset_pct);
 
         // reference running, then the reset released between edges

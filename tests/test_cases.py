@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 import cases  # noqa: E402
 import logic  # noqa: E402
+import rnm  # noqa: E402
 
 
 def readme_set(corner):
@@ -28,6 +29,24 @@ def test_readme_set_keeps_extremes_and_range(corner):
     lsb = (p["dco_b00_f00_hz"] - p["dco_b00_f64_hz"]) / 64
     assert lsb == pytest.approx(r["lsb_mhz"] * 1e6, rel=0.03)
     assert p["bbpd_offset_ps"] == r["offset_ps"]
+
+
+def test_readme_and_blocks_sets_share_the_window():
+    # a blocks run writes its latch-delay span, 100 ps, as the metastability window
+    p = readme_set("tt")
+
+    class Fit:
+        def f(self, band, fine):
+            return p["dco_b%02d_f%02d_hz" % (band, fine)]
+
+    freq = {(0, 0, 0): p["dco_b00_f00_hz"], (0, 0, 1): p["dco_b00_f00_hz"] + p["dco_prop_step_hz"]}
+    bbpd = {"offset_ps": 34.0, "tau_ps": 47.0, "t_prop_ps": 200.0}
+    blocks, _ = rnm.params_from_blocks("tt", Fit(), freq, 150.0, 100.0, bbpd)
+    assert blocks["bbpd_window_ps"] == 100.0
+    for corner in ("tt", "slow", "fast"):
+        assert readme_set(corner)["bbpd_window_ps"] == 100.0
+        path = os.path.join(ROOT, "tests", "cases", "params_%s.txt" % corner)
+        assert cases.read(path)["bbpd_window_ps"] == 100.0
 
 
 def test_slow_overlap_is_the_smallest():

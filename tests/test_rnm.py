@@ -63,32 +63,26 @@ def forced(tmp_path, pattern, length, step_hz=0.56e6, cycles=300):
 
 # ---------------------------------------------------------------- forced prop patterns
 
-def test_period_4_triangle(tmp_path):
+@pytest.mark.parametrize("pattern, length, pp_ps, f_hz, dbc", [
     # prop on for two reference cycles, off for two (++--, design review R1): the
     # DCO runs P/2 fast then P/2 slow, so the TIE ramps by T P / (2 f0) a cycle
     # for two cycles: p-p = T P / f0 = 8 ns x 0.56 MHz / 4 GHz = 1.12 ps. The
     # triangle's fundamental, at f_ref/4 = 31.25 MHz, has amplitude
     # (8/pi^2)(0.56 ps) = 0.4539 ps, phase 2 pi f0 x 0.4539 ps = 0.011408 rad,
     # sideband 20 log10(0.011408 / 2) = -44.88 dBc.
-    log = forced(tmp_path, 0b0011, 4)
-    k0 = 20
-    assert rnm.tie_pp(log, log.ref[k0], log.ref[k0 + 256]) == pytest.approx(1.12 * PS, rel=1e-3)
-    dbc, f, p = rnm.spur(log, k0, 256)
-    assert p == 4
-    assert f == pytest.approx(31.25e6)
-    assert dbc == pytest.approx(-44.88, abs=0.05)
-
-
-def test_period_2_triangle(tmp_path):
+    (0b0011, 4, 1.12, 31.25e6, -44.88),
     # prop toggling every cycle: p-p = T P / (2 f0) = 0.56 ps, fundamental at
     # 62.5 MHz: (8/pi^2)(0.28 ps) = 0.22695 ps, 0.0057042 rad, -50.90 dBc.
-    log = forced(tmp_path, 0b01, 2)
+    (0b01, 2, 0.56, 62.5e6, -50.90),
+])
+def test_forced_triangle(tmp_path, pattern, length, pp_ps, f_hz, dbc):
+    log = forced(tmp_path, pattern, length)
     k0 = 20
-    assert rnm.tie_pp(log, log.ref[k0], log.ref[k0 + 256]) == pytest.approx(0.56 * PS, rel=1e-3)
-    dbc, f, p = rnm.spur(log, k0, 256)
-    assert p == 2
-    assert f == pytest.approx(62.5e6)
-    assert dbc == pytest.approx(-50.90, abs=0.05)
+    assert rnm.tie_pp(log, log.ref[k0], log.ref[k0 + 256]) == pytest.approx(pp_ps * PS, rel=1e-3)
+    got_dbc, got_f, p = rnm.spur(log, k0, 256)
+    assert p == length
+    assert got_f == pytest.approx(f_hz)
+    assert got_dbc == pytest.approx(dbc, abs=0.05)
 
 
 def test_prop_acts_at_the_latch_time(tmp_path):

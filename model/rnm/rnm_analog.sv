@@ -16,20 +16,7 @@ module rnm_analog (
     output logic        cnt,
     output logic        early,
     output logic        prop,
-
-    // knobs
-    input  real         f_ref_hz,
-    input  real         ref_delay_ps,
-    input  real         drift_hz_per_us,
-    input  int          gap_band,
-    input  real         gap_hz,
-    input  real         fb_shift_ps,
-    input  int          det_mode,
-    input  logic [15:0] det_pattern,
-    input  int          det_pattern_len,
-    input  int          seed,
-    input  logic        div_start_free,
-    input  real         div_start_fb_ps
+    input  rnm_pkg::knobs_t knobs
 );
 
     logic refin;
@@ -42,8 +29,8 @@ module rnm_analog (
 
     rnm_refsrc u_refsrc (
         .start    (start),
-        .f_ref_hz (f_ref_hz),
-        .delay_ps (ref_delay_ps),
+        .f_ref_hz (knobs.f_ref_hz),
+        .delay_ps (knobs.ref_delay_ps),
         .refin    (refin)
     );
 
@@ -60,9 +47,9 @@ module rnm_analog (
         .prop            (prop),
         .clk             (clk_ref),
         .band_change_ok  (band_change_ok),
-        .drift_hz_per_us (drift_hz_per_us),
-        .gap_band        (gap_band),
-        .gap_hz          (gap_hz),
+        .drift_hz_per_us (knobs.drift_hz_per_us),
+        .gap_band        (knobs.gap_band),
+        .gap_hz          (knobs.gap_hz),
         .t_seg           (t_seg),
         .phi_seg         (phi_seg),
         .f_seg           (f_seg),
@@ -77,8 +64,8 @@ module rnm_analog (
         .en           (en_div),
         .rst_n        (div_rst_n),
         .clk          (clk_ref),
-        .start_free   (div_start_free),
-        .start_fb_ps  (div_start_fb_ps),
+        .start_free   (knobs.div_start_free),
+        .start_fb_ps  (knobs.div_start_fb_ps),
         .fb           (fb),
         .fbb          (fbb),
         .cnt          (cnt),
@@ -98,11 +85,11 @@ module rnm_analog (
         .fb_fall_prev (fb_fall_prev),
         .fb_rise_next (fb_rise_next),
         .fb_fall_next (fb_fall_next),
-        .fb_shift_ps  (fb_shift_ps),
-        .mode         (det_mode),
-        .pattern      (det_pattern),
-        .pattern_len  (det_pattern_len),
-        .seed         (seed),
+        .fb_shift_ps  (knobs.fb_shift_ps),
+        .mode         (knobs.det_mode),
+        .pattern      (knobs.det_pattern),
+        .pattern_len  (knobs.det_pattern_len),
+        .seed         (knobs.seed),
         .prop         (prop),
         .early        (early)
     );

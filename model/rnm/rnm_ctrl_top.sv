@@ -1,7 +1,7 @@
 // Model around the whole logic (roatix_ctrl): a cold start or a preset start
 //
 // +mode=0 starts cold with only BAND_STEP written; +mode=1 writes the preset
-// start (CTRL, PRESET, BAND_STEP, WAIT = 0 last) and the sequencer goes
+// start (BAND_STEP, CTRL, PRESET, WAIT = 0 last) and the sequencer goes
 // straight to acquisition from that band and code. The run ends after_lock
 // cycles after the lock flag, a few cycles after FAIL, or at max_cycles.
 `timescale 1ps/1fs
@@ -11,25 +11,11 @@ module rnm_ctrl_top;
     localparam real T_SOURCE0 = 1000.0;
     localparam int  RESET_EDGES = 4;       // reference edges in reset
     localparam real RELEASE_AFTER = 2000.0;
-
-    localparam logic [3:0] CTRL = 4'd0, GAIN = 4'd1, PRESET = 4'd2, BAND_STEP = 4'd3, WAIT = 4'd6;
     localparam logic [3:0] SEARCH = 4'd3;
 
-    string params_path, log_path;
-    real   f_ref_hz;
-    int    mode, band_preset, code_preset, gain, max_cycles, after_lock;
-    /* verilator lint_off UNUSEDSIGNAL */
-    int    band_step;
-    /* verilator lint_on UNUSEDSIGNAL */
+    int    mode, band_preset, code_preset, band_step, gain, max_cycles, after_lock;
 
-    // knobs
-    real  ref_delay_ps = 0.0;
-    real  drift_hz_per_us = 0.0;
-    real  gap_hz = 0.0;
-    real  fb_shift_ps = 0.0;
-    int   gap_band = -1;
-    int   det_mode = 0;
-    int   seed = 1;
+    rnm_pkg::knobs_t knobs = rnm_pkg::KNOBS;
     logic start = 1'b0;
 
     logic        clk_ref, fb, cnt, early;
@@ -48,76 +34,17 @@ module rnm_ctrl_top;
     logic [15:0] rdata;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    roatix_ctrl u_ctrl (
-        .clk_ref   (clk_ref),
-        .rst_n     (rst_n),
-        .fb        (fb),
-        .cnt       (cnt),
-        .early     (early),
-        .dcc_dec   (1'b0),
-        .band      (band),
-        .fine      (fine),
-        .fine_frac (fine_frac),
-        .div_rst_n (div_rst_n),
-        .gear      (gear),
-        .dcc_trim  (dcc_trim),
-        .dcc_chop  (dcc_chop),
-        .en_bias   (en_bias),
-        .en_dco    (en_dco),
-        .en_div    (en_div),
-        .lock      (lock),
-        .fail      (fail),
-        .addr      (addr),
-        .wdata     (wdata),
-        .we        (we),
-        .re        (1'b0),
-        .rdata     (rdata)
-    );
-
     // the band may move in the search and while the divider is held
     logic band_change_ok;
     assign band_change_ok = (u_ctrl.state <= SEARCH) || !div_rst_n;
 
-    rnm_analog u_analog (
-        .start           (start),
-        .en_bias         (en_bias),
-        .en_dco          (en_dco),
-        .en_div          (en_div),
-        .band            (band),
-        .fine            (fine),
-        .fine_frac       (fine_frac),
-        .div_rst_n       (div_rst_n),
-        .band_change_ok  (band_change_ok),
-        .clk_ref         (clk_ref),
-        .fb              (fb),
-        .cnt             (cnt),
-        .early           (early),
-        .prop            (prop),
-        .f_ref_hz        (f_ref_hz),
-        .ref_delay_ps    (ref_delay_ps),
-        .drift_hz_per_us (drift_hz_per_us),
-        .gap_band        (gap_band),
-        .gap_hz          (gap_hz),
-        .fb_shift_ps     (fb_shift_ps),
-        .det_mode        (det_mode),
-        .det_pattern     (16'd0),
-        .det_pattern_len (1),
-        .seed            (seed),
-        .div_start_free  (1'b0),
-        .div_start_fb_ps (0.0)
+    roatix_ctrl u_ctrl (
+        .*,
+        .dcc_dec (1'b0),
+        .re      (1'b0)
     );
 
-    function automatic int int_arg(string name, int fallback);
-        int v;
-        if ($value$plusargs({name, "=%d"}, v)) return v;
-        return fallback;
-    endfunction
-
-    function automatic real real_arg(string name, real fallback);
-        real v;
-        if ($value$plusargs({name, "=%f"}, v)) return v;
-        return fallback;
-    endfunction
+    rnm_analog u_analog (.*);
 
     task automatic write_reg(logic [3:0] a, logic [15:0] d);
         @(negedge clk_ref);
@@ -129,28 +56,17 @@ module rnm_ctrl_top;
     endtask
 
     initial begin
-        if (!$value$plusargs("params=%s", params_path)) $fatal(1, "rnm: +params=FILE missing");
-        if (!$value$plusargs("log=%s", log_path)) $fatal(1, "rnm: +log=FILE missing");
-        if (rnm_pkg::load_params(params_path) != 0) $fatal(1, "rnm: bad parameter file %s", params_path);
-        if (rnm_pkg::open_log(log_path) == 0) $fatal(1, "rnm: cannot write %s", log_path);
+        rnm_pkg::reg_writes_t writes;
 
-        f_ref_hz    = real_arg("fref", 125.0e6);
-        mode        = int_arg("mode", 0);
-        band_preset = int_arg("band", 32);
-        code_preset = int_arg("code", 32);
-        band_step   = int_arg("band_step", 581);
-        gain        = int_arg("gain", -1);
-        max_cycles  = int_arg("max_cycles", 7500);
-        after_lock  = int_arg("after_lock", 300);
-        seed        = int_arg("seed", 1);
-        det_mode    = int_arg("det_mode", 0);
-        drift_hz_per_us = real_arg("drift_hz_per_us", 0.0);
-        fb_shift_ps = real_arg("fb_shift_ps", 0.0);
-        gap_band    = int_arg("gap_band", -1);
-        gap_hz      = real_arg("gap_hz", 0.0);
-
-        $fdisplay(rnm_pkg::log_fd, "P f_ref_hz %0.6f", f_ref_hz);
-        $fdisplay(rnm_pkg::log_fd, "P offset_ps %0.6f", rnm_pkg::bbpd_offset_ps);
+        knobs = rnm_pkg::knob_args();
+        mode        = rnm_pkg::int_arg("mode", 0);
+        band_preset = rnm_pkg::int_arg("band", 32);
+        code_preset = rnm_pkg::int_arg("code", 32);
+        band_step   = rnm_pkg::int_arg("band_step", 581);
+        gain        = rnm_pkg::int_arg("gain", -1);
+        max_cycles  = rnm_pkg::int_arg("max_cycles", 7500);
+        after_lock  = rnm_pkg::int_arg("after_lock", 300);
+        rnm_pkg::open_run(knobs.f_ref_hz);
 
         #(T_SOURCE0);
         start = 1'b1;
@@ -161,13 +77,8 @@ module rnm_ctrl_top;
 
         // registers, once the logic's own reset has let go
         repeat (3) @(negedge clk_ref);
-        if (mode == 1) begin
-            write_reg(CTRL, 16'h0001);
-            write_reg(PRESET, 16'((code_preset << 6) | band_preset));
-        end
-        write_reg(BAND_STEP, 16'(band_step));
-        if (gain >= 0) write_reg(GAIN, 16'(gain));
-        if (mode == 1) write_reg(WAIT, 16'h0000);
+        writes = rnm_pkg::start_writes(band_step, gain, mode == 1, band_preset, code_preset);
+        foreach (writes[i]) write_reg(writes[i].addr, writes[i].data);
     end
 
     // flags and state to the log
@@ -190,11 +101,8 @@ module rnm_ctrl_top;
             if (left == 0 || cycles >= max_cycles) break;
             if (left > 0) left--;
         end
-        #(0.5e12 / f_ref_hz);
-        $fdisplay(rnm_pkg::log_fd, "E %0.3f failures %0d", $realtime, rnm_pkg::failures);
-        $fclose(rnm_pkg::log_fd);
-        $display("rnm: failures = %0d", rnm_pkg::failures);
-        $finish;
+        #(0.5e12 / knobs.f_ref_hz);
+        rnm_pkg::end_run();
     end
 
 endmodule

@@ -14,20 +14,11 @@ module rnm_dlf_top;
     localparam real AFTER_EDGE = 1000.0;  // filter reset and gear change after their edge
 
     // bench settings
-    string params_path, log_path;
-    real   f_ref_hz, e0_ps, step_ps;
+    real   e0_ps, step_ps;
     int    band_preset, code_preset, cycles, acq_cycles, step_cycle, hold;
     int    kp_acq, kp_trk, ki_acq, ki_trk;
-    int    seed, det_mode, det_pattern, det_len;
 
-    // knobs
-    real ref_delay_ps = 0.0;
-    real drift_hz_per_us = 0.0;
-    real gap_hz = 0.0;
-    real fb_shift_ps = 0.0;
-    real div_start_fb_ps = 0.0;
-    int  gap_band = -1;
-    logic div_start_free = 1'b0;
+    rnm_pkg::knobs_t knobs = rnm_pkg::KNOBS;
     logic start = 1'b0;
 
     logic        clk_ref, fb, cnt, early, prop;
@@ -60,135 +51,76 @@ module rnm_dlf_top;
     );
 
     rnm_analog u_analog (
-        .start           (start),
-        .en_bias         (1'b1),
-        .en_dco          (1'b1),
-        .en_div          (1'b1),
-        .band            (band),
-        .fine            (fine),
-        .fine_frac       (frac),
-        .div_rst_n       (1'b1),
-        .band_change_ok  (1'b0),
-        .clk_ref         (clk_ref),
-        .fb              (fb),
-        .cnt             (cnt),
-        .early           (early),
-        .prop            (prop),
-        .f_ref_hz        (f_ref_hz),
-        .ref_delay_ps    (ref_delay_ps),
-        .drift_hz_per_us (drift_hz_per_us),
-        .gap_band        (gap_band),
-        .gap_hz          (gap_hz),
-        .fb_shift_ps     (fb_shift_ps),
-        .det_mode        (det_mode),
-        .det_pattern     (16'(det_pattern)),
-        .det_pattern_len (det_len),
-        .seed            (seed),
-        .div_start_free  (div_start_free),
-        .div_start_fb_ps (div_start_fb_ps)
+        .*,
+        .en_bias        (1'b1),
+        .en_dco         (1'b1),
+        .en_div         (1'b1),
+        .fine_frac      (frac),
+        .div_rst_n      (1'b1),
+        .band_change_ok (1'b0)
     );
 
-    function automatic int int_arg(string name, int fallback);
-        int v;
-        if ($value$plusargs({name, "=%d"}, v)) return v;
-        return fallback;
+    function automatic real period_ps();
+        return 1.0e12 / knobs.f_ref_hz;
     endfunction
 
-    function automatic real real_arg(string name, real fallback);
-        real v;
-        if ($value$plusargs({name, "=%f"}, v)) return v;
-        return fallback;
+    // loop edge k of clk_ref, edges -2 and -1 first
+    function automatic real loop_edge_ps(int k);
+        return T_SOURCE0 + rnm_pkg::refbuf_delay_ps + (k + 2) * period_ps();
     endfunction
 
     initial begin
-        real period, t0, t_start;
+        real settle_ps;
 
-        if (!$value$plusargs("params=%s", params_path)) $fatal(1, "rnm: +params=FILE missing");
-        if (!$value$plusargs("log=%s", log_path)) $fatal(1, "rnm: +log=FILE missing");
-        if (rnm_pkg::load_params(params_path) != 0) $fatal(1, "rnm: bad parameter file %s", params_path);
-        if (rnm_pkg::open_log(log_path) == 0) $fatal(1, "rnm: cannot write %s", log_path);
-
-        f_ref_hz    = real_arg("fref", 125.0e6);
-        e0_ps       = real_arg("e0_ps", 0.0);
-        step_ps     = real_arg("step_ps", 0.0);
-        band_preset = int_arg("band", 0);
-        code_preset = int_arg("code", 32);
-        cycles      = int_arg("cycles", 200);
-        acq_cycles  = int_arg("acq", 60);
-        step_cycle  = int_arg("step_cycle", -1);
-        hold        = int_arg("hold", 0);
-        kp_acq      = int_arg("kp_acq", 4);
-        kp_trk      = int_arg("kp_trk", 0);
-        ki_acq      = int_arg("ki_acq", 1);
-        ki_trk      = int_arg("ki_trk", 5);
-        seed        = int_arg("seed", 1);
-        det_mode    = int_arg("det_mode", 0);
-        det_pattern = int_arg("det_pattern", 0);
-        det_len     = int_arg("det_len", 1);
-        drift_hz_per_us = real_arg("drift_hz_per_us", 0.0);
-        fb_shift_ps = real_arg("fb_shift_ps", 0.0);
+        knobs = rnm_pkg::knob_args();
+        e0_ps       = rnm_pkg::real_arg("e0_ps", 0.0);
+        step_ps     = rnm_pkg::real_arg("step_ps", 0.0);
+        band_preset = rnm_pkg::int_arg("band", 0);
+        code_preset = rnm_pkg::int_arg("code", 32);
+        cycles      = rnm_pkg::int_arg("cycles", 200);
+        acq_cycles  = rnm_pkg::int_arg("acq", 60);
+        step_cycle  = rnm_pkg::int_arg("step_cycle", -1);
+        hold        = rnm_pkg::int_arg("hold", 0);
+        kp_acq      = rnm_pkg::int_arg("kp_acq", 4);
+        kp_trk      = rnm_pkg::int_arg("kp_trk", 0);
+        ki_acq      = rnm_pkg::int_arg("ki_acq", 1);
+        ki_trk      = rnm_pkg::int_arg("ki_trk", 5);
+        rnm_pkg::open_run(knobs.f_ref_hz);
         band = 6'(band_preset);
         gear = (acq_cycles <= 0);
 
-        $fdisplay(rnm_pkg::log_fd, "P f_ref_hz %0.6f", f_ref_hz);
-        $fdisplay(rnm_pkg::log_fd, "P offset_ps %0.6f", rnm_pkg::bbpd_offset_ps);
+        // gear shift and reference step at their loop edges
+        fork
+            if (acq_cycles > 0) begin
+                #(loop_edge_ps(acq_cycles) + AFTER_EDGE - $realtime);
+                gear = 1'b1;
+                rnm_pkg::mark("gear");
+            end
+            if (step_cycle >= 0) begin
+                #(loop_edge_ps(step_cycle) - rnm_pkg::refbuf_delay_ps - 0.75 * period_ps() - $realtime);
+                knobs.ref_delay_ps = step_ps;
+                rnm_pkg::mark("ref_step");
+            end
+        join_none
 
-        // edge k of clk_ref lies at t0 + (k + 2) period
-        period = 1.0e12 / f_ref_hz;
-        t0 = T_SOURCE0 + rnm_pkg::refbuf_delay_ps;
         #(T_SOURCE0);
         start = 1'b1;
 
         // divider: once the preset code and edge -1's decision act
-        t_start = t0 + period + ((rnm_pkg::bbpd_latch_ps > rnm_pkg::logic_rise_ps)
-                                 ? rnm_pkg::bbpd_latch_ps : rnm_pkg::logic_rise_ps) + 100.0;
-        if (rnm_pkg::logic_fall_ps + t0 + period + 100.0 > t_start)
-            t_start = rnm_pkg::logic_fall_ps + t0 + period + 100.0;
-        div_start_fb_ps = t0 + 2.0 * period + e0_ps;
-        #(t_start - $realtime);
-        div_start_free = 1'b1;
+        settle_ps = rnm_pkg::bbpd_latch_ps;
+        if (rnm_pkg::logic_rise_ps > settle_ps) settle_ps = rnm_pkg::logic_rise_ps;
+        if (rnm_pkg::logic_fall_ps > settle_ps) settle_ps = rnm_pkg::logic_fall_ps;
+        knobs.div_start_fb_ps = loop_edge_ps(0) + e0_ps;
+        #(loop_edge_ps(-1) + settle_ps + 100.0 - $realtime);
+        knobs.div_start_free = 1'b1;
 
-        #(t0 + 2.0 * period - $realtime);
+        #(loop_edge_ps(0) - $realtime);
         rnm_pkg::mark("loop0");
         #(AFTER_EDGE);
         if (hold == 0) rst_n = 1'b1;
-    end
 
-    // gear shift, reference step, end
-    initial begin
-        real period, t0;
-        #1;
-        period = 1.0e12 / f_ref_hz;
-        t0 = T_SOURCE0 + rnm_pkg::refbuf_delay_ps;
-        if (acq_cycles > 0) begin
-            #(t0 + (acq_cycles + 2) * period + AFTER_EDGE - $realtime);
-            gear = 1'b1;
-            rnm_pkg::mark("gear");
-        end
-    end
-
-    initial begin
-        real period, t0;
-        #1;
-        period = 1.0e12 / f_ref_hz;
-        t0 = T_SOURCE0 + rnm_pkg::refbuf_delay_ps;
-        if (step_cycle >= 0) begin
-            #(t0 + (step_cycle + 2) * period - rnm_pkg::refbuf_delay_ps - 0.75 * period - $realtime);
-            ref_delay_ps = step_ps;
-            rnm_pkg::mark("ref_step");
-        end
-    end
-
-    initial begin
-        real period, t0;
-        #1;
-        period = 1.0e12 / f_ref_hz;
-        t0 = T_SOURCE0 + rnm_pkg::refbuf_delay_ps;
-        #(t0 + (cycles + 2) * period + 0.5 * period - $realtime);
-        $fdisplay(rnm_pkg::log_fd, "E %0.3f failures %0d", $realtime, rnm_pkg::failures);
-        $fclose(rnm_pkg::log_fd);
-        $display("rnm: failures = %0d", rnm_pkg::failures);
-        $finish;
+        #(loop_edge_ps(cycles) + 0.5 * period_ps() - $realtime);
+        rnm_pkg::end_run();
     end
 
 endmodule
