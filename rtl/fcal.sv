@@ -135,9 +135,9 @@ module fcal (
 
     assign rail_held = sat && (!watch || rail_time == 9'd511);
 
-    // centring: band step in quarter LSB; the walk must raise min(c, 64 - c)
-    // by at least a quarter LSB, so that the limit cycle's dither in level
-    // cannot turn it into a loss
+    // Centring is judged on the integral settled in tracking, in quarter LSB.
+    // The walk must raise min(c, 64 - c) by more than a quarter LSB, so that
+    // the rounding of level cannot turn it into a loss.
     logic [8:0]  step_q;
     logic [10:0] twice_level;
     logic        centre_down, centre_up, centred;
@@ -145,9 +145,9 @@ module fcal (
     assign step_q      = 9'((11'(band_step) + 11'd2) >> 2);
     assign twice_level = {1'b0, level, 1'b0};
     assign centre_down = (level < 9'd64) && (band != 6'd0) && (step_q != 9'd0)
-                         && (twice_level + 11'(step_q) + 11'd2 < 11'd256);
+                         && (twice_level + 11'(step_q) + 11'd1 < 11'd256);
     assign centre_up   = (level > 9'd192) && (band != 6'd63) && (step_q != 9'd0)
-                         && (twice_level > 11'd258 + 11'(step_q));
+                         && (twice_level > 11'd257 + 11'(step_q));
     assign centre_ok   = !centred && (centre_down || centre_up);
 
     // walk requests; up = band + 1 = more capacitance = lower frequency

@@ -88,10 +88,13 @@ module seq (
 
     // Within a few codes of a rail the clamp cuts the P term on one side and
     // the runs stay long although the phase is in, so acquisition also ends
-    // after 512 cycles unless the integral still sits on the rail; lockdet
-    // still has to see a clean window.
+    // after 512 cycles, once the integral has been off its rails for 64
+    // (right after a rail it is still codes away from where it settles).
+    // lockdet still has to see a clean window.
+    logic [5:0] off_rail;
+
     assign gear_point = (timer >= acq_min)
-                        && ((calm >= 6'(TOGGLE_CYCLES)) || (timer[9] && !sat));
+                        && ((calm >= 6'(TOGGLE_CYCLES)) || (timer[9] && off_rail == 6'd63));
     assign wd_fire    = (watchdog != '0) && (wd >= watchdog)
                         && (state != LOCK) && (state != FAIL);
 
@@ -188,6 +191,7 @@ module seq (
             early_prev   <= 1'b0;
             run_len      <= '0;
             calm         <= '0;
+            off_rail     <= '0;
             en_bias      <= 1'b0;
             en_dco       <= 1'b0;
             en_div       <= 1'b0;
@@ -207,6 +211,11 @@ module seq (
                 calm <= '0;
             else if (calm != 6'(TOGGLE_CYCLES))
                 calm <= calm + 6'd1;
+
+            if (sat)
+                off_rail <= '0;
+            else if (off_rail != 6'd63)
+                off_rail <= off_rail + 6'd1;
 
             if (state_next == LOCK || state_next == FAIL)
                 wd <= '0;

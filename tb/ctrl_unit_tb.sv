@@ -261,8 +261,7 @@ module ctrl_unit_tb;
     // tt band step 36.3 codes (145 quarters): level 32 walks (lands at 177,
     // headroom 79), 60 does not (205, headroom 51); slow 48.5 codes (194
     // quarters): 32 lands at 226, headroom 30, so no walk; 224 at tt walks;
-    // 54 gains 1.5 quarters of headroom and walks, 55 gains half a quarter
-    // and stays
+    // 54 gains 3 quarters of headroom and walks, 55 gains 1 and stays
     int centre_step[7]  = '{581, 581, 776, 581, 581, 581, 581};
     int centre_level[7] = '{32, 60, 32, 224, 180, 54, 55};
     int centre_want[7]  = '{1, 0, 0, 1, 0, 1, 0};

@@ -114,16 +114,18 @@ until the phase error changes sign, so it swings past the target by about the
 frequency error it started with, plus what pulling in the phase takes. When the
 target lies within that swing of a rail, the integral runs onto the rail and stays
 there while the DCO, a few codes beyond the target, pulls the phase in. At slow
-this takes up to about 300 cycles in the logic testbench's model, and the rail alone is therefore no sign that the
-band does not reach (see Walks). The swing is kept short with ki_acq at 1/2 LSB,
-because a slower integral lets the frequency error pile up more phase before it
-turns.
+this takes up to about 300 cycles in the logic testbench's model, so the rail alone
+is no sign that the band does not reach (see Walks). The swing is kept short with
+ki_acq at 1/2 LSB, because a slower integral lets the frequency error pile up more
+phase before it turns.
 
 The gear shifts from ACQ to TRACK once acq_min cycles have passed and the last 32
 decisions held no run of more than 4 equal values. It also shifts after 512 cycles
-in ACQ if the integral is not on a rail at that moment. A target within the P term
-of a rail needs this, because the clamp cuts the P term on one side and the runs
-stay long although the phase is in.
+in ACQ once the integral has been off its rails (sat low) for 64 cycles. A target
+within the P term of a rail needs this, because the clamp cuts the P term on one
+side and the runs stay long although the phase is in. The 64 cycles keep the shift
+from coming just as the integral leaves a rail, still codes away from where it
+settles, which tracking would take hundreds of cycles to make up.
 
 LOCK is entered at the end of a 256-cycle lockdet window in TRACK in which the
 integral, rounded to a quarter LSB, moved by at most lock_window, fb counted exactly
@@ -146,20 +148,21 @@ when:
   run back to back, so the counts added up since the acquisition began give the
   phase the DCO has slipped, in counts of 16 DCO cycles (4 ns), with one count of
   quantisation however many windows there are. A loop that pulls in moves its phase
-  by well under one count. At the end of a window, a window that reads 1026 or more
+  by well under one count. At the end of each window, a count of 1026 or more
   (band + 1) or 1022 or less (band - 1), or a sum that has reached two counts fast
   (band + 1) or slow (band - 1), walks.
 - the integral sits on a rail for 16 cycles (`sat`) in LOCK, or for 512 cycles in all
   (sat high) since the acquisition began in ACQ and TRACK. The top rail walks to
   band + 1, the bottom rail to band - 1. In the logic testbench's model, a target
-  up to 0.2 band past a rail walks by the rail 512 cycles into acquisition, and one
-  0.3 band past it by the counter at the end of the first window.
+  up to 0.2 band past a rail walks by the rail about 600 cycles into acquisition,
+  and one 0.3 band past it mostly by the counter, at the end of the first window
+  (about 1,050 cycles).
 - the settled integral c at the end of the first good lockdet window is outside
-  16..48 and the walk toward mid-range increases min(c, 64 - c) by at least a
+  16..48 and the walk toward mid-range increases min(c, 64 - c) by more than a
   quarter LSB, computed in quarter LSB with BAND_STEP (the centring walk). At the
   typical step of 36.3 codes, c = 8 walks to 44.3 while c = 15 stays, since 51.3
   would leave only 12.7 codes of headroom. The quarter LSB of margin keeps the
-  limit cycle's dither in the integral from turning the walk into a loss.
+  rounding of the integral from turning the walk into a loss.
 
 A rail or centring walk shifts the integral by the band step, so the frequency stays
 where it was: band + 1 (more capacitance) with the integral lowered by BAND_STEP, or
