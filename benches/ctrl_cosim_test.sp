@@ -12,9 +12,9 @@
 *   edge 4: CTRL = 0x0001 (preset mode, no duty trim); edge 5: PRESET = 0x0525
 *   (band 37, code 20); edge 6: WAIT = 0; edge 7: read of PRESET (rdata 0x0525)
 *   edge 7: BIAS to DCO, every enable high; edge 8: the divider released; edge 10: ACQ
-*   early = 1 to 200 ns: the integral climbs 1/8 LSB a cycle (ki_pull), code + 4 (kp_acq)
-*   early alternating from edge 25: ki_acq (1/2 LSB) from the edge after the first
-*   change, the integral 21.25 / 21.75 and the code 17 / 25 (21 - 4, 21 + 4), {fh, fq} 01 / 11
+*   early = 1 to 200 ns: the integral climbs 1/2 LSB a cycle (ki_acq), code + 4 (kp_acq)
+*   early alternating from edge 25: the integral 26.5 / 27.0 and the code 22 / 31
+*   (26 - 4, 27 + 4), {fh, fq} 10 / 00
 .include header.spice
 .include cells.spice
 .include root/benches/ctrl_cosim.sp
@@ -249,48 +249,48 @@ if abs(code_pull - 24) > 0.01
   echo "Error: ctrl_cosim_test: fcnt at 95n reads $&code_pull, the RTL gives 24"
   let bad = bad + 1
 end
-if fh_pull > 0.5 * vh
-  echo "Error: ctrl_cosim_test: fh at 95n reads $&fh_pull V, the RTL gives 0"
+if fh_pull < 1.5 * vh
+  echo "Error: ctrl_cosim_test: fh at 95n reads $&fh_pull V, the RTL gives 1"
   let bad = bad + 1
 end
-if fq_pull < 1.5 * vh
-  echo "Error: ctrl_cosim_test: fq at 95n reads $&fq_pull V, the RTL gives 1"
+if fq_pull > 0.5 * vh
+  echo "Error: ctrl_cosim_test: fq at 95n reads $&fq_pull V, the RTL gives 0"
   let bad = bad + 1
 end
-if abs(code_climb - 25) > 0.01
-  echo "Error: ctrl_cosim_test: fcnt at 191n reads $&code_climb, the RTL gives 25"
+if abs(code_climb - 30) > 0.01
+  echo "Error: ctrl_cosim_test: fcnt at 191n reads $&code_climb, the RTL gives 30"
   let bad = bad + 1
 end
 if fh_climb < 1.5 * vh
   echo "Error: ctrl_cosim_test: fh at 191n reads $&fh_climb V, the RTL gives 1"
   let bad = bad + 1
 end
-if fq_climb < 1.5 * vh
-  echo "Error: ctrl_cosim_test: fq at 191n reads $&fq_climb V, the RTL gives 1"
+if fq_climb > 0.5 * vh
+  echo "Error: ctrl_cosim_test: fq at 191n reads $&fq_climb V, the RTL gives 0"
   let bad = bad + 1
 end
-if abs(code_late - 17) > 0.01
-  echo "Error: ctrl_cosim_test: fcnt at 239n reads $&code_late, the RTL gives 17"
+if abs(code_late - 22) > 0.01
+  echo "Error: ctrl_cosim_test: fcnt at 239n reads $&code_late, the RTL gives 22"
   let bad = bad + 1
 end
-if fh_late > 0.5 * vh
-  echo "Error: ctrl_cosim_test: fh at 239n reads $&fh_late V, the RTL gives 0"
+if fh_late < 1.5 * vh
+  echo "Error: ctrl_cosim_test: fh at 239n reads $&fh_late V, the RTL gives 1"
   let bad = bad + 1
 end
-if fq_late < 1.5 * vh
-  echo "Error: ctrl_cosim_test: fq at 239n reads $&fq_late V, the RTL gives 1"
+if fq_late > 0.5 * vh
+  echo "Error: ctrl_cosim_test: fq at 239n reads $&fq_late V, the RTL gives 0"
   let bad = bad + 1
 end
-if abs(code_early - 25) > 0.01
-  echo "Error: ctrl_cosim_test: fcnt at 247n reads $&code_early, the RTL gives 25"
+if abs(code_early - 31) > 0.01
+  echo "Error: ctrl_cosim_test: fcnt at 247n reads $&code_early, the RTL gives 31"
   let bad = bad + 1
 end
-if fh_early < 1.5 * vh
-  echo "Error: ctrl_cosim_test: fh at 247n reads $&fh_early V, the RTL gives 1"
+if fh_early > 0.5 * vh
+  echo "Error: ctrl_cosim_test: fh at 247n reads $&fh_early V, the RTL gives 0"
   let bad = bad + 1
 end
-if fq_early < 1.5 * vh
-  echo "Error: ctrl_cosim_test: fq at 247n reads $&fq_early V, the RTL gives 1"
+if fq_early > 0.5 * vh
+  echo "Error: ctrl_cosim_test: fq at 247n reads $&fq_early V, the RTL gives 0"
   let bad = bad + 1
 end
 if abs(band_end - 37) > 0.01
