@@ -20,7 +20,7 @@
 *
 * Timing, from the kit's Liberty (delays at 50 %, transitions 20-80 %), at table points:
 *   clock in : a two-level tree of sg13g2_buf_8 (root into 11 leaves, each leaf into
-*              about 50 of the netlist's 582 flops), both at 0.1872 pF, the root at
+*              about 54 of the netlist's 594 flops), both at 0.1872 pF, the root at
 *              96.6 ps input slew and the leaves at the root's 105 ps (row 96.6 ps):
 *              167.7 ps rising and 167.0 ps falling a level, so 335.4 / 334.0 ps
 *   data in  : sg13g2_buf_1 at 96.6 ps into 23.4 fF: 149.2 / 142.1 ps (fb and cnt, the
