@@ -171,6 +171,15 @@ def case_list():
             gear_df_hz=0.6e6, gain=gain(ki_trk=15), expect="nolock", bound_us=40,
             **preset)
 
+        # Runs of 17 equal decisions from the gear shift on, one every 257, the
+        # decisions between them toggling (C1). lockdet restarts its window on the
+        # cycle after a run, so the next run's 17th decision falls on the window's
+        # last cycle, where only the run-length rule can refuse the lock. A run
+        # moves the integral by 17/32 LSB (ki_trk 5), so the rounded level spans
+        # at most 3 of lock_window's 4 quarter LSB and fb still counts 256.
+        add("c1", "long_runs/%s" % c, path, target_hz=F_TARGET, at_gear="runs",
+            det_run=17, det_period=257, expect="nolock", bound_us=12, **preset)
+
         # Drift of two band steps up and back (C3). The rate is far above a die's
         # thermal drift but moves the code by under half an LSB in a lockdet window.
         span = 2 * d.band_step_hz(b0)

@@ -6,6 +6,7 @@ module logic_tb;
     localparam real NEVER    = 1.0e30;
     localparam real E_MAX_PS = 10.0;         // phase error allowed after the lock flag
     localparam int  WINDOW   = 256;          // lockdet window, checked after the flag
+    localparam int  LOCK_WINDOW = 4;         // lock_window at reset, quarter LSB
 
     // STATUS.state
     localparam int ST_SEARCH  = 3;
@@ -24,7 +25,7 @@ module logic_tb;
     string params      = "";
     string mode        = "cold";      // cold, preset
     string expect_end  = "lock";      // lock, fail, nolock
-    string at_gear     = "none";      // none, phase, slip
+    string at_gear     = "none";      // none, phase, slip, runs
     string after_lock  = "none";      // none, sweep, slip, drift, dcc, count
     real   target_hz   = 4.0e9;
     real   band_step   = 36.8;        // codes, for BAND_STEP
@@ -491,6 +492,57 @@ module logic_tb;
                        (fail === 1'b1) ? $sformatf(", FAIL cause %0d", cause_read) : ""));
     endtask
 
+    // Forced runs from the gear shift on. Only the run-length rule may keep the
+    // lock away, so every 256 cycles fb must count 256 and the integral must stay
+    // within lock_window, and lockdet must reach the end of its windows.
+    real t_runs = NEVER;
+    bit  runs_on = 0;
+    int  runs_cycles = 0, runs_fb0 = 0, runs_spans = 0, runs_spans_bad = 0, runs_count_bad = 0;
+    int  runs_level_min = 1 << 30, runs_level_max = -1, runs_window_ends = 0;
+    real runs_e_max = 0.0;
+
+    always @(e_tick) if (runs_on) begin
+        if (runs_cycles > 0 && runs_cycles % WINDOW == 0) begin
+            runs_spans++;
+            if (fb_rises - runs_fb0 != WINDOW) begin
+                runs_spans_bad++;
+                runs_count_bad = fb_rises - runs_fb0;
+            end
+        end
+        if (runs_cycles % WINDOW == 0) runs_fb0 = fb_rises;
+        runs_cycles++;
+        if (int'(u_ctrl.level) < runs_level_min) runs_level_min = int'(u_ctrl.level);
+        if (int'(u_ctrl.level) > runs_level_max) runs_level_max = int'(u_ctrl.level);
+        if (abs_real(e_ps) > runs_e_max) runs_e_max = abs_real(e_ps);
+    end
+
+    always @(posedge clk_ref) if (runs_on && u_ctrl.win_end === 1'b1) runs_window_ends++;
+
+    task automatic check_runs();
+        if (!runs_on) begin
+            miss("no gear shift, so the runs never started");
+            return;
+        end
+        note($sformatf("runs of %0d every %0d decisions from %0.2f us: %0d lockdet windows ended, fb %0d in %0d of %0d spans of %0d cycles, level %0d to %0d quarter LSB, |e| up to %0.1f ps",
+                       knobs.det_run_len, knobs.det_run_period, since_release_us(t_runs),
+                       runs_window_ends, WINDOW, runs_spans - runs_spans_bad, runs_spans, WINDOW,
+                       runs_level_min, runs_level_max, runs_e_max));
+        value("window_ends", runs_window_ends);
+        value("level_span", runs_level_max - runs_level_min);
+        value("e_max_ps", runs_e_max);
+        if (runs_spans < 2)
+            miss($sformatf("%0d spans of %0d cycles after the switch", runs_spans, WINDOW));
+        if (runs_spans_bad > 0)
+            miss($sformatf("fb counted %0d in a span of %0d cycles (%0d of %0d spans off)",
+                           runs_count_bad, WINDOW, runs_spans_bad, runs_spans));
+        if (runs_level_max - runs_level_min > LOCK_WINDOW)
+            miss($sformatf("the integral moved by %0d quarter LSB, more than lock_window",
+                           runs_level_max - runs_level_min));
+        if (runs_window_ends < 2)
+            miss($sformatf("lockdet ended %0d windows, so the runs did not reach a window's last cycle",
+                           runs_window_ends));
+    endtask
+
     // --------------------------------------------------------- after the lock
     task automatic sweep_fb();
         logic [15:0] sticky;
@@ -654,15 +706,20 @@ module logic_tb;
         knobs.ref_delay_ps += search_shift_ps;
     end
 
-    // tracking entered with a phase error, or with a frequency error and the
-    // integral frozen so that the detector slips
+    // tracking entered with a phase error, with a frequency error and the
+    // integral frozen so that the detector slips, or with forced runs
     initial begin
         wait (t_gear != NEVER);
         @(posedge clk_ref);
-        if (at_gear == "phase")
+        if (at_gear == "phase") begin
             knobs.ref_delay_ps += gear_phase_ps;
-        else if (at_gear == "slip")
+        end else if (at_gear == "slip") begin
             knobs.f_ref_hz = knobs.f_ref_hz + gear_df_hz / 32.0;
+        end else if (at_gear == "runs") begin
+            knobs.det_mode = 4;
+            t_runs = $realtime;
+            runs_on = 1;
+        end
     end
 
     task automatic run_case();
@@ -671,6 +728,7 @@ module logic_tb;
             expect_fail();
         end else if (expect_end == "nolock") begin
             expect_no_lock();
+            if (at_gear == "runs") check_runs();
         end else begin
             expect_lock();
             if (lock === 1'b1) begin
@@ -725,6 +783,8 @@ module logic_tb;
         void'($value$plusargs("log=%s", log_path));
         void'($value$plusargs("gap_band=%d", knobs.gap_band));
         void'($value$plusargs("gap_hz=%f", knobs.gap_hz));
+        void'($value$plusargs("det_run=%d", knobs.det_run_len));
+        void'($value$plusargs("det_period=%d", knobs.det_run_period));
 
         errors = rnm_pkg::load_params(params);
         if (errors != 0) begin

@@ -124,6 +124,31 @@ def test_fine_code_acts_after_the_clock_to_output(tmp_path):
     assert first - log.ref[0] == pytest.approx(500.3 * PS, abs=2e-15)
 
 
+@pytest.mark.parametrize("run, period, head", [
+    # runs alone: twenty late, twenty early, twenty late
+    (20, 20, "1" * 20 + "0" * 20 + "1" * 20),
+    # a run of 3 every 9: the six decisions between two runs toggle, starting
+    # opposite to the run before and ending opposite to the run after
+    (3, 9, "111" "010101" "000" "101010" "111" "010101"),
+    # the logic bench's long_runs: 17 late, 240 toggling, 17 early
+    (17, 257, "1" * 17 + "01" * 120 + "0" * 17 + "10" * 120 + "1" * 17),
+])
+def test_runs_mode(tmp_path, run, period, head):
+    log = rnm.run("rnm_dlf", prop_set(tmp_path, 0.56e6), tmp_path / "runs.log",
+                  {"band": 0, "code": 0, "hold": 1, "det_mode": 4, "det_run": run,
+                   "det_period": period, "cycles": len(head)})
+    assert "".join(str(x) for x in log.late[:len(head)]) == head
+
+
+@pytest.mark.parametrize("run, period", [(4, 9), (10, 9), (0, 8)])
+def test_runs_mode_refuses_a_period_that_does_not_fit(tmp_path, run, period):
+    # an odd gap would lengthen every other run by one, and a run must fit its period
+    with pytest.raises(rnm.ModelError, match="assertion"):
+        rnm.run("rnm_dlf", prop_set(tmp_path, 0.56e6), tmp_path / "runs.log",
+                {"band": 0, "code": 0, "hold": 1, "det_mode": 4, "det_run": run,
+                 "det_period": period, "cycles": 20})
+
+
 # ---------------------------------------------------------------- the loop filter's start
 
 def test_step_starts_at_e0_and_settles_to_the_offset():

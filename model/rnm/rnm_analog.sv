@@ -89,6 +89,8 @@ module rnm_analog (
         .mode         (knobs.det_mode),
         .pattern      (knobs.det_pattern),
         .pattern_len  (knobs.det_pattern_len),
+        .run_len      (knobs.det_run_len),
+        .run_period   (knobs.det_run_period),
         .seed         (knobs.seed),
         .prop         (prop),
         .early        (early)

@@ -17,9 +17,11 @@ module rnm_bbpd (
     input  real         fb_rise_next,
     input  real         fb_fall_next,
     input  real         fb_shift_ps,
-    input  int          mode,         // 0 normal, 1 alternating, 2 pattern, 3 inverted
+    input  int          mode,         // 0 normal, 1 alternating, 2 pattern, 3 inverted, 4 runs
     input  logic [15:0] pattern,
     input  int          pattern_len,
+    input  int          run_len,
+    input  int          run_period,
     input  int          seed,
     output logic        prop,
     output logic        early
@@ -32,6 +34,9 @@ module rnm_bbpd (
     longint unsigned rng;
     bit  late;
     int  k;
+    int  mode_was;
+    int  k_runs;
+    bit  runs_ok;
 
     initial begin
         prop = 1'b0;
@@ -39,6 +44,9 @@ module rnm_bbpd (
         t_ref_prev = -NEVER;
         late = 0;
         k = 0;
+        mode_was = 0;
+        k_runs = 0;
+        runs_ok = 0;
         rng = 64'd0;
     end
 
@@ -50,6 +58,17 @@ module rnm_bbpd (
         if (rng == 64'd0) rng = 64'h9E37_79B9_7F4A_7C15 ^ 64'(seed);
         rng = rng * 64'd6364136223846793005 + 64'd1442695040888963407;
         return rng[63];
+    endfunction
+
+    // Mode 4 starts a run of run_len equal decisions every run_period decisions,
+    // the runs alternately late and early. The decisions between two runs toggle
+    // and end opposite to the next run, so that every run is exactly run_len long,
+    // which needs an even gap.
+    function automatic bit runs_late(int n);
+        int  j = n % run_period;
+        bit  s = (n / run_period) % 2 == 0;
+        if (j < run_len) return s;
+        return s ^ ((run_period - 1 - j) % 2 == 1);
     endfunction
 
     // latest of the candidate edge times at or before t
@@ -87,10 +106,21 @@ module rnm_bbpd (
              > latest(fb_fall_last, fb_fall_prev, fb_fall_next, t_bal);
         delta = nearest(t_bal);
 
+        // runs counted from the switch into mode 4
+        if (mode != mode_was) begin
+            k_runs = 0;
+            runs_ok = run_len >= 1 && run_period >= run_len && (run_period - run_len) % 2 == 0;
+            if (mode == 4 && !runs_ok)
+                rnm_pkg::fail("bbpd", $sformatf("runs of %0d every %0d decisions: the period must hold the run and leave an even gap",
+                                                run_len, run_period));
+        end
+        mode_was = mode;
+
         case (mode)
             1: late = (k % 2 == 0);
             2: late = pattern[k % ((pattern_len > 0) ? pattern_len : 1)];
             3: late = high;
+            4: late = runs_ok ? runs_late(k_runs) : !high;
             default: late = !high;
         endcase
 
@@ -104,6 +134,7 @@ module rnm_bbpd (
             t_res = half;
         end
         k++;
+        k_runs++;
 
         if (rnm_pkg::log_fd != 0)
             $fdisplay(rnm_pkg::log_fd, "D %0.3f %0d %0.4f %0.3f %0d",

@@ -65,9 +65,11 @@ package rnm_pkg;
         int          gap_band;          // bands above it run gap_hz lower
         real         gap_hz;
         real         fb_shift_ps;       // detector balance moved by this much
-        int          det_mode;          // 0 normal, 1 alternating, 2 pattern, 3 inverted
+        int          det_mode;          // 0 normal, 1 alternating, 2 pattern, 3 inverted, 4 runs
         logic [15:0] det_pattern;
         int          det_pattern_len;
+        int          det_run_len;       // mode 4: equal decisions in a run
+        int          det_run_period;    // mode 4: decisions from one run's start to the next
         int          seed;
         logic        div_start_free;    // divider started by the bench, not the logic
         real         div_start_fb_ps;
@@ -75,7 +77,8 @@ package rnm_pkg;
 
     localparam knobs_t KNOBS = '{f_ref_hz: 125.0e6, ref_delay_ps: 0.0, drift_hz_per_us: 0.0,
                                  gap_band: -1, gap_hz: 0.0, fb_shift_ps: 0.0, det_mode: 0,
-                                 det_pattern: 16'd0, det_pattern_len: 1, seed: 1,
+                                 det_pattern: 16'd0, det_pattern_len: 1, det_run_len: 20,
+                                 det_run_period: 20, seed: 1,
                                  div_start_free: 1'b0, div_start_fb_ps: 0.0};
 
     // the knobs a harness takes from its arguments, the others at their defaults
@@ -89,6 +92,8 @@ package rnm_pkg;
         k.det_mode        = int_arg("det_mode", k.det_mode);
         k.det_pattern     = 16'(int_arg("det_pattern", 0));
         k.det_pattern_len = int_arg("det_len", k.det_pattern_len);
+        k.det_run_len     = int_arg("det_run", k.det_run_len);
+        k.det_run_period  = int_arg("det_period", k.det_run_period);
         k.seed            = int_arg("seed", k.seed);
         return k;
     endfunction
