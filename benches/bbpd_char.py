@@ -194,6 +194,30 @@ def characterise_corner(corner, span=100.0, res_fs=2.0, hspan=0.5,
     return out
 
 
+def balance_corner(corner, span=100.0, res_fs=500.0, max_runs=12):
+    """The balance point alone, for benches that only need the sign of the
+    phase error (ten, behav): a bisection with the latch preset early to
+    res_fs, about nine runs instead of the whole characterisation's 36.
+    Returns offset_ps (fb 50 % minus ref 50 %, as measured), its resolution
+    and the runs made; raises ngrun.BenchError on any failure."""
+    c = Char(corner.rundir("bbpd_balance"), corner.header, [corner.netlist],
+             max_runs, {})
+    lo, hi = -span, span
+    corr = None
+    while (hi - lo) * 1e3 > res_fs:
+        mid = 0.5 * (lo + hi)
+        f = c.run(mid, PRESET_EARLY, False)
+        corr = f["dt_meas_ps"] - mid
+        if f["prop"] == 1:
+            hi = mid
+        else:
+            lo = mid
+    if corr is None or lo == -span or hi == span:
+        raise ngrun.BenchError("bbpd balance: no flip within +-%g ps" % span)
+    return {"offset_ps": 0.5 * (lo + hi) + corr, "offset_res_fs": (hi - lo) * 1e3,
+            "runs": c.runs}
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--header", help="corner header (default $SIGNOFF_HEADER)")

@@ -6,20 +6,26 @@ divider (model/xspice/divbehav.sp), both fitted at this corner to their
 transistor benches, while the reference buffer, the detector and the loop
 filter (d_cosim) stay real (benches/behav_loop.sp):
   DCO      1/f^2 = (2 pi)^2 L C is linear in every control bit, so with the
-           coil's L the measured points (benches/dco.sp: base, each bit alone,
-           fine 64, prop) give c0, cb0..cb5, cf and cp directly; amplitude
-           from the same runs.
+           coil's L the points measured around the lock code in the lock band
+           (benches/dco.sp through roatix_bench.lock_code: the two codes
+           around lock, prop, the half and the quarter unit) give c0, cf, cp,
+           cfh and cfq directly; the band stays fixed in this run, so c0
+           holds the band's capacitance and the band bits weigh nothing;
+           amplitude from the same runs.
   divider  tdiv, tank crossing to fb at vdd/2, from benches/divchain.sp at
            4 GHz; fb's edges keep the deck's 40 ps ramps (not fitted yet).
   windows  the deck's fine time steps sit at the lock point: the reference
            buffer's delay (benches/refbuf.sp) and the detector's balance point
-           (benches/bbpd_char.py).
+           (bbpd_char.balance_corner).
 It starts as the transistor loop does: the code PRESET_OFF LSB above the
-fitted lock code, fb late by E0 against the reference at vdd/2 (the loop
+fitted lock code, fb E0_FROM_LOCK late from the lock point (about the loop
 bench's start), acquisition gains for N_ACQ cycles, then tracking. Prints
 settle_ns (from the first loop edge until the phase error stays within 5 ps
-of its final mean) and hold_pp_ps (the last 32 reference cycles).
+of its final mean), hold_pp_ps and hold_run_max (the peak-to-peak phase
+error and the longest run of equal decisions over the last 32 reference
+cycles).
 """
+import numpy as np
 import math
 import os
 import sys
@@ -35,52 +41,57 @@ import loop as lp  # noqa: E402  (the transistor loop's start and gains)
 L_COIL = 1.0e-9        # circuits/coil.sp, differential inductance
 N_RUN = 100            # loop cycles run (settle, then the last 32 held)
 KREL = 48              # the deck's divider release, in DCO cycles
+E0_FROM_LOCK = 65e-12  # fb late from lock at the first loop edge: the transistor
+                       # loop starts 55 to 70 ps from its lock point (benches/loop.py)
 
 
 def main():
     c = rb.Corner()
-    pts = [(0, 0, 0), (0, 64, 0), (0, 0, 1)] + [(1 << i, 0, 0) for i in range(6)]
-    freq, extra = rb.dco_measure(c, pts, "behav_dco")
-    fit = rb.DcoFit(freq)
+    # the lock band and code, with prop and the fractional units at the code
+    # below lock (roatix_bench.lock_code, the DCO bench's own time step)
+    lk = rb.lock_code(c, "behav_dco", extra=((0, 1), (0, 0, 1, 0), (0, 0, 0, 1)))
+    band, lo, fr = lk["band"], lk["lo"], lk["freq"]
+    x = {k: 1.0 / v ** 2 for k, v in fr.items()}
     k = 1.0 / (4 * math.pi ** 2 * L_COIL)        # C = k * (1/f^2)
-    band, _ = fit.lock_point()
-    # the lock band itself, at both ends of the fine range
-    more, extra2 = rb.dco_measure(c, [(band, 0, 0), (band, 64, 0)], "behav_dco")
-    freq.update(more)
-    fit = rb.DcoFit(freq)
-    # the model is linear in the bits; it is made exact at the lock band by
-    # taking that band's fitted base and fine weight (the bank's small
-    # non-linearity then only moves bands far from lock)
-    base = fit.x(band, 0) - sum(((band >> i) & 1) * fit.w[i] for i in range(6))
-    dco = {"dL": L_COIL, "dc0": k * base, "dcf": k * fit.wf_at(band), "dcp": k * fit.wp,
-           "damp": extra[(0, 0, 0)][0]["amp_vpk"]}
+    xa = x[(band, lo, 0)]
+    wf = x[(band, lo + 1, 0)] - xa
+    # the run stays in the lock band, so the model holds that band's
+    # capacitance in c0 and its band bits weigh nothing
+    dco = {"dL": L_COIL, "dc0": k * (xa - lo * wf), "dcf": k * wf,
+           "dcp": k * (xa - x[(band, lo, 1)]),
+           "dcfh": k * (x[(band, lo, 0, 1, 0)] - xa),
+           "dcfq": k * (x[(band, lo, 0, 0, 1)] - xa),
+           "damp": lk["extra"][(band, lo, 0)][0]["amp_vpk"]}
     for i in range(6):
-        dco["dcb%d" % i] = k * fit.w[i]
+        dco["dcb%d" % i] = 0.0
     # lock with prop toggling: the mean carries half a prop step
-    lock = (1.0 / rb.F_OUT ** 2 + fit.wp / 2 - fit.x(band, 0)) / fit.wf_at(band)
+    lock = lo + (1.0 / rb.F_OUT ** 2 + (xa - x[(band, lo, 1)]) / 2 - xa) / wf
     preset = int(round(lock)) + lp.PRESET_OFF
     rb.say("lock_band", band, "%d")
     rb.say("lock_code", lock, "%.3f")
     rb.say("preset_code", preset, "%d")
+    rb.say("fit_half_lsb", dco["dcfh"] / dco["dcf"], "%.4f")
+    rb.say("fit_quarter_lsb", dco["dcfq"] / dco["dcf"], "%.4f")
+    rb.say("fit_prop_lsb", dco["dcp"] / dco["dcf"], "%.4f")
 
     res = rb.run_many(c, {
         "behav_chain": ("divchain.sp", {"fin": 4.0}, ("t_div_ps",)),
         "behav_refbuf": ("refbuf.sp", {}, ("tpd_ps",))})
     tdiv = res["behav_chain"][0]["t_div_ps"] * 1e-12
     tpdref = res["behav_refbuf"][0]["tpd_ps"] * 1e-12
-    tlock = bbpd_char.characterise_corner(c)["offset_ps"] * 1e-12
+    tlock = bbpd_char.balance_corner(c)["offset_ps"] * 1e-12
     rb.say("fit_tdiv_ps", tdiv * 1e12, "%.2f")
     rb.say("fit_tpdref_ps", tpdref * 1e12, "%.2f")
     rb.say("fit_tlock_ps", tlock * 1e12, "%.2f")
     rb.say("fit_amp_vpk", dco["damp"], "%.4f")
 
     # the deck's own start: fb first rises tph after the lock point of the
-    # second reference edge; tph = E0 - tlock gives fb E0 after ref at vdd/2
+    # second reference edge, about as far as the transistor loop starts from its own
     tper = rb.T_REF
     ctot0 = dco["dc0"] + sum(((band >> i) & 1) * dco["dcb%d" % i] for i in range(6)) \
         + preset * dco["dcf"]
     f0 = 1.0 / (2 * math.pi * math.sqrt(L_COIL * ctot0))
-    tph = lp.E0 - tlock
+    tph = E0_FROM_LOCK
     tref = (KREL + 1) / f0 + tdiv - 1.5 * tper - tpdref - tlock - tph
     if tref < 0:
         tref += tper * math.ceil(-tref / tper)
@@ -98,7 +109,7 @@ def main():
         rb.say("behav_ms_per_step", st["ms_per_step"], "%.3f")
         rb.say("behav_sim_s", st["seconds"], "%.1f")
     w = measure.read_wrdata(os.path.join(c.rundir("behav_loop"), "behav_loop.txt"),
-                            ["v(ref)", "v(fb)"])
+                            ["v(ref)", "v(fb)", "v(prop)"])
     ref = measure.crossings(w["time"], w["v(ref)"], c.vdd / 2, "rise")
     fb = measure.crossings(w["time"], w["v(fb)"], c.vdd / 2, "rise")
     tr, e = measure.phase_error(ref, fb)
@@ -115,7 +126,9 @@ def main():
     except ValueError as exc:
         print("note: behavioural loop did not settle: %s" % exc)
     rb.say("hold_pp_ps", measure.hold_pp(e, 32) * 1e12, "%.3f")
-    p = measure.limit_cycle_period(e, 32)
+    early = np.interp(tr + lp.T_DECISION, w["time"], w["v(prop)"]) < c.vdd / 2
+    rb.say("hold_run_max", rb.longest_run(early[-32:]), "%d")
+    p = measure.limit_cycle_period(early.astype(float), 32)
     if p is not None:
         rb.say("limit_cycle_period", p, "%d")
 

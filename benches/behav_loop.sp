@@ -7,10 +7,10 @@
 * Loop: 125 MHz reference (trapezoid, te edges, vsw peak-to-peak about vdd/2)
 * through rs = 50 ohm -> refbuf -> ref -> bbpd (samples fb at ref rising) ->
 *   prop  -> the DCO's two prop inputs p0, p1 directly (direct proportional path)
-*   early -> dlf_a (clocked by ref) -> fine code f0..f63 (thermometer)
+*   early -> dlf_a (clocked by ref) -> fine code f0..f63 (thermometer), fh, fq
 * DCO (band bits b0..b5 held at the preset band) -> divbehav -> fb, fbb -> bbpd.
 * Wire loads as in circuits/roatix_core.sp: ref 20 fF, early and prop 7.5 fF,
-* fb 15 fF, fbb 7.5 fF, each fine line 15 fF.
+* fb 15 fF, fbb 7.5 fF, each fine line (fh and fq too) 15 fF.
 *
 * Loop filter: dlf_a (benches/dlf_cosim.sp; needs root/build/rtl/dlf_cosim.vvp
 * from rtl/build.sh). rst_n is low over the first reference edge (integral =
@@ -62,6 +62,7 @@
 * prop units half on)
 .param dL=1n dc0=1.289431p dcb0=8.94476f dcb1=17.88952f dcb2=35.77904f
 .param dcb3=71.55809f dcb4=143.11617f dcb5=286.23234f dcf=0.23747f dcp=0.23747f
+.param dcfh=0.118735f dcfq=0.0593675f
 .param damp=0.8 drout=100
 * ---- divider fit
 .param tdiv=0.62n trise_fb=40p tfall_fb=40p
@@ -114,7 +115,7 @@ Xwfbb fbb vss cparasitic c=7.5f
 
 * ---- DCO (Verilog-A, fitted); band bits from the preset
 .model dcob dco_behav L={dL} c0={dc0} cb0={dcb0} cb1={dcb1} cb2={dcb2}
-+ cb3={dcb3} cb4={dcb4} cb5={dcb5} cf={dcf} cp={dcp}
++ cb3={dcb3} cb4={dcb4} cb5={dcb5} cf={dcf} cfh={dcfh} cfq={dcfq} cp={dcp}
 + vcm={vdd/2} amp={damp} rout={drout} vlog={vdd} vsw=0.05 phi0=0
 Vb0 b0 0 {vdd*bit(band,0)}
 Vb1 b1 0 {vdd*bit(band,1)}
@@ -127,7 +128,7 @@ Ndco tp tn b0 b1 b2 b3 b4 b5
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
-+ prop prop dcob
++ fh fq prop prop dcob
 
 * ---- divider (XSPICE, fitted); held until trel
 Vrstb rstb 0 pwl(0 0 {trel} 0 {trel+10p} {vdd})
@@ -168,7 +169,7 @@ Xlf ref rst_n early gear pr0 pr1 pr2 pr3 pr4 pr5 pr6 kpa0 kpa1 kpa2 kpt0 kpt1 kp
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
-+ c0 c1 c2 c3 c4 c5 c6 sat vdd 0 dlf_a
++ c0 c1 c2 c3 c4 c5 c6 sat fh fq vdd 0 dlf_a
 * fine-code lines: 100 um routes
 Xwf0 f0 vss cparasitic c=15f
 Xwf1 f1 vss cparasitic c=15f
@@ -234,8 +235,12 @@ Xwf60 f60 vss cparasitic c=15f
 Xwf61 f61 vss cparasitic c=15f
 Xwf62 f62 vss cparasitic c=15f
 Xwf63 f63 vss cparasitic c=15f
-* fine code in units, from the filter's binary code output (measurement only)
-Bfcode fcode 0 V = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6)) / {vdd}
+Xwfh fh vss cparasitic c=15f
+Xwfq fq vss cparasitic c=15f
+* the DCO's fine value in units, from the filter's binary code and fractional bits
+* (measurement only)
+Bfcode fcode 0 V = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6)
++ + 0.5*v(fh) + 0.25*v(fq)) / {vdd}
 
 * ---- time-step windows (not part of the circuit): breakpoints every tsp over
 * +-wwin around tref + tper/2 + tpdref + tlock - tdiv + k*tper, the tank

@@ -2,7 +2,8 @@
 """Roatix `blocks` bench: every leaf block at one corner.
 
 DCO (benches/dco.sp, the tank with its loads): the band extremes, each bit's
-weight, every carry transition, the fine LSB and the prop step, and from them
+weight, every carry transition, the fine LSB, the prop step and the half and
+quarter units' steps (their ratio to prop, R12), and from them
 the overlap of every adjacent band pair (R3):
     overlap(b) = (f(b+1, fine 0) - f(b, fine 64)) / (f(b, 0) - f(b+1, 0))
 read from measured frequencies where both ends were run (the carry pairs)
@@ -30,7 +31,8 @@ DECKS = {
     "div_3g45": ("cmldiv2.sp", {"fin": 3.45}, ("divides",), "div_3g45"),
     "div_4g6": ("cmldiv2.sp", {"fin": 4.6}, ("divides", "swing1_mv", "swing2_mv"), "div_4g6"),
     "c2c": ("cml2cmos.sp", {}, ("duty_pct", "tpd_ps"), "c2c"),
-    "tspc": ("tspcdiv8.sp", {"fin": 1.15}, ("reset_ok", "fb_ratio", "fb_duty_pct"), "tspc"),
+    "tspc": ("tspcdiv8.sp", {"fin": 1.15}, ("reset_ok", "fb_ratio", "fb_duty_pct", "cnt_ratio",
+                                           "t_first_periods"), "tspc"),
     "chain": ("divchain.sp", {"fin": 4.0}, ("t_div_ps", "fb_period_ns", "power_mw"), "chain"),
     "refbuf": ("refbuf.sp", {}, ("tpd_ps", "trise_ps", "duty_pct", "power_mw",
                                  "jitter_fs_est"), "refbuf"),
@@ -43,7 +45,10 @@ def main():
     c = rb.Corner()
     # ---- DCO: one run per point of the plan, in parallel with the blocks
     plan = rb.dco_plan()
-    freq, extra = rb.dco_measure(c, plan, "dco")
+    frac_points = [(0, 0, 0, 1, 0), (0, 0, 0, 0, 1)]
+    freq, extra = rb.dco_measure(c, plan + frac_points, "dco")
+    f_half = freq.pop((0, 0, 0, 1, 0))
+    f_quarter = freq.pop((0, 0, 0, 0, 1))
     fit = rb.DcoFit(freq)
     f_low = freq[(63, 64, 0)]
     f_high = freq[(0, 0, 1)]
@@ -67,7 +72,16 @@ def main():
     lsb = (freq[(0, 0, 0)] - freq[(0, 64, 0)]) / 64
     rb.say("dco_fine_lsb_mhz", lsb / 1e6, "%.4f")
     rb.say("dco_fine_range_bands", 64 * lsb / step0, "%.3f")
-    rb.say("dco_prop_step_mhz", (freq[(0, 0, 1)] - freq[(0, 0, 0)]) / 1e6, "%.4f")
+    prop_step = freq[(0, 0, 1)] - freq[(0, 0, 0)]
+    rb.say("dco_prop_step_mhz", prop_step / 1e6, "%.4f")
+    # the integral's half and quarter units (R12: the quarter at most a third of prop)
+    half_step = freq[(0, 0, 0)] - f_half
+    quarter_step = freq[(0, 0, 0)] - f_quarter
+    rb.say("dco_half_step_mhz", half_step / 1e6, "%.4f")
+    rb.say("dco_quarter_step_mhz", quarter_step / 1e6, "%.4f")
+    rb.say("dco_half_lsb", half_step / lsb, "%.4f")
+    rb.say("dco_quarter_lsb", quarter_step / lsb, "%.4f")
+    rb.say("dco_prop_over_quarter", prop_step / quarter_step, "%.3f")
     band, code = fit.lock_point()
     rb.say("dco_lock_band", band, "%d")
     rb.say("dco_lock_fine", code, "%.2f")
@@ -97,6 +111,53 @@ def main():
     bp = bbpd_char.characterise_corner(c)
     for k in ("offset_ps", "tau_ps", "t_prop_ps"):
         rb.say("bbpd_%s" % k, bp[k], "%.4g")
+
+    # ---- model
+    # The real-number model around roatix_ctrl on this corner's figures: cold
+    # lock, and tracking TIE and spur as the worst over one fine LSB of targets.
+    import time
+    sys.path.insert(0, os.path.join(rb.ROOT, "model"))
+    import rnm
+    values, notes = rnm.params_from_blocks(c.name, fit, freq, res["chain"][0]["t_div_ps"],
+                                           res["refbuf"][0]["tpd_ps"], bp,
+                                           frac=(half_step / lsb, quarter_step / lsb))
+    model_params = os.path.join(c.dir, "model_params.txt")
+    rnm.write_params(model_params, values, notes)
+    print("# model parameters in %s; %s" % (model_params, notes[2]), flush=True)
+    t_model = time.time()
+    mf = rnm.corner_figures(model_params, c.rundir("model"))
+    rb.say("cold_lock_us", mf["cold_lock_us"], "%.3f")
+    rb.say("dj_pp_ps", mf["dj_pp_ps"], "%.4f")
+    rb.say("ref_spur_dbc", mf["ref_spur_dbc"], "%.2f")
+    rb.say("model_spur_mhz", mf["spur_worst_mhz"], "%.3f")
+    rb.say("model_aperiodic_points", mf["aperiodic_points"], "%d")
+    rb.say("model_wall_s", time.time() - t_model, "%.1f")
+
+    # ---- noise budget
+    # Random jitter at the typical corner only, an estimate: the DCO's ISF from
+    # charge kicks at the lock point, .noise of the tank and the detector, the
+    # refbuf deck's added jitter, and the loop linearised (model/noise_budget.py).
+    if c.name == "tt":
+        sys.path.insert(0, os.path.join(rb.ROOT, "model"))
+        import noise_budget
+
+        def noise_deck(name, deck, params, expect, files):
+            figs, st = rb.run_deck(c, name, deck, params, expect, files)
+            return figs, st, c.rundir(name)
+
+        fine = int(round(code))
+        # the DCO was measured at dco.sp's own 4.5 ps step
+        f_isf = noise_budget.step_corrected(fit.f(band, fine), 4.5e-12, noise_budget.ISF_TMAX)
+        with open(c.netlist) as fh:
+            netlist = fh.read()
+        noise = noise_budget.estimate(
+            noise_deck, netlist, c.temp, c.vdd, band, fine, f_isf,
+            prop_step * (rb.F_OUT / freq[(0, 0, 0)]) ** 3,
+            fit.f(band, fine) - fit.f(band, fine + 1),
+            res["refbuf"][0]["jitter_fs_est"] * 1e-15, bp["tau_ps"] * 1e-12, c.dir,
+            workers=rb.jobs())
+        for k, v in noise.items():
+            rb.say(k, v, "%.4g")
 
 
 if __name__ == "__main__":

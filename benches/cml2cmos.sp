@@ -1,6 +1,6 @@
 * cml2cmos bench: 1 GHz CML differential input (ksw*vdd per side, 0.3 nominal, top at vdd,
 * 150 ps edges, through 720 ohm a side: the second divider's load R_u/5) -> cml2cmos ->
-* tspcdiv8 (running, fb/fbb loaded as in its own bench). Prints duty_pct of o (high time
+* tspcdiv8 (running, fb/fbb/cnt loaded as in its own bench). Prints duty_pct of o (high time
 * over period), tpd_ps (input differential zero crossing, rising, to o rising at vdd/2),
 * trise_ps / tfall_ps of o (20-80 %), power_mw of cml2cmos alone.
 .include header.spice
@@ -21,9 +21,10 @@ XCW1 ip vss cparasitic c=5f     ; route from the second cmldiv2, ~30 um
 XCW2 in vss cparasitic c=5f
 XC ip in o vdd1 vss cml2cmos
 XCW3 o vss cparasitic c=5f      ; route to tspcdiv8, ~30 um
-XD o fb fbb vdd vdd vss tspcdiv8
+XD o fb fbb cnt vdd vdd vss tspcdiv8
 XL1 fb vss cparasitic c=23f     ; bbpd StrongARM, counter and ~100 um of wire
 XL2 fbb vss cparasitic c=20f
+XL3 cnt vss cparasitic c=18f    ; search counter and ~100 um of wire
 
 .option method=trap
 * tspcdiv8 has stack nodes with no DC path while both series devices are off (e.g. between

@@ -1,9 +1,10 @@
 * dco bench: the Roatix DCO free-running, its tank loaded as in the loop
 * (circuits/roatix_core.sp: roatix_tank with roatix_tankload, the bias block)
 *
-* Sets a band (0..63), a fine code (0..64 units on) and prop (0/1), starts the
-* oscillation from a small initial condition, lets the amplitude settle, then
-* measures over ncyc whole cycles after tmeas:
+* Sets a band (0..63), a fine code (0..64 units on), the half and quarter units
+* fh, fq (0/1) and prop (0/1), starts the oscillation from a small initial
+* condition, lets the amplitude settle, then measures over ncyc whole cycles
+* after tmeas:
 *   f_ghz     oscillation frequency, ncyc periods between rising zero crossings
 *             of v(tp) - v(tn)
 *   amp_vpk   differential peak amplitude, (max - min) / 2 of v(tp) - v(tn)
@@ -17,14 +18,14 @@
 * The deck prints no figure (and an ERROR line) when the oscillation does not
 * start or any measure fails.
 *
-* Parameters (params.spice overrides): band, fine, prop, tstop, tmeas, ncyc,
+* Parameters (params.spice overrides): band, fine, fh, fq, prop, tstop, tmeas, ncyc,
 * tmax (largest time step: 50 steps a cycle at the top band, 4.35 GHz).
 *
 .include header.spice
 .include cells.spice
 .include root/circuits/roatix_core.sp
 .include root/benches/fixtures/serload.sp
-.param band=31 fine=32 prop=0 tstop=16n tmeas=10n ncyc=20 tmax=4.5p vic=0.01 vcm0=0.70
+.param band=31 fine=32 fh=0 fq=0 prop=0 tstop=16n tmeas=10n ncyc=20 tmax=4.5p vic=0.01 vcm0=0.70
 .include params.spice
 * band bits from the integer band code (b0 = LSB)
 .param bb0={band-2*floor(band/2)}
@@ -43,6 +44,9 @@ Vb2 b2 0 {vdd*bb2}
 Vb3 b3 0 {vdd*bb3}
 Vb4 b4 0 {vdd*bb4}
 Vb5 b5 0 {vdd*bb5}
+* the integral's half and quarter units
+Vfh fh 0 {vdd*fh}
+Vfq fq 0 {vdd*fq}
 * prop drives p0 and p1 together, as bbpd.prop does
 Vpr pr 0 {vdd*prop}
 * fine thermometer code: f_i = vdd when i < fine
@@ -122,7 +126,7 @@ Xtank tp tn ibias en b0 b1 b2 b3 b4 b5
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
-+ pr pr vdd 0 roatix_tank
++ fh fq pr pr vdd 0 roatix_tank
 Xtl tp tn vbn d2p d2n 0 0 0 0 0 0 0 sp sn vdd 0 roatix_tankload
 Xc2c d2p d2n clk1g vdd 0 cml2cmos
 Xwc2c clk1g 0 cparasitic c=1.5f

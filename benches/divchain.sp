@@ -39,9 +39,10 @@ XCW4 o2n vss cparasitic c=5f
 XC o2p o2n ck vdd3 vss cml2cmos
 XCW5 ck vss cparasitic c=5f       ; cml2cmos -> tspcdiv8, ~30 um
 Vr rstb 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
-XT ck fb fbb rstb vdd4 vss tspcdiv8
+XT ck fb fbb cnt rstb vdd4 vss tspcdiv8
 XL1 fb vss cparasitic c=23f       ; bbpd StrongARM 5 fF, counter 3 fF, ~100 um of wire
 XL2 fbb vss cparasitic c=20f      ; bbpd StrongARM 5 fF, ~100 um of wire
+XL3 cnt vss cparasitic c=18f      ; search counter 3 fF, ~100 um of wire
 
 .option method=trap
 * tspcdiv8 has stack nodes with no DC path while both series devices are off (e.g. between

@@ -104,23 +104,34 @@ def dco_plan():
     return sorted(pts)
 
 
+def _dco_run_name(prefix, point):
+    b, f, p = point[:3]
+    name = "%s_b%02d_f%02d_p%d" % (prefix, b, f, p)
+    if len(point) == 5:
+        name += "_h%d_q%d" % point[3:]
+    return name
+
+
 def dco_measure(corner, points, prefix="dco", tmax=None, workers=None):
-    """Frequency (Hz) at each (band, fine, prop), from benches/dco.sp. tmax
-    sets the deck's largest time step: trap shifts a tank's frequency by
-    about (2 pi f h)^2 / 12, so a bench that uses DCO frequencies must
-    measure them at its own step."""
+    """Frequency (Hz) at each point (band, fine, prop), or (band, fine, prop,
+    fh, fq) with the half and quarter units, from benches/dco.sp. tmax sets
+    the deck's largest time step: trap shifts a tank's frequency by about
+    (2 pi f h)^2 / 12, so a bench that uses DCO frequencies must measure them
+    at its own step."""
     tasks = {}
-    for (b, f, p) in points:
-        params = {"band": b, "fine": f, "prop": p}
+    for pt in points:
+        params = {"band": pt[0], "fine": pt[1], "prop": pt[2]}
+        if len(pt) == 5:
+            params.update({"fh": pt[3], "fq": pt[4]})
         if tmax:
             params["tmax"] = tmax
-        tasks["%s_b%02d_f%02d_p%d" % (prefix, b, f, p)] = ("dco.sp", params, ("f_ghz",))
+        tasks[_dco_run_name(prefix, pt)] = ("dco.sp", params, ("f_ghz",))
     res = run_many(corner, tasks, workers)
     freq, extra = {}, {}
-    for (b, f, p) in points:
-        figs, st = res["%s_b%02d_f%02d_p%d" % (prefix, b, f, p)]
-        freq[(b, f, p)] = figs["f_ghz"] * 1e9
-        extra[(b, f, p)] = (figs, st)
+    for pt in points:
+        figs, st = res[_dco_run_name(prefix, pt)]
+        freq[pt] = figs["f_ghz"] * 1e9
+        extra[pt] = (figs, st)
     return freq, extra
 
 
@@ -198,34 +209,28 @@ class DcoFit:
 
 
 # ------------------------------------------------------- loop stimulus parts
-# Times of the loop runs. The reference runs from T_REF0 with its 8 ns
-# period; edge K_ALIGN comes one period plus delta later, delta chosen from a
-# short pre-run so that this first edge of the loop lands e0 ahead of fb
-# (a reference phase jump). Until then the run does not depend on delta, so
-# the pre-run predicts fb exactly. The divider leaves reset at T_RSTB; the
-# loop filter holds its preset until just after edge K_ALIGN.
+# Times of the loop runs. The reference's first K_ALIGN edges come from a PWL
+# source from T_REF0 with its 8 ns period; a pulse source continues it from
+# edge K_ALIGN on, one period plus delta later. The loop deck (benches/loop.sp)
+# stops just before that edge, predicts fb's next edge from its last two and
+# sets delta so that this first loop edge lands e0 ahead of fb, then resumes:
+# nothing before the stop depends on delta. The divider leaves reset at T_RSTB
+# (its first fb edge follows about 8 ns later, so two fb edges come before the
+# stop); the loop filter holds its preset until just after the first loop edge.
 T_REF = 8e-9
 T_REF0 = 2e-9
-K_ALIGN = 4
+K_ALIGN = 3
 T_RSTB = 5e-9
 T_EDGE = 100e-12      # reference source edges, 0 to 100 %
 R_SRC = 50.0
+T_LOOP0 = T_REF0 + K_ALIGN * T_REF     # first loop edge's source time with delta = 0
+T_STOP_ALIGN = T_LOOP0 - 0.5e-9
+T_NEVER = 1.0         # pulse delay of a source the deck has not set yet (s)
 
 
-def ref_edges(n, delta, step_at=None, step=0.0):
-    """Rising-edge start times of the reference: edges 0..n-1."""
-    out = []
-    for k in range(n):
-        t = T_REF0 + k * T_REF + (delta if k >= K_ALIGN else 0.0)
-        if step_at is not None and k >= step_at:
-            t += step
-        out.append(t)
-    return out
-
-
-def pwl(name, node, points):
+def pwl(name, node, points, ref="0"):
     """A PWL voltage source on several lines."""
-    lines = ["%s %s 0 pwl(" % (name, node)]
+    lines = ["%s %s %s pwl(" % (name, node, ref)]
     row = []
     for t, v in points:
         row.append("%.6e %.6g" % (t, v))
@@ -238,11 +243,14 @@ def pwl(name, node, points):
     return "\n".join(lines)
 
 
-def ref_source(vdd, edges):
+def ref_source(vdd):
     """Reference: a 125 MHz square wave 0..vdd with real edges through 50 ohm.
-    It holds its mean, vdd/2, until the first edge and starts half way up it,
-    so the reference buffer's coupling capacitor (100 kohm x 1.5 pF) starts
-    at its steady state instead of wandering for a microsecond."""
+    The first K_ALIGN edges come from a PWL source, which holds the mean,
+    vdd/2, until the first edge and starts half way up it, so the reference
+    buffer's coupling capacitor (100 kohm x 1.5 pF) starts at its steady
+    state instead of wandering for a microsecond. In series with it, the
+    pulse source Vrefp takes over from edge K_ALIGN; the deck sets its delay."""
+    edges = [T_REF0 + k * T_REF for k in range(K_ALIGN)]
     t0 = edges[0]
     pts = [(0.0, vdd / 2), (t0 + T_EDGE / 2, vdd / 2), (t0 + T_EDGE, vdd),
            (t0 + T_REF / 2, vdd), (t0 + T_REF / 2 + T_EDGE, 0.0)]
@@ -251,8 +259,24 @@ def ref_source(vdd, edges):
                 (t + T_REF / 2 + T_EDGE, 0.0)]
     return "\n".join([
         "* reference source: 125 MHz, %d ps edges, through %g ohm" % (T_EDGE * 1e12, R_SRC),
-        pwl("Vrefsrc", "refsrc", pts),
+        pwl("Vrefsrc", "refsrc", pts, "refcont"),
+        "Vrefp refcont 0 pulse(0 %g %g %g %g %g %g)" % (
+            vdd, T_NEVER, T_EDGE, T_EDGE, T_REF / 2 - T_EDGE, T_REF),
         "Rsrc refsrc refin %g" % R_SRC])
+
+
+def align_params(e0, n_cycles, t_gear=None, t_jump=None, jump=0.0, t_pow=(0.0, 8e-9)):
+    """The deck's parameters for a loop of n_cycles reference cycles: fb late
+    by e0 at the first loop edge; gear shift t_gear after that edge (None:
+    the gear stays as it starts); a reference phase jump (later by jump)
+    t_jump after it (None: none); the supply current averaged over t_pow
+    after it. The run ends 1 ns after the last cycle's reference edge."""
+    return {"tstop": T_LOOP0 + (n_cycles + 2) * T_REF, "tpre": T_STOP_ALIGN,
+            "tloop0": T_LOOP0, "tsrc_last": T_REF0 + (K_ALIGN - 1) * T_REF, "e0": e0,
+            "tgear_off": -1 if t_gear is None else t_gear,
+            "tjump_off": -1 if t_jump is None else t_jump, "jump": jump,
+            "tend_off": (n_cycles - 1) * T_REF + 1e-9,
+            "tpow0_off": t_pow[0], "tpow1_off": t_pow[1]}
 
 
 def level(name, node, value, vdd):
@@ -276,24 +300,27 @@ def logic_stub(vdd, band, t_rstb=T_RSTB):
     return "\n".join(lines)
 
 
-# Loop filter gains (LSB and shifts), from the measured DCO gain: one fine LSB
-# moves the fb phase by LSB/f0 * 8 ns each reference cycle (about 0.6 ps at
-# 0.3 MHz); with 60 cycles of acquisition these settle a 4-LSB, 55-70 ps
-# start within about 61 cycles for an LSB of 0.25 to 0.35 MHz in the
-# bang-bang picture of doc/loop-design.md.
-GAINS = {"kp_acq": 4, "kp_trk": 0, "ki_acq": 1, "ki_trk": 5}
+# Loop filter gains (LSB and shifts) from the bang-bang picture
+# (model/bbloop.py, doc/loop-design.md) on the measured DCO gains: one fine
+# LSB moves the fb phase by LSB/f0 * 8 ns each reference cycle (about 0.6 ps
+# at 0.3 MHz). The tracking integral of 1/8 LSB a cycle holds the same
+# period-2 cycle as 1/32 once settled and works off the phase left at the
+# gear shift four times faster.
+GAINS = {"kp_acq": 4, "kp_trk": 0, "ki_acq": 1, "ki_trk": 3}
 
 
-def dlf_instance(vdd, preset, t_rst_n, t_gear, gains=GAINS):
+def dlf_instance(vdd, preset, tracking_only=False, gains=GAINS):
     """The loop filter (rtl/dlf.sv through d_cosim) and its control inputs:
-    reset with the preset code, gear, gains as constant levels."""
+    reset with the preset code, gear, gains as constant levels. The deck sets
+    the delays of the reset release (Vrstn) and of the gear shift (Vgear)
+    once it has aligned the reference; tracking_only holds the gear at 1."""
     lines = ["* loop filter in d_cosim; its control inputs from the bench "
              "(the sequencer is not built yet)"]
-    lines.append(pwl("Vrstn", "rst_n", [(0, 0), (t_rst_n, 0), (t_rst_n + T_EDGE, vdd)]))
-    if t_gear is None:
+    lines.append("Vrstn rst_n 0 pulse(0 %g %g %g %g 1 2)" % (vdd, T_NEVER, T_EDGE, T_EDGE))
+    if tracking_only:
         lines.append(level("Vgear", "gear", 1, vdd))
     else:
-        lines.append(pwl("Vgear", "gear", [(0, 0), (t_gear, 0), (t_gear + T_EDGE, vdd)]))
+        lines.append("Vgear gear 0 pulse(0 %g %g %g %g 1 2)" % (vdd, T_NEVER, T_EDGE, T_EDGE))
     for i in range(7):
         lines.append(level("Vp%d" % i, "p%d" % i, (preset >> i) & 1, vdd))
     for key, node, nb in (("kp_acq", "kpa", 3), ("kp_trk", "kpt", 3),
@@ -307,7 +334,7 @@ def dlf_instance(vdd, preset, t_rst_n, t_gear, gains=GAINS):
              + " ".join("kia%d" % i for i in range(4)) + " "
              + " ".join("kit%d" % i for i in range(4)) + " "
              + " ".join("f%d" % i for i in range(64)) + " "
-             + " ".join("c%d" % i for i in range(7)) + " sat vdd 0").split()
+             + " ".join("c%d" % i for i in range(7)) + " sat fh fq vdd 0").split()
     lines.append("Xdlf")
     for i in range(0, len(ports), 16):
         lines.append("+ " + " ".join(ports[i:i + 16]))
@@ -315,84 +342,96 @@ def dlf_instance(vdd, preset, t_rst_n, t_gear, gains=GAINS):
     return "\n".join(lines)
 
 
-def predict_fb(wave_path, vdd, t_after):
-    """From a pre-run: the fb rising edges and the period, extrapolated to the
-    first edges after t_after."""
-    sys.path.insert(0, os.path.join(ROOT, "model"))
-    import measure
-    w = measure.read_wrdata(wave_path, ["v(fb)"])
-    fb = measure.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb > T_RSTB]
-    if fb.size < 2:
-        raise ngrun.BenchError("pre-run: fb did not toggle (%d edges)" % fb.size)
-    per = fb[-1] - fb[-2]
-    if abs(per - T_REF) > 0.05 * T_REF:
-        raise ngrun.BenchError("pre-run: fb period %.4g ns, far from 8 ns" % (per * 1e9))
-    k = math.ceil((t_after - fb[-1]) / per)
-    return fb[-1] + k * per, per
-
-
-def lock_code(corner, prefix="lock", tmax=None, workers=None):
-    """Characterise the DCO at this corner and find the lock point: the band
-    whose fine code for 4.000 GHz lies nearest mid-range, and the fractional
-    fine code there, bracketed by two measured codes. The bank's fit (single
-    bits) picks the first band; a run at its mid code corrects it when the
-    code there falls outside 12..52 (at most three moves)."""
-    pts = [(0, 0, 0), (0, 64, 0), (0, 0, 1)] + [(1 << i, 0, 0) for i in range(6)]
-    freq, _ = dco_measure(corner, pts, prefix, tmax, workers)
-    fit = DcoFit(freq)
-    band, c = fit.lock_point()
-    # in lock prop toggles, so the mean frequency carries half a prop step;
-    # the prop step scales with f^3 like every capacitance step
-    prop = (fit.f(0, 0, 1) - fit.f(0, 0, 0)) * (F_OUT / fit.f(0, 0, 0)) ** 3
-    lsb = (fit.f(0, 0, 0) - fit.f(0, 64, 0)) / 64 * (F_OUT / fit.f(0, 0, 0)) ** 3
-    step = (fit.f(0, 0, 0) - fit.f(1, 0, 0)) * (F_OUT / fit.f(0, 0, 0)) ** 3
-    for _ in range(3):
-        fm, _ = dco_measure(corner, [(band, 32, 0)], prefix, tmax, workers)
-        c = 32 + (fm[(band, 32, 0)] + prop / 2 - F_OUT) / lsb
-        if 12 <= c <= 52:
-            break
-        move = int(round((c - 32) * lsb / step))
-        band = min(63, max(0, band + (move if move else (1 if c > 32 else -1))))
-    lo = max(0, min(63, int(math.floor(c))))
-    fr, _ = dco_measure(corner, [(band, lo, 0), (band, lo + 1, 0)], prefix, tmax, workers)
-    fa, fb = fr[(band, lo, 0)], fr[(band, lo + 1, 0)]
-    lsb = fa - fb
-    if lsb <= 0:
-        raise ngrun.BenchError("fine code not monotonic at band %d code %d" % (band, lo))
-    code = lo + (fa + prop / 2 - F_OUT) / lsb
-    if not 0 <= code <= 64:
-        raise ngrun.BenchError("lock code %.2f outside the fine range at band %d" % (code, band))
-    return {"band": band, "code": code, "lsb_hz": lsb, "fit": fit,
-            "prop_hz": prop}
-
-
-def align(corner, name, deck, e0, tmax, stim_fn):
-    """Pre-run a loop deck up to just before reference edge K_ALIGN and return
-    the delay delta of that edge (0..8 ns) that puts it e0 ahead of the next fb
-    edge (e0 > 0: fb late), and the reference buffer's delay t_buf from a
-    source edge to ref's rising edge (the buffer inverts: about half a period). stim_fn(edges) gives the deck's stim.spice; the
-    deck takes tstop, tmax, tpow0, tpow1, writes wave.txt with v(ref) and
-    v(fb), and prints idd_ma. Until edge K_ALIGN nothing depends on delta,
-    so the pre-run predicts fb exactly."""
-    sys.path.insert(0, os.path.join(ROOT, "model"))
-    import measure
-    vdd = corner.vdd
-    t_loop0 = T_REF0 + K_ALIGN * T_REF
-    t_pre = t_loop0 - 0.5e-9
-    pre_edges = ref_edges(K_ALIGN, 0.0)
-    run_deck(corner, name, deck,
-             {"tstop": t_pre, "tmax": tmax, "tpow0": t_pre - 4e-9, "tpow1": t_pre},
-             ("idd_ma",), files={"stim.spice": stim_fn(pre_edges)})
-    wave = os.path.join(corner.rundir(name), "wave.txt")
-    # the reference's 50 % point lags its source edge by the buffer's delay
-    w = measure.read_wrdata(wave, ["v(ref)"])
-    r = measure.crossings(w["time"], w["v(ref)"], vdd / 2, "rise")
-    if r.size < 2:
-        raise ngrun.BenchError("pre-run: the reference buffer did not toggle")
-    t_buf = r[-1] - pre_edges[r.size - 1]
-    t_fb, _ = predict_fb(wave, vdd, t_loop0 + t_buf + e0 + 0.2e-9)
-    delta = t_fb - e0 - t_buf - t_loop0
+def alignment(figs):
+    """The deck's alignment figures: (t_start, t_buf), the source time of the
+    first loop edge and the reference buffer's delay from a source edge to
+    ref's rising edge (the buffer inverts: about half a period)."""
+    for k in ("align_delta_ns", "align_tbuf_ns"):
+        if k not in figs:
+            raise ngrun.BenchError("loop deck printed no %s" % k)
+    delta = figs["align_delta_ns"] * 1e-9
     if not 0 <= delta < T_REF:
-        raise ngrun.BenchError("pre-run: reference delay %.4g ns out of range" % (delta * 1e9))
-    return delta, t_buf
+        raise ngrun.BenchError("reference delay %.4g ns out of range" % (delta * 1e9))
+    return T_LOOP0 + delta, figs["align_tbuf_ns"] * 1e-9
+
+
+def longest_run(decisions):
+    """Length of the longest run of equal values in a sequence of decisions."""
+    d = [bool(x) for x in decisions]
+    if not d:
+        raise ValueError("no decisions")
+    best = run = 1
+    for a, b in zip(d, d[1:]):
+        run = run + 1 if a == b else 1
+        best = max(best, run)
+    return best
+
+
+def lock_code(corner, prefix="lock", tmax=None, workers=None, extra=()):
+    """The DCO's lock point at this corner, at the bench's own time step: the
+    band whose fine code for 4.000 GHz lies nearest mid-range, and the
+    fractional fine code there. In lock prop toggles, so the mean frequency
+    carries half a prop step. Two rounds of benches/dco.sp:
+      1. fine 32 at bands 16, 32 and 48 and prop at band 32: 1/f^2 is close to
+         linear in the band, so a parabola through the three gives the band,
+         and the prop step (about one LSB) estimates the code there;
+      2. the two codes around that estimate at that band, whose difference is
+         the local LSB, and any extra points (band and prop are filled in:
+         (fine offset, prop, fh, fq) from the lower code).
+    A code more than three LSB from the lower one repeats round 2 there."""
+    import numpy as np
+    r1 = [(16, 32, 0), (32, 32, 0), (48, 32, 0), (32, 32, 1)]
+    f1, _ = dco_measure(corner, r1, prefix, tmax, workers)
+    prop = f1[(32, 32, 1)] - f1[(32, 32, 0)]
+    f_lock = F_OUT - prop / 2
+    xs = np.array([1.0 / f1[(b, 32, 0)] ** 2 for b in (16, 32, 48)])
+    poly = np.polyfit([16.0, 32.0, 48.0], xs, 2)
+    x_t = 1.0 / f_lock ** 2
+    wf = 2.0 * prop / f_lock ** 3          # one LSB in 1/f^2, taking the LSB as prop
+    bands = np.arange(64)
+    codes = 32 + (x_t - np.polyval(poly, bands)) / wf
+    band = int(bands[np.argmin(np.abs(codes - 32))])
+    guess = codes[band]
+    out = {}
+    for _ in range(2):
+        lo = int(min(63, max(0, math.floor(guess))))
+        pts = [(band, lo, 0), (band, lo + 1, 0)]
+        pts += [(band, lo + e[0]) + tuple(e[1:]) for e in extra]
+        fr, ex = dco_measure(corner, pts, prefix, tmax, workers)
+        fa, fb = fr[(band, lo, 0)], fr[(band, lo + 1, 0)]
+        lsb = fa - fb
+        if lsb <= 0:
+            raise ngrun.BenchError("fine code not monotonic at band %d code %d" % (band, lo))
+        code = lo + (fa - f_lock) / lsb
+        out = {"band": band, "code": code, "lsb_hz": lsb, "prop_hz": prop,
+               "lo": lo, "freq": fr, "extra": ex, "guess": float(guess),
+               "round1": f1, "band_poly": poly}
+        if lo - 3 <= code <= lo + 4:
+            break
+        guess = code
+    if not 0 <= out["code"] <= 64:
+        raise ngrun.BenchError("lock code %.2f outside the fine range at band %d"
+                               % (out["code"], band))
+    return out
+
+
+def model_error_pct(e_bench, e_model, k_end, n_final=32):
+    """Largest difference between two phase-error responses to the same
+    start over cycles 0..k_end-1, each taken about its own final mean (the
+    mean of its last n_final cycles), as a percentage of the bench's step
+    (its start about that mean)."""
+    import numpy as np
+    a = np.asarray(e_bench, dtype=float)
+    b = np.asarray(e_model, dtype=float)
+    if a.size != b.size or a.size < max(n_final, 2):
+        raise ValueError("model_error_pct: responses of %d and %d cycles, %d needed"
+                         % (a.size, b.size, n_final))
+    if not 1 <= k_end <= a.size:
+        raise ValueError("model_error_pct: recovery of %d cycles out of range" % k_end)
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("model_error_pct: non-finite phase error")
+    ra = a - a[-n_final:].mean()
+    rb = b - b[-n_final:].mean()
+    if abs(ra[0]) <= 0:
+        raise ValueError("model_error_pct: the bench's response has no step")
+    return float(100.0 * np.max(np.abs(ra[:k_end] - rb[:k_end])) / abs(ra[0]))

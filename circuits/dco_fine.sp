@@ -3,6 +3,9 @@
 * tp, tn   tank nodes
 * f0..f63  thermometer fine code, CMOS levels. f_i = 1 ADDS one LSB of
 *          capacitance (lower f), ~0.30 MHz at 4 GHz.
+* fh, fq   the integral's top two fractional bits: a half and a quarter unit,
+*          so the integral's smallest step on the DCO is a quarter LSB, at most
+*          a third of the prop step at every corner.
 * p0, p1   proportional path (both driven by bbpd.prop). p = 1 REMOVES
 *          capacitance (raises f). p0's unit sits on tp, p1's on tn; each is
 *          half a fine unit, so p0 = p1 = 1 together make one prop step equal to
@@ -32,6 +35,16 @@
 *        MOS step shrinks ~14 % (tank common mode 0.64 V, smaller swing) while
 *        the cmim band step grows ~13 %; prop step 0.241 MHz
 *   fast 0.403 MHz a unit at 4.139 GHz (0.364 at 4 GHz)
+* The fractional units' steps (dco bench with the real tank loads, fine 32, at
+* the band nearest 4 GHz) in fine LSB, and the prop step over the quarter's:
+*          band  LSB (MHz)  prop (LSB)  half   quarter  prop / quarter
+*   tt      28    0.316      0.95      0.513   0.256     3.70
+*   slow    20    0.247      1.03      0.484   0.258     4.00
+*   fast    38    0.386      0.96      0.489   0.255     3.75
+* At tt the step is linear in the varactor's width (0.377 MHz/um from 0.15 to
+* 0.43 um); at slow and fast the half unit falls 3 to 6 % short of twice the
+* quarter, which still keeps every quarter-LSB step of the integral (the
+* carry 0.75 -> 1 included, 0.23 to 0.26 LSB) under a third of the prop step.
 *
 * Driver: each unit has its own inverter (0.3/0.45 um, minimum length) from
 * f_i to s. The two devices of a unit draw opposite currents at f0 into s, so
@@ -59,11 +72,20 @@ XM2p s pb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 XV s t s vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0    ; half a fine unit: p0 and p1 make one LSB
 .ends dco_fine_prop
 *
+* One fractional unit (half or quarter): a fine unit with narrower varactors,
+* one on each tank node like the fine unit, so its driver node s stays quiet.
+.subckt dco_fine_frac tp tn f vdd vss params: wv=0.43u
+XMn s f vss vss sg13_lv_nmos w=0.3u l=0.13u      ; the fine unit's driver: s carries only even
+XMp s f vdd vdd sg13_lv_pmos w=0.45u l=0.13u     ; harmonics, so its size hardly matters
+XVp s tp s vss sg13_lv_nmos w={wv} l=0.13u rfmode=0
+XVn s tn s vss sg13_lv_nmos w={wv} l=0.13u rfmode=0
+.ends dco_fine_frac
+*
 .subckt dco_fine tp tn f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
-+ p0 p1 vdd vss
++ fh fq p0 p1 vdd vss
 * 64 thermometer units
 XU0 tp tn f0 vdd vss dco_fine_unit
 XU1 tp tn f1 vdd vss dco_fine_unit
@@ -129,6 +151,9 @@ XU60 tp tn f60 vdd vss dco_fine_unit
 XU61 tp tn f61 vdd vss dco_fine_unit
 XU62 tp tn f62 vdd vss dco_fine_unit
 XU63 tp tn f63 vdd vss dco_fine_unit
+* the integral's half and quarter LSB
+XH tp tn fh vdd vss dco_fine_frac wv=0.43u    ; half the fine unit's width: 0.48 to 0.51 LSB
+XQ tp tn fq vdd vss dco_fine_frac wv=0.215u   ; a quarter of it: 0.255 to 0.258 LSB
 * 2 prop half-units: p0 on tp, p1 on tn
 XP0 tp p0 vdd vss dco_fine_prop
 XP1 tn p1 vdd vss dco_fine_prop

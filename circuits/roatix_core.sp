@@ -13,7 +13,7 @@
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
-+ p0 p1 vdd vss
++ fh fq p0 p1 vdd vss
 Xcoil tp tn coil
 Xcore tp tn ibias en vdd vss dco_core
 Xbank tp tn b0 b1 b2 b3 b4 b5 vdd vss dco_bank
@@ -22,7 +22,7 @@ Xfine tp tn
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
-+ p0 p1 vdd vss dco_fine
++ fh fq p0 p1 vdd vss dco_fine
 * tank to first divider (40 um) and to the DCC input (60 um), each side
 Xwtp tp vss cparasitic c=15f
 Xwtn tn vss cparasitic c=15f
@@ -50,14 +50,14 @@ Xwsn sn vss cparasitic c=7.5f
 .ends roatix_tankload
 
 * The whole analog part. The logic (loop filter, later the sequencer) sits
-* outside: it receives ref, early and fb, and drives b0..b5, f0..f63, rstb,
+* outside: it receives ref, early, fb and cnt, and drives b0..b5, f0..f63, fh, fq, rstb,
 * the DCC trim t0..t5/tsgn and chop.
-.subckt roatix_core refin ref early fb b0 b1 b2 b3 b4 b5
+.subckt roatix_core refin ref early fb cnt b0 b1 b2 b3 b4 b5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
-+ rstb en t0 t1 t2 t3 t4 t5 tsgn chop dec sp sn vdd vss
++ fh fq rstb en t0 t1 t2 t3 t4 t5 tsgn chop dec sp sn vdd vss
 Xbias ibias vbn en vdd vss bias
 * vbn runs to five CML stages (about 150 um)
 Xwvbn vbn vss cparasitic c=20f
@@ -73,7 +73,7 @@ Xtank tp tn ibias en b0 b1 b2 b3 b4 b5
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
-+ prop prop vdd vss roatix_tank
++ fh fq prop prop vdd vss roatix_tank
 * fine code from the logic: 64 routes of about 100 um
 Xwf0 f0 vss cparasitic c=15f
 Xwf1 f1 vss cparasitic c=15f
@@ -139,14 +139,19 @@ Xwf60 f60 vss cparasitic c=15f
 Xwf61 f61 vss cparasitic c=15f
 Xwf62 f62 vss cparasitic c=15f
 Xwf63 f63 vss cparasitic c=15f
+* the integral's half and quarter LSB from the logic, routed with the fine code
+Xwfh fh vss cparasitic c=15f
+Xwfq fq vss cparasitic c=15f
 * divide by 32: CML /2 (4 -> 2 GHz), CML /2 (2 -> 1 GHz) with the DCC path in
 * roatix_tankload, then CML to CMOS and TSPC /8
 Xtl tp tn vbn d2p d2n t0 t1 t2 t3 t4 t5 tsgn sp sn vdd vss roatix_tankload
 Xc2c d2p d2n clk1g vdd vss cml2cmos
 Xwc2c clk1g vss cparasitic c=1.5f
-Xdiv8 clk1g fb fbb rstb vdd vss tspcdiv8
+Xdiv8 clk1g fb fbb cnt rstb vdd vss tspcdiv8
 * fb to the detector (50 um) and on to the logic's counter (50 um); fbb 50 um
 Xwfb fb vss cparasitic c=15f
 Xwfbb fbb vss cparasitic c=7.5f
+* cnt to the search's counter in the logic (100 um)
+Xwcnt cnt vss cparasitic c=15f
 Xsense sp sn ref chop dec vdd vss dccsense
 .ends roatix_core

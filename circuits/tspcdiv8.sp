@@ -1,28 +1,26 @@
 * tspcdiv8: Roatix divide-by-8 (1 GHz -> 125 MHz), three TSPC divide-by-2 stages
 *
-* tspcdiv8 i fb fbb rstb vdd vss
-*   i     rail-to-rail clock from cml2cmos (1 GHz, up to 1.15 GHz at the DCO's top band)
-*   fb    divided clock, 125 MHz: to the StrongARM of bbpd and to the logic's counter
-*   fbb   complement of fb, to bbpd's StrongARM (differential input)
-*   rstb  0 = reset: stage 1 is reset synchronously on i rising (its output q1 is held at 1),
-*         which stops the clock of stages 2 and 3 (held low); their outputs are then set by
-*         a weak PMOS each with no contention (their clock device is off). Count 0: every q = 1,
-*         fb = 0, fbb = 1. After rstb rises, the first i rising edge sets fb = 1 (through the
-*         ripple), and fb toggles every 4 i periods after that.
+* i is the 1 GHz rail-to-rail clock from cml2cmos (up to 1.15 GHz at the DCO's top
+* band). fb goes to bbpd's StrongARM and the logic, fbb is its complement for the
+* StrongARM, cnt is the second stage's output (f_DCO/16) for the search's counter.
 *
-* Each stage is the 9-transistor TSPC flip-flop (positive edge; its output q is the
-* complement of its input) with d = q, so it toggles on every rising edge of its clock;
-* the next stage is clocked by the stage's inverted output (qb), i.e. a ripple counter.
-* Stage 1's input stage is a NAND of d and rstb (x1 = NOT(d AND rstb)).
-* fb = two inverters after qb3; fbb = a transmission gate (always on) and one inverter
-* after qb3, so both paths have two delays and fb/fbb cross near each other.
+* Each stage is the 9-transistor TSPC flip-flop (positive edge, q = NOT d) with
+* d = q, so it toggles on every rising edge of its clock, and the next stage is
+* clocked by its qb: a ripple counter, fb = NOT q3.
+*
+* Reset and realign: while rstb is low the divider holds q1 = 1, q2 = 1, q3 = 0
+* (fb high). Stage 1 is reset synchronously through its NAND input; the clocks of
+* stages 2 and 3 are then low and their outputs are set by one weak device each,
+* with no contention. rstb reaches the stages through three flops on i, so stage 1
+* first toggles at the fourth i edge after rstb rises (fb falls) and fb first rises
+* at the eighth: 7 to 8 i periods plus the ripple after the release, one reference
+* period. A release from a ref edge thus puts fb's first edge near the next ref edge.
 *
 * Junction areas and perimeters are left 0: the kit computes them from w and ng.
-* All wires inside are shorter than a cell; the fb/fbb routes to bbpd and the logic carry
-* their cparasitic where the blocks are joined.
+* The fb, fbb and cnt routes carry their cparasitic where the blocks are joined.
 
-* one TSPC toggle stage; q holds 1 while rstb = 0 (see above); c is its clock
-.subckt tspc_t2 c q qb rstb vdd vss params: wn=0.6u wp=1u
+* one TSPC toggle stage, c its clock; pu low pulls q up, pd high pulls it down
+.subckt tspc_t2 c q qb rstb pu pd vdd vss params: wn=0.6u wp=1u
 * input stage: x = NOT(q AND rstb) while c is low
 XP1 a q vdd vdd sg13_lv_pmos w={wp} l=0.13u
 XP1R a rstb vdd vdd sg13_lv_pmos w={wp} l=0.13u
@@ -33,36 +31,73 @@ XN1R n1 rstb vss vss sg13_lv_nmos w={2*wn} l=0.13u
 XP3 y c vdd vdd sg13_lv_pmos w={wp} l=0.13u
 XN3 y x n2 vss sg13_lv_nmos w={2*wn} l=0.13u
 XN4 n2 c vss vss sg13_lv_nmos w={2*wn} l=0.13u
-* keeper on y: holds the precharged 1 while c is high and x is low (q = 0 then)
-XPKY y q vdd vdd sg13_lv_pmos w=0.15u l=1u
+XPKY y q vdd vdd sg13_lv_pmos w=0.15u l=1u     ; keeper: holds y's precharge while c is high and x low
 * output stage: q = NOT y while c high, held (dynamic) while c low
 XP4 q y vdd vdd sg13_lv_pmos w={wp} l=0.13u
 XN5 q c n3 vss sg13_lv_nmos w={wn} l=0.13u
 XN6 n3 y vss vss sg13_lv_nmos w={wn} l=0.13u
-* reset of a stage whose clock is held low: weak pull-up of q (only fights for < 1 ns on entry)
-XPR q rstb vdd vdd sg13_lv_pmos w=0.3u l=0.3u
-* keeper: a weak inverter from qb back to q holds q while the output stage floats (clock
-* low: up to 4 ns in stage 3 at 125 C); it also gives q a DC path for the operating point
+* reset of a stage whose clock is held low; each only fights the output stage for
+* about a nanosecond on entry, until the stage before it is reset
+XPR q pu vdd vdd sg13_lv_pmos w=0.3u l=0.3u      ; beats the 0.15/1 um keeper
+XNR q pd vss vss sg13_lv_nmos w=0.3u l=0.3u
+* keeper: q floats while c is low (4 ns in stage 3 at 125 C) and needs a DC path
 XPK q qb vdd vdd sg13_lv_pmos w=0.15u l=1u
 XNK q qb vss vss sg13_lv_nmos w=0.15u l=1u
-* output inverter: clocks the next stage (or the fb drivers)
+* output inverter: clocks the next stage (or the output buffers)
 XPI qb q vdd vdd sg13_lv_pmos w={wp} l=0.13u
 XNI qb q vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends tspc_t2
 
-.subckt tspcdiv8 i fb fbb rstb vdd vss
-* stage 1 (1 GHz): synchronous reset through x; its XPR is harmless (q1 is 1 in reset anyway)
-XS1 i q1 qb1 rstb vdd vss tspc_t2 wn=0.6u wp=1u
-XS2 qb1 q2 qb2 rstb vdd vss tspc_t2 wn=0.5u wp=0.8u    ; 500 MHz
-XS3 qb2 q3 qb3 rstb vdd vss tspc_t2 wn=0.5u wp=0.8u    ; 250 MHz
+* TSPC D flip-flop without reset, q = NOT d, for the reset's retiming
+.subckt tspc_d c d q vdd vss params: wn=0.3u wp=0.5u
+XP1 a d vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XP2 x c a vdd sg13_lv_pmos w={wp} l=0.13u
+XN1 x d vss vss sg13_lv_nmos w={wn} l=0.13u
+XP3 y c vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XN3 y x n2 vss sg13_lv_nmos w={2*wn} l=0.13u
+XN4 n2 c vss vss sg13_lv_nmos w={2*wn} l=0.13u
+XP4 q y vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XN5 q c n3 vss sg13_lv_nmos w={wn} l=0.13u
+XN6 n3 y vss vss sg13_lv_nmos w={wn} l=0.13u
+* keepers: y and q hold while the clock stops (the DCO's start) and have a DC path,
+* without which the operating point reaches a singular matrix
+XPKY y q vdd vdd sg13_lv_pmos w=0.15u l=1u
+XPQ qk q vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XNQ qk q vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPK q qk vdd vdd sg13_lv_pmos w=0.15u l=1u
+XNK q qk vss vss sg13_lv_nmos w=0.15u l=1u
+.ends tspc_d
+
+.subckt tspcdiv8 i fb fbb cnt rstb vdd vss
+* reset retiming: three flops on a local copy of i, so they add about 1 fF to
+* cml2cmos's load instead of 5 fF
+XPB1 ib i vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNB1 ib i vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPB2 ick ib vdd vdd sg13_lv_pmos w=1u l=0.13u      ; drives the three flops' clock gates (~5 fF)
+XNB2 ick ib vss vss sg13_lv_nmos w=0.5u l=0.13u
+XR1 ick rstb r1 vdd vss tspc_d
+XR2 ick r1 r2 vdd vss tspc_d
+XR3 ick r2 rst vdd vss tspc_d
+XPB3 rstd rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNB3 rstd rst vss vss sg13_lv_nmos w=0.3u l=0.13u
+* the counter
+XS1 i q1 qb1 rstd vdd vss vdd vss tspc_t2 wn=0.6u wp=1u    ; 1 GHz clock, reset through its input
+XS2 qb1 q2 qb2 rstd rstd vss vdd vss tspc_t2 wn=0.5u wp=0.8u  ; 500 MHz, q2 set in reset
+XS3 qb2 q3 qb3 rstd vdd rst vdd vss tspc_t2 wn=0.5u wp=0.8u   ; 250 MHz, q3 cleared in reset
 * fb: qb3 -> two inverters
 XPF1 f1 qb3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XNF1 f1 qb3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XPF2 fb f1 vdd vdd sg13_lv_pmos w=2u l=0.13u      ; drives ~8 fF of gates plus ~15 fF of wire
 XNF2 fb f1 vss vss sg13_lv_nmos w=1u l=0.13u
-* fbb: qb3 -> transmission gate (always on) -> inverter
+* fbb: qb3 -> transmission gate (always on) -> inverter, two delays like fb, so the
+* two cross near each other
 XNT g1 vdd qb3 vss sg13_lv_nmos w=0.5u l=0.13u
 XPT g1 vss qb3 vdd sg13_lv_pmos w=1u l=0.13u
 XPG2 fbb g1 vdd vdd sg13_lv_pmos w=2u l=0.13u     ; drives ~5 fF of gates plus ~15 fF of wire
 XNG2 fbb g1 vss vss sg13_lv_nmos w=1u l=0.13u
+* cnt: qb2 -> two inverters
+XPC1 c1 qb2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; small, so stage 3's clock hardly slows
+XNC1 c1 qb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPC2 cnt c1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u   ; ~3 fF of counter input plus ~15 fF of wire
+XNC2 cnt c1 vss vss sg13_lv_nmos w=0.75u l=0.13u
 .ends tspcdiv8

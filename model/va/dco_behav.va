@@ -6,24 +6,25 @@
 // .control section (or an osdi line in .spiceinit); instance N<name> <ports> <model>
 // with ".model <model> dco_behav <parameters>".
 //
-// Ports (electrical, in this order): tp tn b0..b5 f0..f63 p0 p1.
+// Ports (electrical, in this order): tp tn b0..b5 f0..f63 fh fq p0 p1.
 //   tp, tn   tank outputs: tp = vcm + amp/2*sin(phase), tn = vcm - amp/2*sin(phase),
 //            each through the output resistance rout (the loads see a source impedance).
 //   b0..b5   band bits (b0 LSB, binary); 1 switches capacitance IN (lower f).
 //   f0..f63  fine thermometer units; each 1 adds cf (lower f).
+//   fh, fq   the integral's half and quarter units; 1 adds cfh, cfq.
 //   p0, p1   prop units; each 1 REMOVES cp/2 (raise f); both high = one prop step cp.
 // Logic inputs are node voltages against ground, read as v/vlog through a smooth
 // threshold s(v) = (1 + tanh((v - vlog/2)/(vsw*vlog)))/2, so the model stays
 // continuous and a logic edge moves the frequency along its own ramp.
 //
 // Model (the capacitance picture of the transistor tank: 1/f^2 linear in C):
-//   C     = c0 + sum_i s(b_i)*cb_i + nfine*cf - nprop*cp
+//   C     = c0 + sum_i s(b_i)*cb_i + nfine*cf + s(fh)*cfh + s(fq)*cfq - nprop*cp
 //           nfine = sum_i s(f_i), nprop = (s(p0) + s(p1))/2
 //   f     = 1/(2*pi*sqrt(L*C))
 //   phase = idt(2*pi*f, phi0)        (plain idt: no idtmod, no events)
 // So 1/f^2 = (2*pi)^2*L*C is linear in every code bit: a least-squares fit of
 // measured 1/f^2 on the codes gives (2*pi)^2*L times c0, cb_i, cf and cp; with L
-// fixed (the coil's), the fit sets c0, cb0..cb5, cf, cp directly.
+// fixed (the coil's), the fit sets c0, cb0..cb5, cf, cfh, cfq, cp directly.
 //
 // Defaults (hand values until the fit): L = 1 nH; 4.000 GHz at band 32, fine 32
 // with the prop units half on (the mean of a period-2 limit cycle); band step
@@ -41,18 +42,18 @@ module dco_behav(
     f10, f11, f12, f13, f14, f15, f16, f17, f18, f19, f20, f21, f22, f23,
     f24, f25, f26, f27, f28, f29, f30, f31, f32, f33, f34, f35, f36, f37,
     f38, f39, f40, f41, f42, f43, f44, f45, f46, f47, f48, f49, f50, f51,
-    f52, f53, f54, f55, f56, f57, f58, f59, f60, f61, f62, f63, p0, p1);
+    f52, f53, f54, f55, f56, f57, f58, f59, f60, f61, f62, f63, fh, fq, p0, p1);
     inout tp, tn;
     input b0, b1, b2, b3, b4, b5, f0, f1, f2, f3, f4, f5, f6, f7, f8, f9, f10;
     input f11, f12, f13, f14, f15, f16, f17, f18, f19, f20, f21, f22, f23, f24;
     input f25, f26, f27, f28, f29, f30, f31, f32, f33, f34, f35, f36, f37, f38;
     input f39, f40, f41, f42, f43, f44, f45, f46, f47, f48, f49, f50, f51, f52;
-    input f53, f54, f55, f56, f57, f58, f59, f60, f61, f62, f63, p0, p1;
+    input f53, f54, f55, f56, f57, f58, f59, f60, f61, f62, f63, fh, fq, p0, p1;
     electrical tp, tn, b0, b1, b2, b3, b4, b5, f0, f1, f2, f3, f4, f5, f6, f7, f8, f9;
     electrical f10, f11, f12, f13, f14, f15, f16, f17, f18, f19, f20, f21, f22, f23;
     electrical f24, f25, f26, f27, f28, f29, f30, f31, f32, f33, f34, f35, f36, f37;
     electrical f38, f39, f40, f41, f42, f43, f44, f45, f46, f47, f48, f49, f50, f51;
-    electrical f52, f53, f54, f55, f56, f57, f58, f59, f60, f61, f62, f63, p0, p1;
+    electrical f52, f53, f54, f55, f56, f57, f58, f59, f60, f61, f62, f63, fh, fq, p0, p1;
 
     // tank inductance and capacitances (fitted at the corner)
     parameter real L    = 1.0e-9        from (0:inf);   // differential coil inductance [H]
@@ -64,6 +65,8 @@ module dco_behav(
     parameter real cb4  = 1.4311617e-13 from [0:inf);   // band bit 4
     parameter real cb5  = 2.8623234e-13 from [0:inf);   // band bit 5 (MSB)
     parameter real cf   = 2.3747e-16    from [0:inf);   // one fine unit [F]
+    parameter real cfh  = 1.18735e-16   from [0:inf);   // half unit [F]
+    parameter real cfq  = 5.93675e-17   from [0:inf);   // quarter unit [F]
     parameter real cp   = 2.3747e-16    from [0:inf);   // one prop step, p0 and p1 together [F]
     // output
     parameter real vcm  = 0.6           from (-inf:inf); // output common mode [V]
@@ -126,7 +129,8 @@ module dco_behav(
               lg(V(f60), vlog, vsw) + lg(V(f61), vlog, vsw) +
               lg(V(f62), vlog, vsw) + lg(V(f63), vlog, vsw);
         nprop = 0.5 * (lg(V(p0), vlog, vsw) + lg(V(p1), vlog, vsw));
-        ctank = c0 + nband_c + nfine * cf - nprop * cp;
+        ctank = c0 + nband_c + nfine * cf + lg(V(fh), vlog, vsw) * cfh
+              + lg(V(fq), vlog, vsw) * cfq - nprop * cp;
         freq  = 1.0 / (`M_TWO_PI * sqrt(L * ctank));
         phase = idt(`M_TWO_PI * freq, phi0);
         vout  = 0.5 * amp * sin(phase);
