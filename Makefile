@@ -10,7 +10,7 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all build venv rtl va model test pytest tb signoff blocks loop behav ten plots clean
+.PHONY: all build venv rtl va model cases test pytest tb signoff blocks loop behav ten plots clean
 
 all: build blocks loop plots
 
@@ -48,10 +48,26 @@ build/va/dco_behav.osdi: model/va/dco_behav.va
 blocks loop behav ten: build
 	signoff sim $(CFG) $@ --corner tt | tee build/$@_tt.txt
 
+# the loop run whose lock.csv files are drawn: make's own at tt, or a sign-off run's
+LOOP_RUN ?= build/signoff/roatix.sim.loop/spec/loop
+PLOT_CORNERS ?= tt
+
 plots: build
 	$(PY) model/plots.py tuning build/signoff/roatix.sim.blocks/spec/blocks/tt/tuning.csv doc/tuning_tt.png --title "DCO tuning, blocks bench at tt (schematic)"
-	$(PY) model/plots.py lock build/signoff/roatix.sim.loop/spec/loop/tt/lock.csv doc/lock_tt.png --gear-shift 60 --title "Lock transient, loop bench at tt (schematic)"
+	for c in $(PLOT_CORNERS); do \
+	  $(PY) model/plots.py lock $(LOOP_RUN)/$$c/lock.csv doc/lock_$$c.png --gear-shift 48 \
+	    --title "Lock transient, loop bench at $$c (schematic)" || exit 1; \
+	done
 	$(PY) model/noise_budget.py plot build/signoff/roatix.sim.blocks/spec/blocks/tt/phase_noise.csv doc/phase_noise_tt.png --title "Phase noise by source, estimate, schematic, blocks bench at tt"
+
+# ---- the logic bench's parameter sets, from blocks runs at every corner (slow:
+# about an hour of ngspice); BLOCKS_RUN may name a sign-off run's blocks folder
+BLOCKS_RUN ?= build/signoff/roatix.sim.blocks/spec/blocks
+
+cases: build
+	@if [ "$(BLOCKS_RUN)" = "build/signoff/roatix.sim.blocks/spec/blocks" ]; then \
+	  for c in tt slow fast; do signoff sim $(CFG) blocks --corner $$c || exit 1; done; fi
+	for c in tt slow fast; do $(PY) model/cases.py $(BLOCKS_RUN)/$$c tests/cases/params_$$c.txt || exit 1; done
 
 # ---- tests
 test: build pytest tb signoff

@@ -29,25 +29,29 @@ time, *low* costs clarity.
        retime flop feeds only the logic
      - loop bench prints ``limit_cycle_period`` and ``tie_pp_ps``;
        ``tests/test_measure.py`` reads the 1.12 ps triangle
-     - pytest: -44.87 dBc against -44.88 closed form. Loop at tt, CI run of
-       bf92d12 (schematic): no limit cycle of period 1 to 16, TIE 1.395 ps p-p
-       in the hold, a pattern of about six cycles (R12)
+     - pytest: -44.87 dBc against -44.88 closed form. Loop at tt, sign-off
+       run of 1e0e8e0 (schematic): a limit cycle of period 4 and 0.445 ps p-p
+       in the hold around a code between quarters (R12), DCO TIE 0.644 ps p-p
    * - R2
      - a model that only computes fb edges aliases the spur and reads DJ at half
      - high
      - the real-number DCO logs every frequency change; TIE from the
        breakpoints, spur from 16 samples a cycle
      - model tests with period-2 and period-4 prop patterns; blocks bench
-       ``dj_pp_ps``, ``ref_spur_dbc``
-     - pending (``model_rnm``)
+       ``dj_pp_ps``, ``ref_spur_dbc``; the loop's tracking against the model
+       at its own target
+     - ``tests/test_rnm.py``: period 4 reads 1.1200 ps p-p and -44.88 dBc at
+       31.25 MHz, period 2 reads 0.5600 ps and -50.90 dBc. Blocks bench
+       (model, sign-off run of 1e0e8e0: worst over 40 targets 0.80 / 0.71 / 0.64 ps p-p and -51.9 / -53.5 / -53.0 dBc at tt / slow / fast, schematic parameters). The comparison with the transistor loop is pending
+       (``model_agreement``)
    * - R3
      - band overlap did not close, 0.25 band at slow before DNL
      - high
      - range 3.65 to 4.35 GHz, fine range at least 1.6 band steps, top bits
        from unit cells
      - blocks bench: overlap of every adjacent pair, carry pairs measured
-     - schematic: 0.742 band at tt, 0.313 at slow, 1.37 at fast (row 0.25);
-       carry DNL within 0.013 LSB
+     - sign-off run of 1e0e8e0 (schematic): 0.743 band at tt, 0.313 at slow,
+       1.368 at fast (row 0.25); carry DNL within 0.013 LSB (earlier dco runs)
    * - R4
      - the band walk could ping-pong, and the DCO jumped a band at each walk
      - high
@@ -55,20 +59,24 @@ time, *low* costs clarity.
        the integral by the band step; one walk back at most
      - ``tb/dlf_tb.sv`` (saturation); logic bench cases at a band's edges and
        across a gap
-     - dlf part: unit bench passes; walk cases pending (``logic_fcal``)
+     - logic bench (sign-off run of 1e0e8e0, 206 cases, none missed): the target 0.1 band inside each edge of a
+       band with the overlap at 0.25 locks with no walk that lowers the
+       headroom; a gap between two bands ends in FAIL (cause 3), never a hang
    * - R5
      - the counter check sampled the Gray count on the edge it counts, so a
        locked window could read 511 or 513
      - high
      - lockdet samples its fb count on the falling ref edge
      - logic bench: fb swept +-1 ns about ref in lock, one cycle slip
-     - pending (``logic_lockdet``)
+     - logic bench (sign-off run of 1e0e8e0, 206 cases, none missed): no false loss of lock over the sweep at any
+       set; the slip is caught and the loop relocks
    * - R6
      - the fb domain was timed at 8 ns but runs to 145 MHz
      - medium
      - fb is its own 6.5 ns clock, Gray bits under set_max_delay
      - flow's SDC and slack rows; logic bench at the top frequency
-     - pending (``flow``, ``logic_fcal``)
+     - logic bench: the counter at 290 MHz counts as the model predicts, lock
+       with fb at 145 MHz. The flow is pending (``flow``)
    * - R7
      - a constant-gm tail moves CML swing x1.4 at slow and x0.76 at fast
      - high
@@ -97,8 +105,9 @@ time, *low* costs clarity.
      - the loop bench adds OpenSTA's power of the synthesised logic with the
        run's own activity
      - loop bench: ``power_analog_mw``, ``power_logic_mw``, ``power_mw``
-     - CI run of bf92d12, tt, schematic: 12.656 + 0.834 = 13.489 mW (row 50);
-       the logic is the loop filter alone
+     - sign-off run of 1e0e8e0, tt, schematic: 12.697 + 0.828 = 13.525 mW
+       (row 50); the logic is the loop filter alone until the loop runs
+       roatix_ctrl (B6)
    * - R11
      - bench times did not close, and the CI aim contradicted the
        specification
@@ -106,9 +115,9 @@ time, *low* costs clarity.
      - DCC poles near 30 MHz; the loop starts 4 LSB and 50 ps off; overlap from
        bit weights and carry steps; each bench's time measured
      - each bench prints its ms per step; CI prints ``ci_seconds``
-     - CI of bf92d12: 5828 s on one machine (the loop deck at 30 ms a step,
-       169,000 steps), 3563 s on another; the loop is cut to at most 90,000
-       steps a corner (``README.md``, bench times)
+     - clean-clone CI of 1e0e8e0 with the transistor loop at three corners:
+       4008 s (spec 3827 s); the loop deck 86,000 to 88,500 steps at 30 to
+       34 ms a step (``README.md``)
    * - R12
      - the prop step is smaller than one fine LSB, so some targets are held by
        no fixed code and the integral's toggling sets the spur (-38 dBc at
@@ -120,15 +129,17 @@ time, *low* costs clarity.
      - blocks bench: quarter step against prop at every corner; model sweep of
        the target over one LSB in 40 steps; loop bench: longest run of equal
        decisions in the hold
-     - pending (``model_rnm``). CI run of bf92d12 at tt held the code between
-       32 and 33 with no period of 1 to 16
+     - sign-off run of 1e0e8e0: prop over the quarter unit 3.90 / 3.56 / 3.54 at tt / slow / fast (at least 3). Loop bench: longest run of equal decisions in the hold 5 / 12 / 17, TIE 0.64 / 0.57 / 3.10 ps p-p; at fast the hold still held the tracking gear's pull-in (``lock_hold`` pending). Model sweep: DJ and spur under R2
    * - R13
      - acquisition cannot remove the up to 4 ns that the search leaves
      - high
      - realign fb to ref (divider reset released from a ref edge) before each
        acquisition; the counter counts f/16
      - logic bench at the slow set: start phase over a period, codes 8 to 56
-     - pending (``logic_seq``)
+     - tspcdiv8 releases fb's first rise at the eighth 1 GHz edge after its
+       reset (7.84 ns at tt, tspcdiv8 deck). Logic bench (sign-off run of 1e0e8e0, 206 cases, none missed): worst
+       cold lock 34.35 us over the sweep, no walk where the band
+       reaches
    * - R14
      - a reference that no band reaches hangs the sequencer
      - high
@@ -136,14 +147,17 @@ time, *low* costs clarity.
        watchdog raises FAIL
      - logic bench: targets 20, 60, 300 MHz beyond each end, 5 to 15 MHz past
        a rail
-     - pending (``logic_seq``)
+     - logic bench (sign-off run of 1e0e8e0, 206 cases, none missed): every unreachable target ends in FAIL with
+       its cause within the search plus two windows; every walk past a rail
+       goes the right way
    * - R15
      - the centring walk cannot centre at slow, and its reversal gives FAIL
      - high
      - centre only when min(c, 64 - c) grows; not counted toward the walk-back
        limit
      - logic bench at the slow set: settled codes 8, 12, 15, 49, 56
-     - pending (``logic_seq``)
+     - logic bench (sign-off run of 1e0e8e0, 206 cases, none missed): no FAIL and no walk that lowers the
+       headroom, after zero and after one walk
    * - R16
      - the dcc bench does not fit in CI
      - medium
@@ -158,9 +172,14 @@ time, *low* costs clarity.
      - lock needs a steady code, an fb count of exactly 256 and no run of over
        16 equal decisions in one window; the cold-lock run checks the phase
        after the flag
-     - logic bench: tracking entered 500 ps off, a slipping detector; blocks
-       bench's cold lock
-     - pending (``case_c1_false_lock``)
+     - logic bench: tracking entered 500 ps off, a slipping detector, runs of
+       17 equal decisions (``long_runs``); blocks bench's cold lock, which
+       fails unless the phase stays within 10 ps and the count exact for 256
+       cycles after the flag
+     - logic bench (sign-off run of 1e0e8e0, 206 cases, none missed): no lock in each of the three cases at every
+       set; the planted fault without the run-length rule is caught by
+       ``long_runs``. Blocks bench cold lock passes its check at every corner
+       (31.5 / 32.0 / 30.5 us at tt / slow / fast, model)
    * - C2
      - the trim code is sign-magnitude in the cell and may be read as two's
        complement by the logic: -1 becomes -63 steps
@@ -169,8 +188,10 @@ time, *low* costs clarity.
        ``circuits/dcc.sp`` states
      - logic bench with a negative trim; RTL trim search against the
        transistor DCC and sensor
-     - encoding stated on the circuit side; ``benches/dcc.sp`` at tt: trim -63
-       gives 38.2 % duty. Logic side pending (``case_c2_trim_encoding``)
+     - ``benches/dcc.sp`` at tt: trim -63 gives 38.2 % duty. Logic bench
+       (sign-off run of 1e0e8e0, 206 cases, none missed): a negative trim in both chop states against a DCC and
+       sensor model, -1 sent as 1000001, flip codes and trim as expected. The
+       joint run with the transistor DCC is pending (``case_c2_trim_encoding``)
    * - C3
      - drift after lock saturates the integral; fcal walks while lockdet drops
        lock, and re-warming ends in a false FAIL
@@ -179,7 +200,9 @@ time, *low* costs clarity.
        relocks; the walk count clears at each lock
      - logic bench: drift of two band steps up and back; a search landing at
        the range's edge
-     - pending (``case_c3_drift_walk``)
+     - logic bench (sign-off run of 1e0e8e0, 206 cases, none missed): relocks after each walk, never FAIL, at every
+       set; a search at the range's edge is centred where that widens the
+       headroom
    * - B1
      - the period-2 triangle is half the architecture's K: the mean frequency
        sits between prop off and on
@@ -201,3 +224,31 @@ time, *low* costs clarity.
      - quasi-static varactors of the same capacitance swing
      - the loop deck's equations and time points (``doc/failures.md``)
      - 2705 equations against 7914; 1229 time points against 4518 for 6 ns
+   * - B4
+     - after a realign fb sat 0.8 to 1.8 ns off the reference, acquisition ran
+       the integral to a rail, and a 16-cycle saturation flag walked a band
+       that reached (found by the real-number model and the logic bench)
+     - high
+     - tspcdiv8 retimes its reset release by three flops on its clock, so fb
+       first rises one reference period after the release; before lock a rail
+       walks only after 512 cycles on it, and the counter's summed windows
+       decide direction and reachability
+     - logic bench, R13 and R15 cases
+     - see R13 and R15
+   * - B5
+     - the lock detector without its run-length rule passed every case of the
+       logic bench, because a run of 17 also restarts the window
+     - medium
+     - the bench's ``long_runs`` cases end a run of 17 on a window's last
+       cycle
+     - the sign-off's fault ``lockdet_runlength``
+     - sign-off run of 1e0e8e0: the fault is caught (3 failures with the patch, none without)
+   * - B6
+     - the logic is larger than planned: 3,635 cells and 594 flops against
+       about 1,500 to 2,500 cells, and its clock power about 5 mW (OpenSTA on
+       the netlist, typical Liberty) against the 1 mW budget line
+     - low
+     - none yet; the power row has room (50 mW) and clock gating needs the
+       kit's gating cells in the flow
+     - loop bench's power, once the loop runs roatix_ctrl
+     - open (``loop_sequencer``)

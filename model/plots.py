@@ -17,9 +17,9 @@ tuning CSV: header `band,fine,f_ghz`; one row per (band code, fine
     lowest and highest frequency over the fine codes given (normally fine = 0
     and fine = 64), with a marker at each point of the file (the file says which
     points were measured and which fitted).
-lock CSV: header `cycle,e_ps`; one row per reference cycle, cycle the
+lock CSV: header `cycle,e_ps,early,code`; one row per reference cycle, cycle the
     reference-cycle index, e_ps the phase error t_fb - t_ref in ps
-    (positive = fb late). The gear shift, if given with --gear-shift, is drawn
+    (positive = fb late), the decision and the DCO code. The gear shift, if given with --gear-shift, is drawn
     as a vertical line at that cycle.
 
 Any missing file, wrong header, ragged row, non-numeric or non-finite cell,
@@ -40,7 +40,7 @@ import matplotlib.pyplot as plt  # noqa: E402  (after the backend is chosen)
 DPI = 90
 FIGSIZE = (6.4, 4.0)
 TUNING_COLUMNS = ("band", "fine", "f_ghz")
-LOCK_COLUMNS = ("cycle", "e_ps")
+LOCK_COLUMNS = ("cycle", "e_ps", "early", "code")
 REQUIRED_SPAN_GHZ = (3.90, 4.10)   # specification: bands span 3.90 to 4.10 GHz
 
 

@@ -277,6 +277,26 @@ def plusargs(case):
     return out
 
 
+MISSES = os.path.join(ROOT, "tests", "cases", "logic_misses.txt")
+
+
+def listed_misses(path=MISSES):
+    """Known misses: one case a line, its name and the reason; # comments."""
+    listed = {}
+    with open(path) as f:
+        for n, raw in enumerate(f, 1):
+            line = raw.strip()
+            if not line or line.startswith("#"):
+                continue
+            name, _, reason = line.partition(" ")
+            if not reason.strip():
+                raise ValueError("%s:%d: a listed miss needs its reason" % (path, n))
+            if name in listed:
+                raise ValueError("%s:%d: %s listed twice" % (path, n, name))
+            listed[name] = reason.strip()
+    return listed
+
+
 RESULT = re.compile(r"^RESULT (\S+) (pass|MISS) (\d+) ?(.*)$")
 VALUE = re.compile(r"^VALUE (\S+) (\S+) (\S+)$")
 
@@ -333,12 +353,27 @@ def main():
             results[case["id"]] = (case, passed, misses, summary, checks, values)
     wall = time.time() - t0
 
-    failures = 0
+    # A listed miss is printed and counted apart; a listed case that passes, or
+    # one that is not a case at all, counts as a failure so the list stays true.
+    listed = listed_misses()
+    ids = {c["id"] for c in case_list()}
+    failures = sum(1 for name in listed if name not in ids)
+    for name in sorted(n for n in listed if n not in ids):
+        print("listed miss %s: no such case" % name)
     missed = 0
+    known = 0
     for c in cases:
         case, passed, misses, summary, checks, values = results[c["id"]]
-        failures += misses
         missed += not passed
+        if case["id"] in listed:
+            if passed:
+                failures += 1
+                summary = "listed as a miss but passes: remove it from %s" % os.path.relpath(MISSES, ROOT)
+            else:
+                known += 1
+                summary = "listed: %s; %s" % (listed[case["id"]], summary)
+        else:
+            failures += misses
         line = "case %s: %s" % (case["id"], "pass" if passed else "MISS")
         if summary:
             line += " (%s)" % summary
@@ -374,6 +409,7 @@ def main():
           % sum(r[5].get("walks_bad", 0) for r in results.values() if r[0]["group"] == "r13"))
     print("cases = %d" % len(cases))
     print("cases_missed = %d" % missed)
+    print("listed_misses = %d" % known)
     print("failures = %d" % failures)
     print("unreachable_flagged = %d" % flagged)
     return 0

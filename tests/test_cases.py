@@ -160,3 +160,28 @@ def test_run_counts_a_miss(tmp_path, monkeypatch, text, code, misses):
     case = fake_sim(tmp_path, monkeypatch, text, code)
     _, passed, got, _, _, _ = logic.run(case)
     assert not passed and got == misses
+
+
+def test_listed_misses_read(tmp_path):
+    f = tmp_path / "misses.txt"
+    f.write_text("# comment\ncase_b/slow the second reason\ncase_a/tt first reason\n")
+    assert logic.listed_misses(str(f)) == {"case_b/slow": "the second reason",
+                                           "case_a/tt": "first reason"}
+
+
+@pytest.mark.parametrize("text", ["case_a/tt\n", "case_a/tt why\ncase_a/tt why again\n"])
+def test_listed_misses_garbled(tmp_path, text):
+    f = tmp_path / "misses.txt"
+    f.write_text(text)
+    with pytest.raises(ValueError):
+        logic.listed_misses(str(f))
+
+
+def test_listed_misses_missing(tmp_path):
+    with pytest.raises(OSError):
+        logic.listed_misses(str(tmp_path / "none.txt"))
+
+
+def test_committed_misses_name_cases():
+    ids = {c["id"] for c in logic.case_list()}
+    assert set(logic.listed_misses()) <= ids

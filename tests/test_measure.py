@@ -581,7 +581,8 @@ def test_plots_write_small_pngs(tmp_path):
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and 0 < size < 100_000
     lock = tmp_path / "lock.csv"
     e = 50 * 0.9 ** np.arange(200)
-    write(lock, "cycle,e_ps\n" + "".join(f"{k},{v:.4f}\n" for k, v in enumerate(e)))
+    write(lock, "cycle,e_ps,early,code\n"
+          + "".join(f"{k},{v:.4f},{k % 2},32.00\n" for k, v in enumerate(e)))
     out = tmp_path / "lock.png"
     assert plots.main(["lock", str(lock), str(out), "--title", "test: lock",
                        "--gear-shift", "60"]) == 0
@@ -601,11 +602,11 @@ def test_plots_bad_csv_raises(tmp_path, text):
 
 
 def test_plots_need_title_and_file(tmp_path):
-    p = write(tmp_path / "l.csv", "cycle,e_ps\n0,1\n1,2\n")
+    p = write(tmp_path / "l.csv", "cycle,e_ps,early,code\n0,1,0,32\n1,2,1,32\n")
     with pytest.raises(ValueError):
         plots.plot_lock(p, tmp_path / "x.png", "  ")
     with pytest.raises(ValueError):
         plots.plot_lock(tmp_path / "missing.csv", tmp_path / "x.png", "t")
-    p2 = write(tmp_path / "l2.csv", "cycle,e_ps\n1,1\n0,2\n")
+    p2 = write(tmp_path / "l2.csv", "cycle,e_ps,early,code\n1,1,0,32\n0,2,1,32\n")
     with pytest.raises(ValueError):
         plots.plot_lock(p2, tmp_path / "x.png", "t")

@@ -4,91 +4,104 @@ Roatix is a 4.000 GHz bang-bang digital PLL with an LC DCO, and the duty-cycle
 corrector of an 8 Gb/s half-rate serializer, in IHP SG13G2 (sg13_lv devices) at
 1.2 V ±5 %, -40 to 125 °C. A 125 MHz reference, divided by 32, gives 4.000 GHz.
 An Alexander early-late detector (StrongARM, SR latch, retime flop) drives two
-varactor units of the DCO directly (the proportional path) and a synthesised PI
-filter that sets a 64-unit thermometer fine DAC; a 6-bit cap_cmim bank sets the
-band. Its first concerns are a low reference spur and low deterministic jitter.
-The requirements are in the specification; the locked limits are
-`signoff/roatix.limits.toml`.
+varactor units of the DCO directly (the proportional path). The synthesised
+logic closes the rest of the loop: a PI filter that sets a 64-unit thermometer
+fine DAC plus a half and a quarter unit, a counter band search on the 6-bit
+cap_cmim bank, a sequencer, a lock detector and the duty-cycle trim. Its first
+concerns are a low reference spur and low deterministic jitter. The requirements
+are in the specification; the locked limits are `signoff/roatix.limits.toml`.
 
 ```
- refin ─50Ω─► refbuf ──ref──┬──────────► bbpd: StrongARM ─► SR latch ─┬─prop──────────────┐
- 125 MHz                    │                 ▲ fb, fbb                └► retime flop ─early─┐│
-                            │   tspcdiv8 ◄─ cml2cmos ◄─ cmldiv2 ◄─ cmldiv2 ◄──┐              ▼│
-                            │   1 GHz→125 MHz          2→1 GHz    4→2 GHz    │   logic (ref) │
-                            └──► logic clock                                 │   dlf (PI)    │
-     bias (rppd, replica) ──► DCO tail, CML tails                            │               │
-                                                                     ┌───────┴──────────┐    │
-                                                       band<5:0> ───►│ dco_core + coil  │    │
-                                                       fine<63:0> ──►│ dco_bank (6-bit) │    │
-                                                                     │ dco_fine (64+2 u)│◄───┘ prop
-                                                                     └───────┬──────────┘
-                                                      tank ──► dcc ──► cmlbuf ──► serializer clock input
-                                                               ▲ trim        │
-                                                               └─ dccsense ◄─┘ (rppd/cmim LPF, chopped comparator)
+ refin ─50Ω─► refbuf ──ref──┬──────────► bbpd: StrongARM ─► SR latch ─┬─prop───────────────┐
+ 125 MHz                    │                 ▲ fb, fbb                └► retime flop ─early─┐ │
+                            │   tspcdiv8 ◄─ cml2cmos ◄─ cmldiv2 ◄─ cmldiv2 ◄──┐              ▼ │
+                            │   1 GHz→125 MHz, cnt 250 MHz  2→1 GHz  4→2 GHz  │  roatix_ctrl   │
+                            └──► logic clock                                  │  dlf fcal seq  │
+     bias (rppd, replica) ──► DCO tail, CML tails                             │  lockdet regs  │
+                                                                      ┌───────┴──────────┐ dcc_trim
+                                                        band<5:0> ───►│ dco_core + coil  │     │
+                                                        fine<63:0> ──►│ dco_bank (6-bit) │     │
+                                                        fh, fq ──────►│ dco_fine 64+¾+2 u│◄────┘ prop
+                                                                      └───────┬──────────┘
+                                                       tank ──► dcc ──► cmlbuf ──► serializer clock input
+                                                                ▲ trim<6:0>   │
+                                                                └─ dccsense ◄─┘ (rppd/cmim LPF, chopped comparator)
 ```
 
 ## Results
 
-Every figure below is from the run named beside it, on the transistor
-schematics of `circuits/` (no layout is drawn yet), unless it says model.
-Stage: the first whole loop, at the typical corner; the logic beyond the loop
-filter, the model, the drawn bank, the DCC trim loop and the flow are not built
-yet (`signoff/pending`).
+Every figure below comes from one run: the whole sign-off of commit
+1e0e8e0 (`.ci/run` in a clean clone, `signoff run signoff/roatix.toml`, 67
+minutes), on the transistor schematics of `circuits/` (no layout is drawn yet).
+That run ended SIGNOFF FAIL only because its pending list did not yet name the
+two rows that the loop missed at fast (lock_settle, lock_hold); the commits after
+it add them to `signoff/pending`, regenerate the logic bench's parameter sets from
+this run (below), and change documents and the Makefile's plot targets.
 
-State at this commit: the transistor loop's figures at tt are not yet measured
-on it. Its last whole run (the loop bench at tt, an earlier commit whose
-reference source started at 0 V, so the reference buffer's coupling capacitor
-wandered through acquisition) reached lock but did not settle before the
-reference step: 25 ps peak-to-peak in the 32 cycles before the step, 4.7 ps in
-the last 32 cycles of the run. The source now starts at its mean; the loop
-bench's figures come with the next whole sign-off run (about an hour of ngspice
-at tt). The other figures below come from two runs named beside them:
-**C** is the sign-off run of commit 77de607 (this code) in a clean clone,
-read while it was still running (its loop bench had not finished); **S** is a
-whole sign-off run of commit 9b7af92 in a clean clone with the decks at reltol
-1e-4 (an option since removed, doc/failures.md); **D** are runs of the same
-benches outside CI on the same circuits at ngspice's default tolerance. Every figure is schematic (transistors, no layout) unless it says
-model.
+*Schematic* figures are transistor runs; *model*
+figures come from the real-number model around the real logic, fitted at the
+corner to that run's own block benches (schematic parameters: the DCO gain is
+not yet the extracted bank's); *estimate* is the noise budget.
 
-| row (limit) | tt | slow | fast | run, kind |
+| row (limit) | tt | slow | fast | bench, kind |
 |---|---|---|---|---|
-| lock_tt_settle: settle_ns (<= 2000) | not yet measured | not run | not run | loop, schematic |
-| lock_tt_hold: hold_pp_ps (<= 10) | not yet measured | not run | not run | loop, schematic |
-| power_mw (<= 50, tt) | 13.46 (12.65 analog + 0.81 logic) | | | D loop, earlier commit: analog from the transistors' supply current, logic from OpenSTA with the run's own decisions |
-| behavioural_settle: settle_ns (<= 2000) | 296 | 280 | 352 | C behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd; start 6 LSB and 53 to 74 ps from lock |
-| behavioural_hold: hold_pp_ps (<= 10) | 1.50 | 1.28 | 1.45 | C behav, as above |
-| ten_cycles_count (0) | not yet measured | 0 | 0 | D ten, schematic |
-| ten_cycles_sign (0) | not yet measured | 0 | 0 | D ten, schematic (S read 3 at slow, with reltol 1e-4) |
-| dco_band_low: dco_f_low_ghz (<= 3.90) | 3.675 | 3.543 | 3.814 | C blocks tt (S the same), S fast, D slow; schematic |
-| dco_band_high: dco_f_high_ghz (>= 4.10) | 4.390 | 4.269 | 4.514 | as above |
-| dco_band_overlap (>= 0.25 band) | 0.742 | 0.313 | 1.369 | as above |
-| model_agreement, cold_lock, jitter_random, jitter_deterministic, reference_spur, duty_after_trim, logic_*, flow_* | pending | | | not built yet (signoff/pending) |
+| lock_tt_settle, lock_settle: settle_ns (<= 2000) | 312.0 | 304.0 | not settled in 80 cycles (unmet, pending) | loop, schematic |
+| lock_tt_hold, lock_hold: hold_pp_ps (<= 10) | 1.967 | 3.133 | 11.239 (unmet, pending) | loop, schematic |
+| power_mw (<= 50, tt) | 13.525 | | | loop: analog 12.697 from the supply, logic 0.8281 from OpenSTA (loop filter only) |
+| behavioural_settle: settle_ns (<= 2000) | 384.0 | 296.0 | 352.0 | behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd |
+| behavioural_hold: hold_pp_ps (<= 10) | 0.777 | 2.808 | 0.719 | behav, as above |
+| ten_cycles_count (0) | 0 | 0 | 0 | ten, schematic |
+| ten_cycles_sign (0) | 0 | 0 | 0 | ten, schematic |
+| dco_band_low: dco_f_low_ghz (<= 3.90) | 3.67471 | 3.54243 | 3.81390 | blocks, schematic |
+| dco_band_high: dco_f_high_ghz (>= 4.10) | 4.38892 | 4.26814 | 4.51330 | blocks, schematic |
+| dco_band_overlap (>= 0.25 band) | 0.7432 | 0.3127 | 1.3681 | blocks, schematic |
+| cold_lock: cold_lock_us (<= 40) | 31.486 | 31.990 | 30.526 | blocks, model |
+| jitter_deterministic: dj_pp_ps (<= 4) | 0.8041 | 0.7126 | 0.6402 | blocks, model, worst of 40 targets across one LSB |
+| reference_spur: ref_spur_dbc (<= -45) | -51.89 | -53.45 | -53.04 | blocks, model, as above |
+| jitter_random: rj_ps (<= 2.0 rms, tt) | 0.1026 | | | blocks, estimate (noise budget) |
+| logic_bench: failures (0) | 0 | | | logic: 206 cases, model on the parameter sets committed before this run (made from earlier figures); see below |
+| logic_unreachable (>= 1) | 3 | | | logic, as above |
+| logic_reset: unknown_outputs (0) | 0 | | | reset, Icarus RTL |
+| model_agreement, duty_after_trim, flow_* | pending | | | not built yet (`signoff/pending`) |
 
-Other figures of the same runs (not rows):
+Other figures of the same run (not rows):
 
-| figure | tt | slow | fast | run |
-|---|---|---|---|---|
-| DCO fine LSB; prop step (MHz, at band 0) | 0.387; 0.376 | 0.302; 0.301 | 0.505; 0.469 | S tt, D slow and fast (blocks) |
-| DCO band step at band 0 (MHz); fine range (bands) | 14.2; 1.74 | 14.7; 1.32 | 13.6; 2.37 | as above |
-| first divider: highest frequency (GHz) | 6.5 | 5.0 | 8.0 | as above |
-| CML DC swing, divider 1 / 2 (mV; 0.3 vdd = 360 / 342 / 378) | 341 / 360 | 320 / 348 | 360 / 376 | as above |
-| serializer input swing (mV p-p); DCC path power (mW) | 633; 5.14 | 560; 4.18 | 677; 6.33 | as above (dcc deck, trim 0) |
-| detector balance offset (ps); metastability tau (ps) | 34.0; 47 | 47.4; 60 | 25.5; 34 | as above (bbpd_char) |
-| reference buffer added jitter (fs rms, .noise estimate) | 61 | 85 | 47 | as above (refbuf) |
-| DCO supply current with its loads (mA) | 10.3 | | | S blocks (dco deck: bias, DCO, dividers, DCC path) |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| loop: longest run of equal decisions in the hold (under 16) | 5 | 12 | 17 |
+| loop: DCO TIE p-p in the hold (ps) | 0.644 | 0.568 | 3.102 |
+| loop: the model on the loop's own start, largest difference (% of the start); the same with prop x2 (not yet the row's figure, pending) | 5.98; 13.22 | 3.40; 15.73 | 13.62; 16.06 |
+| loop: time steps; ms a step | 87974; 33.141 | 86426; 30.470 | 88476; 33.644 |
+| DCO fine LSB; prop step (MHz, band 0) | 0.3872; 0.3756 | 0.3024; 0.2915 | 0.5049; 0.4685 |
+| half and quarter unit (LSB); prop over quarter (at least 3, R12) | 0.5222, 0.2487; 3.900 | 0.5420, 0.2710; 3.556 | 0.5042, 0.2622; 3.539 |
+| DCO band step at band 0 (MHz); fine range (bands) | 14.2153; 1.743 | 14.6849; 1.318 | 13.6443; 2.368 |
+| detector balance offset (ps); metastability tau (ps) | 34; 47.02 | 47.35; 60.41 | 25.49; 33.9 |
+| first divider: highest frequency (GHz) | 6.5 | 5 | 8 |
 
-Plot (generated by `model/plots.py` from the blocks bench's tuning.csv of run S
-at tt): `doc/tuning_tt.png`. The lock transient's plot (`make plots`,
-doc/lock_tt.png) comes with the loop bench's next run.
+The logic (`rtl/`) is 3,635 cells and 594 flops at the typical Liberty (Yosys,
+`rtl/syn_ctrl.tcl`); the stock flow's timing is not built yet.
+
+Plots, all drawn from the files of the same run: `doc/tuning_tt.png` (DCO
+tuning at tt), `doc/lock_tt.png`, `doc/lock_slow.png`, `doc/lock_fast.png` (lock
+transients of the loop bench) and `doc/phase_noise_tt.png` (phase noise by
+source, estimate). `make plots` draws them from make's own runs.
+
+The logic bench's parameter sets (`tests/cases/`) were regenerated from this
+run's blocks benches after it (`make cases BLOCKS_RUN=...`, then `bash
+tb/logic.sh` outside the sign-off): with the measured divider delay and logic
+clock-to-output, two R13 cases at the slow set miss the 40 us bound (worst cold
+lock 39.93 us). They stand as listed misses in `tests/cases/logic_misses.txt`
+and in `signoff/pending`; the other 204 cases pass.
 
 ## Commands
 
-    make          build the logic and the Verilog-A model, run the blocks and
-                  loop benches at tt, write the plots
+    make          build the logic, the model and the Verilog-A DCO, run the blocks
+                  and loop benches at tt, write the plots
     make test     the project's tests (pytest, the loop filter's unit bench),
                   then the whole sign-off: signoff run signoff/roatix.toml
 
-`.ci/run` installs what the project uses, runs `make test` and prints
+Both make their own Python environment (`build/venv`, from `requirements.txt`).
+`.ci/run` installs the system packages, runs `make test` and prints
 `signoff/pending`.
 
 ## Sign-off
@@ -97,19 +110,18 @@ The project needs the `signoff` command (on this machine's PATH; `signoff help`)
 It runs the benches of `signoff/roatix.toml` at the typical, slow and fast corners
 and holds each figure to the locked limits. Its last line is the verdict: only
 SIGNOFF PASS is signed off. Every row not met yet, and every part not built
-yet, is listed with its reason in `signoff/pending`; the rows of the transistor
-loop at tt (lock_tt_settle, lock_tt_hold) are not listed there, so the verdict
-of the next whole run is SIGNOFF OPEN only if that loop meets them.
+yet, is listed with its reason in `signoff/pending`, so the verdict today is
+SIGNOFF OPEN.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block; `roatix_core.sp` joins them |
-| rtl/ | the PI loop filter (SystemVerilog), its d_cosim wrapper, synthesis and power scripts |
-| model/ | measurements (`measure.py`), the loop picture (`bbloop.py`), the Verilog-A DCO and XSPICE divider, plots |
+| rtl/ | the logic (`roatix_ctrl` and its modules), its d_cosim wrappers, synthesis and power scripts |
+| model/ | measurements (`measure.py`), the real-number model (`rnm/`, `rnm.py`), the noise budget, the Verilog-A DCO and XSPICE divider, plots |
 | benches/ | ngspice decks, one a block, and the command benches blocks, loop, behav, ten |
-| tb/ | the loop filter's unit bench and the replay bench for its power |
+| tb/ | unit benches of the logic, the reset test, the self-checking logic bench |
 | signoff/ | the configuration, the locked limits, the pending list |
-| doc/ | review table, design failures, loop design, plots |
-| tests/ | pytest tests of the measurements and the DCO fit |
+| doc/ | registers, review table, design failures, loop design, plots |
+| tests/ | pytest tests; `cases/` the model's parameter sets, `faults/` planted faults |

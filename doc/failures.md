@@ -107,6 +107,57 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   activity comes from the synthesised netlist, dumped at cell pins.
 - The kit has only reset flops, so synthesis left plain flops unmapped /
   dfflegalize to the reset flop with its reset tied off.
+- Band search never started: the sequencer sat in SEARCH until the watchdog / fcal's
+  hold input won over search_start in the same cycle / search_start takes priority.
+- A walk changed the band while the divider ran (model assertion) / fcal moved the
+  band at the edge of its walk pulse, one edge before the sequencer held the
+  divider / the band moves one edge later, inside the realign.
+- After a realign fb sat 0.8 to 1.8 ns off, the integral ran to a rail and walked,
+  walked back and raised FAIL (logic bench, R13 cases) / acquisition swings the
+  integral past the target by about the starting frequency error, and a 16-cycle
+  saturation flag walked a band that did reach / before lock a rail walks only
+  after 512 cycles on it, and direction and reachability come from the counter's
+  summed windows (a pull phase at 1/8 LSB was tried first and made it worse).
+- A counter walk's integral shift clamped at a rail and the rail walked back, then
+  FAIL although a band reached / the shift means nothing for a loop that is
+  slipping / a counter walk restarts the integral half a band step inside the new
+  band's edge that meets the old band.
+- Centring walks that lowered the headroom / the check at the gear shift read an
+  integral still dithering by half a code / centring is judged at the end of the
+  first good lock window, with a margin of a quarter LSB.
+- Setup at the slow Liberty corner failed by up to 2.3 ns / the Gray-to-binary
+  conversion and the window compare in one cycle, dcc_dec half a cycle late into
+  the trim search, and the loop filter's gear mux, P-term adder and thermometer in
+  series / a register after the conversion, both trim outcomes computed ahead, and
+  registered gains with a thermometer shifted by kp (the filter went from 1,405 to
+  787 cells).
+- The planted lock-detector fault (run-length term dropped) passed the logic bench
+  / lockdet also restarts its window after a run of 17, so only a run whose 17th
+  decision falls on a window's last cycle reaches the dropped term / the bench's
+  long_runs cases put a run of 17 every 257 decisions.
+
+## Real-number model
+- A decision of the wrong sign with fb 4 ns away / fb rose in the same
+  femtosecond as the detector's balance point, before the detector had seen it /
+  the divider exports fb's edge times as real ports set with the edge.
+- The DCO stuck at band 0 / a band set at time 0 was missed by the DCO's delayed
+  copies / the DCO samples its inputs 1 fs after time 0.
+- Valid parameter files rejected / Verilator's $sscanf returns -1 when the text
+  ends before %s / the value is read with %f alone, trailing text checked apart.
+- Verilator "Null pointer dereferenced" at start-up in the logic bench /
+  task-local variables referenced inside fork branches / module-scope variables.
+
+## Noise budget
+- The DCO's start-up drift read as kick steps / the deck starts from a small
+  initial condition and its frequency settles with a 4 ns time constant / the
+  phase fit carries an exponential term and the kicks start at 14 ns.
+- The linearity check of the kicks read 0 % / np.isclose's default absolute
+  tolerance made 6 fC and 12 fC equal / atol = 0, and a test with soft kicks.
+- A noise figure of 2.998e8 / `c` is ngspice's speed of light in the control
+  language / control variables renamed.
+- Per-device noise vectors missing / they appear only with pts_per_summary, and
+  after a dec sweep the current plot is the integrated one / the noise runs ask
+  for them and the deck checks the plot's name.
 
 ## Behavioural loop
 - Phase error frozen for many cycles, or noisy by 20 to 40 ps / the XSPICE divider
@@ -117,3 +168,15 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   step / a 0.1 ps window: period 2.
 - A "lock" with 0.13 ps peak-to-peak / the hand model put 4.000 GHz exactly at a code
   with prop off, so the phase froze / 4.000 GHz needs prop half on, as in silicon.
+
+## Loop at the corners
+- Loop bench at fast (sign-off run of 1e0e8e0): no settle by the +-5 ps rule and
+  11.24 ps p-p in the hold, with a run of 17 equal decisions / the gear shift at a
+  fixed cycle 48 came while acquisition still rang about 39 ps from lock (kp_acq
+  4 LSB against a 0.50 MHz LSB and a 0.47 MHz prop step), and tracking pulls the
+  rest at a quarter LSB every two cycles, longer than the 80-cycle run / open:
+  the gear shift from the sequencer once settled (signoff/pending).
+- Logic bench with the measured parameter sets: two R13 starts at slow miss the
+  40 us bound / the slow corner's divider delay (1.54 ns) and logic
+  clock-to-output (0.74 ns) leave fb 1.2 to 2.2 ns after the reference after a
+  realign / open: listed misses (tests/cases/logic_misses.txt).
