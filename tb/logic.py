@@ -92,6 +92,7 @@ def variant(p, name, first_line, change):
     q = dict(p)
     change(q)
     paramsets.check(q, name)
+    os.makedirs(OUT, exist_ok=True)
     path = os.path.join(OUT, name)
     paramsets.write(path, q, first_line)
     return path
