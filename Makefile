@@ -55,7 +55,9 @@ PLOT_CORNERS ?= tt
 plots: build
 	$(PY) model/plots.py tuning build/signoff/roatix.sim.blocks/spec/blocks/tt/tuning.csv doc/tuning_tt.png --title "DCO tuning, blocks bench at tt (schematic)"
 	for c in $(PLOT_CORNERS); do \
-	  $(PY) model/plots.py lock $(LOOP_RUN)/$$c/lock.csv doc/lock_$$c.png --gear-shift 48 \
+	  g=$$(sed -n 's/^gear_cycle = \([0-9]*\)$$/\1/p' $(LOOP_RUN)/$$c/command.log); \
+	  [ -n "$$g" ] || { echo "no gear_cycle in $(LOOP_RUN)/$$c/command.log"; exit 1; }; \
+	  $(PY) model/plots.py lock $(LOOP_RUN)/$$c/lock.csv doc/lock_$$c.png --gear-shift $$g \
 	    --title "Lock transient, loop bench at $$c (schematic)" || exit 1; \
 	done
 	$(PY) model/noise_budget.py plot build/signoff/roatix.sim.blocks/spec/blocks/tt/phase_noise.csv doc/phase_noise_tt.png --title "Phase noise by source, estimate, schematic, blocks bench at tt"

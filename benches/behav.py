@@ -18,8 +18,8 @@ filter (d_cosim) stay real (benches/behav_loop.sp):
            buffer's delay (benches/refbuf.sp) and the detector's balance point
            (bbpd_char.balance_corner).
 It starts as the transistor loop does: the code PRESET_OFF LSB above the
-fitted lock code, fb E0_FROM_LOCK late from the lock point (about the loop
-bench's start), acquisition gains for N_ACQ cycles, then tracking. Prints
+fitted lock code, fb about 60 ps late from lock (TPH; the loop bench's
+start), acquisition gains for N_ACQ cycles, then tracking. Prints
 settle_ns (from the first loop edge until the phase error stays within 5 ps
 of its final mean), hold_pp_ps and hold_run_max (the peak-to-peak phase
 error and the longest run of equal decisions over the last 32 reference
@@ -40,9 +40,13 @@ import loop as lp  # noqa: E402  (the transistor loop's start and gains)
 
 L_COIL = 1.0e-9        # circuits/coil.sp, differential inductance
 N_RUN = 100            # loop cycles run (settle, then the last 32 held)
+N_ACQ = 46             # reference cycles in acquisition: a fixed gear shift, since
+                       # this loop runs the filter alone, without the sequencer
 KREL = 48              # the deck's divider release, in DCO cycles
-E0_FROM_LOCK = 65e-12  # fb late from lock at the first loop edge: the transistor
-                       # loop starts 55 to 70 ps from its lock point (benches/loop.py)
+TPH = 80e-12           # the deck's start, fb late after the lock point: the deck
+                       # places fb from the fitted delays, which puts it about 60 ps
+                       # from the lock it settles to, as the transistor loop starts
+                       # 55 to 70 ps from its own (benches/loop.py)
 
 
 def main():
@@ -91,7 +95,7 @@ def main():
     ctot0 = dco["dc0"] + sum(((band >> i) & 1) * dco["dcb%d" % i] for i in range(6)) \
         + preset * dco["dcf"]
     f0 = 1.0 / (2 * math.pi * math.sqrt(L_COIL * ctot0))
-    tph = E0_FROM_LOCK
+    tph = TPH
     tref = (KREL + 1) / f0 + tdiv - 1.5 * tper - tpdref - tlock - tph
     if tref < 0:
         tref += tper * math.ceil(-tref / tper)
@@ -100,7 +104,7 @@ def main():
     params = dict(dco)
     params.update({"tdiv": tdiv, "band": band, "fine0": preset, "tref": tref,
                    "krel": KREL, "tpdref": tpdref, "tlock": tlock,
-                   "tgear": t_start + lp.N_ACQ * tper + 1e-9,
+                   "tgear": t_start + N_ACQ * tper + 1e-9,
                    "tstop": t_start + (N_RUN + 0.5) * tper,
                    "kpa": g["kp_acq"], "kia": g["ki_acq"], "kpt": g["kp_trk"],
                    "kit": g["ki_trk"]})

@@ -243,14 +243,14 @@ def pwl(name, node, points, ref="0"):
     return "\n".join(lines)
 
 
-def ref_source(vdd):
+def ref_source(vdd, k_align=K_ALIGN):
     """Reference: a 125 MHz square wave 0..vdd with real edges through 50 ohm.
-    The first K_ALIGN edges come from a PWL source, which holds the mean,
+    The first k_align edges come from a PWL source, which holds the mean,
     vdd/2, until the first edge and starts half way up it, so the reference
     buffer's coupling capacitor (100 kohm x 1.5 pF) starts at its steady
     state instead of wandering for a microsecond. In series with it, the
-    pulse source Vrefp takes over from edge K_ALIGN; the deck sets its delay."""
-    edges = [T_REF0 + k * T_REF for k in range(K_ALIGN)]
+    pulse source Vrefp takes over from edge k_align; the deck sets its delay."""
+    edges = [T_REF0 + k * T_REF for k in range(k_align)]
     t0 = edges[0]
     pts = [(0.0, vdd / 2), (t0 + T_EDGE / 2, vdd / 2), (t0 + T_EDGE, vdd),
            (t0 + T_REF / 2, vdd), (t0 + T_REF / 2 + T_EDGE, 0.0)]
@@ -435,3 +435,213 @@ def model_error_pct(e_bench, e_model, k_end, n_final=32):
     if abs(ra[0]) <= 0:
         raise ValueError("model_error_pct: the bench's response has no step")
     return float(100.0 * np.max(np.abs(ra[:k_end] - rb[:k_end])) / abs(ra[0]))
+
+
+# --------------------------------------------------- the loop with roatix_ctrl
+# The loop deck with the logic (benches/loop_ctrl.sp) needs more reference
+# edges before the loop: the logic leaves reset two edges after its rst_n
+# rises (edges 0 and 1), takes one register write an edge (edges 2 to 7) and
+# enters ACQ at edge K_ALIGN_CTRL, the first loop edge. PRESET goes first, so
+# the DCO runs at its start code for five cycles before the deck aligns.
+K_ALIGN_CTRL = 8
+T_LOOP0_CTRL = T_REF0 + K_ALIGN_CTRL * T_REF
+T_CTRL_RST = 3e-9     # the logic's rst_n rises between the first two reference edges
+T_BAND_CTRL = T_REF0 + 5 * T_REF   # the logic's band drives the bank from here
+T_PORT = 0.5e-9       # port inputs change this long after a source rising edge,
+                      # half a cycle before the reference edge that samples them
+
+# the logic's timing (benches/ctrl_cosim.sp), the same Liberty table points per corner
+CTRL_TIMING = {
+    "tt":   {"ctrl_tclk_r": "335.4p", "ctrl_tclk_f": "334.0p", "ctrl_tin_r": "149.2p",
+             "ctrl_tin_f": "142.1p", "ctrl_tcq": "177.5p", "ctrl_tr": "171.8p",
+             "ctrl_tf": "131.2p"},
+    "slow": {"ctrl_tclk_r": "517.3p", "ctrl_tclk_f": "517.1p", "ctrl_tin_r": "217.9p",
+             "ctrl_tin_f": "208.1p", "ctrl_tcq": "295.2p", "ctrl_tr": "265.7p",
+             "ctrl_tf": "216.2p"},
+    "fast": {"ctrl_tclk_r": "238.6p", "ctrl_tclk_f": "238.6p", "ctrl_tin_r": "103.5p",
+             "ctrl_tin_f": "99.6p", "ctrl_tcq": "124.6p", "ctrl_tr": "110.7p",
+             "ctrl_tf": "89.9p"},
+}
+
+
+def ctrl_writes(band, preset, acq_min, gains=GAINS):
+    """The register writes of the loop bench's preset start, as (reference
+    edge, address, data): PRESET first, so the DCO reaches its start code
+    early, then CTRL (preset mode, duty trim off) and WAIT = 0, which lets the
+    sequencer through BIAS and DCO into a two-cycle REALIGN and ACQ at edge
+    K_ALIGN_CTRL. GAIN, ACQ_MIN and LOCK (watchdog off, lock_window 4) are
+    read only later, so they fill the edges that remain."""
+    if not 0 <= band <= 63 or not 0 <= preset <= 64:
+        raise ValueError("ctrl_writes: band %d or code %d out of range" % (band, preset))
+    gain = (gains["kp_acq"] | gains["kp_trk"] << 3 | gains["ki_acq"] << 6
+            | gains["ki_trk"] << 10)
+    return [(2, 2, band | preset << 6), (3, 0, 0x0001), (4, 6, 0x0000),
+            (5, 1, gain), (6, 4, acq_min), (7, 7, 4 << 13)]
+
+
+def ctrl_port(vdd, writes):
+    """PWL sources on the register port (we, re, a3..a0, w15..w0) for
+    writes [(edge, address, data)]: each value is applied from T_PORT after
+    the source edge before that reference edge for one cycle."""
+    def at(k):
+        return T_REF0 + k * T_REF + T_PORT
+
+    bits = {"we": [], "a": [[] for _ in range(4)], "w": [[] for _ in range(16)]}
+    edges = sorted(writes)
+    if len({k for k, _, _ in edges}) != len(edges) or edges[0][0] < 2:
+        raise ValueError("ctrl_port: one write an edge, from edge 2")
+    for k, addr, data in edges:
+        bits["we"].append((k, 1))
+        for i in range(4):
+            bits["a"][i].append((k, (addr >> i) & 1))
+        for i in range(16):
+            bits["w"][i].append((k, (data >> i) & 1))
+
+    def source(name, node, seq):
+        per_edge = dict(seq)
+        pts, level_now = [(0.0, 0.0)], 0
+        for k in range(edges[0][0], edges[-1][0] + 2):
+            value = per_edge.get(k, 0)
+            if value != level_now:
+                pts += [(at(k), level_now * vdd), (at(k) + T_EDGE / 2, value * vdd)]
+                level_now = value
+        if len(pts) == 1:
+            return level(name, node, 0, vdd)
+        return pwl(name, node, pts)
+
+    lines = ["* register port: one write an edge before the loop starts"]
+    lines.append(source("Vwe", "we", bits["we"]))
+    lines.append(level("Vre", "re", 0, vdd))
+    for i in range(4):
+        lines.append(source("Va%d" % i, "a%d" % i, bits["a"][i]))
+    for i in range(16):
+        lines.append(source("Vw%d" % i, "w%d" % i, bits["w"][i]))
+    return "\n".join(lines)
+
+
+def ctrl_bench_sources(vdd, band, t_rstb=T_RSTB):
+    """What the loop bench keeps for itself beside roatix_ctrl: the analog
+    enable, the divider reset (released at t_rstb), the logic's rst_n, and
+    the band until T_BAND_CTRL. The logic's outputs are 0 at the operating
+    point and its band follows PRESET only from edge 3, while a band bit that
+    switches settles for tens of ns through the bank's bias resistors (a cold
+    start spends the microsecond of BIAS and DCO there). So the bank starts
+    at the preset band from the bench, and the logic's band (cb0..cb5), by
+    then the same, takes over between two edges."""
+    lines = ["* bench: analog enable and divider reset as in the filter-only loop, "
+             "the logic's reset, the band until the logic drives it",
+             level("Ven", "en", 1, vdd),
+             pwl("Vrstb", "rstb", [(0, 0), (t_rstb, 0), (t_rstb + T_EDGE, vdd)]),
+             pwl("Vcrst", "crst_n", [(0, 0), (T_CTRL_RST, 0), (T_CTRL_RST + T_EDGE, vdd)])]
+    for i, b in enumerate(bits(band)):
+        lines.append("Bb%d b%d 0 V = time < %.6e ? %g : v(cb%d)"
+                     % (i, i, T_BAND_CTRL, vdd if b else 0.0, i))
+    return "\n".join(lines)
+
+
+def ctrl_align_params(e0, gear_limit, after_gear, t_hold_from_gear):
+    """The parameters of benches/loop_ctrl.sp: fb late by e0 at the first
+    loop edge; the gear must shift after one of the first gear_limit loop
+    edges; the run ends after_gear cycles after the edge the gear shifted
+    at (1 ns after that reference edge); the supply current is averaged from
+    t_hold_from_gear cycles after that edge to the end's last edge."""
+    return {"tstop": T_LOOP0_CTRL + (gear_limit + after_gear + 3) * T_REF,
+            "tpre": T_LOOP0_CTRL - 0.5e-9, "tloop0": T_LOOP0_CTRL,
+            "tsrc_last": T_REF0 + (K_ALIGN_CTRL - 1) * T_REF, "e0": e0,
+            "glimit": gear_limit, "nafter": after_gear, "nhold": t_hold_from_gear}
+
+
+def ctrl_alignment(figs):
+    """(t_start, t_buf) of a benches/loop_ctrl.sp run, as alignment() gives."""
+    for k in ("align_delta_ns", "align_tbuf_ns"):
+        if k not in figs:
+            raise ngrun.BenchError("loop deck printed no %s" % k)
+    delta = figs["align_delta_ns"] * 1e-9
+    if not 0 <= delta < T_REF:
+        raise ngrun.BenchError("reference delay %.4g ns out of range" % (delta * 1e9))
+    return T_LOOP0_CTRL + delta, figs["align_tbuf_ns"] * 1e-9
+
+
+def first_high(t, wave, edges, threshold, after=1e-9):
+    """Index of the first edge after which (after seconds later) wave is
+    above threshold; None when it never is."""
+    import numpy as np
+    v = np.interp(np.asarray(edges, dtype=float) + after, t, wave)
+    hit = np.nonzero(v > threshold)[0]
+    return int(hit[0]) if hit.size else None
+
+
+def check_acq_start(code_before, code_first, code_second, preset):
+    """The logic must hold the preset code after the edge before the loop
+    and after the first loop edge (its last load), and move after the
+    second: ACQ's first active edge is the first loop edge. Raises
+    BenchError otherwise."""
+    held = [abs(x - preset) < 0.125 for x in (code_before, code_first)]
+    if not all(held):
+        raise ngrun.BenchError(
+            "loop start: code %.2f and %.2f after the edge before the loop and the first "
+            "loop edge, the preset is %d (ACQ started early or the preset did not load)"
+            % (code_before, code_first, preset))
+    if abs(code_second - preset) < 0.5:
+        raise ngrun.BenchError(
+            "loop start: code %.2f after the second loop edge, still the preset %d "
+            "(ACQ started late)" % (code_second, preset))
+
+
+def vcd_window(src, dst, t0, t1):
+    """Copy the part of a VCD from time t0 to t1 (its own units) into dst,
+    with the values at t0 as the initial dump and times counted from t0, so
+    that an activity reader sees exactly that window. Raises ValueError when
+    the file ends before t1 or has no definitions."""
+    if not t0 < t1:
+        raise ValueError("vcd_window: empty window %g..%g" % (t0, t1))
+    t0, t1 = int(round(t0)), int(round(t1))
+    state, order = {}, []
+    out_started = False
+    now = last = None
+    with open(src) as f, open(dst, "w") as g:
+        for line in f:
+            g.write(line)
+            if line.startswith("$enddefinitions"):
+                break
+        else:
+            raise ValueError("vcd_window: %s has no $enddefinitions" % src)
+
+        def emit_start():
+            g.write("#0\n$dumpvars\n")
+            for ident in order:
+                g.write(state[ident] + "\n")
+            g.write("$end\n")
+
+        for line in f:
+            s = line.strip()
+            if not s or s.startswith("$dumpvars") or s.startswith("$end") \
+                    or s.startswith("$dumpall") or s.startswith("$comment"):
+                continue
+            if s[0] == "#":
+                now = int(s[1:])
+                if not out_started and now >= t0:
+                    emit_start()
+                    out_started = True
+                if out_started:
+                    if now > t1:
+                        break
+                    if now > t0:
+                        g.write("#%d\n" % (now - t0))
+                        last = now
+                continue
+            if s[0] in "01xzXZ":
+                ident, text = s[1:], s
+            elif s[0] in "bBrR":
+                ident, text = s.split()[1], s
+            else:
+                raise ValueError("vcd_window: unreadable line %r" % s)
+            if ident not in state:
+                order.append(ident)
+            state[ident] = text
+            if out_started:
+                g.write(text + "\n")
+        if now is None or now < t1:
+            raise ValueError("vcd_window: %s ends at %s, before %g" % (src, now, t1))
+        if last != t1:
+            g.write("#%d\n" % (t1 - t0))

@@ -4,7 +4,7 @@ lock, once with the DCO late and once early (specification, use case 1).
 
 Every analog block is the transistor subcircuit (benches/loop.sp, the loop's
 own deck); the loop filter acts through d_cosim in the tracking gear from the
-lock code of this corner (roatix_bench.lock_code at the loop's time step).
+lock code of this corner (roatix_bench.lock_code at this bench's time step).
 Lock means fb at the detector's balance point, which lies e_bal after the
 reference (both at vdd/2; bbpd_char.balance_corner at this corner). One run:
 the deck aligns the reference so that fb is E_START behind that point at the
@@ -35,7 +35,10 @@ E_START = 50e-12      # |phase error| from the balance point at the first of the
                       # point (fb's edges come from the divider), and ten cycles drift
                       # by at most ~15 ps, so the sign of the error stays known
 N_CYC = 10
-TMAX = 7.8125e-12     # the loop bench's step (benches/loop.py)
+TMAX = 6.25e-12       # 40 steps a 4 GHz cycle, with the lock point measured at the
+                      # same step: at the loop bench's 32 steps the divider's delay
+                      # reads 0.2 to 0.4 ps longer and the reference buffer's up to
+                      # 0.2 ps off, more than the 0.1 ps these cycles are held to
 T_PROP = 1.0e-9       # prop read this long after the reference edge (latch ~0.2 ns)
 T_EARLY = 4.8e-9      # early read after the falling edge's retime (ref falls at 4 ns)
 

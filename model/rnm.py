@@ -429,7 +429,7 @@ def worst(values):
 # ---------------------------------------------------------------- the loop bench's start
 
 def step(params, band, code, e0, cycles, gains=None, acq_cycles=60,
-         f_ref=F_REF, ref_step=None, workdir=None, seed=1):
+         f_ref=F_REF, ref_step=None, workdir=None, seed=1, kp_scale=1.0, latency=1):
     """The model on the transistor loop bench's own start, through the loop
     filter alone (rtl/dlf.sv) driven as benches/loop.py drives it.
 
@@ -441,7 +441,11 @@ def step(params, band, code, e0, cycles, gains=None, acq_cycles=60,
     acq_cycles: the gear shifts 1 ns after that loop edge (None: tracking
     from the start). ref_step: (cycle, seconds) a reference phase step, the
     reference later by that much from that loop edge on. workdir keeps the
-    parameter file and the log (default: a temporary folder).
+    parameter file and the log (default: a temporary folder). kp_scale and
+    latency make a deliberately wrong model for the bench's comparison: the
+    filter's proportional term times kp_scale (whole LSB in both gears), and
+    each decision reaching the filter latency reference cycles after its edge
+    instead of one (the filter then leaves reset latency - 1 cycles later).
 
     The DCO table comes from the blocks bench at dco.sp's time step; a bench
     whose own DCO runs at another step can pass params.scaled(f_own / f_table)
@@ -462,7 +466,8 @@ def step(params, band, code, e0, cycles, gains=None, acq_cycles=60,
             ppath = params
         args = {"fref": float(f_ref), "band": int(band), "code": int(code),
                 "e0_ps": float(e0 * 1e12), "cycles": int(cycles) + 2,
-                "acq": -1 if acq_cycles is None else int(acq_cycles), "seed": int(seed)}
+                "acq": -1 if acq_cycles is None else int(acq_cycles), "seed": int(seed),
+                "kp_scale": float(kp_scale), "latency": int(latency)}
         args.update({k: int(v) for k, v in gains.items()})
         if ref_step is not None:
             args["step_cycle"] = int(ref_step[0])

@@ -171,6 +171,60 @@ def test_an_assertion_fails_the_run(tmp_path):
         rnm.run("rnm_dlf", path, tmp_path / "a.log", {"cycles": 8, "fb_shift_ps": 5000.0})
 
 
+# ---------------------------------------------------------------- wrong models of the comparison
+
+def forced_codes(tmp_path, pattern, length, cycles=10, **knobs):
+    """Fine units at loop edges 0..cycles-1 (read 1.5 ns after each edge, past
+    the logic's 500 ps) with the decisions forced, the integral frozen
+    (ki 11) and kp_acq 4 from preset 32."""
+    path = prop_set(tmp_path, 0.56e6)
+    args = {"band": 0, "code": 32, "det_mode": 2, "det_pattern": pattern, "det_len": length,
+            "cycles": cycles + 2, "acq": 100, "kp_acq": 4, "ki_acq": 11, "ki_trk": 11}
+    args.update(knobs)
+    log = rnm.run("rnm_dlf", path, tmp_path / "forced_codes.log", args)
+    k0 = log.ref_index(log.mark("loop0") - 1e-15)
+    t = log.ref[k0:k0 + cycles] + 1.5e-9
+    return log.f_units[np.searchsorted(log.f_t, t, side="right") - 1].tolist()
+
+
+@pytest.mark.parametrize("pattern, scale, want", [
+    # every decision late: the code sits kp_scale x 4 LSB below the integral
+    (1, 1.0, 28), (1, 2.0, 24), (1, 0.5, 30),
+    # every decision early: above it
+    (0, 2.0, 40), (0, 0.5, 34),
+])
+def test_kp_scale_scales_the_proportional_term(tmp_path, pattern, scale, want):
+    units = forced_codes(tmp_path, pattern, 1, kp_scale=scale)
+    assert units == [32] + [want] * 9
+
+
+def test_kp_scale_matches_the_filter_own_kp(tmp_path):
+    # kp 2 doubled outside the filter is the filter's own kp 4, edge for edge
+    own = forced_codes(tmp_path, 0b0011, 4)
+    doubled = forced_codes(tmp_path, 0b0011, 4, kp_acq=2, kp_scale=2.0)
+    assert doubled == own
+
+
+@pytest.mark.parametrize("latency, want", [
+    # decisions from edge -2 on: late, late, early, early, late, late, ...;
+    # the code at edge j carries the decision of edge j - latency, and the
+    # filter holds the preset until edge latency - 1
+    (1, [32, 36, 36, 28, 28, 36, 36, 28, 28, 36]),
+    (2, [32, 32, 36, 36, 28, 28, 36, 36, 28, 28]),
+    (3, [32, 32, 32, 36, 36, 28, 28, 36, 36, 28]),
+])
+def test_latency_delays_each_decision_by_whole_cycles(tmp_path, latency, want):
+    assert forced_codes(tmp_path, 0b0011, 4, latency=latency) == want
+
+
+@pytest.mark.parametrize("knobs", [{"kp_scale": 0.3}, {"kp_scale": -1.0}, {"latency": 0},
+                                   {"latency": 9}])
+def test_wrong_model_knobs_out_of_range_fail(tmp_path, knobs):
+    # 0.3 x 4 LSB is no whole code; latency runs 1..8 cycles
+    with pytest.raises(rnm.ModelError, match="exited"):
+        forced_codes(tmp_path, 1, 1, **knobs)
+
+
 # ---------------------------------------------------------------- the whole logic
 
 def test_divider_first_rise_after_release(tmp_path):

@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""The loop bench's model: the model's parameters from the loop bench's own
+measurements at the corner, and the model (model/rnm.py step) on the
+transistor loop's own start, compared with the transistor response."""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import ngrun  # noqa: E402
+import roatix_bench as rb  # noqa: E402
+import bbpd_char  # noqa: E402
+import measure  # noqa: E402
+
+MODEL_LIMIT_PCT = 20.0  # the model_agreement row
+N_HOLD = 32
+N_TRACK_RUN = 128    # tracking from lock: the integral settles, the last 32 held
+
+# Models the comparison must fail: name, parameter factors, rnm.step knobs.
+# The proportional step is the whole step of the gear in use (the filter's kp
+# LSB plus the DCO's prop unit), because the prop unit alone is only a fifth
+# of it in acquisition. The latency is the delay from a decision to the DCO
+# code, one reference cycle plus the latch and logic delays, so the doubled
+# latency brings each decision to the filter a cycle later and doubles those
+# delays.
+WRONG_MODELS = (
+    ("prop_x2", {"dco_prop_step_hz": 2.0}, {"kp_scale": 2.0}),
+    ("prop_x0.5", {"dco_prop_step_hz": 0.5}, {"kp_scale": 0.5}),
+    ("latency_x2", {"bbpd_latch_ps": 2.0, "logic_rise_ps": 2.0, "logic_fall_ps": 2.0},
+     {"latency": 2}),
+)
+
+
+def model_blocks(c):
+    """The detector, divider and reference buffer figures the model needs
+    at this corner: the divider's delay (benches/divchain.sp at 4 GHz), the
+    buffer's (benches/refbuf.sp), and the detector's balance, metastability
+    time constant and latch delay (a lighter bbpd_char run: 100 fs
+    resolution, deltas of 4, 1 and 0.25 ps)."""
+    res = rb.run_many(c, {"model_chain": ("divchain.sp", {"fin": 4.0}, ("t_div_ps",)),
+                          "model_refbuf": ("refbuf.sp", {}, ("tpd_ps",))}, workers=1)
+    bp = bbpd_char.characterise_corner(c, res_fs=100.0, deltas=(4.0, 1.0, 0.25))
+    return res["model_chain"][0]["t_div_ps"], res["model_refbuf"][0]["tpd_ps"], bp
+
+
+def model_params(c, lk, t_div_ps, refbuf_ps, bp):
+    """The model's parameters from this bench's own measurements: the lock
+    band's fine code from the two codes around lock, the other bands moved by
+    the band parabola of the lock search (the model stays in one band), the
+    prop step from band 32, the fractional units measured at lock."""
+    import rnm
+    band, lo, fr = lk["band"], lk["lo"], lk["freq"]
+    xa = fr[(band, lo, 0)] ** -2
+    wf = fr[(band, lo + 1, 0)] ** -2 - xa
+    poly = lk["band_poly"]
+    v = {}
+    for b in range(64):
+        x0 = xa - lo * wf + np.polyval(poly, b) - np.polyval(poly, band)
+        v["dco_b%02d_f00_hz" % b] = x0 ** -0.5
+        v["dco_b%02d_f64_hz" % b] = (x0 + 64 * wf) ** -0.5
+    r1 = lk["round1"]
+    wp = r1[(32, 32, 0)] ** -2 - r1[(32, 32, 1)] ** -2
+    f00 = v["dco_b00_f00_hz"]
+    v["dco_prop_step_hz"] = (f00 ** -2 - wp) ** -0.5 - f00
+    v["dco_half_unit_lsb"] = (fr[(band, lo, 0, 1, 0)] ** -2 - xa) / wf
+    v["dco_quarter_unit_lsb"] = (fr[(band, lo, 0, 0, 1)] ** -2 - xa) / wf
+    v["dco_frac_units_measured"] = 1
+    v["div_delay_ps"] = t_div_ps
+    v["refbuf_delay_ps"] = refbuf_ps
+    v["bbpd_offset_ps"] = bp["offset_ps"]
+    v["bbpd_tau_ps"] = bp["tau_ps"]
+    v["bbpd_latch_ps"] = bp["t_prop_ps"]
+    v["bbpd_window_ps"] = rnm.BBPD_WINDOW_PS
+    v["logic_rise_ps"], v["logic_fall_ps"] = rnm.LIBERTY_PS[c.name]
+    return rnm.Params(v)
+
+
+def compare_model(c, lk, t_div_ps, refbuf_ps, bp, preset, c_hold, e, e_lock, k_set, acq_cycles):
+    """The model (model/rnm.py step) from the same start as the transistor
+    loop: the same preset, the same distance from lock, the same gains and
+    gear shift. Its DCO is scaled so that its lock code is the code the
+    transistor loop held (the loop's DCO runs about 2 LSB above the DCO
+    bench's, trap's shift at the logic's events). At the same code the
+    transistor DCO runs a few tenths of an LSB slower in acquisition than in
+    the hold, which can move a turn of the model's decisions by a cycle and
+    is most of the nominal error. The error is the largest
+    difference of the two responses about their final means over the
+    transistor loop's recovery (to settle_ns), as a share of its step; the
+    same for the models of WRONG_MODELS (proportional step or latency off
+    by a factor of 2), and model_error_pct only when each of those exceeds
+    the row's limit."""
+    import rnm
+    band = lk["band"]
+    measured = model_params(c, lk, t_div_ps, refbuf_ps, bp)
+
+    def locked_at_hold(factors):
+        v = dict(measured.values)
+        for n, x in factors.items():
+            v[n] *= x
+        q = rnm.Params(v)
+        f_hold = 0.5 * (q.f(band, c_hold, 0) + q.f(band, c_hold, 1))
+        return q.scaled(rb.F_OUT / f_hold)
+
+    p = locked_at_hold({})
+    e0 = bp["offset_ps"] * 1e-12 + (e[0] - e_lock)
+    run = c.rundir("model")
+    os.makedirs(run, exist_ok=True)
+    rnm.write_params(os.path.join(run, "model_params.txt"), p.values,
+                     ("model parameters from the loop bench at %s (schematic)" % c.name,))
+    def response(params, name, knobs=None):
+        wd = os.path.join(run, name)
+        os.makedirs(wd, exist_ok=True)
+        try:
+            return rnm.step(params, band, preset, e0, e.size, gains=rb.GAINS,
+                            acq_cycles=acq_cycles, workdir=wd, **(knobs or {}))
+        except rnm.ModelError as exc:
+            raise ngrun.BenchError("model (%s): %s" % (name, exc))
+
+    e_m = response(p, "nominal")
+    err = rb.model_error_pct(e, e_m, k_set)
+    rb.say("model_start_error_pct", err, "%.2f")
+    rb.say("model_e0_from_lock_ps", (e_m[0] - e_m[-N_HOLD:].mean()) * 1e12, "%.2f")
+    rb.say("model_hold_pp_ps", measure.hold_pp(e_m, N_HOLD) * 1e12, "%.3f")
+    # the comparison must fail a model whose prop step or latency is off by a
+    # factor of 2; the row's figure is given only when it does
+    wrong = {}
+    for name, factor, knobs in WRONG_MODELS:
+        wrong[name] = rb.model_error_pct(e, response(locked_at_hold(factor), name, knobs), k_set)
+        rb.say("model_%s_error_pct" % name.replace(".", ""), wrong[name], "%.2f")
+    if min(wrong.values()) > MODEL_LIMIT_PCT:
+        rb.say("model_error_pct", err, "%.2f")
+    else:
+        print("note: this start does not tell the model from one whose prop step or "
+              "latency is off by a factor of 2 (%s under %g %%): model_error_pct not given"
+              % (", ".join(n for n, x in wrong.items() if x <= MODEL_LIMIT_PCT),
+                 MODEL_LIMIT_PCT))
+    # the model's tracking limit cycle at the code the transistor loop held (R12)
+    wd = os.path.join(run, "tracking")
+    os.makedirs(wd, exist_ok=True)
+    try:
+        e_t = rnm.step(p, band, int(c_hold), bp["offset_ps"] * 1e-12, N_TRACK_RUN,
+                       gains=rb.GAINS, acq_cycles=None, workdir=wd)
+    except rnm.ModelError as exc:
+        raise ngrun.BenchError("model (tracking): %s" % exc)
+    period = measure.limit_cycle_period(e_t, N_HOLD, max_period=N_HOLD // 2)
+    if period is None:
+        print("note: the model holds no limit cycle of 1..%d cycles at code %.2f"
+              % (N_HOLD // 2, c_hold))
+    else:
+        rb.say("model_limit_cycle_period", period, "%d")
+    rb.say("model_limit_cycle_pp_ps", measure.hold_pp(e_t, N_HOLD) * 1e12, "%.3f")
+
+    with open(os.path.join(c.dir, "model.csv"), "w") as f:
+        f.write("# loop bench at %s: phase error of the transistor loop and of the model "
+                "(model/rnm.py) from the same start\ncycle,e_ps,model_e_ps\n" % c.name)
+        for k in range(e.size):
+            f.write("%d,%.4f,%.4f\n" % (k, e[k] * 1e12, e_m[k] * 1e12))

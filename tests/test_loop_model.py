@@ -1,0 +1,100 @@
+"""The loop bench's model comparison (benches/loop_model.py) on a bench
+response that the model itself made: the model agrees with it, each wrong
+model does not. Needs build/model/rnm_dlf (bash model/build_rnm.sh)."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import roatix_bench as rb  # noqa: E402
+import loop_model  # noqa: E402
+import rnm  # noqa: E402
+
+L = 1e-9
+CB = 9.0e-15        # one band
+CF = 0.24e-15       # one fine unit
+CP = 0.22e-15       # prop unit
+PS = 1e-12
+BP = {"offset_ps": 34.0, "tau_ps": 47.0, "t_prop_ps": 200.0}
+T_DIV_PS, REFBUF_PS = 300.0, 150.0
+K_SET = 100
+N_CYCLES = 160      # the tracking gear's recovery from the gear shift is over by 110
+
+
+def tank(point):
+    """An exact tank with half and quarter units of half and a quarter LSB."""
+    band, fine, prop = point[:3]
+    fh, fq = point[3:] if len(point) == 5 else (0, 0)
+    c = 1.30e-12 + band * CB + (fine + fh / 2 + fq / 4) * CF - prop * CP
+    return 1.0 / (2 * math.pi * math.sqrt(L * c))
+
+
+class Corner:
+    name = "tt"
+
+    def __init__(self, path):
+        self.dir = str(path)
+
+    def rundir(self, name):
+        return os.path.join(self.dir, name)
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    """A lock search on the exact tank, and a bench response made by the
+    nominal model from 70 ps late and 4 LSB slow."""
+    def dco_measure(corner, points, prefix="dco", tmax=None, workers=None):
+        return {p: tank(p) for p in points}, {}
+    monkeypatch.setattr(rb, "dco_measure", dco_measure)
+    lk = rb.lock_code(None, "t", extra=((0, 0, 1, 0), (0, 0, 0, 1)))
+    c = Corner(tmp_path)
+    c_hold = lk["code"]
+    preset = int(round(c_hold)) + 4
+    q = loop_model.model_params(c, lk, T_DIV_PS, REFBUF_PS, BP)
+    f_hold = 0.5 * (q.f(lk["band"], c_hold, 0) + q.f(lk["band"], c_hold, 1))
+    e = rnm.step(q.scaled(rb.F_OUT / f_hold), lk["band"], preset, (BP["offset_ps"] + 70) * PS,
+                 N_CYCLES, gains=rb.GAINS, acq_cycles=46)
+    return c, lk, preset, c_hold, e
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        name, eq, value = line.partition(" = ")
+        if eq:
+            out[name] = float(value)
+    return out
+
+
+def run_compare(bench, capsys):
+    c, lk, preset, c_hold, e = bench
+    loop_model.compare_model(c, lk, T_DIV_PS, REFBUF_PS, BP, preset, c_hold, e,
+                             float(np.mean(e[-32:])), K_SET, 46)
+    return capsys.readouterr().out
+
+
+def test_the_model_agrees_with_itself_and_every_wrong_model_fails(bench, capsys):
+    out = run_compare(bench, capsys)
+    got = figures(out)
+    # the start differs only by the bench's final mean against the
+    # detector's offset, a fraction of a picosecond
+    assert got["model_start_error_pct"] < 1.0
+    # here 61, 74 and 32 %
+    for name in ("prop_x2", "prop_x05", "latency_x2"):
+        assert got["model_%s_error_pct" % name] > loop_model.MODEL_LIMIT_PCT
+    assert got["model_error_pct"] == got["model_start_error_pct"]
+    assert os.path.exists(os.path.join(bench[0].dir, "model.csv"))
+
+
+def test_no_figure_when_a_wrong_model_passes(bench, capsys, monkeypatch):
+    # a "wrong" model that is the nominal one cannot be told apart
+    monkeypatch.setattr(loop_model, "WRONG_MODELS",
+                        loop_model.WRONG_MODELS + (("same", {}, {}),))
+    out = run_compare(bench, capsys)
+    assert "model_error_pct" not in figures(out)
+    assert "same" in out.split("note:")[1]

@@ -180,3 +180,12 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   40 us bound / the slow corner's divider delay (1.54 ns) and logic
   clock-to-output (0.74 ns) leave fb 1.2 to 2.2 ns after the reference after a
   realign / open: listed misses (tests/cases/logic_misses.txt).
+
+## Model against the transistor loop
+- The loop bench's model comparison read only 2.6 to 24 % for models with the prop
+  step or the latency off by a factor of 2, so it could not fail them / only the
+  DCO's prop unit was scaled, a fifth of the acquisition gear's proportional step
+  (kp_acq x LSB plus the unit), and the latency was the sub-nanosecond latch and logic
+  delays, which never move a decision into another cycle / the wrong models scale
+  the whole proportional step of the gear in use, and the doubled latency brings each
+  decision to the filter one reference cycle later (benches/loop_model.py).
