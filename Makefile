@@ -48,19 +48,19 @@ build/va/dco_behav.osdi: model/va/dco_behav.va
 blocks loop behav ten: build
 	signoff sim $(CFG) $@ --corner tt | tee build/$@_tt.txt
 
-# the loop run whose lock.csv files are drawn: make's own at tt, or a sign-off run's
+# the runs whose files are drawn: make's own at tt, or a sign-off run's (LOOP_RUN, and BLOCKS_RUN below)
 LOOP_RUN ?= build/signoff/roatix.sim.loop/spec/loop
 PLOT_CORNERS ?= tt
 
 plots: build
-	$(PY) model/plots.py tuning build/signoff/roatix.sim.blocks/spec/blocks/tt/tuning.csv doc/tuning_tt.png --title "DCO tuning, blocks bench at tt (schematic)"
+	$(PY) model/plots.py tuning $(BLOCKS_RUN)/tt/tuning.csv doc/tuning_tt.png --title "DCO tuning, blocks bench at tt (schematic)"
 	for c in $(PLOT_CORNERS); do \
 	  g=$$(sed -n 's/^gear_cycle = \([0-9]*\)$$/\1/p' $(LOOP_RUN)/$$c/command.log); \
 	  [ -n "$$g" ] || { echo "no gear_cycle in $(LOOP_RUN)/$$c/command.log"; exit 1; }; \
 	  $(PY) model/plots.py lock $(LOOP_RUN)/$$c/lock.csv doc/lock_$$c.png --gear-shift $$g \
 	    --title "Lock transient, loop bench at $$c (schematic)" || exit 1; \
 	done
-	$(PY) model/noise_budget.py plot build/signoff/roatix.sim.blocks/spec/blocks/tt/phase_noise.csv doc/phase_noise_tt.png --title "Phase noise by source, estimate, schematic, blocks bench at tt"
+	$(PY) model/noise_budget.py plot $(BLOCKS_RUN)/tt/phase_noise.csv doc/phase_noise_tt.png --title "Phase noise by source, estimate, schematic, blocks bench at tt"
 
 # ---- the logic bench's parameter sets, from blocks runs at every corner (slow:
 # about an hour of ngspice); BLOCKS_RUN may name a sign-off run's blocks folder

@@ -54,7 +54,8 @@ E0_FROM_BALANCE = 80e-12
 ACQ_MIN = 8           # least ACQ cycles: below the calm rule's 32, so that rule shifts
 GEAR_LIMIT = 100      # the gear must shift after one of the first loop edges
 N_AFTER = 34          # cycles run after the gear's edge: the hold window starts 3 after it
-CTRL_GATE = 1         # the synthesised netlist in the loop, which also dumps its activity
+CTRL_GATE = 1         # the synthesised netlist in the loop: it steps as fast as the RTL
+                      # (30.9 and 31.2 ms a step) and dumps its own activity
 N_HOLD = 32
 N_TRACK = 16          # the last cycles, for the tracking limit cycle
 SETTLE_BAND_PS = 5.0  # settled: within +-5 ps of the final mean (hold row: 10 ps p-p)

@@ -18,16 +18,18 @@
 * The run stops at tpre, just before the reference edge that starts the loop,
 * and aligns as benches/loop.sp does (fb e0 late at that edge, by the delay of
 * the reference's pulse source Vrefp). The register writes put the sequencer
-* into ACQ at that edge. The run then goes on until the sequencer's gear rises
+* into ACQ at that edge: the filter loads the preset there for the last time
+* and moves from the next edge on, as with the reset release of
+* benches/loop.sp. The run then goes on until the sequencer's gear rises
 * (at most glimit loop edges), and ends nafter cycles after the edge the gear
 * rose at, 1 ns after that reference edge.
 *
 * Parameters (params.spice): tstop, tmax, tpre, tloop0, tsrc_last, e0 as in
 * benches/loop.sp; glimit, nafter, and nhold (the supply current is averaged
 * from nhold cycles after the gear's edge to the last edge).
-* Writes wave.txt (wrdata: ref, fb, tank, prop, early, code, fractional bits,
-* gear, lock) and prints align_delta_ns, align_tbuf_ns, align_per_ns,
-* gear_edge and idd_ma; cband is the logic's band.
+* Writes wave.txt (wrdata: ref, fb, tank, prop, early, the code, the logic's
+* band, fractional bits, gear, lock) and prints align_delta_ns, align_tbuf_ns,
+* align_per_ns, gear_edge and idd_ma.
 .include header.spice
 .include cells.spice
 .include root/circuits/roatix_core.sp

@@ -29,9 +29,11 @@ time, *low* costs clarity.
        retime flop feeds only the logic
      - loop bench prints ``limit_cycle_period`` and ``tie_pp_ps``;
        ``tests/test_measure.py`` reads the 1.12 ps triangle
-     - pytest: -44.87 dBc against -44.88 closed form. Loop at tt, sign-off
-       run of 1e0e8e0 (schematic): a limit cycle of period 4 and 0.445 ps p-p
-       in the hold around a code between quarters (R12), DCO TIE 0.644 ps p-p
+     - pytest: -44.87 dBc against -44.88 closed form. Loop, sign-off run of
+       b8d5215 (schematic): over the last 16 cycles 0.504 / 1.776 / 0.533 ps
+       p-p at tt / slow / fast, DCO TIE 0.722 / 1.646 / 0.866 ps p-p; a period
+       of 8 at fast, none within 8 cycles at tt and slow, where the window
+       still holds the gear shift's recovery
    * - R2
      - a model that only computes fb edges aliases the spur and reads DJ at half
      - high
@@ -42,15 +44,20 @@ time, *low* costs clarity.
        at its own target
      - ``tests/test_rnm.py``: period 4 reads 1.1200 ps p-p and -44.88 dBc at
        31.25 MHz, period 2 reads 0.5600 ps and -50.90 dBc. Blocks bench
-       (model, sign-off run of 1e0e8e0: worst over 40 targets 0.80 / 0.71 / 0.64 ps p-p and -51.9 / -53.5 / -53.0 dBc at tt / slow / fast, schematic parameters). The comparison with the transistor loop is pending
-       (``model_agreement``)
+       (model, sign-off run of b8d5215: worst over 40 targets 0.80 / 0.71 / 0.64 ps p-p and -51.9 / -53.5 / -53.0 dBc at tt / slow / fast, schematic parameters). Loop bench, the
+       model on the transistor loop's own start (same run): 9.88 / 10.05 /
+       16.07 % at tt / slow / fast; models with the proportional step
+       doubled or halved read 49 to 99 %, with one more cycle of latency
+       26.0 / 18.0 / 24.5 %, so the row's figure is given at tt and fast and
+       pending at slow (``model_agreement``). The model's tracking limit
+       cycle at the held code: 0.443 / 0.342 / 0.583 ps p-p
    * - R3
      - band overlap did not close, 0.25 band at slow before DNL
      - high
      - range 3.65 to 4.35 GHz, fine range at least 1.6 band steps, top bits
        from unit cells
      - blocks bench: overlap of every adjacent pair, carry pairs measured
-     - sign-off run of 1e0e8e0 (schematic): 0.743 band at tt, 0.313 at slow,
+     - sign-off run of b8d5215 (schematic): 0.743 band at tt, 0.313 at slow,
        1.368 at fast (row 0.25); carry DNL within 0.013 LSB (earlier dco runs)
    * - R4
      - the band walk could ping-pong, and the DCO jumped a band at each walk
@@ -59,7 +66,7 @@ time, *low* costs clarity.
        the integral by the band step; one walk back at most
      - ``tb/dlf_tb.sv`` (saturation); logic bench cases at a band's edges and
        across a gap
-     - logic bench (sign-off run of 1e0e8e0, 206 cases, none missed): the target 0.1 band inside each edge of a
+     - logic bench (sign-off run of b8d5215, 206 cases, failures 0): the target 0.1 band inside each edge of a
        band with the overlap at 0.25 locks with no walk that lowers the
        headroom; a gap between two bands ends in FAIL (cause 3), never a hang
    * - R5
@@ -68,7 +75,7 @@ time, *low* costs clarity.
      - high
      - lockdet samples its fb count on the falling ref edge
      - logic bench: fb swept +-1 ns about ref in lock, one cycle slip
-     - logic bench (sign-off run of 1e0e8e0, 206 cases, none missed): no false loss of lock over the sweep at any
+     - logic bench (sign-off run of b8d5215, 206 cases, failures 0): no false loss of lock over the sweep at any
        set; the slip is caught and the loop relocks
    * - R6
      - the fb domain was timed at 8 ns but runs to 145 MHz
@@ -105,9 +112,9 @@ time, *low* costs clarity.
      - the loop bench adds OpenSTA's power of the synthesised logic with the
        run's own activity
      - loop bench: ``power_analog_mw``, ``power_logic_mw``, ``power_mw``
-     - sign-off run of 1e0e8e0, tt, schematic: 12.697 + 0.828 = 13.525 mW
-       (row 50); the logic is the loop filter alone until the loop runs
-       roatix_ctrl (B6)
+     - sign-off run of b8d5215, tt, schematic: 12.699 + 5.372 = 18.070 mW
+       (row 50), the logic being the whole roatix_ctrl in the loop (gate
+       level in d_cosim, its own activity over the hold window)
    * - R11
      - bench times did not close, and the CI aim contradicted the
        specification
@@ -115,9 +122,10 @@ time, *low* costs clarity.
      - DCC poles near 30 MHz; the loop starts 4 LSB and 50 ps off; overlap from
        bit weights and carry steps; each bench's time measured
      - each bench prints its ms per step; CI prints ``ci_seconds``
-     - clean-clone CI of 1e0e8e0 with the transistor loop at three corners:
-       4008 s (spec 3827 s); the loop deck 86,000 to 88,500 steps at 30 to
-       34 ms a step (``README.md``)
+     - clean-clone CI of b8d5215 with the transistor loop and roatix_ctrl at
+       three corners: 4697 s (spec 4525 s); the loop deck 122,500 to 124,900
+       steps at 31 to 35 ms a step, above the 90,000 planned
+       (``loop_steps``)
    * - R12
      - the prop step is smaller than one fine LSB, so some targets are held by
        no fixed code and the integral's toggling sets the spur (-38 dBc at
@@ -129,7 +137,7 @@ time, *low* costs clarity.
      - blocks bench: quarter step against prop at every corner; model sweep of
        the target over one LSB in 40 steps; loop bench: longest run of equal
        decisions in the hold
-     - sign-off run of 1e0e8e0: prop over the quarter unit 3.90 / 3.56 / 3.54 at tt / slow / fast (at least 3). Loop bench: longest run of equal decisions in the hold 5 / 12 / 17, TIE 0.64 / 0.57 / 3.10 ps p-p; at fast the hold still held the tracking gear's pull-in (``lock_hold`` pending). Model sweep: DJ and spur under R2
+     - sign-off run of b8d5215: prop over the quarter unit 3.90 / 3.56 / 3.54 at tt / slow / fast (at least 3). Loop bench with the sequencer: longest run of equal decisions in the hold 5 / 15 / 3, DCO TIE in the hold 1.56 / 4.67 / 1.11 ps p-p; at slow the hold still holds tracking's pull-in of about 1 LSB left by acquisition (``loop_steps``). Model sweep: DJ and spur under R2
    * - R13
      - acquisition cannot remove the up to 4 ns that the search leaves
      - high
@@ -137,9 +145,11 @@ time, *low* costs clarity.
        acquisition; the counter counts f/16
      - logic bench at the slow set: start phase over a period, codes 8 to 56
      - tspcdiv8 releases fb's first rise at the eighth 1 GHz edge after its
-       reset (7.84 ns at tt, tspcdiv8 deck). Logic bench (sign-off run of 1e0e8e0, 206 cases, none missed): worst
-       cold lock 34.35 us over the sweep, no walk where the band
-       reaches
+       reset (7.84 ns at tt, tspcdiv8 deck). Logic bench (sign-off run of b8d5215, 206 cases, failures 0): with
+       the measured parameter sets two starts at the slow set with the target
+       at code 56 miss the 40 us bound and stand as listed misses (a realign
+       leaves fb 1.2 to 2.2 ns late there, ``logic_r13_slow_delays``); worst
+       cold lock of the others 39.93 us, no walk where the band reaches
    * - R14
      - a reference that no band reaches hangs the sequencer
      - high
@@ -147,7 +157,7 @@ time, *low* costs clarity.
        watchdog raises FAIL
      - logic bench: targets 20, 60, 300 MHz beyond each end, 5 to 15 MHz past
        a rail
-     - logic bench (sign-off run of 1e0e8e0, 206 cases, none missed): every unreachable target ends in FAIL with
+     - logic bench (sign-off run of b8d5215, 206 cases, failures 0): every unreachable target ends in FAIL with
        its cause within the search plus two windows; every walk past a rail
        goes the right way
    * - R15
@@ -156,7 +166,7 @@ time, *low* costs clarity.
      - centre only when min(c, 64 - c) grows; not counted toward the walk-back
        limit
      - logic bench at the slow set: settled codes 8, 12, 15, 49, 56
-     - logic bench (sign-off run of 1e0e8e0, 206 cases, none missed): no FAIL and no walk that lowers the
+     - logic bench (sign-off run of b8d5215, 206 cases, failures 0): no FAIL and no walk that lowers the
        headroom, after zero and after one walk
    * - R16
      - the dcc bench does not fit in CI
@@ -176,7 +186,7 @@ time, *low* costs clarity.
        17 equal decisions (``long_runs``); blocks bench's cold lock, which
        fails unless the phase stays within 10 ps and the count exact for 256
        cycles after the flag
-     - logic bench (sign-off run of 1e0e8e0, 206 cases, none missed): no lock in each of the three cases at every
+     - logic bench (sign-off run of b8d5215, 206 cases, failures 0): no lock in each of the three cases at every
        set; the planted fault without the run-length rule is caught by
        ``long_runs``. Blocks bench cold lock passes its check at every corner
        (31.5 / 32.0 / 30.5 us at tt / slow / fast, model)
@@ -189,7 +199,7 @@ time, *low* costs clarity.
      - logic bench with a negative trim; RTL trim search against the
        transistor DCC and sensor
      - ``benches/dcc.sp`` at tt: trim -63 gives 38.2 % duty. Logic bench
-       (sign-off run of 1e0e8e0, 206 cases, none missed): a negative trim in both chop states against a DCC and
+       (sign-off run of b8d5215, 206 cases, failures 0): a negative trim in both chop states against a DCC and
        sensor model, -1 sent as 1000001, flip codes and trim as expected. The
        joint run with the transistor DCC is pending (``case_c2_trim_encoding``)
    * - C3
@@ -200,7 +210,7 @@ time, *low* costs clarity.
        relocks; the walk count clears at each lock
      - logic bench: drift of two band steps up and back; a search landing at
        the range's edge
-     - logic bench (sign-off run of 1e0e8e0, 206 cases, none missed): relocks after each walk, never FAIL, at every
+     - logic bench (sign-off run of b8d5215, 206 cases, failures 0): relocks after each walk, never FAIL, at every
        set; a search at the range's edge is centred where that widens the
        headroom
    * - B1
@@ -242,7 +252,7 @@ time, *low* costs clarity.
      - the bench's ``long_runs`` cases end a run of 17 on a window's last
        cycle
      - the sign-off's fault ``lockdet_runlength``
-     - sign-off run of 1e0e8e0: the fault is caught (3 failures with the patch, none without)
+     - sign-off run of b8d5215: the fault is caught (PASS of the faults check)
    * - B6
      - the logic is larger than planned: 3,635 cells and 594 flops against
        about 1,500 to 2,500 cells, and its clock power about 5 mW (OpenSTA on
@@ -250,5 +260,18 @@ time, *low* costs clarity.
      - low
      - none yet; the power row has room (50 mW) and clock gating needs the
        kit's gating cells in the flow
-     - loop bench's power, once the loop runs roatix_ctrl
-     - open (``loop_sequencer``)
+     - loop bench's power with roatix_ctrl in the loop
+     - sign-off run of b8d5215, tt: 5.37 mW, 4.62 mW of it in the flops'
+       internal power; the power row is met (18.07 mW of 50), the 1 mW
+       budget line is not (``logic_power_budget``)
+   * - B7
+     - the sequencer shifts gears only after 32 calm cycles in acquisition,
+       so the transistor loop runs about 125,000 steps a corner, and at slow
+       acquisition leaves the integral about 1 LSB off, which tracking works
+       off inside the hold window (a run of 15, 6.99 ps)
+     - medium
+     - none yet: a shorter calm rule, or the integral loaded with its
+       acquisition average at the shift
+     - loop bench: ``gear_cycle``, ``loop_steps``, ``hold_run_max``
+     - sign-off run of b8d5215: gear after loop edge 73 / 77 / 72, 122,988 /
+       124,895 / 122,496 steps; rows met; open (``loop_steps``)

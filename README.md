@@ -31,25 +31,21 @@ are in the specification; the locked limits are `signoff/roatix.limits.toml`.
 ## Results
 
 Every figure below comes from one run: the whole sign-off of commit
-1e0e8e0 (`.ci/run` in a clean clone, `signoff run signoff/roatix.toml`, 67
-minutes), on the transistor schematics of `circuits/` (no layout is drawn yet).
-That run ended SIGNOFF FAIL only because its pending list did not yet name the
-two rows that the loop missed at fast (lock_settle, lock_hold); the commits after
-it add them to `signoff/pending`, regenerate the logic bench's parameter sets from
-this run (below), and change documents and the Makefile's plot targets.
-
-*Schematic* figures are transistor runs; *model*
-figures come from the real-number model around the real logic, fitted at the
-corner to that run's own block benches (schematic parameters: the DCO gain is
-not yet the extracted bank's); *estimate* is the noise budget.
+b8d5215 (`.ci/run` in a clean clone, `signoff run signoff/roatix.toml`,
+78 minutes), on the transistor schematics of `circuits/` (no layout is drawn
+yet). *Schematic* figures are transistor runs; *model* figures come from the
+real-number model around the real logic, fitted at the corner to that run's own
+block benches (schematic parameters: the DCO gain is not yet the extracted
+bank's); *estimate* is the noise budget.
 
 | row (limit) | tt | slow | fast | bench, kind |
 |---|---|---|---|---|
-| lock_tt_settle, lock_settle: settle_ns (<= 2000) | 312.0 | 304.0 | not settled in 80 cycles (unmet, pending) | loop, schematic |
-| lock_tt_hold, lock_hold: hold_pp_ps (<= 10) | 1.967 | 3.133 | 11.239 (unmet, pending) | loop, schematic |
-| power_mw (<= 50, tt) | 13.525 | | | loop: analog 12.697 from the supply, logic 0.8281 from OpenSTA (loop filter only) |
-| behavioural_settle: settle_ns (<= 2000) | 384.0 | 296.0 | 352.0 | behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd |
-| behavioural_hold: hold_pp_ps (<= 10) | 0.777 | 2.808 | 0.719 | behav, as above |
+| lock_tt_settle, lock_settle: settle_ns (<= 2000) | 312.0 | 432.0 | 584.0 | loop, schematic, roatix_ctrl in d_cosim |
+| lock_tt_hold, lock_hold: hold_pp_ps (<= 10) | 1.449 | 6.985 | 0.901 | loop, as above |
+| model_agreement: model_error_pct (<= 20) | 9.88 | not given (pending) | 16.07 | loop: model on the transistor loop's start |
+| power_mw (<= 50, tt) | 18.070 | | | loop: analog 12.699 from the supply, logic 5.3715 from OpenSTA (the whole roatix_ctrl, hold window) |
+| behavioural_settle: settle_ns (<= 2000) | 312.0 | 368.0 | 352.0 | behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd |
+| behavioural_hold: hold_pp_ps (<= 10) | 2.513 | 1.465 | 0.877 | behav, as above |
 | ten_cycles_count (0) | 0 | 0 | 0 | ten, schematic |
 | ten_cycles_sign (0) | 0 | 0 | 0 | ten, schematic |
 | dco_band_low: dco_f_low_ghz (<= 3.90) | 3.67471 | 3.54243 | 3.81390 | blocks, schematic |
@@ -59,39 +55,46 @@ not yet the extracted bank's); *estimate* is the noise budget.
 | jitter_deterministic: dj_pp_ps (<= 4) | 0.8041 | 0.7126 | 0.6402 | blocks, model, worst of 40 targets across one LSB |
 | reference_spur: ref_spur_dbc (<= -45) | -51.89 | -53.45 | -53.04 | blocks, model, as above |
 | jitter_random: rj_ps (<= 2.0 rms, tt) | 0.1026 | | | blocks, estimate (noise budget) |
-| logic_bench: failures (0) | 0 | | | logic: 206 cases, model on the parameter sets committed before this run (made from earlier figures); see below |
+| logic_bench: failures (0) | 0 | | | logic: 206 cases on the committed parameter sets, 2 listed misses (below) |
 | logic_unreachable (>= 1) | 3 | | | logic, as above |
 | logic_reset: unknown_outputs (0) | 0 | | | reset, Icarus RTL |
-| model_agreement, duty_after_trim, flow_* | pending | | | not built yet (`signoff/pending`) |
+| duty_after_trim, flow_* | pending | | | not built yet (`signoff/pending`) |
 
 Other figures of the same run (not rows):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| loop: longest run of equal decisions in the hold (under 16) | 5 | 12 | 17 |
-| loop: DCO TIE p-p in the hold (ps) | 0.644 | 0.568 | 3.102 |
-| loop: the model on the loop's own start, largest difference (% of the start); the same with prop x2 (not yet the row's figure, pending) | 5.98; 13.22 | 3.40; 15.73 | 13.62; 16.06 |
-| loop: time steps; ms a step | 87974; 33.141 | 86426; 30.470 | 88476; 33.644 |
+| loop: the sequencer's gear shift, after loop edge | 73 | 77 | 72 |
+| loop: longest run of equal decisions in the hold (under 16) | 5 | 15 | 3 |
+| loop: DCO TIE p-p in the hold (ps) | 1.563 | 4.673 | 1.106 |
+| loop: the model on the same start (%), nominal; prop x2; prop x0.5; latency x2 | 9.88; 71.60; 49.22; 26.04 | 10.05; 60.76; 98.79; 18.01 | 16.07; 76.98; 68.19; 24.45 |
+| loop: limit cycle p-p, last 16 cycles (ps); the model's at the held code, last 32 | 0.504; 0.443 | 1.776; 0.342 | 0.533; 0.583 |
+| loop: time steps; ms a step | 122988; 34.131 | 124895; 31.429 | 122496; 34.768 |
 | DCO fine LSB; prop step (MHz, band 0) | 0.3872; 0.3756 | 0.3024; 0.2915 | 0.5049; 0.4685 |
 | half and quarter unit (LSB); prop over quarter (at least 3, R12) | 0.5222, 0.2487; 3.900 | 0.5420, 0.2710; 3.556 | 0.5042, 0.2622; 3.539 |
 | DCO band step at band 0 (MHz); fine range (bands) | 14.2153; 1.743 | 14.6849; 1.318 | 13.6443; 2.368 |
 | detector balance offset (ps); metastability tau (ps) | 34; 47.02 | 47.35; 60.41 | 25.49; 33.9 |
 | first divider: highest frequency (GHz) | 6.5 | 5 | 8 |
 
+The loop starts from the preset code about 4 LSB from lock with fb 65 to 70 ps
+late. The sequencer shifts gears only after 32 calm cycles in acquisition, so
+each corner runs about 125,000 time steps, above the 90,000 that the loop was
+given; the hold window starts three cycles after the shift, since lockdet's flag
+needs a 256-cycle window (both in `signoff/pending`). At slow the comparison with
+the model cannot tell a model whose latency is doubled (under 20 %), so
+model_error_pct is not given there.
+
 The logic (`rtl/`) is 3,635 cells and 594 flops at the typical Liberty (Yosys,
-`rtl/syn_ctrl.tcl`); the stock flow's timing is not built yet.
+`rtl/syn_ctrl.tcl`); the stock flow's timing is not built yet. In the logic
+bench, two R13 cases at the slow set miss the 40 us bound (worst cold lock
+39.926 us): with the measured divider delay and logic
+clock-to-output, a realign leaves fb 1.2 to 2.2 ns after the reference. They
+stand as listed misses in `tests/cases/logic_misses.txt` and in `signoff/pending`.
 
 Plots, all drawn from the files of the same run: `doc/tuning_tt.png` (DCO
 tuning at tt), `doc/lock_tt.png`, `doc/lock_slow.png`, `doc/lock_fast.png` (lock
 transients of the loop bench) and `doc/phase_noise_tt.png` (phase noise by
 source, estimate). `make plots` draws them from make's own runs.
-
-The logic bench's parameter sets (`tests/cases/`) were regenerated from this
-run's blocks benches after it (`make cases BLOCKS_RUN=...`, then `bash
-tb/logic.sh` outside the sign-off): with the measured divider delay and logic
-clock-to-output, two R13 cases at the slow set miss the 40 us bound (worst cold
-lock 39.93 us). They stand as listed misses in `tests/cases/logic_misses.txt`
-and in `signoff/pending`; the other 204 cases pass.
 
 ## Commands
 

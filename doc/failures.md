@@ -176,6 +176,21 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   4 LSB against a 0.50 MHz LSB and a 0.47 MHz prop step), and tracking pulls the
   rest at a quarter LSB every two cycles, longer than the 80-cycle run / open:
   the gear shift from the sequencer once settled (signoff/pending).
+- Loop bench with roatix_ctrl: the DCO started at 4.37 GHz and was still drifting
+  when the alignment measured fb's period / the logic's band outputs are 0 at the
+  operating point and follow PRESET only from edge 3, and bits 4 and 5 settle
+  through the bank's 10 kohm bias resistors for tens of ns / the bench holds the
+  band at the preset until edge 5, then hands it to the logic, and fails when the
+  logic's band differs from the preset after that.
+- Loop bench with roatix_ctrl: 122,500 to 124,900 time steps a corner against the
+  90,000 planned / the sequencer shifts gears only after 32 calm cycles in
+  acquisition (cycle 72 to 77), and the hold window needs 32 more / open
+  (`loop_steps` in signoff/pending): a shorter calm rule, or the integral loaded
+  with its acquisition average at the shift.
+- Loop bench at slow with the sequencer: a run of 15 equal decisions and 6.99 ps in
+  the hold (rows met, little margin) / acquisition leaves the integral about 1 LSB
+  below the code it settles at, and tracking (kp 0, 1/8 LSB a cycle) works it off
+  over about 60 cycles, inside the hold window / open, as above.
 - Logic bench with the measured parameter sets: two R13 starts at slow miss the
   40 us bound / the slow corner's divider delay (1.54 ns) and logic
   clock-to-output (0.74 ns) leave fb 1.2 to 2.2 ns after the reference after a
