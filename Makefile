@@ -1,20 +1,25 @@
 # Roatix: 4.000 GHz bang-bang digital PLL with an LC DCO and a duty-cycle corrector.
 #   make        the main job at typical: build, characterise the blocks, run the
 #               transistor loop, write its figures and plots
-#   make test   the project's tests, then the whole sign-off (signoff run)
+#   make test   the project's tests, then the whole sign-off (signoff run of the
+#               drawn bank's configuration and of the whole IP's)
 SHELL := /bin/bash
 CFG := signoff/roatix.toml
+BANK_CFG := signoff/dco_bank.toml
+# KLayout's Python module (the kit's PCells) lives with the EDA tools, not in the venv
+KLAYOUT_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+export KLAYOUT_PATH := $(or $(KLAYOUT_PATH),$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout)
 VENV := build/venv
 PY := $(VENV)/bin/python
 # every Python step, the benches that signoff starts too, takes the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all build venv rtl va model cases test pytest tb signoff blocks loop behav ten plots clean
+.PHONY: all build venv rtl va model layout cases test pytest tb signoff blocks loop behav ten plots clean
 
 all: build blocks loop plots
 
-build: venv rtl va model
+build: venv rtl va model layout
 
 # ---- Python: numpy, matplotlib, pytest
 venv: $(VENV)/stamp
@@ -36,6 +41,13 @@ model: build/model/rnm_ctrl
 
 build/model/rnm_ctrl: $(wildcard model/rnm/*.sv) $(filter-out %_cosim.sv,$(wildcard rtl/*.sv)) model/build_rnm.sh
 	bash model/build_rnm.sh
+
+# ---- the drawn bank (KLayout script; the GDS stays in build/)
+layout: build/layout/dco_bank.gds
+
+build/layout/dco_bank.gds: layout/dco_bank.py
+	mkdir -p build/layout
+	$(KLAYOUT_PY) layout/dco_bank.py $@
 
 # ---- behavioural DCO (Verilog-A, compiled by OpenVAF)
 va: build/va/dco_behav.osdi
@@ -61,6 +73,7 @@ plots: build
 	    --title "Lock transient, loop bench at $$c (schematic)" || exit 1; \
 	done
 	$(PY) model/noise_budget.py plot $(BLOCKS_RUN)/tt/phase_noise.csv doc/phase_noise_tt.png --title "Phase noise by source, estimate, schematic, blocks bench at tt"
+	$(KLAYOUT_PY) layout/plot.py build/layout/dco_bank.gds doc/dco_bank_layout.png
 
 # ---- the logic bench's parameter sets, from blocks runs at every corner (slow:
 # about an hour of ngspice); BLOCKS_RUN may name a sign-off run's blocks folder
@@ -84,8 +97,9 @@ build/rtl/dlf_tb.vvp: rtl/dlf.sv tb/dlf_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/dlf.sv tb/dlf_tb.sv
 
+# both configurations run even when the first fails
 signoff: build
-	signoff run $(CFG)
+	status=0; signoff run $(BANK_CFG) || status=1; signoff run $(CFG) || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -36,8 +36,8 @@
 *
 * Cmim orientation: the bottom plate (MINUS) of each Cu is on the tank node
 *   (low impedance), so its substrate parasitic is a fixed tank load and not a
-*   load on the switched inner nodes. Cx has its bottom plate on c here; the
-*   drawn cell alternates it between a and c from copy to copy.
+*   load on the switched inner nodes. Cx has its bottom plate on c here, and
+*   so in every unit of the drawn cell (LVS matches a MIM's top plate first).
 *
 * Junction areas and perimeters (as/ad/ps/pd) are left 0: the kit computes
 * them from w and ng. Internal nets stay within the cell (no estimated wire

@@ -204,3 +204,25 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   delays, which never move a decision into another cycle / the wrong models scale
   the whole proportional step of the gear in use, and the doubled latency brings each
   decision to the filter one reference cycle later (benches/loop_model.py).
+
+## Drawn bank
+- DRC: 12 nBuLay slivers under 1 um at the drivers' well taps (NBL.a) / the rule deck
+  generates its own nBuLay inside any NWell wider than 3 um, and the tap's own
+  overlapped its edge / the NWell is enlarged so that the generated layer covers the
+  tap's.
+- Carry DNL 0.080 band at tt on the first cut (carry 7 to 8; the schematic reads
+  0.030 on the same bench) / the tp rails started half way up the bottom row, so
+  bits 0 to 2 lost 0.5 fF a unit of coupling to tp / the rails cover every row: 0.036.
+- 79 fF directly between tp and tn on every band / the tp and tn rails ran 3.3 um
+  apart over the whole array / every other column is mirrored, so the rails never
+  run side by side: 3.4 fF, band 0 from 1,262 to 1,182 fF.
+- tp carried 27 fF more to ground than tn / tp's plates faced the dummy column and
+  its bus lay over dummy plates / the dummy columns stand 3 um off and both buses
+  clear the dummy plates; about 11 fF remains from tp's extra comb finger.
+- Bit 4 centred in rows 1 and 6 read 0.157 band of carry DNL at tt / the link
+  between the two halves loads bit 4 alone / the drawn array centres only bit 5
+  (open, `bank_common_centroid`).
+- With the extracted bank the DCO's band 0 falls from 4.389 to 4.095 GHz at tt (one
+  dco.sp run) / 1,887 fF of wiring in all: tp and tn carry 159 and 147 fF to ground,
+  and each unit about 6.5 fF between a and c / open (`bank_in_loop`): the
+  frequency plan is re-centred before the extracted bank goes into the loop.
