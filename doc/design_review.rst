@@ -58,7 +58,12 @@ time, *low* costs clarity.
        from unit cells
      - blocks bench: overlap of every adjacent pair, carry pairs measured
      - sign-off run of b8d5215 (schematic): 0.743 band at tt, 0.313 at slow,
-       1.368 at fast (row 0.25); carry DNL within 0.013 LSB (earlier dco runs)
+       1.368 at fast (row 0.25); carry DNL within 0.013 LSB (earlier dco runs).
+       Drawn bank (``signoff/dco_bank.toml``, clean-clone run of 707d062,
+       SIGNOFF PASS): carry DNL 0.036 / 0.034 / 0.039 band extracted against
+       0.030 / 0.027 / 0.034 on the schematic (bank bench); the overlap on the
+       extracted bank waits for the frequency plan's re-centring
+       (``bank_in_loop``)
    * - R4
      - the band walk could ping-pong, and the DCO jumped a band at each walk
      - high

@@ -91,6 +91,29 @@ bench, two R13 cases at the slow set miss the 40 us bound (worst cold lock
 clock-to-output, a realign leaves fb 1.2 to 2.2 ns after the reference. They
 stand as listed misses in `tests/cases/logic_misses.txt` and in `signoff/pending`.
 
+### Drawn bank
+
+`dco_bank` is drawn by `layout/dco_bank.py` (the kit's PCells and the script's own
+wires; `make` writes the GDS into `build/layout/`) and signed off on its own by
+`signoff/dco_bank.toml`. Its clean-clone run of commit 707d062 (`.ci/run`) ended
+SIGNOFF PASS: DRC clean, LVS matched, capacitance extracted. The figures below
+are the bank bench's (differential capacitance at 4 GHz at the tank's common mode)
+on the extracted bank, beside the same bench on the schematic (a bench run of
+the same commit's files, `signoff sim signoff/dco_bank.toml bank --schematic`).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| bank_carry_dnl: carry_dnl_lsb (<= 0.1 band), extracted | 0.0362 | 0.0335 | 0.0389 |
+| carry_dnl_lsb, schematic | 0.0303 | 0.0270 | 0.0340 |
+| band step (fF), extracted / schematic | 8.155 / 8.774 | 9.076 / 9.727 | 7.229 / 7.814 |
+| band 0 (fF), extracted / schematic | 1182.3 / 983.6 | 1275.0 / 1074.4 | 1089.7 / 893.2 |
+
+The cell is 259.4 x 227.0 um (58,884 um2) with 1,887 fF of extracted wiring. The
+extracted bank is not yet in the loop's configuration: in one DCO run at tt it
+moved band 0 from 4.389 to 4.095 GHz, under the 4.10 GHz that dco_band_high asks,
+so the frequency plan is re-centred first (`signoff/pending`, `bank_in_loop`).
+The layout is `doc/dco_bank_layout.png`.
+
 Plots, all drawn from the files of the same run: `doc/tuning_tt.png` (DCO
 tuning at tt), `doc/lock_tt.png`, `doc/lock_slow.png`, `doc/lock_fast.png` (lock
 transients of the loop bench) and `doc/phase_noise_tt.png` (phase noise by
@@ -101,7 +124,8 @@ source, estimate). `make plots` draws them from make's own runs.
     make          build the logic, the model and the Verilog-A DCO, run the blocks
                   and loop benches at tt, write the plots
     make test     the project's tests (pytest, the loop filter's unit bench),
-                  then the whole sign-off: signoff run signoff/roatix.toml
+                  then the whole sign-off: signoff run signoff/dco_bank.toml
+                  and signoff run signoff/roatix.toml
 
 Both make their own Python environment (`build/venv`, from `requirements.txt`).
 `.ci/run` installs the system packages, runs `make test` and prints
@@ -121,6 +145,7 @@ SIGNOFF OPEN.
 | folder | what |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block; `roatix_core.sp` joins them |
+| layout/ | the drawn bank's KLayout script and its plot |
 | rtl/ | the logic (`roatix_ctrl` and its modules), its d_cosim wrappers, synthesis and power scripts |
 | model/ | measurements (`measure.py`), the real-number model (`rnm/`, `rnm.py`), the noise budget, the Verilog-A DCO and XSPICE divider, plots |
 | benches/ | ngspice decks, one a block, and the command benches blocks, loop, behav, ten |
