@@ -107,7 +107,7 @@ def main():
         figs, st = rb.run_deck(c, "loop_run", "loop_ctrl.sp", params, ("idd_ma", "gear_edge"),
                                files={"stim.spice": stim})
         t_div_ps, refbuf_ps, bp = blocks.result()
-    t_start, t_buf = rb.ctrl_alignment(figs)
+    t_start, t_buf = rb.alignment(figs, rb.T_LOOP0_CTRL)
     if st:
         rb.say("loop_steps", st["points"], "%d")
         rb.say("loop_ms_per_step", st["ms_per_step"], "%.3f")

@@ -342,9 +342,10 @@ def dlf_instance(vdd, preset, tracking_only=False, gains=GAINS):
     return "\n".join(lines)
 
 
-def alignment(figs):
+def alignment(figs, t_loop0=T_LOOP0):
     """The deck's alignment figures: (t_start, t_buf), the source time of the
-    first loop edge and the reference buffer's delay from a source edge to
+    first loop edge (t_loop0 before the deck's delay: T_LOOP0_CTRL for
+    benches/loop_ctrl.sp) and the reference buffer's delay from a source edge to
     ref's rising edge (the buffer inverts: about half a period)."""
     for k in ("align_delta_ns", "align_tbuf_ns"):
         if k not in figs:
@@ -352,7 +353,7 @@ def alignment(figs):
     delta = figs["align_delta_ns"] * 1e-9
     if not 0 <= delta < T_REF:
         raise ngrun.BenchError("reference delay %.4g ns out of range" % (delta * 1e9))
-    return T_LOOP0 + delta, figs["align_tbuf_ns"] * 1e-9
+    return t_loop0 + delta, figs["align_tbuf_ns"] * 1e-9
 
 
 def longest_run(decisions):
@@ -549,17 +550,6 @@ def ctrl_align_params(e0, gear_limit, after_gear, t_hold_from_gear):
             "tpre": T_LOOP0_CTRL - 0.5e-9, "tloop0": T_LOOP0_CTRL,
             "tsrc_last": T_REF0 + (K_ALIGN_CTRL - 1) * T_REF, "e0": e0,
             "glimit": gear_limit, "nafter": after_gear, "nhold": t_hold_from_gear}
-
-
-def ctrl_alignment(figs):
-    """(t_start, t_buf) of a benches/loop_ctrl.sp run, as alignment() gives."""
-    for k in ("align_delta_ns", "align_tbuf_ns"):
-        if k not in figs:
-            raise ngrun.BenchError("loop deck printed no %s" % k)
-    delta = figs["align_delta_ns"] * 1e-9
-    if not 0 <= delta < T_REF:
-        raise ngrun.BenchError("reference delay %.4g ns out of range" % (delta * 1e9))
-    return T_LOOP0_CTRL + delta, figs["align_tbuf_ns"] * 1e-9
 
 
 def first_high(t, wave, edges, threshold, after=1e-9):

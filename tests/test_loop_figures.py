@@ -42,6 +42,9 @@ def test_alignment_known_answer():
     t_start, t_buf = rb.alignment({"align_delta_ns": 2.5, "align_tbuf_ns": 4.25})
     assert t_start == pytest.approx(rb.T_LOOP0 + 2.5e-9)
     assert t_buf == pytest.approx(4.25e-9)
+    t_ctrl, _ = rb.alignment({"align_delta_ns": 2.5, "align_tbuf_ns": 4.25}, rb.T_LOOP0_CTRL)
+    assert t_ctrl == pytest.approx(rb.T_LOOP0_CTRL + 2.5e-9)
+    assert rb.T_LOOP0_CTRL != rb.T_LOOP0
 
 
 @pytest.mark.parametrize("figs", [{}, {"align_delta_ns": 1.0},
