@@ -10,7 +10,8 @@
 // capacitance, so early raises the integral. early comes from the detector's
 // falling-edge flop and is stable half a cycle before the edge that samples it.
 // Reset is synchronous: while rst_n is low at a rising edge the integral loads
-// preset, which also lets a controller reload it for one cycle (a band walk).
+// preset plus preset_frac quarters, which also lets a controller reload it for
+// one cycle (a band walk, or the calm mean at the gear shift).
 
 module dlf (
     input  logic        clk,
@@ -18,6 +19,7 @@ module dlf (
     input  logic        early,
     input  logic        gear,      // 0 acquisition, 1 tracking
     input  logic [6:0]  preset,    // above 64 reads 64
+    input  logic [1:0]  preset_frac,
     input  logic [2:0]  kp_acq,
     input  logic [2:0]  kp_trk,
     input  logic [3:0]  ki_acq,    // step 2^-ki LSB, 11 and above freeze the integral
@@ -59,6 +61,7 @@ module dlf (
     logic [9:0]    below;                       // fraction bits below the step
     logic          moves;
     logic [6:0]    preset_c;
+    logic [1:0]    preset_fc;
 
     assign ki       = gear ? ki_trk : ki_acq;
     assign kp       = gear ? kp_trk : kp_acq;
@@ -66,6 +69,7 @@ module dlf (
     assign below    = step[9:0] - 10'd1;
     assign moves    = step != 11'd0;
     assign preset_c = (preset > 7'd64) ? 7'd64 : preset;
+    assign preset_fc = (preset >= 7'd64) ? 2'b00 : preset_frac;
 
     // integer part and fraction, each way
     logic [6:0]    whole, whole_inc, whole_dec;
@@ -132,10 +136,10 @@ module dlf (
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
-            acc      <= {preset_c, 3'b001, {(FRAC - 3){1'b0}}};
+            acc      <= {preset_c, preset_fc, 1'b1, {(FRAC - 3){1'b0}}};
             fine     <= therm_next;
             code     <= code_next;
-            frac     <= 2'b00;
+            frac     <= preset_fc;
             rail_cnt <= '0;
             sat      <= 1'b0;
         end else begin

@@ -55,20 +55,21 @@ module dlf_cosim (
     logic        sat;
 
     dlf u_dlf (
-        .clk    (din[24]),
-        .rst_n  (din[23]),
-        .early  (din[22]),
-        .gear   (din[21]),
-        .preset (din[20:14]),
-        .kp_acq (din[13:11]),
-        .kp_trk (din[10:8]),
-        .ki_acq (din[7:4]),
-        .ki_trk (din[3:0]),
-        .fine   (fine),
-        .code   (code),
-        .frac   (frac),
-        .level  (),
-        .sat    (sat)
+        .clk         (din[24]),
+        .rst_n       (din[23]),
+        .early       (din[22]),
+        .gear        (din[21]),
+        .preset      (din[20:14]),
+        .preset_frac (2'b00),
+        .kp_acq      (din[13:11]),
+        .kp_trk      (din[10:8]),
+        .ki_acq      (din[7:4]),
+        .ki_trk      (din[3:0]),
+        .fine        (fine),
+        .code        (code),
+        .frac        (frac),
+        .level       (),
+        .sat         (sat)
     );
 
     assign fine_hi = fine[63:32];

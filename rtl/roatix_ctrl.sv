@@ -60,6 +60,7 @@ module roatix_ctrl (
     logic [8:0] level;
     logic       sat, filter_load;
     logic [6:0] filter_preset;
+    logic [1:0] filter_frac;
 
     // The gains in use are registered here, a cycle after the gear changes,
     // so the filter's own gear mux drops out of its longest path.
@@ -77,20 +78,21 @@ module roatix_ctrl (
     end
 
     dlf u_dlf (
-        .clk    (clk_ref),
-        .rst_n  (!filter_load),
-        .early  (early),
-        .gear   (1'b0),
-        .preset (filter_preset),
-        .kp_acq (kp_now),
-        .kp_trk (3'd0),
-        .ki_acq (ki_now),
-        .ki_trk (4'd15),
-        .fine   (fine),
-        .code   (code),
-        .frac   (fine_frac),
-        .level  (level),
-        .sat    (sat)
+        .clk         (clk_ref),
+        .rst_n       (!filter_load),
+        .early       (early),
+        .gear        (1'b0),
+        .preset      (filter_preset),
+        .preset_frac (filter_frac),
+        .kp_acq      (kp_now),
+        .kp_trk      (3'd0),
+        .ki_acq      (ki_now),
+        .ki_trk      (4'd15),
+        .fine        (fine),
+        .code        (code),
+        .frac        (fine_frac),
+        .level       (level),
+        .sat         (sat)
     );
 
     // band search and walks
@@ -193,7 +195,8 @@ module roatix_ctrl (
         .lock_seek     (lock_seek),
         .lock_lost     (lock_lost),
         .filter_load   (filter_load),
-        .filter_preset (filter_preset)
+        .filter_preset (filter_preset),
+        .filter_frac   (filter_frac)
     );
 
     // duty-cycle trim

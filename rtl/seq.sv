@@ -1,7 +1,8 @@
 // Start-up and lock sequencer. After reset it enables the bias, then the DCO
 // and divider, runs the band search (or takes the preset band), realigns the
 // divider to the reference, and acquires with the filter's acquisition gains
-// until the decisions toggle, then shifts to tracking. At lockdet's first good
+// until the decisions toggle, then shifts to tracking and loads the filter with
+// the integral's mean over that calm window. At lockdet's first good
 // window it either makes the centring walk or flags lock. A walk or a wrong fb
 // count sends the loop back through realign and acquisition, and a watchdog
 // ends in fail when no lock comes in time.
@@ -52,7 +53,8 @@ module seq (
     output logic        lock_seek,
     output logic        lock_lost,
     output logic        filter_load,
-    output logic [6:0]  filter_preset
+    output logic [6:0]  filter_preset,
+    output logic [1:0]  filter_frac
 );
 
     localparam logic [3:0] RESET   = 4'd0;
@@ -66,7 +68,8 @@ module seq (
     localparam logic [3:0] FAIL    = 4'd8;
 
     localparam logic [2:0] CAUSE_WATCHDOG = 3'd4;
-    localparam int TOGGLE_CYCLES = 32;
+    localparam int CALM_BITS = 5;
+    localparam int TOGGLE_CYCLES = 1 << CALM_BITS;
     localparam int TOGGLE_RUN = 4;
     localparam logic [6:0] MID = 7'd32;
 
@@ -78,9 +81,33 @@ module seq (
     logic        gear_point;
 
     // decisions toggling: runs of at most 4 for the last 32 cycles
-    logic       early_prev;
-    logic [2:0] run_len, run_next;
-    logic [5:0] calm;
+    logic                 early_prev;
+    logic [2:0]           run_len, run_next;
+    logic                 calm_cycle;
+    logic [CALM_BITS-1:0] calm;
+    logic                 calm_full;
+
+    // The integral's mean over a calm window is what tracking starts from,
+    // because ACQ's limit cycle leaves the integral up to about an LSB away
+    // from it at any one edge. Each window of TOGGLE_CYCLES calm cycles sums level
+    // and keeps the rounded mean. While acq_min holds the shift back, later
+    // windows replace it.
+    logic [CALM_BITS+8:0] level_sum, level_sum_next;
+    logic [8:0]           level_mean;
+    logic                 mean_load;
+
+    // In ACQ's limit cycle the phase crosses zero between the last decision
+    // of a run and the first of the next. The shift waits for the cycle from
+    // which, with the shorter of the last two runs each way, the load two
+    // edges later comes right after such a crossing, so tracking starts with
+    // the phase in as well as the code. The shorter run is taken because a
+    // load one edge early leaves less phase than one a whole edge late, at
+    // the top of the next run. A ring too irregular to predict shifts at most
+    // 7 cycles late.
+    logic [2:0]           early_last, early_before, late_last, late_before;
+    logic [2:0]           len_early, len_late, len_this, len_other;
+    logic                 run_over, zero_ahead, calm_point;
+    logic [2:0]           zero_wait;
 
     assign run_next = (early != early_prev) ? 3'd1
                     : (run_len == 3'd7)    ? run_len
@@ -93,8 +120,21 @@ module seq (
     // lockdet still has to see a clean window.
     logic [5:0] off_rail;
 
-    assign gear_point = (timer >= acq_min)
-                        && ((calm >= 6'(TOGGLE_CYCLES)) || (timer[9] && off_rail == 6'd63));
+    assign calm_cycle     = (state == ACQ) && (run_next <= 3'(TOGGLE_RUN));
+    assign level_sum_next = level_sum + (CALM_BITS + 9)'(level);
+    assign calm_point     = (timer >= acq_min) && calm_full;
+    assign gear_point     = (calm_point && (zero_ahead || zero_wait == 3'd7))
+                            || ((timer >= acq_min) && timer[9] && off_rail == 6'd63);
+
+    // a run end two decisions ahead, the run in progress first
+    assign len_early      = (early_last < early_before) ? early_last : early_before;
+    assign len_late       = (late_last < late_before) ? late_last : late_before;
+    assign len_this       = early_prev ? len_early : len_late;
+    assign len_other      = early_prev ? len_late : len_early;
+    assign run_over       = run_len >= len_this;
+    assign zero_ahead     = run_over ? (len_other == 3'd2 || (len_other == 3'd1 && len_this == 3'd1))
+                                     : (4'(run_len) + 4'd2 == 4'(len_this)
+                                        || (4'(run_len) + 4'd1 == 4'(len_this) && len_other == 3'd1));
     assign wd_fire    = (watchdog != '0) && (wd >= watchdog)
                         && (state != LOCK) && (state != FAIL);
 
@@ -172,12 +212,19 @@ module seq (
     assign lock_run     = (state == TRACK) || (state == LOCK);
     assign lock_seek    = state == TRACK;
     assign lock_lost    = (state == LOCK) && (state_next != LOCK);
-    assign filter_load  = hold || (state == SEARCH) || (state == REALIGN);
+    assign filter_load  = hold || (state == SEARCH) || (state == REALIGN) || mean_load;
+
+    logic [6:0] mean_code;
+    logic [1:0] mean_frac;
+
+    assign {mean_code, mean_frac} = level_mean;
+    assign filter_frac = (state == TRACK) ? mean_frac : 2'b00;
 
     always_comb begin
         case (state)
             SEARCH:  filter_preset = MID;
             REALIGN: filter_preset = realign_code;
+            TRACK:   filter_preset = mean_code;
             default: filter_preset = preset_code;
         endcase
     end
@@ -191,6 +238,15 @@ module seq (
             early_prev   <= 1'b0;
             run_len      <= '0;
             calm         <= '0;
+            calm_full    <= 1'b0;
+            level_sum    <= '0;
+            level_mean   <= '0;
+            mean_load    <= 1'b0;
+            early_last   <= '0;
+            early_before <= '0;
+            late_last    <= '0;
+            late_before  <= '0;
+            zero_wait    <= '0;
             off_rail     <= '0;
             en_bias      <= 1'b0;
             en_dco       <= 1'b0;
@@ -207,10 +263,39 @@ module seq (
             early_prev   <= early;
             run_len      <= run_next;
 
-            if (state != ACQ || run_next > 3'(TOGGLE_RUN))
-                calm <= '0;
-            else if (calm != 6'(TOGGLE_CYCLES))
-                calm <= calm + 6'd1;
+            // calm windows and the integral's mean over each
+            if (!calm_cycle) begin
+                calm      <= '0;
+                calm_full <= 1'b0;
+                level_sum <= '0;
+            end else if (calm == '1) begin
+                calm       <= '0;
+                calm_full  <= 1'b1;
+                level_sum  <= '0;
+                level_mean <= 9'((level_sum_next + (CALM_BITS + 9)'(TOGGLE_CYCLES / 2)) >> CALM_BITS);
+            end else begin
+                calm      <= calm + 1'b1;
+                level_sum <= level_sum_next;
+            end
+
+            if (state == ACQ && calm_point && zero_wait != 3'd7)
+                zero_wait <= zero_wait + 3'd1;
+            else if (!(state == ACQ && calm_point))
+                zero_wait <= '0;
+
+            if (run_next == 3'd1) begin
+                if (early_prev) begin
+                    early_last   <= run_len;
+                    early_before <= early_last;
+                end else begin
+                    late_last   <= run_len;
+                    late_before <= late_last;
+                end
+            end
+
+            // The mean is loaded in TRACK's first cycle: the gains in use follow
+            // gear a cycle late, so that cycle would still take an ACQ step.
+            mean_load <= (state == ACQ) && (state_next == TRACK) && calm_full;
 
             if (sat)
                 off_rail <= '0;

@@ -25,7 +25,7 @@ module dlf_replay;
     logic        sat;
 
     dlf u_dlf (.clk(clk), .rst_n(rst_n), .early(early), .gear(gear),
-               .preset(preset), .kp_acq(kp_acq), .kp_trk(kp_trk),
+               .preset(preset), .preset_frac(2'b00), .kp_acq(kp_acq), .kp_trk(kp_trk),
                .ki_acq(ki_acq), .ki_trk(ki_trk), .fine(fine), .code(code),
                .frac(frac), .level(), .sat(sat));
 

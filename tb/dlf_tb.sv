@@ -26,6 +26,7 @@ module dlf_tb;
     logic        early = 1'b0;
     logic        gear = 1'b0;
     logic [6:0]  preset = 7'd0;
+    logic [1:0]  preset_frac = 2'b00;
     logic [2:0]  kp_acq = 3'd0, kp_trk = 3'd0;
     logic [3:0]  ki_acq = 4'd15, ki_trk = 4'd15;
     logic [63:0] fine;
@@ -144,6 +145,25 @@ module dlf_tb;
                 check($sformatf("preset %0d integral", ps[i]), integ_w, want * 1024);
                 check($sformatf("preset %0d sat", ps[i]), sat, 0);
             end
+        end
+
+        // ---- preset with quarters (the calm mean at the gear shift) ---------
+        // 20 3/4 loads as such; at 64 and above the quarters are dropped, so the
+        // integral never passes the top rail
+        begin
+            static int fp[4] = '{20, 0, 63, 64};
+            static int fq[4] = '{3, 1, 2, 3};
+            int want, want_q;
+            foreach (fp[i]) begin
+                rst_n = 1'b0; preset = 7'(fp[i]); preset_frac = 2'(fq[i]); early = 1'b0;
+                cycle();
+                want   = fp[i] > 64 ? 64 : fp[i];
+                want_q = fp[i] >= 64 ? 0 : fq[i];
+                check_out($sformatf("preset %0d+%0d/4", fp[i], fq[i]), want, want_q);
+                check($sformatf("preset %0d+%0d/4 integral", fp[i], fq[i]), integ_w,
+                      want * 1024 + want_q * 256);
+            end
+            preset_frac = 2'b00;
         end
 
         // ---- integral step per gain, both gears -----------------------------

@@ -39,22 +39,23 @@ module rnm_dlf_top;
     /* verilator lint_on UNUSEDSIGNAL */
 
     dlf u_dlf (
-        .clk     (clk_ref),
-        .rst_n   (rst_n),
-        .early   (early_dlf),
-        .gear    (gear),
-        .preset  (7'(code_preset)),
-        .kp_acq  (kp_scale == 1.0 ? 3'(kp_acq) : 3'd0),
-        .kp_trk  (kp_scale == 1.0 ? 3'(kp_trk) : 3'd0),
-        .ki_acq  (4'(ki_acq)),
-        .ki_trk  (4'(ki_trk)),
-        .fine    (fine_dlf),
-        .code    (code),
-        .frac    (frac),
+        .clk         (clk_ref),
+        .rst_n       (rst_n),
+        .early       (early_dlf),
+        .gear        (gear),
+        .preset      (7'(code_preset)),
+        .preset_frac (2'b00),
+        .kp_acq      (kp_scale == 1.0 ? 3'(kp_acq) : 3'd0),
+        .kp_trk      (kp_scale == 1.0 ? 3'(kp_trk) : 3'd0),
+        .ki_acq      (4'(ki_acq)),
+        .ki_trk      (4'(ki_trk)),
+        .fine        (fine_dlf),
+        .code        (code),
+        .frac        (frac),
         /* verilator lint_off PINCONNECTEMPTY */
-        .level   (),
+        .level       (),
         /* verilator lint_on PINCONNECTEMPTY */
-        .sat     (sat)
+        .sat         (sat)
     );
 
     rnm_analog u_analog (

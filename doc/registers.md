@@ -127,6 +127,26 @@ side and the runs stay long although the phase is in. The 64 cycles keep the shi
 from coming just as the integral leaves a rail, still codes away from where it
 settles, which tracking would take hundreds of cycles to make up.
 
+After a shift on calm decisions the integral is loaded, in TRACK's first cycle,
+with its mean over a calm window, so tracking starts from the code it settles at
+rather than from wherever ACQ's limit cycle left it, which can be a whole LSB away.
+Each run of 32 calm cycles sums the integral (rounded to a quarter LSB) and keeps
+the mean, rounded to a quarter LSB, and while acq_min holds the shift back a later
+window replaces it. A 16-cycle window would shift about 16 cycles sooner, but its
+mean still holds the end of the pull-in, and the phase in the hold window suffers.
+A shift from the rail rule loads nothing.
+
+The mean alone is not enough, because the phase also rings in ACQ, up to about 5 ps
+either way in the loop, and tracking (without a P term) takes tens of cycles to pull
+back an offset of that size. The calm shift therefore also waits, by at most 7
+cycles, for the point in the limit cycle at which the load comes just after the
+phase crosses zero. The logic predicts that point from the shorter of the last two
+runs each way. In a limit cycle of runs of 3, for example, it shifts in the cycle
+after the first decision of a run, and the load takes effect two edges later, as
+the next run begins. The shorter run is taken because with runs of 3 and 4 (as at
+the fast corner) a wrong guess then loads an edge before the crossing, where the
+phase is still small, rather than an edge after it, where the phase peaks.
+
 LOCK is entered at the end of a 256-cycle lockdet window in TRACK in which the
 integral, rounded to a quarter LSB, moved by at most lock_window, fb counted exactly
 256, and no run of more than 16 equal decisions occurred. In TRACK a window that a
