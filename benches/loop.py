@@ -167,7 +167,6 @@ def main():
     if abs(e[0] - e_lock) < 50e-12:
         raise ngrun.BenchError("loop: start %.1f ps from lock, under 50 ps"
                                % ((e[0] - e_lock) * 1e12))
-    t_set = None
     try:
         t_set = measure.settle_time(tr, e, SETTLE_BAND_PS)
         rb.say("settle_ns", (t_set - tr[0]) * 1e9, "%.1f")
@@ -211,9 +210,8 @@ def main():
     # The logic's gains register passes the gear to its filter one edge
     # later, so the model's filter, which takes the gear directly, shifts
     # after the next edge.
-    k_set = k_end if t_set is None else int(round((t_set - tr[0]) / rb.T_REF))
     loop_model.compare_model(c, lk, t_div_ps, refbuf_ps, bp, preset, code[-N_HOLD:].mean(),
-                             e, e_lock, max(k_set, 1), gear_cycle + 1)
+                             e, e_lock, gear_cycle + 1, gear_cycle + 1)
 
     p_analog = figs["idd_ma"] * vdd
     rb.say("power_analog_mw", p_analog, "%.3f")

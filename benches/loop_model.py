@@ -73,11 +73,19 @@ def model_params(c, lk, t_div_ps, refbuf_ps, bp):
     v["bbpd_tau_ps"] = bp["tau_ps"]
     v["bbpd_latch_ps"] = bp["t_prop_ps"]
     v["bbpd_window_ps"] = rnm.BBPD_WINDOW_PS
-    v["logic_rise_ps"], v["logic_fall_ps"] = rnm.LIBERTY_PS[c.name]
+    v["logic_rise_ps"], v["logic_fall_ps"] = ctrl_output_ps(c.name)
     return rnm.Params(v)
 
 
-def compare_model(c, lk, t_div_ps, refbuf_ps, bp, preset, c_hold, e, e_lock, k_set, acq_cycles):
+def ctrl_output_ps(corner):
+    """roatix_ctrl's clock-to-output in the loop deck, rising and falling
+    (clock tree, flop, half the output ramp), from rb.CTRL_TIMING."""
+    t = {k: float(v.rstrip("p")) for k, v in rb.CTRL_TIMING[corner].items()}
+    head = t["ctrl_tclk_r"] + t["ctrl_tcq"]
+    return head + t["ctrl_tr"] / 2, head + t["ctrl_tf"] / 2
+
+
+def compare_model(c, lk, t_div_ps, refbuf_ps, bp, preset, c_hold, e, e_lock, k_end, acq_cycles):
     """The model (model/rnm.py step) from the same start as the transistor
     loop: the same preset, the same distance from lock, the same gains and
     gear shift. Its DCO is scaled so that its lock code is the code the
@@ -87,7 +95,10 @@ def compare_model(c, lk, t_div_ps, refbuf_ps, bp, preset, c_hold, e, e_lock, k_s
     the hold, which can move a turn of the model's decisions by a cycle and
     is most of the nominal error. The error is the largest
     difference of the two responses about their final means over the
-    transistor loop's recovery (to settle_ns), as a share of its step; the
+    recovery from the start, the whole acquisition up to the gear shift, as a
+    share of the step (up to settle_ns alone, the slow corner's comparison
+    could not tell a model with one more cycle of latency, whose larger
+    acquisition limit cycle comes after the settle rule is met); the
     same for the models of WRONG_MODELS (proportional step or latency off
     by a factor of 2), and model_error_pct only when each of those exceeds
     the row's limit."""
@@ -119,15 +130,17 @@ def compare_model(c, lk, t_div_ps, refbuf_ps, bp, preset, c_hold, e, e_lock, k_s
             raise ngrun.BenchError("model (%s): %s" % (name, exc))
 
     e_m = response(p, "nominal")
-    err = rb.model_error_pct(e, e_m, k_set)
+    err = rb.model_error_pct(e, e_m, k_end)
     rb.say("model_start_error_pct", err, "%.2f")
     rb.say("model_e0_from_lock_ps", (e_m[0] - e_m[-N_HOLD:].mean()) * 1e12, "%.2f")
     rb.say("model_hold_pp_ps", measure.hold_pp(e_m, N_HOLD) * 1e12, "%.3f")
+    print("note: the model's filter shifts gear without the sequencer's load of the calm "
+          "window's mean, so model_hold_pp_ps is that of a plain shift")
     # the comparison must fail a model whose prop step or latency is off by a
     # factor of 2; the row's figure is given only when it does
     wrong = {}
     for name, factor, knobs in WRONG_MODELS:
-        wrong[name] = rb.model_error_pct(e, response(locked_at_hold(factor), name, knobs), k_set)
+        wrong[name] = rb.model_error_pct(e, response(locked_at_hold(factor), name, knobs), k_end)
         rb.say("model_%s_error_pct" % name.replace(".", ""), wrong[name], "%.2f")
     if min(wrong.values()) > MODEL_LIMIT_PCT:
         rb.say("model_error_pct", err, "%.2f")

@@ -98,3 +98,13 @@ def test_no_figure_when_a_wrong_model_passes(bench, capsys, monkeypatch):
     out = run_compare(bench, capsys)
     assert "model_error_pct" not in figures(out)
     assert "same" in out.split("note:")[1]
+
+
+def test_logic_delay_is_roatix_ctrl_s():
+    # clock tree 335.4 + flop 177.5 + half of 171.8 / 131.2 at tt
+    rise, fall = loop_model.ctrl_output_ps("tt")
+    assert abs(rise - 598.8) < 0.05 and abs(fall - 578.5) < 0.05
+    slow, fast = loop_model.ctrl_output_ps("slow"), loop_model.ctrl_output_ps("fast")
+    assert fast[0] < rise < slow[0]
+    with pytest.raises(KeyError):
+        loop_model.ctrl_output_ps("nokit")
