@@ -37,9 +37,9 @@ build/rtl/ctrl_cosim.vvp: $(wildcard rtl/*.sv rtl/*.tcl) rtl/build.sh tb/dlf_tb.
 	bash rtl/build.sh
 
 # ---- real-number model around the real logic (Verilator)
-model: build/model/rnm_ctrl
+model: build/model/rnm_ctrl build/model/rnm_loop
 
-build/model/rnm_ctrl: $(wildcard model/rnm/*.sv) $(filter-out %_cosim.sv,$(wildcard rtl/*.sv)) model/build_rnm.sh
+build/model/rnm_ctrl build/model/rnm_loop &: $(wildcard model/rnm/*.sv) $(filter-out %_cosim.sv,$(wildcard rtl/*.sv)) model/build_rnm.sh
 	bash model/build_rnm.sh
 
 # ---- the drawn bank (KLayout script; the GDS stays in build/)

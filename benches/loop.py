@@ -99,8 +99,9 @@ def main():
     params.update(rb.CTRL_TIMING[c.name])
     params.update(rb.ctrl_align_params(e_bal + E0_FROM_BALANCE, GEAR_LIMIT, N_AFTER,
                                        N_AFTER + 1 - N_HOLD))
+    writes = rb.ctrl_writes(lk["band"], preset, ACQ_MIN)
     stim = "\n".join([rb.ref_source(vdd, rb.K_ALIGN_CTRL), rb.ctrl_bench_sources(vdd, lk["band"]),
-                      rb.ctrl_port(vdd, rb.ctrl_writes(lk["band"], preset, ACQ_MIN))])
+                      rb.ctrl_port(vdd, writes)])
     # the model's other figures at this corner come in while the loop runs
     with cf.ThreadPoolExecutor(1) as ex:
         blocks = ex.submit(loop_model.model_blocks, c)
@@ -206,12 +207,9 @@ def main():
         for k in range(e.size):
             f.write("%d,%.4f,%d,%.2f\n" % (k, e[k] * 1e12, early[k], code[k]))
 
-    # ---- the model on the same start (model/rnm.py)
-    # The logic's gains register passes the gear to its filter one edge
-    # later, so the model's filter, which takes the gear directly, shifts
-    # after the next edge.
-    loop_model.compare_model(c, lk, t_div_ps, refbuf_ps, bp, preset, code[-N_HOLD:].mean(),
-                             e, e_lock, gear_cycle + 1, gear_cycle + 1)
+    # ---- the model on the same start (model/rnm.py), compared up to the gear shift
+    loop_model.compare_model(c, lk, t_div_ps, refbuf_ps, bp, writes, code[-N_HOLD:].mean(),
+                             e, e_lock, gear_cycle + 1)
 
     p_analog = figs["idd_ma"] * vdd
     rb.say("power_analog_mw", p_analog, "%.3f")

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """The loop bench's model: the model's parameters from the loop bench's own
-measurements at the corner, and the model (model/rnm.py step) on the
-transistor loop's own start, compared with the transistor response."""
+measurements at the corner, and the model (model/rnm.py loop_start, with
+roatix_ctrl itself) on the transistor loop's own start, compared with the
+transistor response."""
 import os
 import sys
 
@@ -18,7 +19,7 @@ MODEL_LIMIT_PCT = 20.0  # the model_agreement row
 N_HOLD = 32
 N_TRACK_RUN = 128    # tracking from lock: the integral settles, the last 32 held
 
-# Models the comparison must fail: name, parameter factors, rnm.step knobs.
+# Models the comparison must fail: name, parameter factors, rnm.loop_start knobs.
 # The proportional step is the whole step of the gear in use (the filter's kp
 # LSB plus the DCO's prop unit), because the prop unit alone is only a fifth
 # of it in acquisition. The latency is the delay from a decision to the DCO
@@ -85,23 +86,23 @@ def ctrl_output_ps(corner):
     return head + t["ctrl_tr"] / 2, head + t["ctrl_tf"] / 2
 
 
-def compare_model(c, lk, t_div_ps, refbuf_ps, bp, preset, c_hold, e, e_lock, k_end, acq_cycles):
-    """The model (model/rnm.py step) from the same start as the transistor
-    loop: the same preset, the same distance from lock, the same gains and
-    gear shift. Its DCO is scaled so that its lock code is the code the
-    transistor loop held (the loop's DCO runs about 2 LSB above the DCO
+def compare_model(c, lk, t_div_ps, refbuf_ps, bp, writes, c_hold, e, e_lock, k_end):
+    """The model (model/rnm.py loop_start) from the same start as the
+    transistor loop: roatix_ctrl with the same register writes, the same
+    distance from lock, and its own sequencer shifting the gear and loading
+    the integral's mean. Its DCO is scaled so that its lock code is the code
+    the transistor loop held (the loop's DCO runs about 2 LSB above the DCO
     bench's, trap's shift at the logic's events). At the same code the
     transistor DCO runs a few tenths of an LSB slower in acquisition than in
     the hold, which can move a turn of the model's decisions by a cycle and
-    is most of the nominal error. The error is the largest
-    difference of the two responses about their final means over the
-    recovery from the start, the whole acquisition up to the gear shift, as a
-    share of the step (up to settle_ns alone, the slow corner's comparison
-    could not tell a model with one more cycle of latency, whose larger
-    acquisition limit cycle comes after the settle rule is met); the
-    same for the models of WRONG_MODELS (proportional step or latency off
-    by a factor of 2), and model_error_pct only when each of those exceeds
-    the row's limit."""
+    is most of the nominal error. The error is the largest difference of the
+    two responses about their final means over cycles 0..k_end-1, the whole
+    acquisition up to the transistor loop's gear shift, as a share of the
+    step (up to settle_ns alone, the slow corner's comparison could not tell
+    a model with one more cycle of latency, whose larger acquisition limit
+    cycle comes after the settle rule is met); the same for the models of
+    WRONG_MODELS (proportional step or latency off by a factor of 2), and
+    model_error_pct only when each of those exceeds the row's limit."""
     import rnm
     band = lk["band"]
     measured = model_params(c, lk, t_div_ps, refbuf_ps, bp)
@@ -120,28 +121,34 @@ def compare_model(c, lk, t_div_ps, refbuf_ps, bp, preset, c_hold, e, e_lock, k_e
     os.makedirs(run, exist_ok=True)
     rnm.write_params(os.path.join(run, "model_params.txt"), p.values,
                      ("model parameters from the loop bench at %s (schematic)" % c.name,))
+
     def response(params, name, knobs=None):
         wd = os.path.join(run, name)
         os.makedirs(wd, exist_ok=True)
         try:
-            return rnm.step(params, band, preset, e0, e.size, gains=rb.GAINS,
-                            acq_cycles=acq_cycles, workdir=wd, **(knobs or {}))
+            e_m, gear = rnm.loop_start(params, writes, e0, e.size, workdir=wd, **(knobs or {}))
         except rnm.ModelError as exc:
             raise ngrun.BenchError("model (%s): %s" % (name, exc))
+        if gear is None:
+            print("note: the model (%s) did not shift gear in %d cycles" % (name, e.size))
+        return e_m, gear
 
-    e_m = response(p, "nominal")
+    e_m, gear = response(p, "nominal")
+    if gear is not None:
+        rb.say("model_gear_cycle", gear, "%d")
     err = rb.model_error_pct(e, e_m, k_end)
     rb.say("model_start_error_pct", err, "%.2f")
     rb.say("model_e0_from_lock_ps", (e_m[0] - e_m[-N_HOLD:].mean()) * 1e12, "%.2f")
     rb.say("model_hold_pp_ps", measure.hold_pp(e_m, N_HOLD) * 1e12, "%.3f")
-    print("note: the model's filter shifts gear without the sequencer's load of the calm "
-          "window's mean, so model_hold_pp_ps is that of a plain shift")
     # the comparison must fail a model whose prop step or latency is off by a
     # factor of 2; the row's figure is given only when it does
     wrong = {}
     for name, factor, knobs in WRONG_MODELS:
-        wrong[name] = rb.model_error_pct(e, response(locked_at_hold(factor), name, knobs), k_end)
+        e_w, gear_w = response(locked_at_hold(factor), name, knobs)
+        wrong[name] = rb.model_error_pct(e, e_w, k_end)
         rb.say("model_%s_error_pct" % name.replace(".", ""), wrong[name], "%.2f")
+        if gear_w is not None:
+            print("note: the model (%s) shifted gear after edge %d" % (name, gear_w))
     if min(wrong.values()) > MODEL_LIMIT_PCT:
         rb.say("model_error_pct", err, "%.2f")
     else:

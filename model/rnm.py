@@ -429,7 +429,7 @@ def worst(values):
 # ---------------------------------------------------------------- the loop bench's start
 
 def step(params, band, code, e0, cycles, gains=None, acq_cycles=60,
-         f_ref=F_REF, ref_step=None, workdir=None, seed=1, kp_scale=1.0, latency=1):
+         f_ref=F_REF, ref_step=None, workdir=None, seed=1):
     """The model on the transistor loop bench's own start, through the loop
     filter alone (rtl/dlf.sv) driven as benches/loop.py drives it.
 
@@ -441,11 +441,7 @@ def step(params, band, code, e0, cycles, gains=None, acq_cycles=60,
     acq_cycles: the gear shifts 1 ns after that loop edge (None: tracking
     from the start). ref_step: (cycle, seconds) a reference phase step, the
     reference later by that much from that loop edge on. workdir keeps the
-    parameter file and the log (default: a temporary folder). kp_scale and
-    latency make a deliberately wrong model for the bench's comparison: the
-    filter's proportional term times kp_scale (whole LSB in both gears), and
-    each decision reaching the filter latency reference cycles after its edge
-    instead of one (the filter then leaves reset latency - 1 cycles later).
+    parameter file and the log (default: a temporary folder).
 
     The DCO table comes from the blocks bench at dco.sp's time step; a bench
     whose own DCO runs at another step can pass params.scaled(f_own / f_table)
@@ -466,8 +462,7 @@ def step(params, band, code, e0, cycles, gains=None, acq_cycles=60,
             ppath = params
         args = {"fref": float(f_ref), "band": int(band), "code": int(code),
                 "e0_ps": float(e0 * 1e12), "cycles": int(cycles) + 2,
-                "acq": -1 if acq_cycles is None else int(acq_cycles), "seed": int(seed),
-                "kp_scale": float(kp_scale), "latency": int(latency)}
+                "acq": -1 if acq_cycles is None else int(acq_cycles), "seed": int(seed)}
         args.update({k: int(v) for k, v in gains.items()})
         if ref_step is not None:
             args["step_cycle"] = int(ref_step[0])
@@ -480,6 +475,60 @@ def step(params, band, code, e0, cycles, gains=None, acq_cycles=60,
         if abs(e[0] - e0) > 0.1e-12:
             raise ModelError("step: start %.3f ps, asked %.3f ps" % (e[0] * 1e12, e0 * 1e12))
         return e
+    finally:
+        if own:
+            own.cleanup()
+
+
+def loop_start(params, writes, e0, cycles, f_ref=F_REF, workdir=None, seed=1,
+               kp_scale=1.0, latency=1):
+    """The model on the transistor loop bench's own start with roatix_ctrl
+    itself: its sequencer decides the gear shift and loads the integral's mean.
+
+    writes: the register writes of the loop deck, (address, data) or (edge,
+    address, data) in order, one a reference edge; they must put the
+    sequencer in preset mode (PRESET, CTRL, WAIT = 0, GAIN, ACQ_MIN, LOCK). The
+    sequencer enters ACQ at loop edge 0. e0 (s): fb's first rise after loop
+    edge 0 minus that edge, as in step. kp_scale and latency make a
+    deliberately wrong model for the loop bench's comparison: the
+    proportional step of the gear in use times kp_scale (whole LSB; the
+    logic's kp fields are written as 0 and the term is added outside it), and
+    each decision reaching the logic latency reference cycles after its edge
+    instead of one (1 or 2; the sequencer then enters ACQ latency - 1 edges
+    after loop edge 0, so that its first step still takes edge 0's decision).
+
+    Returns (e, gear): e[k] is the nearest fb rise minus loop edge k (s) for
+    k < cycles; gear is the loop edge after which the gear is high (the
+    transistor bench's gear_cycle), None when it does not shift. Raises
+    ModelError when the run fails or its start misses e0 by more than 0.1 ps."""
+    own = tempfile.TemporaryDirectory() if workdir is None else None
+    wd = own.name if own else workdir
+    try:
+        if isinstance(params, Params):
+            ppath = os.path.join(wd, "loop_params.txt")
+            write_params(ppath, params)
+        else:
+            ppath = params
+        args = {"fref": float(f_ref), "e0_ps": float(e0 * 1e12), "cycles": int(cycles) + 2,
+                "seed": int(seed), "kp_scale": float(kp_scale), "latency": int(latency),
+                "nwrites": len(writes)}
+        for i, w in enumerate(writes):
+            args["w%d_addr" % i], args["w%d_data" % i] = int(w[-2]), int(w[-1])
+        log = run("rnm_loop", ppath, os.path.join(wd, "loop.log"), args)
+        if log.flag_times(2):
+            raise ModelError("loop start: the logic raised FAIL")
+        k0 = log.ref_index(log.mark("loop0") - 1e-15)
+        r, e = measure.phase_error(log.ref[k0:k0 + cycles], log.fb)
+        if r.size != cycles:
+            raise ModelError("loop start: %d of %d loop edges have an fb edge" % (r.size, cycles))
+        if abs(e[0] - e0) > 0.1e-12:
+            raise ModelError("loop start: start %.3f ps, asked %.3f ps"
+                             % (e[0] * 1e12, e0 * 1e12))
+        shifts = log.flag_times(3)
+        gear = None
+        if shifts:
+            gear = int(np.searchsorted(log.ref, shifts[0] + 1e-15, side="right")) - 1 - k0
+        return e, gear
     finally:
         if own:
             own.cleanup()

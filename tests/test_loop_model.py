@@ -1,6 +1,6 @@
 """The loop bench's model comparison (benches/loop_model.py) on a bench
 response that the model itself made: the model agrees with it, each wrong
-model does not. Needs build/model/rnm_dlf (bash model/build_rnm.sh)."""
+model does not. Needs build/model/rnm_loop and rnm_dlf (bash model/build_rnm.sh)."""
 import math
 import os
 import sys
@@ -22,8 +22,7 @@ CP = 0.22e-15       # prop unit
 PS = 1e-12
 BP = {"offset_ps": 34.0, "tau_ps": 47.0, "t_prop_ps": 200.0}
 T_DIV_PS, REFBUF_PS = 300.0, 150.0
-K_SET = 100
-N_CYCLES = 160      # the tracking gear's recovery from the gear shift is over by 110
+N_CYCLES = 160
 
 
 def tank(point):
@@ -46,8 +45,9 @@ class Corner:
 
 @pytest.fixture
 def bench(monkeypatch, tmp_path):
-    """A lock search on the exact tank, and a bench response made by the
-    nominal model from 70 ps late and 4 LSB slow."""
+    """A lock search on the exact tank, the loop deck's writes, and a bench
+    response made by the nominal model from 70 ps late and 4 LSB slow, with
+    the edge its gear shifted at."""
     def dco_measure(corner, points, prefix="dco", tmax=None, workers=None):
         return {p: tank(p) for p in points}, {}
     monkeypatch.setattr(rb, "dco_measure", dco_measure)
@@ -57,9 +57,11 @@ def bench(monkeypatch, tmp_path):
     preset = int(round(c_hold)) + 4
     q = loop_model.model_params(c, lk, T_DIV_PS, REFBUF_PS, BP)
     f_hold = 0.5 * (q.f(lk["band"], c_hold, 0) + q.f(lk["band"], c_hold, 1))
-    e = rnm.step(q.scaled(rb.F_OUT / f_hold), lk["band"], preset, (BP["offset_ps"] + 70) * PS,
-                 N_CYCLES, gains=rb.GAINS, acq_cycles=46)
-    return c, lk, preset, c_hold, e
+    writes = rb.ctrl_writes(lk["band"], preset, 8)
+    e, gear = rnm.loop_start(q.scaled(rb.F_OUT / f_hold), writes, (BP["offset_ps"] + 70) * PS,
+                             N_CYCLES)
+    assert gear is not None and gear + 1 < N_CYCLES - 32
+    return c, lk, writes, c_hold, e, gear
 
 
 def figures(text):
@@ -72,19 +74,19 @@ def figures(text):
 
 
 def run_compare(bench, capsys):
-    c, lk, preset, c_hold, e = bench
-    loop_model.compare_model(c, lk, T_DIV_PS, REFBUF_PS, BP, preset, c_hold, e,
-                             float(np.mean(e[-32:])), K_SET, 46)
+    c, lk, writes, c_hold, e, gear = bench
+    loop_model.compare_model(c, lk, T_DIV_PS, REFBUF_PS, BP, writes, c_hold, e,
+                             float(np.mean(e[-32:])), gear + 1)
     return capsys.readouterr().out
 
 
 def test_the_model_agrees_with_itself_and_every_wrong_model_fails(bench, capsys):
     out = run_compare(bench, capsys)
     got = figures(out)
-    # the start differs only by the bench's final mean against the
-    # detector's offset, a fraction of a picosecond
+    # the same model from the same start, so the same response and gear shift
     assert got["model_start_error_pct"] < 1.0
-    # here 61, 74 and 32 %
+    assert got["model_gear_cycle"] == bench[5]
+    # here 61, 56 and 21 %
     for name in ("prop_x2", "prop_x05", "latency_x2"):
         assert got["model_%s_error_pct" % name] > loop_model.MODEL_LIMIT_PCT
     assert got["model_error_pct"] == got["model_start_error_pct"]
@@ -97,7 +99,8 @@ def test_no_figure_when_a_wrong_model_passes(bench, capsys, monkeypatch):
                         loop_model.WRONG_MODELS + (("same", {}, {}),))
     out = run_compare(bench, capsys)
     assert "model_error_pct" not in figures(out)
-    assert "same" in out.split("note:")[1]
+    note = [line for line in out.splitlines() if "model_error_pct not given" in line]
+    assert len(note) == 1 and "same" in note[0]
 
 
 def test_logic_delay_is_roatix_ctrl_s():

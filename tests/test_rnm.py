@@ -1,8 +1,9 @@
 """Known-answer tests of the real-number model (model/rnm.py, model/rnm/).
 
-The model runs need build/model/rnm_dlf (bash model/build_rnm.sh); a missing
-binary fails the tests. Expected values are derived in the comments from
-closed forms, none from running the code under test.
+The model runs need build/model/rnm_dlf, rnm_ctrl and rnm_loop (bash
+model/build_rnm.sh); a missing binary fails the tests. Expected values are
+derived in the comments from closed forms, none from running the code under
+test.
 """
 import math
 import sys
@@ -171,58 +172,112 @@ def test_an_assertion_fails_the_run(tmp_path):
         rnm.run("rnm_dlf", path, tmp_path / "a.log", {"cycles": 8, "fb_shift_ps": 5000.0})
 
 
-# ---------------------------------------------------------------- wrong models of the comparison
+# ---------------------------------------------------------------- the loop bench's start with roatix_ctrl
+
+def loop_writes(band, code, kp_acq=4, ki_acq=1, ki_trk=3, acq_min=8):
+    """The loop deck's writes: PRESET, CTRL (preset mode), WAIT = 0, GAIN,
+    ACQ_MIN, LOCK (watchdog off, lock_window 4)."""
+    gain = kp_acq | ki_acq << 6 | ki_trk << 10
+    return [(2, band | code << 6), (0, 0x0001), (6, 0x0000), (1, gain), (4, acq_min),
+            (7, 4 << 13)]
+
+
+def loop_args(writes, **over):
+    args = {"nwrites": len(writes), "cycles": 12}
+    for i, (a, d) in enumerate(writes):
+        args["w%d_addr" % i], args["w%d_data" % i] = a, d
+    args.update(over)
+    return args
+
 
 def forced_codes(tmp_path, pattern, length, cycles=10, **knobs):
     """Fine units at loop edges 0..cycles-1 (read 1.5 ns after each edge, past
-    the logic's 500 ps) with the decisions forced, the integral frozen
-    (ki 11) and kp_acq 4 from preset 32."""
+    the logic's 500 ps) and the forced decisions at those edges (1 = late),
+    with the integral frozen (ki 11) and kp_acq 4 from preset 32."""
     path = prop_set(tmp_path, 0.56e6)
-    args = {"band": 0, "code": 32, "det_mode": 2, "det_pattern": pattern, "det_len": length,
-            "cycles": cycles + 2, "acq": 100, "kp_acq": 4, "ki_acq": 11, "ki_trk": 11}
+    args = loop_args(loop_writes(0, 32, ki_acq=11, ki_trk=11), det_mode=2, det_pattern=pattern,
+                     det_len=length, cycles=cycles + 2)
     args.update(knobs)
-    log = rnm.run("rnm_dlf", path, tmp_path / "forced_codes.log", args)
+    log = rnm.run("rnm_loop", path, tmp_path / "forced_codes.log", args)
     k0 = log.ref_index(log.mark("loop0") - 1e-15)
     t = log.ref[k0:k0 + cycles] + 1.5e-9
-    return log.f_units[np.searchsorted(log.f_t, t, side="right") - 1].tolist()
+    units = log.f_units[np.searchsorted(log.f_t, t, side="right") - 1].tolist()
+    return units, log.late[k0:k0 + cycles].tolist()
 
 
 @pytest.mark.parametrize("pattern, scale, want", [
     # every decision late: the code sits kp_scale x 4 LSB below the integral
+    # from loop edge 1 on, edge 0 still holds the preset
     (1, 1.0, 28), (1, 2.0, 24), (1, 0.5, 30),
     # every decision early: above it
     (0, 2.0, 40), (0, 0.5, 34),
 ])
 def test_kp_scale_scales_the_proportional_term(tmp_path, pattern, scale, want):
-    units = forced_codes(tmp_path, pattern, 1, kp_scale=scale)
+    units, _ = forced_codes(tmp_path, pattern, 1, kp_scale=scale)
     assert units == [32] + [want] * 9
 
 
-def test_kp_scale_matches_the_filter_own_kp(tmp_path):
-    # kp 2 doubled outside the filter is the filter's own kp 4, edge for edge
-    own = forced_codes(tmp_path, 0b0011, 4)
-    doubled = forced_codes(tmp_path, 0b0011, 4, kp_acq=2, kp_scale=2.0)
-    assert doubled == own
+def test_kp_scale_matches_the_logic_own_kp(tmp_path):
+    # kp 2 doubled outside the logic is the logic's own kp 4, edge for edge
+    own, _ = forced_codes(tmp_path, 0b0011, 4)
+    path = prop_set(tmp_path, 0.56e6)
+    args = loop_args(loop_writes(0, 32, kp_acq=2, ki_acq=11, ki_trk=11), det_mode=2,
+                     det_pattern=0b0011, det_len=4, kp_scale=2.0)
+    log = rnm.run("rnm_loop", path, tmp_path / "doubled.log", args)
+    k0 = log.ref_index(log.mark("loop0") - 1e-15)
+    t = log.ref[k0:k0 + 10] + 1.5e-9
+    assert log.f_units[np.searchsorted(log.f_t, t, side="right") - 1].tolist() == own
 
 
-@pytest.mark.parametrize("latency, want", [
-    # decisions from edge -2 on: late, late, early, early, late, late, ...;
-    # the code at edge j carries the decision of edge j - latency, and the
-    # filter holds the preset until edge latency - 1
-    (1, [32, 36, 36, 28, 28, 36, 36, 28, 28, 36]),
-    (2, [32, 32, 36, 36, 28, 28, 36, 36, 28, 28]),
-    (3, [32, 32, 32, 36, 36, 28, 28, 36, 36, 28]),
-])
-def test_latency_delays_each_decision_by_whole_cycles(tmp_path, latency, want):
-    assert forced_codes(tmp_path, 0b0011, 4, latency=latency) == want
+@pytest.mark.parametrize("latency", [1, 2])
+def test_latency_delays_each_decision_by_whole_cycles(tmp_path, latency):
+    # runs of two: the code at loop edge j carries the decision of edge
+    # j - latency (late: 28, early: 36), and the logic holds the preset until
+    # edge latency - 1
+    units, late = forced_codes(tmp_path, 0b0011, 4, latency=latency)
+    want = [32] * latency + [28 if late[j - latency] else 36 for j in range(latency, 10)]
+    assert units == want
+    assert 28 in want and 36 in want
 
 
 @pytest.mark.parametrize("knobs", [{"kp_scale": 0.3}, {"kp_scale": -1.0}, {"latency": 0},
-                                   {"latency": 9}])
-def test_wrong_model_knobs_out_of_range_fail(tmp_path, knobs):
-    # 0.3 x 4 LSB is no whole code; latency runs 1..8 cycles
+                                   {"latency": 3}, {"nwrites": 0}, {"w3_data": -1}])
+def test_loop_start_arguments_out_of_range_fail(tmp_path, knobs):
+    # 0.3 x 4 LSB is no whole code; latency runs 1..2 cycles; the writes must
+    # be given
     with pytest.raises(rnm.ModelError, match="exited"):
         forced_codes(tmp_path, 1, 1, **knobs)
+
+
+def test_loop_start_shifts_on_the_calm_rule_and_starts_tracking_settled(tmp_path):
+    # fb 150 ps late and the code 4 LSB slow at loop edge 0: the preset holds
+    # after edge 0 and moves after edge 1; the sequencer shifts once 32
+    # decisions in a row come in runs of at most 4 (and acq_min 8 has
+    # passed), and tracking starts from the calm window's mean, so the phase
+    # holds the detector's balance, bbpd_offset_ps = 34 ps, within 3 ps
+    p = rnm.Params(base_values())
+    band, c = p.lock_point()
+    preset = int(round(c)) + 4
+    e, gear = rnm.loop_start(p, loop_writes(band, preset), 150 * PS, 200, workdir=str(tmp_path))
+    assert e.size == 200
+    assert e[0] == pytest.approx(150 * PS, abs=0.01 * PS)
+    log = rnm.Log(str(tmp_path / "loop.log"))
+    k0 = log.ref_index(log.mark("loop0") - 1e-15)
+    t = log.ref[k0:k0 + 2] + 1.5e-9
+    units = log.f_units[np.searchsorted(log.f_t, t, side="right") - 1]
+    assert units[0] == preset and units[1] != preset
+    assert gear is not None and 40 <= gear < 150
+    assert log.flag_times(3)[0] == pytest.approx(log.ref[k0 + gear], abs=1e-15)
+    runs = np.diff(np.flatnonzero(np.diff(log.late[k0 + gear - 32:k0 + gear]) != 0))
+    assert runs.size > 0 and runs.max() <= 4
+    held = e[gear + 3:]
+    assert np.all(np.abs(held - 34 * PS) < 3 * PS)
+
+
+def test_loop_start_without_its_binary_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(rnm, "BUILD", str(tmp_path))
+    with pytest.raises(rnm.ModelError, match="not built"):
+        rnm.loop_start(rnm.Params(base_values()), loop_writes(0, 32), 0.0, 10)
 
 
 # ---------------------------------------------------------------- the whole logic
