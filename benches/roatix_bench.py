@@ -215,7 +215,7 @@ class DcoFit:
 # stops just before that edge, predicts fb's next edge from its last two and
 # sets delta so that this first loop edge lands e0 ahead of fb, then resumes:
 # nothing before the stop depends on delta. The divider leaves reset at T_RSTB
-# (its first fb edge follows about 8 ns later, so two fb edges come before the
+# (its first fb edge follows about 7 ns later, so two fb edges come before the
 # stop); the loop filter holds its preset until just after the first loop edge.
 T_REF = 8e-9
 T_REF0 = 2e-9

@@ -46,7 +46,7 @@ let ok = 1
 let vh = v(vdd)[0] / 2
 let trel = trst + 0.3 * tper
 let tend = trel + 45 * tper
-* reset: fb stays high and fbb low from 6 periods in (the reset's three retiming
+* reset: fb stays high and fbb low from 6 periods in (the reset's two retiming
 * flops and the weak set of stages 2 and 3) until the release
 let t1 = 6 * tper
 meas tran fbmin min v(fb) from=$&t1 to=$&trel

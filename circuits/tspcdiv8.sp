@@ -11,10 +11,13 @@
 * Reset and realign: while rstb is low the divider holds q1 = 1, q2 = 1, q3 = 0
 * (fb high). Stage 1 is reset synchronously through its NAND input; the clocks of
 * stages 2 and 3 are then low and their outputs are set by one weak device each,
-* with no contention. rstb reaches the stages through three flops on i, so stage 1
-* first toggles at the fourth i edge after rstb rises (fb falls) and fb first rises
-* at the eighth: 7 to 8 i periods plus the ripple after the release, one reference
-* period. A release from a ref edge thus puts fb's first edge near the next ref edge.
+* with no contention. rstb reaches the stages through two flops on i (a synchroniser,
+* since rstb is released from a ref edge), so stage 1 first toggles at the third i
+* edge after rstb rises (fb falls) and fb first rises at the seventh: 6 to 7 i
+* periods plus the ripple after the release. With the logic's clock-to-output and
+* the CML dividers' delay added, a release from a ref edge puts fb's first edge
+* between 0.8 ns before and 1.3 ns after the next ref edge over the corners. A third
+* flop put it 1.3 to 2.3 ns late at slow, which acquisition pulls in only slowly.
 *
 * Junction areas and perimeters are left 0: the kit computes them from w and ng.
 * The fb, fbb and cnt routes carry their cparasitic where the blocks are joined.
@@ -69,15 +72,21 @@ XNK q qk vss vss sg13_lv_nmos w=0.15u l=1u
 .ends tspc_d
 
 .subckt tspcdiv8 i fb fbb cnt rstb vdd vss
-* reset retiming: three flops on a local copy of i, so they add about 1 fF to
-* cml2cmos's load instead of 5 fF
+* reset retiming: two flops on a local copy of i, so they add about 1 fF to
+* cml2cmos's load instead of 3.5 fF
 XPB1 ib i vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XNB1 ib i vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPB2 ick ib vdd vdd sg13_lv_pmos w=1u l=0.13u      ; drives the three flops' clock gates (~5 fF)
+XPB2 ick ib vdd vdd sg13_lv_pmos w=1u l=0.13u      ; drives the two flops' clock gates (~3.5 fF)
 XNB2 ick ib vss vss sg13_lv_nmos w=0.5u l=0.13u
-XR1 ick rstb r1 vdd vss tspc_d
-XR2 ick r1 r2 vdd vss tspc_d
-XR3 ick r2 rst vdd vss tspc_d
+* rstb is inverted ahead of the two flops (each inverts), so rst comes straight from
+* a flop as stage 3's clear and rstd from it through one inverter. This also keeps
+* the counter out of reset at a bench's operating point, where the stopped flops'
+* outputs settle low: in reset with the clocks stopped, stage 2's input node floats
+* and the operating point meets a singular matrix.
+XPB0 r0 rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNB0 r0 rstb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XR1 ick r0 r1 vdd vss tspc_d
+XR2 ick r1 rst vdd vss tspc_d
 XPB3 rstd rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XNB3 rstd rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 * the counter

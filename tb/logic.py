@@ -327,6 +327,26 @@ def run(case):
     return case, passed, misses, m.group(4), checks, values
 
 
+def realign_span(results, corner):
+    """Earliest and latest first fb rise after a realign, in ps after the
+    reference edge, over the cases of one corner's set whose target a band
+    reaches (far from it the DCO runs off frequency from the release on);
+    None without any."""
+    lows, highs = [], []
+    for case, _, _, _, _, values in results:
+        if not case["id"].endswith("/" + corner) or case["args"].get("expect") == "fail":
+            continue
+        got = [k in values for k in ("realign_fb_min_ps", "realign_fb_max_ps")]
+        if any(got) and not all(got):
+            raise ValueError("%s: a realign figure without its pair" % case["id"])
+        if all(got):
+            lows.append(values["realign_fb_min_ps"])
+            highs.append(values["realign_fb_max_ps"])
+    if not lows:
+        return None
+    return min(lows), max(highs)
+
+
 def main():
     ap = argparse.ArgumentParser(description="run the logic testbench's cases")
     ap.add_argument("--list", action="store_true", help="list the cases and their arguments")
@@ -406,6 +426,15 @@ def main():
     w = worst("r13", "lock_us")
     if w is not None:
         print("r13_worst_cold_lock_us = %.3f" % w)
+    for c in CORNERS:
+        span = realign_span(results.values(), c)
+        if span:
+            print("realign_fb_min_ps_%s = %.1f" % (c, span[0]))
+            print("realign_fb_max_ps_%s = %.1f" % (c, span[1]))
+        elif not a.only:
+            # every set's cold lock realigns, so a set without one is a broken run
+            print("realign at %s: no fb rise after a release was measured" % c)
+            failures += 1
     print("r13_walks_where_band_reaches = %d"
           % sum(r[5].get("walks_bad", 0) for r in results.values() if r[0]["group"] == "r13"))
     print("cases = %d" % len(cases))

@@ -371,6 +371,23 @@ module logic_tb;
         end
     end
 
+    // fb's first rise after each realign against the reference edge one period
+    // after the release (the release itself comes from a reference edge); the
+    // release into the search is left out, since no acquisition starts from it
+    real realign_fb_min = NEVER, realign_fb_max = -NEVER;
+    int  realigns = 0;
+
+    always @(posedge div_rst_n) begin
+        automatic real t_edge = $realtime + 1.0e12 / knobs.f_ref_hz;
+        automatic bit  realign = (u_ctrl.state == 4'(ST_REALIGN));
+        @(posedge fb or negedge div_rst_n);
+        if (realign && div_rst_n === 1'b1) begin
+            realigns++;
+            if ($realtime - t_edge < realign_fb_min) realign_fb_min = $realtime - t_edge;
+            if ($realtime - t_edge > realign_fb_max) realign_fb_max = $realtime - t_edge;
+        end
+    end
+
     // ---------------------------------------------------------------- checks
     // The lockdet window after a flag: phase within E_MAX_PS and fb counted exactly.
     task automatic check_after_lock();
@@ -834,6 +851,10 @@ module logic_tb;
         value("walks", walks);
         value("walks_bad", walks_bad);
         value("walks_centring", walks_centring);
+        if (realigns > 0) begin
+            value("realign_fb_min_ps", realign_fb_min);
+            value("realign_fb_max_ps", realign_fb_max);
+        end
         if (rnm_pkg::failures != 0) begin
             miss($sformatf("%0d model assertions", rnm_pkg::failures));
             misses += rnm_pkg::failures - 1;

@@ -185,3 +185,30 @@ def test_listed_misses_missing(tmp_path):
 def test_committed_misses_name_cases():
     ids = {c["id"] for c in logic.case_list()}
     assert set(logic.listed_misses()) <= ids
+
+
+def realign_result(name, low=None, high=None, expect=None):
+    values = {}
+    if low is not None:
+        values["realign_fb_min_ps"] = low
+    if high is not None:
+        values["realign_fb_max_ps"] = high
+    args = {"expect": expect} if expect else {}
+    return dict(id=name, group="g", args=args), True, 0, "", [], values
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_realign_span_known_answer(order):
+    results = [realign_result("a/slow", 300.0, 1200.0), realign_result("b/slow", -100.0, 900.0),
+               realign_result("c/tt", -900.0, 2500.0),
+               realign_result("d/slow", -3000.0, 4000.0, expect="fail"),
+               realign_result("e/slow")][::order]
+    assert logic.realign_span(results, "slow") == (-100.0, 1200.0)
+    assert logic.realign_span(results, "tt") == (-900.0, 2500.0)
+    assert logic.realign_span(results, "fast") is None
+
+
+@pytest.mark.parametrize("low, high", [(300.0, None), (None, 1200.0)])
+def test_realign_span_half_a_pair_fails(low, high):
+    with pytest.raises(ValueError):
+        logic.realign_span([realign_result("a/slow", low, high)], "slow")

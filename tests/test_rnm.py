@@ -229,9 +229,9 @@ def test_wrong_model_knobs_out_of_range_fail(tmp_path, knobs):
 
 def test_divider_first_rise_after_release(tmp_path):
     # preset start of roatix_ctrl: div_rst_n reaches the divider logic_rise_ps
-    # after its edge, the count starts at the next DCO phase that is a multiple
-    # of 4 (a 1 GHz edge) and fb first rises 28 DCO cycles later, div_delay_ps
-    # after the tank (a count of 32 would put it 1 ns later)
+    # after its edge, the first 1 GHz edge after it is the next DCO phase that is
+    # a multiple of 4, and fb first rises 24 DCO cycles later (two retiming
+    # flops), div_delay_ps after the tank (three flops would put it 1 ns later)
     path = tmp_path / "p.txt"
     p = rnm.write_params(path, base_values())
     band, c = p.lock_point()
@@ -241,8 +241,8 @@ def test_divider_first_rise_after_release(tmp_path):
     assert t_rel - log.ref[log.ref_index(t_rel) - 1] == pytest.approx(500.3 * PS, abs=2e-15)
     origin = 4 * math.ceil(log.phase(t_rel) / 4)
     first = log.fb[log.fb > t_rel][0]
-    tank = np.interp(origin + 28, log.phase(log.f_t), log.f_t)
-    assert log.phase(tank) == pytest.approx(origin + 28, abs=1e-6)
+    tank = np.interp(origin + 24, log.phase(log.f_t), log.f_t)
+    assert log.phase(tank) == pytest.approx(origin + 24, abs=1e-6)
     assert first == pytest.approx(tank + 300 * PS, abs=2e-15)
 
 

@@ -2,11 +2,12 @@
 //
 // The CML stages run freely, so the TSPC stage sees 1 GHz edges (i) at DCO
 // phases that are multiples of 4. In reset fb is high and cnt low. The release
-// is retimed by three flops on i, so counting from the first i edge after it
-// (the origin, i edge 0) fb falls and cnt rises at i edge 3, fb first rises at
-// i edge 7 (28 DCO cycles, one reference period with the divider's delay), and
-// every 16 DCO cycles after that one of them moves. Each event is scheduled
-// from the current phase segment and rescheduled whenever the DCO starts a new one.
+// is retimed by two flops on i. The count starts from the last i edge before
+// the release (the origin, i edge 0), so fb falls and cnt rises at i edge 3,
+// the third after the release, fb first rises at i edge 7 (24 DCO cycles after
+// the first i edge after the release), and every 16 DCO cycles after that one
+// of them moves. Each event is scheduled from the current phase segment and
+// rescheduled whenever the DCO starts a new one.
 `timescale 1ps/1fs
 
 module rnm_div (
@@ -170,12 +171,12 @@ module rnm_div (
         if (start_free !== 1'b1 && $realtime != t_clk)
             rnm_pkg::fail("div", "div_rst_n rose away from a clk_ref rising edge");
 
-    // release from reset at the next 1 GHz edge
+    // release from reset: the first 1 GHz edge after it is i edge 1
     always @(posedge rst_n_d) begin
         if (start_free !== 1'b1) begin
             if (en !== 1'b1 || f_seg <= 0.0)
                 rnm_pkg::fail("div", "divider released while it or the DCO is off");
-            origin = 4.0 * $ceil(phase_now() / 4.0);
+            origin = 4.0 * $ceil(phase_now() / 4.0) - 4.0;
             tick = 3;
             running = 1'b1;
             rise_pending = 0;
