@@ -30,10 +30,8 @@ time, *low* costs clarity.
      - loop bench prints ``limit_cycle_period`` and ``tie_pp_ps``;
        ``tests/test_measure.py`` reads the 1.12 ps triangle
      - pytest: -44.87 dBc against -44.88 closed form. Loop, sign-off run of
-       b8d5215 (schematic): over the last 16 cycles 0.504 / 1.776 / 0.533 ps
-       p-p at tt / slow / fast, DCO TIE 0.722 / 1.646 / 0.866 ps p-p; a period
-       of 8 at fast, none within 8 cycles at tt and slow, where the window
-       still holds the gear shift's recovery
+       8bc5704 (schematic): over the last 16 cycles 0.591 / 1.193 / 0.885 ps
+       p-p at tt / slow / fast, DCO TIE 0.711 / 1.287 / 1.186 ps p-p; no period of 1 to 8 cycles in the last 16 decisions at any corner
    * - R2
      - a model that only computes fb edges aliases the spur and reads DJ at half
      - high
@@ -44,26 +42,30 @@ time, *low* costs clarity.
        at its own target
      - ``tests/test_rnm.py``: period 4 reads 1.1200 ps p-p and -44.88 dBc at
        31.25 MHz, period 2 reads 0.5600 ps and -50.90 dBc. Blocks bench
-       (model, sign-off run of b8d5215: worst over 40 targets 0.80 / 0.71 / 0.64 ps p-p and -51.9 / -53.5 / -53.0 dBc at tt / slow / fast, schematic parameters). Loop bench, the
-       model on the transistor loop's own start (same run): 9.88 / 10.05 /
-       16.07 % at tt / slow / fast; models with the proportional step
-       doubled or halved read 49 to 99 %, with one more cycle of latency
-       26.0 / 18.0 / 24.5 %, so the row's figure is given at tt and fast and
-       pending at slow (``model_agreement``). The model's tracking limit
-       cycle at the held code: 0.443 / 0.342 / 0.583 ps p-p
+       (model, sign-off run of 8bc5704: worst over 40 targets 0.8036 / 0.7122 / 0.6402 ps p-p and -51.89 / -53.45 / -53.04 dBc at tt / slow / fast, schematic parameters). Loop bench, the
+       model (roatix_ctrl itself around the real-number blocks) on the
+       transistor loop's own start, compared over the acquisition up to the
+       gear shift (same run): 13.60 / 11.89 / 16.05 % at tt / slow / fast; models with
+       the proportional step doubled read 66.40 / 61.43 / 75.62 %, halved 70.32 / 55.72 / 60.97 %,
+       with one more cycle of latency 23.94 / 17.93 / 22.24 %, so the row's figure is given at tt and fast
+       and not at slow
+       (``model_agreement``, three attempts listed). The model's tracking
+       limit cycle at the held code: 0.427 / 0.550 / 0.560 ps p-p
    * - R3
      - band overlap did not close, 0.25 band at slow before DNL
      - high
      - range 3.65 to 4.35 GHz, fine range at least 1.6 band steps, top bits
        from unit cells
      - blocks bench: overlap of every adjacent pair, carry pairs measured
-     - sign-off run of b8d5215 (schematic): 0.743 band at tt, 0.313 at slow,
-       1.368 at fast (row 0.25); carry DNL within 0.013 LSB (earlier dco runs).
-       Drawn bank (``signoff/dco_bank.toml``, clean-clone run of 707d062,
-       SIGNOFF PASS): carry DNL 0.036 / 0.034 / 0.039 band extracted against
-       0.030 / 0.027 / 0.034 on the schematic (bank bench); the overlap on the
-       extracted bank waits for the frequency plan's re-centring
-       (``bank_in_loop``)
+     - sign-off run of 8bc5704 (schematic): 0.7432 band at tt, 0.3127 at slow,
+       1.3681 at fast (row 0.25); carry DNL within 0.013 LSB (earlier dco runs).
+       Drawn bank (``signoff/dco_bank.toml``, same run, SIGNOFF PASS): carry
+       DNL 0.036 / 0.034 / 0.039 band extracted against 0.030 / 0.027 / 0.034
+       on the schematic (bank bench). With its units re-sized for the drawn
+       wiring (not yet on the main line) the blocks bench on the extracted
+       bank read 0.846 / 0.362 / 1.577 band (blocks runs outside CI, tt
+       printed before a time-out); the extracted netlist doubles the DCO
+       decks' time a step, so it is not yet in the loop (``bank_in_loop``)
    * - R4
      - the band walk could ping-pong, and the DCO jumped a band at each walk
      - high
@@ -71,7 +73,7 @@ time, *low* costs clarity.
        the integral by the band step; one walk back at most
      - ``tb/dlf_tb.sv`` (saturation); logic bench cases at a band's edges and
        across a gap
-     - logic bench (sign-off run of b8d5215, 206 cases, failures 0): the target 0.1 band inside each edge of a
+     - logic bench (sign-off run of 8bc5704, 206 cases, failures 0): the target 0.1 band inside each edge of a
        band with the overlap at 0.25 locks with no walk that lowers the
        headroom; a gap between two bands ends in FAIL (cause 3), never a hang
    * - R5
@@ -80,7 +82,7 @@ time, *low* costs clarity.
      - high
      - lockdet samples its fb count on the falling ref edge
      - logic bench: fb swept +-1 ns about ref in lock, one cycle slip
-     - logic bench (sign-off run of b8d5215, 206 cases, failures 0): no false loss of lock over the sweep at any
+     - logic bench (sign-off run of 8bc5704, 206 cases, failures 0): no false loss of lock over the sweep at any
        set; the slip is caught and the loop relocks
    * - R6
      - the fb domain was timed at 8 ns but runs to 145 MHz
@@ -117,7 +119,7 @@ time, *low* costs clarity.
      - the loop bench adds OpenSTA's power of the synthesised logic with the
        run's own activity
      - loop bench: ``power_analog_mw``, ``power_logic_mw``, ``power_mw``
-     - sign-off run of b8d5215, tt, schematic: 12.699 + 5.372 = 18.070 mW
+     - sign-off run of 8bc5704, tt, schematic: 12.693 + 5.7153 = 18.409 mW
        (row 50), the logic being the whole roatix_ctrl in the loop (gate
        level in d_cosim, its own activity over the hold window)
    * - R11
@@ -127,10 +129,10 @@ time, *low* costs clarity.
      - DCC poles near 30 MHz; the loop starts 4 LSB and 50 ps off; overlap from
        bit weights and carry steps; each bench's time measured
      - each bench prints its ms per step; CI prints ``ci_seconds``
-     - clean-clone CI of b8d5215 with the transistor loop and roatix_ctrl at
-       three corners: 4697 s (spec 4525 s); the loop deck 122,500 to 124,900
-       steps at 31 to 35 ms a step, above the 90,000 planned
-       (``loop_steps``)
+     - clean-clone CI of 8bc5704 with the transistor loop and roatix_ctrl at
+       three corners: 5041 s; the loop deck 125174 / 124895 / 123383
+       steps at 35.410 / 33.737 / 36.090 ms a step, above the 90,000 planned
+       (``loop_steps``, out of reach from this start by the analysis there)
    * - R12
      - the prop step is smaller than one fine LSB, so some targets are held by
        no fixed code and the integral's toggling sets the spur (-38 dBc at
@@ -142,19 +144,25 @@ time, *low* costs clarity.
      - blocks bench: quarter step against prop at every corner; model sweep of
        the target over one LSB in 40 steps; loop bench: longest run of equal
        decisions in the hold
-     - sign-off run of b8d5215: prop over the quarter unit 3.90 / 3.56 / 3.54 at tt / slow / fast (at least 3). Loop bench with the sequencer: longest run of equal decisions in the hold 5 / 15 / 3, DCO TIE in the hold 1.56 / 4.67 / 1.11 ps p-p; at slow the hold still holds tracking's pull-in of about 1 LSB left by acquisition (``loop_steps``). Model sweep: DJ and spur under R2
+     - sign-off run of 8bc5704: prop over the quarter unit 3.900 / 3.556 / 3.539 at tt /
+       slow / fast (at least 3). Loop bench with the sequencer, which loads
+       the integral's calm-window mean at the gear shift: longest run of
+       equal decisions in the hold 7 / 14 / 4, hold 2.165 / 3.755 / 0.885 ps p-p, DCO TIE in
+       the hold 2.106 / 3.971 / 1.157 ps p-p. Model sweep: DJ and spur under R2
    * - R13
      - acquisition cannot remove the up to 4 ns that the search leaves
      - high
      - realign fb to ref (divider reset released from a ref edge) before each
        acquisition; the counter counts f/16
      - logic bench at the slow set: start phase over a period, codes 8 to 56
-     - tspcdiv8 releases fb's first rise at the eighth 1 GHz edge after its
-       reset (7.84 ns at tt, tspcdiv8 deck). Logic bench (sign-off run of b8d5215, 206 cases, failures 0): with
-       the measured parameter sets two starts at the slow set with the target
-       at code 56 miss the 40 us bound and stand as listed misses (a realign
-       leaves fb 1.2 to 2.2 ns late there, ``logic_r13_slow_delays``); worst
-       cold lock of the others 39.93 us, no walk where the band reaches
+     - tspcdiv8 retimes its reset release by two flops, so fb first rises
+       one 1 GHz edge sooner than with three (``t_first_periods`` 7.43 /
+       7.72 / 7.25 against 8.43 / 8.72 / 8.25 at 1.15 GHz, tspcdiv8 deck
+       runs outside CI, tt / slow / fast). After a realign fb then comes 293.6 to
+       1284.1 ps after the reference at the slow set (-204.4 to 499.7 at tt,
+       -740.2 to 45.1 at fast). Logic bench (sign-off run of 8bc5704, 206
+       cases, failures 0, 0 listed misses): worst cold lock of the slow
+       sweep 36.246 us, no walk where the band reaches
    * - R14
      - a reference that no band reaches hangs the sequencer
      - high
@@ -162,7 +170,7 @@ time, *low* costs clarity.
        watchdog raises FAIL
      - logic bench: targets 20, 60, 300 MHz beyond each end, 5 to 15 MHz past
        a rail
-     - logic bench (sign-off run of b8d5215, 206 cases, failures 0): every unreachable target ends in FAIL with
+     - logic bench (sign-off run of 8bc5704, 206 cases, failures 0): every unreachable target ends in FAIL with
        its cause within the search plus two windows; every walk past a rail
        goes the right way
    * - R15
@@ -171,7 +179,7 @@ time, *low* costs clarity.
      - centre only when min(c, 64 - c) grows; not counted toward the walk-back
        limit
      - logic bench at the slow set: settled codes 8, 12, 15, 49, 56
-     - logic bench (sign-off run of b8d5215, 206 cases, failures 0): no FAIL and no walk that lowers the
+     - logic bench (sign-off run of 8bc5704, 206 cases, failures 0): no FAIL and no walk that lowers the
        headroom, after zero and after one walk
    * - R16
      - the dcc bench does not fit in CI
@@ -191,10 +199,10 @@ time, *low* costs clarity.
        17 equal decisions (``long_runs``); blocks bench's cold lock, which
        fails unless the phase stays within 10 ps and the count exact for 256
        cycles after the flag
-     - logic bench (sign-off run of b8d5215, 206 cases, failures 0): no lock in each of the three cases at every
+     - logic bench (sign-off run of 8bc5704, 206 cases, failures 0): no lock in each of the three cases at every
        set; the planted fault without the run-length rule is caught by
        ``long_runs``. Blocks bench cold lock passes its check at every corner
-       (31.5 / 32.0 / 30.5 us at tt / slow / fast, model)
+       (29.590 / 31.302 / 29.166 us at tt / slow / fast, model)
    * - C2
      - the trim code is sign-magnitude in the cell and may be read as two's
        complement by the logic: -1 becomes -63 steps
@@ -204,7 +212,7 @@ time, *low* costs clarity.
      - logic bench with a negative trim; RTL trim search against the
        transistor DCC and sensor
      - ``benches/dcc.sp`` at tt: trim -63 gives 38.2 % duty. Logic bench
-       (sign-off run of b8d5215, 206 cases, failures 0): a negative trim in both chop states against a DCC and
+       (sign-off run of 8bc5704, 206 cases, failures 0): a negative trim in both chop states against a DCC and
        sensor model, -1 sent as 1000001, flip codes and trim as expected. The
        joint run with the transistor DCC is pending (``case_c2_trim_encoding``)
    * - C3
@@ -215,7 +223,7 @@ time, *low* costs clarity.
        relocks; the walk count clears at each lock
      - logic bench: drift of two band steps up and back; a search landing at
        the range's edge
-     - logic bench (sign-off run of b8d5215, 206 cases, failures 0): relocks after each walk, never FAIL, at every
+     - logic bench (sign-off run of 8bc5704, 206 cases, failures 0): relocks after each walk, never FAIL, at every
        set; a search at the range's edge is centred where that widens the
        headroom
    * - B1
@@ -257,17 +265,16 @@ time, *low* costs clarity.
      - the bench's ``long_runs`` cases end a run of 17 on a window's last
        cycle
      - the sign-off's fault ``lockdet_runlength``
-     - sign-off run of b8d5215: the fault is caught (PASS of the faults check)
+     - sign-off run of 8bc5704: the fault is caught (PASS of the faults check)
    * - B6
-     - the logic is larger than planned: 3,635 cells and 594 flops against
+     - the logic is larger than planned: 3,930 cells and 633 flops against
        about 1,500 to 2,500 cells, and its clock power about 5 mW (OpenSTA on
        the netlist, typical Liberty) against the 1 mW budget line
      - low
      - none yet; the power row has room (50 mW) and clock gating needs the
        kit's gating cells in the flow
      - loop bench's power with roatix_ctrl in the loop
-     - sign-off run of b8d5215, tt: 5.37 mW, 4.62 mW of it in the flops'
-       internal power; the power row is met (18.07 mW of 50), the 1 mW
+     - sign-off run of 8bc5704, tt: 5.7153 mW; the power row is met (18.409 mW of 50), the 1 mW
        budget line is not (``logic_power_budget``)
    * - B7
      - the sequencer shifts gears only after 32 calm cycles in acquisition,
@@ -275,8 +282,11 @@ time, *low* costs clarity.
        acquisition leaves the integral about 1 LSB off, which tracking works
        off inside the hold window (a run of 15, 6.99 ps)
      - medium
-     - none yet: a shorter calm rule, or the integral loaded with its
-       acquisition average at the shift
+     - the sequencer loads the integral with its mean over the calm window
+       at the shift, timed to the phase's zero crossing; a shorter calm rule
+       was tried in the model and gives up the hold (runs up to 17)
      - loop bench: ``gear_cycle``, ``loop_steps``, ``hold_run_max``
-     - sign-off run of b8d5215: gear after loop edge 73 / 77 / 72, 122,988 /
-       124,895 / 122,496 steps; rows met; open (``loop_steps``)
+     - sign-off run of 8bc5704: gear after loop edge 75 / 77 / 73,
+       hold 2.165 / 3.755 / 0.885 ps with runs of 7 / 14 / 4 (before: 1.449 / 6.985 /
+       0.901 ps, runs 5 / 15 / 3, run of b8d5215); the step count stays
+       (``loop_steps``)

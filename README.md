@@ -31,31 +31,31 @@ are in the specification; the locked limits are `signoff/roatix.limits.toml`.
 ## Results
 
 Every figure below comes from one run: the whole sign-off of commit
-b8d5215 (`.ci/run` in a clean clone, `signoff run signoff/roatix.toml`,
-78 minutes), on the transistor schematics of `circuits/` (no layout is drawn
-yet). *Schematic* figures are transistor runs; *model* figures come from the
+8bc5704 (`.ci/run` in a clean clone, `signoff run signoff/roatix.toml`,
+84 minutes), on the transistor schematics of `circuits/` (the drawn bank is
+not yet in these benches). *Schematic* figures are transistor runs; *model* figures come from the
 real-number model around the real logic, fitted at the corner to that run's own
 block benches (schematic parameters: the DCO gain is not yet the extracted
 bank's); *estimate* is the noise budget.
 
 | row (limit) | tt | slow | fast | bench, kind |
 |---|---|---|---|---|
-| lock_tt_settle, lock_settle: settle_ns (<= 2000) | 312.0 | 432.0 | 584.0 | loop, schematic, roatix_ctrl in d_cosim |
-| lock_tt_hold, lock_hold: hold_pp_ps (<= 10) | 1.449 | 6.985 | 0.901 | loop, as above |
-| model_agreement: model_error_pct (<= 20) | 9.88 | not given (pending) | 16.07 | loop: model on the transistor loop's start |
-| power_mw (<= 50, tt) | 18.070 | | | loop: analog 12.699 from the supply, logic 5.3715 from OpenSTA (the whole roatix_ctrl, hold window) |
+| lock_tt_settle, lock_settle: settle_ns (<= 2000) | 312.0 | 344.0 | 584.0 | loop, schematic, roatix_ctrl in d_cosim |
+| lock_tt_hold, lock_hold: hold_pp_ps (<= 10) | 2.165 | 3.755 | 0.885 | loop, as above |
+| model_agreement: model_error_pct (<= 20) | 13.60 | not given (pending) | 16.05 | loop: the model (roatix_ctrl itself) on the transistor loop's start |
+| power_mw (<= 50, tt) | 18.409 | | | loop: analog 12.693 from the supply, logic 5.7153 from OpenSTA (the whole roatix_ctrl, hold window) |
 | behavioural_settle: settle_ns (<= 2000) | 312.0 | 368.0 | 352.0 | behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd |
-| behavioural_hold: hold_pp_ps (<= 10) | 2.513 | 1.465 | 0.877 | behav, as above |
+| behavioural_hold: hold_pp_ps (<= 10) | 2.513 | 1.466 | 0.874 | behav, as above |
 | ten_cycles_count (0) | 0 | 0 | 0 | ten, schematic |
 | ten_cycles_sign (0) | 0 | 0 | 0 | ten, schematic |
 | dco_band_low: dco_f_low_ghz (<= 3.90) | 3.67471 | 3.54243 | 3.81390 | blocks, schematic |
 | dco_band_high: dco_f_high_ghz (>= 4.10) | 4.38892 | 4.26814 | 4.51330 | blocks, schematic |
 | dco_band_overlap (>= 0.25 band) | 0.7432 | 0.3127 | 1.3681 | blocks, schematic |
-| cold_lock: cold_lock_us (<= 40) | 31.486 | 31.990 | 30.526 | blocks, model |
-| jitter_deterministic: dj_pp_ps (<= 4) | 0.8041 | 0.7126 | 0.6402 | blocks, model, worst of 40 targets across one LSB |
+| cold_lock: cold_lock_us (<= 40) | 29.590 | 31.302 | 29.166 | blocks, model |
+| jitter_deterministic: dj_pp_ps (<= 4) | 0.8036 | 0.7122 | 0.6402 | blocks, model, worst of 40 targets across one LSB |
 | reference_spur: ref_spur_dbc (<= -45) | -51.89 | -53.45 | -53.04 | blocks, model, as above |
 | jitter_random: rj_ps (<= 2.0 rms, tt) | 0.1026 | | | blocks, estimate (noise budget) |
-| logic_bench: failures (0) | 0 | | | logic: 206 cases on the committed parameter sets, 2 listed misses (below) |
+| logic_bench: failures (0) | 0 | | | logic: 206 cases on the committed parameter sets, no listed misses |
 | logic_unreachable (>= 1) | 3 | | | logic, as above |
 | logic_reset: unknown_outputs (0) | 0 | | | reset, Icarus RTL |
 | duty_after_trim, flow_* | pending | | | not built yet (`signoff/pending`) |
@@ -64,12 +64,12 @@ Other figures of the same run (not rows):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| loop: the sequencer's gear shift, after loop edge | 73 | 77 | 72 |
-| loop: longest run of equal decisions in the hold (under 16) | 5 | 15 | 3 |
-| loop: DCO TIE p-p in the hold (ps) | 1.563 | 4.673 | 1.106 |
-| loop: the model on the same start (%), nominal; prop x2; prop x0.5; latency x2 | 9.88; 71.60; 49.22; 26.04 | 10.05; 60.76; 98.79; 18.01 | 16.07; 76.98; 68.19; 24.45 |
-| loop: limit cycle p-p, last 16 cycles (ps); the model's at the held code, last 32 | 0.504; 0.443 | 1.776; 0.342 | 0.533; 0.583 |
-| loop: time steps; ms a step | 122988; 34.131 | 124895; 31.429 | 122496; 34.768 |
+| loop: the sequencer's gear shift, after loop edge; the model's | 75; 75 | 77; 91 | 73; 71 |
+| loop: longest run of equal decisions in the hold (under 16) | 7 | 14 | 4 |
+| loop: DCO TIE p-p in the hold (ps) | 2.106 | 3.971 | 1.157 |
+| loop: the model on the same start (%), nominal; prop x2; prop x0.5; latency x2 | 13.60; 66.40; 70.32; 23.94 | 11.89; 61.43; 55.72; 17.93 | 16.05; 75.62; 60.97; 22.24 |
+| loop: limit cycle p-p, last 16 cycles (ps); the model's at the held code, last 32 | 0.591; 0.427 | 1.193; 0.550 | 0.885; 0.560 |
+| loop: time steps; ms a step | 125174; 35.410 | 124895; 33.737 | 123383; 36.090 |
 | DCO fine LSB; prop step (MHz, band 0) | 0.3872; 0.3756 | 0.3024; 0.2915 | 0.5049; 0.4685 |
 | half and quarter unit (LSB); prop over quarter (at least 3, R12) | 0.5222, 0.2487; 3.900 | 0.5420, 0.2710; 3.556 | 0.5042, 0.2622; 3.539 |
 | DCO band step at band 0 (MHz); fine range (bands) | 14.2153; 1.743 | 14.6849; 1.318 | 13.6443; 2.368 |
@@ -77,29 +77,42 @@ Other figures of the same run (not rows):
 | first divider: highest frequency (GHz) | 6.5 | 5 | 8 |
 
 The loop starts from the preset code about 4 LSB from lock with fb 65 to 70 ps
-late. The sequencer shifts gears only after 32 calm cycles in acquisition, so
-each corner runs about 125,000 time steps, above the 90,000 that the loop was
-given; the hold window starts three cycles after the shift, since lockdet's flag
-needs a 256-cycle window (both in `signoff/pending`). At slow the comparison with
-the model cannot tell a model whose latency is doubled (under 20 %), so
-model_error_pct is not given there.
+late. The sequencer shifts gears after 32 calm cycles in acquisition and loads
+the integral with its mean over them, so tracking starts where it settles. Each
+corner runs about 125,000 time steps, above the 90,000 that the loop was given:
+from this start the start-up, the pull-in, the acquisition's ringing and the
+32-cycle hold already come to about 85 cycles (89,000 steps) with no calm window
+at all, and shorter calm rules tried in the model give up the hold. The
+hold window starts three cycles after the shift, since lockdet's flag needs a
+256-cycle window (both in `signoff/pending`).
 
-The logic (`rtl/`) is 3,635 cells and 594 flops at the typical Liberty (Yosys,
+The model of the comparison is roatix_ctrl itself around the real-number
+blocks, fitted at the corner to the loop bench's own measurements, from the same
+register writes and start; its sequencer shifts by its own calm rule. The two
+responses are compared over the acquisition, up to the transistor loop's shift.
+At tt and fast every wrong model reads over 22 %, so model_error_pct is given
+(13.60 and 16.05 %). At slow the model with one more cycle of latency reads 17.93 %,
+under the row's 20 %, so the figure is not given there (`signoff/pending`, with the
+three attempts made).
+
+The logic (`rtl/`) is 3,930 cells and 633 flops at the typical Liberty (Yosys,
 `rtl/syn_ctrl.tcl`); the stock flow's timing is not built yet. In the logic
-bench, two R13 cases at the slow set miss the 40 us bound (worst cold lock
-39.926 us): with the measured divider delay and logic
-clock-to-output, a realign leaves fb 1.2 to 2.2 ns after the reference. They
-stand as listed misses in `tests/cases/logic_misses.txt` and in `signoff/pending`.
+bench every R13 case now locks under 40 us (worst cold lock of the slow sweep
+36.246 us): tspcdiv8 releases its reset through two flops instead of three,
+so after a realign fb comes 293.6 to 1284.1 ps after the reference at the slow
+set instead of 1.2 to 2.2 ns.
 
 ### Drawn bank
 
 `dco_bank` is drawn by `layout/dco_bank.py` (the kit's PCells and the script's own
 wires; `make` writes the GDS into `build/layout/`) and signed off on its own by
-`signoff/dco_bank.toml`. Its clean-clone run of commit 707d062 (`.ci/run`) ended
-SIGNOFF PASS: DRC clean, LVS matched, capacitance extracted. The figures below
-are the bank bench's (differential capacitance at 4 GHz at the tank's common mode)
-on the extracted bank, beside the same bench on the schematic (a bench run of
-the same commit's files, `signoff sim signoff/dco_bank.toml bank --schematic`).
+`signoff/dco_bank.toml`. In the same clean-clone run of 8bc5704 it ended
+SIGNOFF PASS: DRC clean, LVS matched, capacitance extracted, and the planted
+layout fault (one unit of bit 5 cut off the tank rails) caught by LVS. The
+figures below are the bank bench's (differential capacitance at 4 GHz at the
+tank's common mode) on the extracted bank, beside the same bench on the
+schematic (a bench run of 707d062's files, whose bank is unchanged,
+`signoff sim signoff/dco_bank.toml bank --schematic`).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -109,10 +122,16 @@ the same commit's files, `signoff sim signoff/dco_bank.toml bank --schematic`).
 | band 0 (fF), extracted / schematic | 1182.3 / 983.6 | 1275.0 / 1074.4 | 1089.7 / 893.2 |
 
 The cell is 259.4 x 227.0 um (58,884 um2) with 1,887 fF of extracted wiring. The
-extracted bank is not yet in the loop's configuration: in one DCO run at tt it
-moved band 0 from 4.389 to 4.095 GHz, under the 4.10 GHz that dco_band_high asks,
-so the frequency plan is re-centred first (`signoff/pending`, `bank_in_loop`).
-The layout is `doc/dco_bank_layout.png`.
+extracted bank is not yet in the loop's configuration. Its wiring lowered band 0
+from 4.389 to 4.095 GHz at tt (one DCO run), under the 4.10 GHz of dco_band_high.
+With the units re-sized for it (Cu 5.35 and Cx 3.65 um, not yet on the main
+line) the blocks bench on the extracted bank met every DCO row: f_low 3.679 /
+3.561 / 3.802 GHz, f_high 4.335 / 4.242 / 4.430 GHz, overlap 0.846 / 0.362 /
+1.577 band at tt / slow / fast (runs outside CI; tt printed before the run's
+time-out). The extracted netlist has a device for every switch finger and
+doubles the DCO decks' time a step (44.5 against 21 ms at tt), which would take
+the loop bench past CI's budget, so a merged netlist comes first
+(`signoff/pending`, `bank_in_loop`). The layout is `doc/dco_bank_layout.png`.
 
 Plots, all drawn from the files of the same run: `doc/tuning_tt.png` (DCO
 tuning at tt), `doc/lock_tt.png`, `doc/lock_slow.png`, `doc/lock_fast.png` (lock

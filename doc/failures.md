@@ -204,6 +204,34 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   delays, which never move a decision into another cycle / the wrong models scale
   the whole proportional step of the gear in use, and the doubled latency brings each
   decision to the filter one reference cycle later (benches/loop_model.py).
+- At slow the comparison could not fail the model with one more cycle of latency
+  (18.0 % against the row's 20) / up to settle_ns the window ends before the
+  acquisition's ring, where a longer latency shows most / the window is the whole
+  acquisition up to the gear shift, and the model takes roatix_ctrl's own
+  clock-to-output (599 ps at tt) instead of the filter's (500 ps): 20.1 % at slow,
+  but 19.8 % at fast (open, `model_agreement`).
+- After the sequencer began loading the integral's calm-window mean at the shift,
+  the model held 5.8 ps p-p at fast against 0.94 ps on transistors / the model drove
+  the filter alone and shifted without the load, so it settled elsewhere, and each
+  response is taken about its own final mean / the model is roatix_ctrl itself
+  around the real-number blocks, with the deck's register writes
+  (model/rnm/rnm_loop_top.sv).
+- The first model run of that start stopped on "div fb period 6565.0 ps, above 145
+  MHz" / the logic releases the divider as REALIGN begins, two edges before the
+  bench starts it at loop edge 0 / the model's divider stays in reset until the
+  bench starts it, as in the transistor deck.
+
+## Realign
+- Two R13 starts at the slow set missed the 40 us cold lock in the logic bench / a
+  realign left fb 1.2 to 2.2 ns after the reference (divider delay 1.54 ns, logic
+  clock-to-output 0.74 ns), which acquisition pulls in at 2.5 ps a cycle / tspcdiv8
+  retimes its reset release with two flops instead of three, so fb comes one 1 GHz
+  edge sooner at every corner: worst 36.25 us (model).
+- With two flops and two inverters after them the ten deck stopped at its
+  operating point on a singular matrix / the stopped flops' outputs settle low, an
+  even number of inversions then holds the counter in reset, and stage 2's dynamic
+  input floats with its clock high / rstb is inverted ahead of the two flops, so the
+  operating point stays out of reset as before.
 
 ## Drawn bank
 - DRC: 12 nBuLay slivers under 1 um at the drivers' well taps (NBL.a) / the rule deck
@@ -224,5 +252,14 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   (open, `bank_common_centroid`).
 - With the extracted bank the DCO's band 0 falls from 4.389 to 4.095 GHz at tt (one
   dco.sp run) / 1,887 fF of wiring in all: tp and tn carry 159 and 147 fF to ground,
-  and each unit about 6.5 fF between a and c / open (`bank_in_loop`): the
-  frequency plan is re-centred before the extracted bank goes into the loop.
+  and each unit about 6.5 fF between a and c / Cu 5.65 to 5.35 um and Cx 4.62 to
+  3.65 um take the fixed capacitance back: band 0 at 4.335 GHz, every DCO row met
+  at every corner on the extracted bank (not yet on the main line).
+- The smaller Cu gave 126 TopMetal1 spacing errors (TM1.b) / it kept its old bottom
+  edge, which brought its top plate 1.555 um from the tank vias' pads (1.64 needed)
+  / the plate keeps its old top edge and the tank stubs reach down to it.
+- The blocks bench on the extracted bank ran out its 90 minutes at tt / the
+  extracted netlist has a device for every switch finger (840), and the DCO deck
+  grows from 2,060 to 3,848 equations, 44.5 against 21 ms a step / open
+  (`bank_in_loop`): a netlist with the identical devices merged (78 instances, the
+  same capacitance at every code in an AC check) is to be checked against Magic's.
