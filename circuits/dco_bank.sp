@@ -10,18 +10,19 @@
 * top bits are built from unit cells like the bottom ones. Each bit owns one
 * bias-resistor pair and one driver, which do not scale with the bit.
 *
-*     tp --Cu-- a --+-- Cx --+-- c --Cu-- tn      Cu : cap_cmim 5.65 x 5.65 um
-*                   +--Msw---+                    Cx : cap_cmim 4.62 x 4.62 um
+*     tp --Cu-- a --+-- Cx --+-- c --Cu-- tn      Cu : cap_cmim 5.35 x 5.35 um
+*                   +--Msw---+                    Cx : cap_cmim 3.65 x 3.65 um
 *     a --Rb-- bb,  c --Rb-- bb                   Msw: NMOS 40/0.13 um, gate g
 *
 *   on  (g = vdd, bb = 0): a and c at 0 V, Msw shorts Cx:
-*       C_diff = Cu/2 = 23.9 fF, in series with Msw's ~18 ohm: unit Q ~ 90 at
-*       4 GHz (AC, tt: Q = 103 with all 63 units on, 68 at slow).
+*       C_diff = Cu/2 = 21.4 fF, in series with Msw's ~18 ohm: unit Q ~ 100
+*       at 4 GHz (AC, tt, drawn: Q = 119 with all 63 units on, 79 at slow).
 *   off (g = 0, bb = vdd): a and c at vdd, Msw off with its junctions reverse
 *       biased by 1.2 V: C_diff = 1/(2/Cu + 1/(Cx + switch parasitics))
-*       ~ 15.5 fF.
-*   Step (on - off) = 8.6 fF differential = one band, 10.9 MHz at 4 GHz
-*   (measured, tt: 8.64 fF average over the bank, 10.92 MHz at 4 GHz).
+*       ~ 12.9 fF here.
+*   Step (on - off) = 9.0 fF differential here and 8.2 fF in the drawn bank
+*   (benches/bank.py, tt), whose wiring adds about 6.5 fF between a and c of
+*   every unit, in parallel with Cx.
 *
 * Why Cx across the switch: in the off state it is the largest capacitance on
 *   a and c, so the off-state capacitance is set by linear cmim (it tracks the
@@ -29,10 +30,11 @@
 *   junctions and to each bit's bias resistors, the one part that does not
 *   scale with 2^k (poly-to-substrate capacitance and conductance on a, c).
 *   Without Cx the carry 011111 -> 100000 read +0.16 LSB of DNL (AC, tt); with
-*   it every carry step reads within 0.013 LSB of the average step in the
-*   oscillator (benches/dco.sp, tt; 011111 -> 100000: -0.006 tt, +0.007 slow).
-*   The bank's off-state capacitance (0.98 pF differential at band 0) is also
-*   the tank's fixed capacitance, so Cx costs no tuning range.
+*   it the drawn bank's worst carry reads 0.044 band at tt (0.042 slow, 0.048
+*   fast; benches/bank.py on the extracted netlist).
+*   The bank's off-state capacitance (1.02 pF differential at band 0 drawn,
+*   0.81 pF here) is also the tank's fixed capacitance, so Cx costs no tuning
+*   range.
 *
 * Cmim orientation: the bottom plate (MINUS) of each Cu is on the tank node
 *   (low impedance), so its substrate parasitic is a fixed tank load and not a
@@ -53,23 +55,27 @@ XI1p0 bb0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * switch in ~4 ns; band changes are slow, so one driver size serves all bits.
 XI2n0 g0 bb0 vss vss sg13_lv_nmos w=1u l=0.13u
 XI2p0 g0 bb0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-* Cu, 5.65 x 5.65 um = 47.9 fF: with Cx below it sets the step to 8.6 fF
-* differential (10.9 MHz at 4 GHz); top plate on a/c, bottom on the tank.
-* The step is 3 % under the 11.3 MHz plan on purpose: at slow the cmim
-* step grows ~13 % while the MOS fine range shrinks ~14 %, and with 11.3 MHz
-* the slow-corner overlap read 0.34 band (plan: >= 0.35 with DNL); now 0.365.
-XCa0 a0 tp cap_cmim w=5.65u l=5.65u m=1
-XCb0 c0 tn cap_cmim w=5.65u l=5.65u m=1
-* Cx, 4.62 x 4.62 um = 32.0 fF: off-state capacitance (with Cu) of 15.5 fF,
-* which together with the core, fine DAC and loads puts band 0 at 4.36 GHz.
-XCx0 a0 c0 cap_cmim w=4.62u l=4.62u m=1
+* Cu, 5.35 x 5.35 um = 42.9 fF: with Cx below it sets the drawn step to
+* 8.2 fF differential; top plate on a/c, bottom on the tank. Cu and Cx are
+* smaller than in the first cut (5.65 and 4.62 um), because the drawn bank's
+* wiring moved band 0 from 4.39 to 4.10 GHz at tt. The smaller units take back
+* that fixed capacitance, so the range again holds 3.90 to 4.10 GHz at every
+* corner with the coil unchanged. The step stays under the first cut's 8.6 fF,
+* because at slow the cmim step grows ~12 % while the MOS fine range shrinks
+* ~14 %, and the slow-corner overlap must stay above 0.25 band.
+XCa0 a0 tp cap_cmim w=5.35u l=5.35u m=1
+XCb0 c0 tn cap_cmim w=5.35u l=5.35u m=1
+* Cx, 3.65 x 3.65 um = 20.0 fF: off-state capacitance (with Cu and the drawn
+* wiring) of ~14.9 fF, which with the core, fine DAC and loads puts band 0
+* near 4.34 GHz at tt. A larger Cx lowers band 0 and shrinks the step.
+XCx0 a0 c0 cap_cmim w=3.65u l=3.65u m=1
 * Msw, 40/0.13 um in 8 fingers of 5 um: ~18 ohm on (Vgs = 1.2 V), unit
 * Q ~ 90 at 4 GHz; wider adds off-state junction capacitance for little Q.
 XS0 a0 g0 c0 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
 * Rb, rppd 0.5 x 19 um, ~10 kohm: defines a and c (vdd off, 0 V on). Lower
 * values load the off-state inner nodes (loss); longer ones add substrate
-* capacitance on a and c (carry DNL). Bank parallel loss at band 0: ~21 kohm
-* differential (AC, tt), 1.2 % of the coil's 254 ohm. Bit 5 settles with
+* capacitance on a and c (carry DNL). Bank parallel loss at band 0: ~25 kohm
+* differential (AC, tt, drawn), 1.0 % of the coil's 254 ohm. Bit 5 settles with
 * tau = 10 kohm x ~2.7 pF ~ 27 ns after a band change.
 XRa0 a0 bb0 vss rppd w=0.5u l=19u b=0
 XRc0 c0 bb0 vss rppd w=0.5u l=19u b=0
@@ -78,9 +84,9 @@ XI1n1 bb1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XI1p1 bb1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XI2n1 g1 bb1 vss vss sg13_lv_nmos w=1u l=0.13u
 XI2p1 g1 bb1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XCa1 a1 tp cap_cmim w=5.65u l=5.65u m=2
-XCb1 c1 tn cap_cmim w=5.65u l=5.65u m=2
-XCx1 a1 c1 cap_cmim w=4.62u l=4.62u m=2
+XCa1 a1 tp cap_cmim w=5.35u l=5.35u m=2
+XCb1 c1 tn cap_cmim w=5.35u l=5.35u m=2
+XCx1 a1 c1 cap_cmim w=3.65u l=3.65u m=2
 XS1 a1 g1 c1 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=2
 XRa1 a1 bb1 vss rppd w=0.5u l=19u b=0
 XRc1 c1 bb1 vss rppd w=0.5u l=19u b=0
@@ -89,9 +95,9 @@ XI1n2 bb2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XI1p2 bb2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XI2n2 g2 bb2 vss vss sg13_lv_nmos w=1u l=0.13u
 XI2p2 g2 bb2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XCa2 a2 tp cap_cmim w=5.65u l=5.65u m=4
-XCb2 c2 tn cap_cmim w=5.65u l=5.65u m=4
-XCx2 a2 c2 cap_cmim w=4.62u l=4.62u m=4
+XCa2 a2 tp cap_cmim w=5.35u l=5.35u m=4
+XCb2 c2 tn cap_cmim w=5.35u l=5.35u m=4
+XCx2 a2 c2 cap_cmim w=3.65u l=3.65u m=4
 XS2 a2 g2 c2 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=4
 XRa2 a2 bb2 vss rppd w=0.5u l=19u b=0
 XRc2 c2 bb2 vss rppd w=0.5u l=19u b=0
@@ -100,9 +106,9 @@ XI1n3 bb3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XI1p3 bb3 b3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XI2n3 g3 bb3 vss vss sg13_lv_nmos w=1u l=0.13u
 XI2p3 g3 bb3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XCa3 a3 tp cap_cmim w=5.65u l=5.65u m=8
-XCb3 c3 tn cap_cmim w=5.65u l=5.65u m=8
-XCx3 a3 c3 cap_cmim w=4.62u l=4.62u m=8
+XCa3 a3 tp cap_cmim w=5.35u l=5.35u m=8
+XCb3 c3 tn cap_cmim w=5.35u l=5.35u m=8
+XCx3 a3 c3 cap_cmim w=3.65u l=3.65u m=8
 XS3 a3 g3 c3 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=8
 XRa3 a3 bb3 vss rppd w=0.5u l=19u b=0
 XRc3 c3 bb3 vss rppd w=0.5u l=19u b=0
@@ -111,9 +117,9 @@ XI1n4 bb4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XI1p4 bb4 b4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XI2n4 g4 bb4 vss vss sg13_lv_nmos w=1u l=0.13u
 XI2p4 g4 bb4 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XCa4 a4 tp cap_cmim w=5.65u l=5.65u m=16
-XCb4 c4 tn cap_cmim w=5.65u l=5.65u m=16
-XCx4 a4 c4 cap_cmim w=4.62u l=4.62u m=16
+XCa4 a4 tp cap_cmim w=5.35u l=5.35u m=16
+XCb4 c4 tn cap_cmim w=5.35u l=5.35u m=16
+XCx4 a4 c4 cap_cmim w=3.65u l=3.65u m=16
 XS4 a4 g4 c4 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=16
 XRa4 a4 bb4 vss rppd w=0.5u l=19u b=0
 XRc4 c4 bb4 vss rppd w=0.5u l=19u b=0
@@ -122,9 +128,9 @@ XI1n5 bb5 b5 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XI1p5 bb5 b5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XI2n5 g5 bb5 vss vss sg13_lv_nmos w=1u l=0.13u
 XI2p5 g5 bb5 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XCa5 a5 tp cap_cmim w=5.65u l=5.65u m=32
-XCb5 c5 tn cap_cmim w=5.65u l=5.65u m=32
-XCx5 a5 c5 cap_cmim w=4.62u l=4.62u m=32
+XCa5 a5 tp cap_cmim w=5.35u l=5.35u m=32
+XCb5 c5 tn cap_cmim w=5.35u l=5.35u m=32
+XCx5 a5 c5 cap_cmim w=3.65u l=3.65u m=32
 XS5 a5 g5 c5 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=32
 XRa5 a5 bb5 vss rppd w=0.5u l=19u b=0
 XRc5 c5 bb5 vss rppd w=0.5u l=19u b=0

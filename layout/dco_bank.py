@@ -47,6 +47,9 @@ PLAN = [
     [4] * 8, [4] * 8,
 ]
 
+# cap sides (circuits/dco_bank.sp gives the reasons)
+CU_SIDE, CX_SIDE = 5.35, 3.65
+
 # switch origin in the unit; fingers run up from YS
 XS, YS = 8.97, 5.3
 # track band at the bottom of every row: gate and bias lines from the drivers
@@ -94,10 +97,10 @@ def via(x, y, lo, hi):
 
 
 # kit devices, sizes from circuits/dco_bank.sp
-# Cu 47.9 fF: with Cx it sets the band step
-CU = pcell("cmim", model="cap_cmim", w="5.65u", l="5.65u")
-# Cx 32.0 fF: holds the off-state capacitance to linear cmim
-CX = pcell("cmim", model="cap_cmim", w="4.62u", l="4.62u")
+# Cu 42.9 fF: with Cx it sets the band step
+CU = pcell("cmim", model="cap_cmim", w="%gu" % CU_SIDE, l="%gu" % CU_SIDE)
+# Cx 20.0 fF: holds the off-state capacitance to linear cmim
+CX = pcell("cmim", model="cap_cmim", w="%gu" % CX_SIDE, l="%gu" % CX_SIDE)
 # switch ~18 ohm on, 8 fingers of 5 um
 SW = pcell("nmos", model="sg13_lv_nmos", w="40u", l="0.13u", ng=8)
 # Rb ~10 kohm, biases a and c
@@ -146,11 +149,22 @@ class Unit:
         top.insert(db.DCellInstArray(cell.cell_index(), t))
 
 
+# Every Cu's top plate (TopMetal1) ends 1.7 um below the TopMetal1 pads of
+# the tank vias, above TM1.b's 1.64 um. The tabs reach 0.5 um into a Cu
+# plate from below, the a bridge starts at its lower edge, and the tank
+# stubs reach down onto its bottom plate (Metal5).
+Y_CU, Y_CX = 18.545 - CU.dbbox_per_layer(layer["TopMetal1"]).top, 13.2
+CU_TM1 = CU.dbbox_per_layer(layer["TopMetal1"]).moved(db.DVector(1.0, Y_CU))
+CX_TM1 = CX.dbbox_per_layer(layer["TopMetal1"]).moved(db.DVector(8.85, Y_CX))
+Y_TAB = CU_TM1.bottom + 0.5
+Y_STUB = Y_CU + CU.dbbox_per_layer(layer["Metal5"]).top - 0.05
+
+
 def caps(u):
     """Cu (tp side), Cx and Cu (tn side) with their bottom plates on Metal5."""
-    u.place(CU, 1.0, 13.2)
-    u.place(CX, 8.85, 13.2)
-    u.place(CU, 15.67, 13.2)
+    u.place(CU, 1.0, Y_CU)
+    u.place(CX, 8.85, Y_CX)
+    u.place(CU, 15.67, Y_CU)
 
 
 def row_rails(j):
@@ -165,10 +179,10 @@ def row_rails(j):
 def dummy(u):
     """Dummy unit: caps only, both plates tied to vss."""
     caps(u)
-    u.rect("Metal5", 0.4, 10.6, 21.92, 12.7)
+    u.rect("Metal5", 0.4, 10.6, 21.92, Y_CU - 0.5)
     for xc in (4.0, 11.05, 18.5):
         u.place(M5TM1, xc, 11.4)
-        u.rect("TopMetal1", xc - 1.05, 10.35, xc + 1.05, 14.0)
+        u.rect("TopMetal1", xc - 1.05, 10.35, xc + 1.05, Y_TAB)
     u.rect("Metal5", 10.7, 3.8, 11.4, 10.7)
     u.via(11.05, 3.95, 1, 5)
 
@@ -197,8 +211,9 @@ def unit(u):
     u.place(M2M5, 4.0, 9.3)
     u.rect("Metal5", 3.65, 9.0, 4.35, 10.8)
     u.place(M5TM1, 4.0, 11.4)
-    u.rect("TopMetal1", 2.95, 10.35, 5.05, 14.0)
-    u.rect("TopMetal1", 6.0, 13.505, 9.5, 15.505)
+    u.rect("TopMetal1", 2.95, 10.35, 5.05, Y_TAB)
+    u.rect("TopMetal1", CU_TM1.right - 0.35, CU_TM1.bottom,
+           CX_TM1.left + 0.5, CU_TM1.bottom + 2.0)
 
     # c: strap -> M5 -> Cx bottom plate, and TopVia1 up into the Cu (tn side) plate
     u.place(M2M5, 18.5, 6.3)
@@ -206,11 +221,11 @@ def unit(u):
     u.place(M5TM1, 18.5, 11.4)
     u.rect("Metal5", 10.5, 10.67, 19.23, 12.13)
     u.rect("Metal5", 10.5, 12.0, 13.0, 12.7)
-    u.rect("TopMetal1", 17.45, 10.35, 19.55, 14.0)
+    u.rect("TopMetal1", 17.45, 10.35, 19.55, Y_TAB)
 
     # tank: bottom plates up to the TopMetal2 rails
     for xc in (4.0, 18.5):
-        u.rect("Metal5", xc - 0.73, 19.4, xc + 0.73, 20.6)
+        u.rect("Metal5", xc - 0.73, Y_STUB, xc + 0.73, 20.6)
         u.place(M5TM2, xc, 21.3)
 
 
