@@ -42,12 +42,17 @@ model: build/model/rnm_ctrl
 build/model/rnm_ctrl: $(wildcard model/rnm/*.sv) $(filter-out %_cosim.sv,$(wildcard rtl/*.sv)) model/build_rnm.sh
 	bash model/build_rnm.sh
 
-# ---- the drawn bank (KLayout script; the GDS stays in build/)
-layout: build/layout/dco_bank.gds
+# ---- the drawn bank (KLayout script; the GDS stays in build/) and its extracted
+# netlist with parallel devices merged, which the blocks and loop benches simulate
+layout: build/layout/dco_bank.gds build/layout/dco_bank_merged.spice
 
 build/layout/dco_bank.gds: layout/dco_bank.py
 	mkdir -p build/layout
 	$(KLAYOUT_PY) layout/dco_bank.py $@
+
+build/layout/dco_bank_merged.spice: build/layout/dco_bank.gds circuits/dco_bank.sp layout/merge_extracted.py
+	signoff extract $(BANK_CFG) dco_bank
+	python3 layout/merge_extracted.py build/extracted/dco_bank.spice $@
 
 # ---- behavioural DCO (Verilog-A, compiled by OpenVAF)
 va: build/va/dco_behav.osdi
