@@ -32,20 +32,27 @@ HU = 22.7
 ROWS, COLS = 8, 8
 ROWS_ALL, COLS_ALL = ROWS + 2, COLS + 2
 
-# Band code bit of each array slot, bottom row first (D is a dummy). Each bit
-# fills whole runs of neighbouring units, and its a and c straps pass through
-# its own units only, so the wiring on a and c grows with the bit like its
-# capacitors. A wire that joins units of one bit placed apart is a fixed load on
-# that bit alone: every 22.7 um M3 row link takes about 0.25 fF off the bit's
-# weight (0.03 band), and centring bit 4 as well (rows 1 and 6, one link over
-# five rows) read a carry DNL of 0.157 band at tt, extracted. So only bit 5,
-# in the middle rows, is centred in both axes.
+# Band code bit of each array slot, bottom row first (D is a dummy). Bits 5,
+# 4 and 3 are centred on the array in both axes and bit 2 in the rows, so a
+# gradient moves every carry step alike; bits 1 and 0 are too small to split.
+# A bit's rows are joined by M3 links at the right edge of its own column
+# LINK_COL, and every row a link crosses adds about 0.45 fF to ground on a and
+# c of that bit alone, which takes that much off its step (extracted, tt).
 PLAN = [
-    [0, 1, 1, 2, 2, 2, 2, "D"],
-    [3] * 8,
-    [5] * 8, [5] * 8, [5] * 8, [5] * 8,
-    [4] * 8, [4] * 8,
+    [5] * 8, [5] * 8,
+    [4] * 8,
+    [1, 1, 3, 3, 3, 3, 2, 2],
+    [0, "D", 3, 3, 3, 3, 2, 2],
+    [4] * 8,
+    [5] * 8, [5] * 8,
 ]
+LINK_COL = {5: 8, 4: 5, 3: 3, 2: 7, 1: 2, 0: 1}
+# Open M3 stubs (column, row, length in rows, up if positive) from the bit's
+# straps give every bit the same load per unit as bit 5, whose links cross
+# seven rows. The lengths come from the extracted steps of each bit, so they
+# also take up the fixed load of each bit's resistors and driver wiring; bit
+# 2's one link row is already its share.
+STUBS = {5: [(6, 1, 4.1)], 4: [(5, 6, 2.0)], 3: [(3, 5, 1.5)], 1: [(2, 4, -0.37)]}
 
 # cap sides (circuits/dco_bank.sp gives the reasons)
 CU_SIDE, CX_SIDE = 5.35, 3.65
@@ -56,8 +63,8 @@ XS, YS = 8.97, 5.3
 TRACK_Y = [0.4 + 0.6 * t for t in range(6)]
 # extra gap between the dummy columns and the array
 EDGE = 3.0
-# x of the supply spines
-X_VSS, X_VDD = -28.2, -30.2
+# x of the supply spines, left of five driver slots
+X_VSS, X_VDD = -40.2, -42.2
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -333,27 +340,57 @@ for bit, j, i0, i1 in runs:
     first.setdefault(bit, (j, i0))
 bb_x = {bit: bias_resistors(Unit(i0, j)) for bit, (j, i0) in first.items()}
 
-# rows of one bit joined at the right edge of column 1, a and c on M3
+# rows of one bit joined at the right edge of its link column, a and c on M3
 rows_of = {}
 for bit, j, i0, i1 in runs:
+    assert j not in rows_of.get(bit, []), "one run a row for bit %d" % bit
+    assert i0 <= LINK_COL[bit] <= i1, "bit %d's link column outside a run" % bit
     rows_of.setdefault(bit, []).append(j)
-for bit, rows in rows_of.items():
-    for ja, jb in zip(rows, rows[1:]):
-        xa, xc = WU + 21.7, WU + 22.35
-        rect("Metal3", xa - 0.15, ja * HU + YS + 3.8, xa + 0.15, jb * HU + YS + 4.2)
-        rect("Metal3", xc - 0.15, ja * HU + YS + 0.8, xc + 0.15, jb * HU + YS + 1.2)
-        for jr in (ja, jb):
-            via(xa, jr * HU + YS + 4.0, 2, 3)
-            via(xc, jr * HU + YS + 1.0, 2, 3)
 
-# drivers on the left, each in the row of its bit's resistors
-slots = {0: -24.0, 1: -18.0, 2: -12.0, 3: -12.0, 4: -12.0, 5: -12.0}
-track_of = {0: (0, 1), 1: (2, 3), 2: (4, 5), 3: (0, 1), 4: (0, 1), 5: (0, 1)}
+
+def link_x(col):
+    """x of the a and c links at the right edge of array column col; the via
+    pads stay 0.35 um off the next column's straps."""
+    return col * WU + 21.6, col * WU + 22.2
+
+
+for bit, rows in rows_of.items():
+    xa, xc = link_x(LINK_COL[bit])
+    ya = [jr * HU + YS + 4.0 for jr in rows]
+    yc = [jr * HU + YS + 1.0 for jr in rows]
+    for y in ya:
+        via(xa, y, 2, 3)
+    for y in yc:
+        via(xc, y, 2, 3)
+    rect("Metal3", xa - 0.15, ya[0], xa + 0.15, ya[-1])
+    rect("Metal3", xc - 0.15, yc[0], xc + 0.15, yc[-1])
+for bit, stubs in STUBS.items():
+    for col, jr, length in stubs:
+        assert (bit, jr) in [(r[0], r[1]) for r in runs if r[2] <= col <= r[3]]
+        xa, xc = link_x(col)
+        for x, y in ((xa, jr * HU + YS + 4.0), (xc, jr * HU + YS + 1.0)):
+            via(x, y, 2, 3)
+            rect("Metal3", x - 0.15, y, x + 0.15, y + round(length * HU, 2))
+
+# drivers on the left, each in the row of its bit's resistors and in a slot
+# of its own, since the g lines of bits that share rows run side by side
+slots = {5: -36.0, 4: -30.0, 3: -24.0, 2: -18.0, 1: -12.0, 0: -12.0}
+# tracks of each row handed out in turn: g of every bit in the row, then bb
+used = {}
+
+
+def track(j):
+    used[j] = used.get(j, 0) + 1
+    assert used[j] <= len(TRACK_Y), "row %d is out of tracks" % j
+    return used[j] - 1
+
+
+g_track = {(bit, j): track(j) for bit, j, i0, i1 in runs}
 for bit in range(6):
     j, i0 = first[bit]
     y = j * HU
     xbb, xg, ybb, yg = driver(bit, slots[bit], y + 6.0)
-    tg, tbb = track_of[bit]
+    tbb = track(j)
     # bb to the joined heads of the resistors
     rect("Metal3", xbb - 0.2, y + TRACK_Y[tbb] - 0.2, xbb + 0.2, ybb + 0.2)
     via(xbb, y + TRACK_Y[tbb], 3, 4)
@@ -361,11 +398,12 @@ for bit in range(6):
     drop(bb_x[bit], y + TRACK_Y[tbb], y + 12.0, 1)
     # g to the gate line of every row of the bit
     rows = rows_of[bit]
-    ys = [jr * HU + TRACK_Y[tg] for jr in rows]
+    ys = [jr * HU + TRACK_Y[g_track[bit, jr]] for jr in rows]
     rect("Metal3", xg - 0.2, min(ys + [yg]) - 0.2, xg + 0.2, max(ys + [yg]) + 0.2)
     for jr, yt in zip(rows, ys):
         via(xg, yt, 3, 4)
-        xr = Unit(i0 if jr == j else 1, jr).x(7.5)
+        i_run = next(r[2] for r in runs if r[:2] == (bit, jr))
+        xr = Unit(i_run, jr).x(7.5)
         rect("Metal4", xg - 0.2, yt - 0.1, xr + 0.2, yt + 0.1)
         drop(xr, yt, jr * HU + YS - 0.47, 1)
 
