@@ -20,7 +20,7 @@
 *   off (g = 0, bb = vdd): a and c at vdd, Msw off with its junctions reverse
 *       biased by 1.2 V: C_diff = 1/(2/Cu + 1/(Cx + switch parasitics))
 *       ~ 12.9 fF here.
-*   Step (on - off) = 9.0 fF differential here and 8.2 fF in the drawn bank
+*   Step (on - off) = 9.0 fF differential here and 8.0 fF in the drawn bank
 *   (benches/bank.py, tt), whose wiring adds about 6.5 fF between a and c of
 *   every unit, in parallel with Cx.
 *
@@ -30,9 +30,9 @@
 *   junctions and to each bit's bias resistors, the one part that does not
 *   scale with 2^k (poly-to-substrate capacitance and conductance on a, c).
 *   Without Cx the carry 011111 -> 100000 read +0.16 LSB of DNL (AC, tt); with
-*   it the drawn bank's worst carry reads 0.044 band at tt (0.042 slow, 0.048
+*   it the drawn bank's worst carry reads 0.018 band at tt (0.015 slow, 0.022
 *   fast; benches/bank.py on the extracted netlist).
-*   The bank's off-state capacitance (1.02 pF differential at band 0 drawn,
+*   The bank's off-state capacitance (1.03 pF differential at band 0 drawn,
 *   0.81 pF here) is also the tank's fixed capacitance, so Cx costs no tuning
 *   range.
 *
@@ -56,7 +56,7 @@ XI1p0 bb0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XI2n0 g0 bb0 vss vss sg13_lv_nmos w=1u l=0.13u
 XI2p0 g0 bb0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * Cu, 5.35 x 5.35 um = 42.9 fF: with Cx below it sets the drawn step to
-* 8.2 fF differential; top plate on a/c, bottom on the tank. Cu and Cx are
+* 8.0 fF differential; top plate on a/c, bottom on the tank. Cu and Cx are
 * smaller than in the first cut (5.65 and 4.62 um), because the drawn bank's
 * wiring moved band 0 from 4.39 to 4.10 GHz at tt. The smaller units take back
 * that fixed capacitance, so the range again holds 3.90 to 4.10 GHz at every
