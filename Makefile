@@ -70,14 +70,14 @@ LOOP_RUN ?= build/signoff/roatix.sim.loop/spec/loop
 PLOT_CORNERS ?= tt
 
 plots: build
-	$(PY) model/plots.py tuning $(BLOCKS_RUN)/tt/tuning.csv doc/tuning_tt.png --title "DCO tuning, blocks bench at tt (schematic)"
+	$(PY) model/plots.py tuning $(BLOCKS_RUN)/tt/tuning.csv doc/tuning_tt.png --title "DCO tuning, blocks bench at tt (schematic, bank extracted)"
 	for c in $(PLOT_CORNERS); do \
 	  g=$$(sed -n 's/^gear_cycle = \([0-9]*\)$$/\1/p' $(LOOP_RUN)/$$c/command.log); \
 	  [ -n "$$g" ] || { echo "no gear_cycle in $(LOOP_RUN)/$$c/command.log"; exit 1; }; \
 	  $(PY) model/plots.py lock $(LOOP_RUN)/$$c/lock.csv doc/lock_$$c.png --gear-shift $$g \
-	    --title "Lock transient, loop bench at $$c (schematic)" || exit 1; \
+	    --title "Lock transient, loop bench at $$c (schematic, bank extracted)" || exit 1; \
 	done
-	$(PY) model/noise_budget.py plot $(BLOCKS_RUN)/tt/phase_noise.csv doc/phase_noise_tt.png --title "Phase noise by source, estimate, schematic, blocks bench at tt"
+	$(PY) model/noise_budget.py plot $(BLOCKS_RUN)/tt/phase_noise.csv doc/phase_noise_tt.png --title "Phase noise by source, estimate, blocks bench at tt (schematic, bank extracted)"
 	$(KLAYOUT_PY) layout/plot.py build/layout/dco_bank.gds doc/dco_bank_layout.png
 
 # ---- the logic bench's parameter sets, from blocks runs at every corner (slow:

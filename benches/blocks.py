@@ -93,9 +93,9 @@ def main():
     if st:
         rb.say("dco_ms_per_step", st["ms_per_step"], "%.3f")
     with open(os.path.join(c.dir, "tuning.csv"), "w") as f:
-        f.write("# blocks bench at %s (schematic): DCO at fine 0 and 64 of every band,\n"
+        f.write("# blocks bench at %s (%s): DCO at fine 0 and 64 of every band,\n"
                 "# measured where the point was run (%d points), else the fit of\n"
-                "# benches/roatix_bench.py (DcoFit)\nband,fine,f_ghz\n" % (c.name, len(freq)))
+                "# benches/roatix_bench.py (DcoFit)\nband,fine,f_ghz\n" % (c.name, c.kind, len(freq)))
         for b in range(64):
             for fi in (0, 64):
                 f.write("%d,%d,%.6f\n" % (b, fi, fit.f(b, fi) / 1e9))
@@ -120,7 +120,8 @@ def main():
     import rnm
     values, notes = rnm.params_from_blocks(c.name, fit, freq, res["chain"][0]["t_div_ps"],
                                            res["refbuf"][0]["tpd_ps"], bp,
-                                           frac=(half_step / lsb, quarter_step / lsb))
+                                           frac=(half_step / lsb, quarter_step / lsb),
+                                           kind=c.kind)
     model_params = os.path.join(c.dir, "model_params.txt")
     rnm.write_params(model_params, values, notes)
     print("# model parameters in %s; %s" % (model_params, notes[2]), flush=True)

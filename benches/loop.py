@@ -200,10 +200,10 @@ def main():
     rb.say("fb_tie_pp_ps", measure.tie_pp(fb[(fb >= t0) & (fb <= h1)]) * 1e12, "%.3f")
 
     with open(os.path.join(c.dir, "lock.csv"), "w") as f:
-        f.write("# loop bench at %s (schematic, roatix_ctrl in the loop): phase error, "
+        f.write("# loop bench at %s (%s, roatix_ctrl in the loop): phase error, "
                 "decision (1 = early) and DCO code at each reference edge\n# start %d LSB "
                 "above the lock code, the gear shifted after edge %d\ncycle,e_ps,early,code\n"
-                % (c.name, PRESET_OFF, gear_cycle))
+                % (c.name, c.kind, PRESET_OFF, gear_cycle))
         for k in range(e.size):
             f.write("%d,%.4f,%d,%.2f\n" % (k, e[k] * 1e12, early[k], code[k]))
 

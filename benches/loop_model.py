@@ -120,7 +120,7 @@ def compare_model(c, lk, t_div_ps, refbuf_ps, bp, writes, c_hold, e, e_lock, k_e
     run = c.rundir("model")
     os.makedirs(run, exist_ok=True)
     rnm.write_params(os.path.join(run, "model_params.txt"), p.values,
-                     ("model parameters from the loop bench at %s (schematic)" % c.name,))
+                     ("model parameters from the loop bench at %s (%s)" % (c.name, c.kind),))
 
     def response(params, name, knobs=None):
         wd = os.path.join(run, name)

@@ -10,6 +10,7 @@ Benches share no results and write no cache: each measures what it needs.
 import concurrent.futures as cf
 import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -38,9 +39,18 @@ class Corner:
         self.dir = env["SIGNOFF_DIR"]
         self.header = env["SIGNOFF_HEADER"]
         self.netlist = env["SIGNOFF_NETLIST"]
+        self.kind = netlist_kind(self.netlist)
 
     def rundir(self, name):
         return os.path.join(self.dir, name)
+
+
+def netlist_kind(path):
+    """'schematic', or 'schematic, <cells> extracted' for the cells whose
+    subcircuit signoff took from an extraction (its '* CELL, extracted' line)."""
+    with open(path) as f:
+        cells = sorted(set(re.findall(r"^\* (\w+), extracted", f.read(), re.M)))
+    return "schematic, %s extracted" % " ".join(cells) if cells else "schematic"
 
 
 def jobs():

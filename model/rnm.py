@@ -185,7 +185,7 @@ def write_params(path, params, comments=()):
 
 
 def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, frac=None,
-                       window_ps=BBPD_WINDOW_PS):
+                       window_ps=BBPD_WINDOW_PS, kind="schematic"):
     """Model parameters from the blocks bench's measurements at a corner.
 
     fit: the DcoFit of benches/roatix_bench.py; freq: its measured points
@@ -219,7 +219,7 @@ def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, frac=None,
     v["bbpd_window_ps"] = window_ps
     v["logic_rise_ps"], v["logic_fall_ps"] = LIBERTY_PS[corner]
     comments = (
-        "Roatix model parameters, blocks bench at corner %s (schematic)" % corner,
+        "Roatix model parameters, blocks bench at corner %s (%s)" % (corner, kind),
         "DCO: DcoFit at fine 0 and 64 of every band; prop step at band 0, fine 0",
         frac_note,
         "divider delay from divchain.sp, reference buffer from refbuf.sp, detector "

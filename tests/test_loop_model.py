@@ -35,6 +35,7 @@ def tank(point):
 
 class Corner:
     name = "tt"
+    kind = "schematic"
 
     def __init__(self, path):
         self.dir = str(path)
