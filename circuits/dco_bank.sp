@@ -30,8 +30,8 @@
 *   junctions and to each bit's bias resistors, the one part that does not
 *   scale with 2^k (poly-to-substrate capacitance and conductance on a, c).
 *   Without Cx the carry 011111 -> 100000 read +0.16 LSB of DNL (AC, tt); with
-*   it the drawn bank's worst carry reads 0.018 band at tt (0.015 slow, 0.022
-*   fast; benches/bank.py on the extracted netlist).
+*   it the drawn bank's worst carry reads 0.0024 band at tt (0.0028 slow,
+*   0.0022 fast; benches/bank.py on the extracted netlist).
 *   The bank's off-state capacitance (1.03 pF differential at band 0 drawn,
 *   0.81 pF here) is also the tank's fixed capacitance, so Cx costs no tuning
 *   range.

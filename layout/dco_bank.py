@@ -32,27 +32,42 @@ HU = 22.7
 ROWS, COLS = 8, 8
 ROWS_ALL, COLS_ALL = ROWS + 2, COLS + 2
 
-# Band code bit of each array slot, bottom row first (D is a dummy). Bits 5,
-# 4 and 3 are centred on the array in both axes and bit 2 in the rows, so a
-# gradient moves every carry step alike; bits 1 and 0 are too small to split.
-# A bit's rows are joined by M3 links at the right edge of its own column
-# LINK_COL, and every row a link crosses adds about 0.45 fF to ground on a and
-# c of that bit alone, which takes that much off its step (extracted, tt).
+# Band code bit of each array slot, bottom row first (D is a dummy). Bits 5
+# to 2 share the array's centre in both axes, so a linear gradient moves
+# every carry step alike. Bit 1 keeps its two units side by side, one column
+# right of the centre, and bit 0 sits 1.5 columns left of it: a link between
+# rows would load their few units more than any other bit's.
 PLAN = [
-    [5] * 8, [5] * 8,
+    [5] * 8,
     [4] * 8,
-    [1, 1, 3, 3, 3, 3, 2, 2],
-    [0, "D", 3, 3, 3, 3, 2, 2],
+    [5, 5, 3, 3, 3, 3, 5, 5],
+    [5, 5, 2, 2, 1, 1, 5, 5],
+    [5, 5, 0, "D", 2, 2, 5, 5],
+    [5, 5, 3, 3, 3, 3, 5, 5],
     [4] * 8,
-    [5] * 8, [5] * 8,
+    [5] * 8,
 ]
-LINK_COL = {5: 8, 4: 5, 3: 3, 2: 7, 1: 2, 0: 1}
-# Open M3 stubs (column, row, length in rows, up if positive) from the bit's
-# straps give every bit the same load per unit as bit 5, whose links cross
-# seven rows. The lengths come from the extracted steps of each bit, so they
-# also take up the fixed load of each bit's resistors and driver wiring; bit
-# 2's one link row is already its share.
-STUBS = {5: [(6, 1, 4.1)], 4: [(5, 6, 2.0)], 3: [(3, 5, 1.5)], 1: [(2, 4, -0.37)]}
+# M3 links (column, edge, first row, last row) join a bit's runs: a and c run
+# up that edge of the column and drop onto every run of the bit they meet.
+# Every row a link crosses adds about 0.45 fF to ground on a and c of that
+# bit alone, which takes that much off its step (extracted, tt). Bit 2's
+# link reaches its row 5 run over the dummy, and bit 3's crosses bit 2 and
+# the dummy, so neither touches bits 1 and 0.
+LINKS = {
+    5: [(8, "right", 1, 8), (2, "right", 1, 6)],
+    4: [(7, "right", 2, 7)],
+    3: [(4, "left", 3, 6)],
+    2: [(4, "right", 4, 5)],
+}
+# Open M3 stubs (column, edge, row, length in rows, up if positive) from the
+# bit's straps give every other bit the load per unit of bit 5, whose two
+# links cross twelve rows. The lengths come from the extracted steps of each
+# bit, so they also take up the fixed load of each bit's resistors and driver
+# wiring.
+STUBS = {
+    4: [(4, "right", 7, 0.66)], 3: [(5, "right", 6, 0.1)], 2: [(6, "right", 5, 0.44)],
+    1: [(6, "right", 4, -0.59)], 0: [(3, "right", 5, 0.13)],
+}
 
 # cap sides (circuits/dco_bank.sp gives the reasons)
 CU_SIDE, CX_SIDE = 5.35, 3.65
@@ -340,34 +355,79 @@ for bit, j, i0, i1 in runs:
     first.setdefault(bit, (j, i0))
 bb_x = {bit: bias_resistors(Unit(i0, j)) for bit, (j, i0) in first.items()}
 
-# rows of one bit joined at the right edge of its link column, a and c on M3
+
+def link_x(col, edge):
+    """x of the a and c lines at one edge of array column col; the via pads
+    stay 0.35 um off the next column's straps."""
+    if edge == "right":
+        return col * WU + 21.6, col * WU + 22.2
+    return col * WU + 1.0, col * WU + 0.4
+
+
+def strap_run(bit, jr, x):
+    """The run of bit in row jr whose straps carry a via pad at x, if any."""
+    for b, j, i0, i1 in runs:
+        if (b, j) == (bit, jr) and i0 * WU + 0.35 <= x <= (i1 + 1) * WU - 0.35:
+            return (b, j, i0, i1)
+    return None
+
+
+def reach(bit, jr, col, edge):
+    """Carries the straps of bit's run in row jr over the dummy at (col, jr)
+    to the link pads at that edge; returns the run."""
+    if PLAN[jr - 1][col - 1] != "D":
+        return None
+    xs = link_x(col, edge)
+    for b, j, i0, i1 in runs:
+        if (b, j) != (bit, jr):
+            continue
+        if edge == "right" and i0 == col + 1:
+            x0, x1 = min(xs) - 0.35, i0 * WU + 0.15
+        elif edge == "left" and i1 == col - 1:
+            x0, x1 = (i1 + 1) * WU - 0.15, max(xs) + 0.35
+        else:
+            continue
+        y = jr * HU
+        rect("Metal2", x0, y + YS + 3.55, x1, y + YS + 4.45)
+        rect("Metal2", x0, y + YS + 0.55, x1, y + YS + 1.45)
+        return (b, j, i0, i1)
+    return None
+
+
+# every run of a bit on one of its links, and all of them joined
 rows_of = {}
 for bit, j, i0, i1 in runs:
-    assert j not in rows_of.get(bit, []), "one run a row for bit %d" % bit
-    assert i0 <= LINK_COL[bit] <= i1, "bit %d's link column outside a run" % bit
-    rows_of.setdefault(bit, []).append(j)
+    rows_of.setdefault(bit, [])
+    if j not in rows_of[bit]:
+        rows_of[bit].append(j)
+group = {run: run for run in runs}
 
 
-def link_x(col):
-    """x of the a and c links at the right edge of array column col; the via
-    pads stay 0.35 um off the next column's straps."""
-    return col * WU + 21.6, col * WU + 22.2
+def root(run):
+    while group[run] != run:
+        run = group[run]
+    return run
 
 
-for bit, rows in rows_of.items():
-    xa, xc = link_x(LINK_COL[bit])
-    ya = [jr * HU + YS + 4.0 for jr in rows]
-    yc = [jr * HU + YS + 1.0 for jr in rows]
-    for y in ya:
-        via(xa, y, 2, 3)
-    for y in yc:
-        via(xc, y, 2, 3)
-    rect("Metal3", xa - 0.15, ya[0], xa + 0.15, ya[-1])
-    rect("Metal3", xc - 0.15, yc[0], xc + 0.15, yc[-1])
+for bit, links in LINKS.items():
+    for col, edge, j0, j1 in links:
+        xa, xc = link_x(col, edge)
+        met = [strap_run(bit, jr, xa) or reach(bit, jr, col, edge) for jr in range(j0, j1 + 1)]
+        assert met[0] and met[-1], "bit %d's link ends off its runs" % bit
+        for jr, run in zip(range(j0, j1 + 1), met):
+            if run:
+                via(xa, jr * HU + YS + 4.0, 2, 3)
+                via(xc, jr * HU + YS + 1.0, 2, 3)
+                group[root(run)] = root(met[0])
+        rect("Metal3", xa - 0.15, j0 * HU + YS + 4.0, xa + 0.15, j1 * HU + YS + 4.0)
+        rect("Metal3", xc - 0.15, j0 * HU + YS + 1.0, xc + 0.15, j1 * HU + YS + 1.0)
+for bit in rows_of:
+    assert len({root(r) for r in runs if r[0] == bit}) == 1, "bit %d's runs not joined" % bit
+
 for bit, stubs in STUBS.items():
-    for col, jr, length in stubs:
-        assert (bit, jr) in [(r[0], r[1]) for r in runs if r[2] <= col <= r[3]]
-        xa, xc = link_x(col)
+    for col, edge, jr, length in stubs:
+        xa, xc = link_x(col, edge)
+        assert strap_run(bit, jr, xa), "bit %d's stub off its straps" % bit
         for x, y in ((xa, jr * HU + YS + 4.0), (xc, jr * HU + YS + 1.0)):
             via(x, y, 2, 3)
             rect("Metal3", x - 0.15, y, x + 0.15, y + round(length * HU, 2))
@@ -385,7 +445,10 @@ def track(j):
     return used[j] - 1
 
 
-g_track = {(bit, j): track(j) for bit, j, i0, i1 in runs}
+g_track = {}
+for bit, j, i0, i1 in runs:
+    if (bit, j) not in g_track:
+        g_track[bit, j] = track(j)
 for bit in range(6):
     j, i0 = first[bit]
     y = j * HU
@@ -396,16 +459,16 @@ for bit in range(6):
     via(xbb, y + TRACK_Y[tbb], 3, 4)
     rect("Metal4", xbb - 0.2, y + TRACK_Y[tbb] - 0.1, bb_x[bit] + 0.2, y + TRACK_Y[tbb] + 0.1)
     drop(bb_x[bit], y + TRACK_Y[tbb], y + 12.0, 1)
-    # g to the gate line of every row of the bit
+    # g to the gate line of every run of the bit
     rows = rows_of[bit]
     ys = [jr * HU + TRACK_Y[g_track[bit, jr]] for jr in rows]
     rect("Metal3", xg - 0.2, min(ys + [yg]) - 0.2, xg + 0.2, max(ys + [yg]) + 0.2)
     for jr, yt in zip(rows, ys):
         via(xg, yt, 3, 4)
-        i_run = next(r[2] for r in runs if r[:2] == (bit, jr))
-        xr = Unit(i_run, jr).x(7.5)
-        rect("Metal4", xg - 0.2, yt - 0.1, xr + 0.2, yt + 0.1)
-        drop(xr, yt, jr * HU + YS - 0.47, 1)
+        xr = [Unit(r[2], jr).x(7.5) for r in runs if r[:2] == (bit, jr)]
+        rect("Metal4", xg - 0.2, yt - 0.1, max(xr) + 0.2, yt + 0.1)
+        for x in xr:
+            drop(x, yt, jr * HU + YS - 0.47, 1)
 
 # supplies and ports
 ytop = ROWS_ALL * HU

@@ -248,18 +248,33 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   its bus lay over dummy plates / the dummy columns stand 3 um off and both buses
   clear the dummy plates; about 11 fF remains from tp's extra comb finger.
 - Bit 4 centred in rows 1 and 6 read 0.157 band of carry DNL at tt / the link
-  between the two halves loads bit 4 alone / the drawn array centres only bit 5
-  (open, `bank_common_centroid`).
+  between the two halves loads bit 4 alone / each bit's links run in its own
+  column, and open M3 stubs give the other bits the same wiring a unit.
+- With stubs of a quarter row a link row (from the drawn lengths) the carry DNL
+  read 0.125 band at tt, bit 5 strong / the fixed load of each bit's resistors
+  and driver wiring differs from bit to bit / the stub lengths come from each
+  bit's extracted step: 0.018 / 0.015 / 0.022 band with bits 5, 4 and 3 centred.
+- With bits 5 to 2 centred in both axes and no stubs the carry DNL read 0.097 /
+  0.091 / 0.103 band (tt / slow / fast), over the row at fast / bit 1 has no
+  link, bit 2 one link row and bit 4 five rows against bit 5's twelve, so bit 1
+  carried 1.6 % more a unit / stubs re-sized from each bit's measured step in
+  four rounds: 0.0024 / 0.0028 / 0.0022 band.
 - With the extracted bank the DCO's band 0 falls from 4.389 to 4.095 GHz at tt (one
   dco.sp run) / 1,887 fF of wiring in all: tp and tn carry 159 and 147 fF to ground,
   and each unit about 6.5 fF between a and c / Cu 5.65 to 5.35 um and Cx 4.62 to
   3.65 um take the fixed capacitance back: band 0 at 4.335 GHz, every DCO row met
-  at every corner on the extracted bank (not yet on the main line).
+  at every corner on the extracted bank (blocks runs outside CI, before the
+  centred placement).
 - The smaller Cu gave 126 TopMetal1 spacing errors (TM1.b) / it kept its old bottom
   edge, which brought its top plate 1.555 um from the tank vias' pads (1.64 needed)
   / the plate keeps its old top edge and the tank stubs reach down to it.
 - The blocks bench on the extracted bank ran out its 90 minutes at tt / the
   extracted netlist has a device for every switch finger (840), and the DCO deck
-  grows from 2,060 to 3,848 equations, 44.5 against 21 ms a step / open
-  (`bank_in_loop`): a netlist with the identical devices merged (78 instances, the
-  same capacitance at every code in an AC check) is to be checked against Magic's.
+  grows from 2,060 to 3,848 equations, 44.5 against 21 ms a step /
+  `layout/merge_extracted.py` merges identical parallel devices with m= and sums
+  the capacitors between the same nets (840 instances to 80): the bank bench
+  reads the same figures to six digits and the DCO deck runs 2,128 equations at
+  23.6 ms a step.
+- The layout fault's build failed in its copy, which is no catch / `make layout`
+  now goes on to extract, and the extraction refuses a layout that does not match
+  / the fault builds the GDS alone and LVS catches it.
