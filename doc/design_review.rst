@@ -4,8 +4,10 @@ Design review table
 Each finding of the design review, the cases read from the plan (C1 to C3) and
 the findings made while building (B1 and on), with the case that fails, its
 severity, the fix, the test or run that answers it and its result. Schematic
-figures are transistor runs of ``circuits/`` at the corner named; model figures
-come from the behavioural or real-number models. A part not built yet is named
+figures are transistor runs of ``circuits/`` at the corner named, with the drawn
+bank's extracted netlist wherever the DCO is simulated (from the sign-off run of
+786fd6f on); extracted figures are the drawn bank's alone; model figures come from
+the behavioural or real-number models. A part not built yet is named
 as the part that will answer, and stands in ``signoff/pending``.
 
 Severity: *high* breaks a binding row or the loop, *medium* costs margin or CI
@@ -30,8 +32,8 @@ time, *low* costs clarity.
      - loop bench prints ``limit_cycle_period`` and ``tie_pp_ps``;
        ``tests/test_measure.py`` reads the 1.12 ps triangle
      - pytest: -44.87 dBc against -44.88 closed form. Loop, sign-off run of
-       8bc5704 (schematic): over the last 16 cycles 0.591 / 1.193 / 0.885 ps
-       p-p at tt / slow / fast, DCO TIE 0.711 / 1.287 / 1.186 ps p-p; no period of 1 to 8 cycles in the last 16 decisions at any corner
+       786fd6f (schematic, bank extracted): over the last 16 cycles 0.702 / 0.372 / 0.500 ps
+       p-p at tt / slow / fast, DCO TIE 0.960 / 0.491 / 0.769 ps p-p; period 4 in the last 16 decisions at fast, no period of 1 to 8 cycles at tt and slow
    * - R2
      - a model that only computes fb edges aliases the spur and reads DJ at half
      - high
@@ -42,30 +44,29 @@ time, *low* costs clarity.
        at its own target
      - ``tests/test_rnm.py``: period 4 reads 1.1200 ps p-p and -44.88 dBc at
        31.25 MHz, period 2 reads 0.5600 ps and -50.90 dBc. Blocks bench
-       (model, sign-off run of 8bc5704: worst over 40 targets 0.8036 / 0.7122 / 0.6402 ps p-p and -51.89 / -53.45 / -53.04 dBc at tt / slow / fast, schematic parameters). Loop bench, the
+       (model, sign-off run of 786fd6f: worst over 40 targets 0.8012 / 0.7203 / 0.6539 ps p-p and -54.26 / -52.14 / -52.85 dBc at tt / slow / fast, parameters from the blocks on the extracted bank). Loop bench, the
        model (roatix_ctrl itself around the real-number blocks) on the
        transistor loop's own start, compared over the acquisition up to the
-       gear shift (same run): 13.60 / 11.89 / 16.05 % at tt / slow / fast; models with
-       the proportional step doubled read 66.40 / 61.43 / 75.62 %, halved 70.32 / 55.72 / 60.97 %,
-       with one more cycle of latency 23.94 / 17.93 / 22.24 %, so the row's figure is given at tt and fast
-       and not at slow
-       (``model_agreement``, three attempts listed). The model's tracking
-       limit cycle at the held code: 0.427 / 0.550 / 0.560 ps p-p
+       gear shift (same run): 9.03 / 9.93 / 12.17 % at tt / slow / fast; models with
+       the proportional step doubled read 63.88 / 60.87 / 76.85 %, halved 68.21 / 75.95 / 51.56 %,
+       with one more cycle of latency 21.77 / 22.06 / 31.67 %, so every wrong model reads over 20 % and the row's figure is given at all three
+       corners. The model's tracking
+       limit cycle at the held code: 0.445 / 0.319 / 0.578 ps p-p
    * - R3
      - band overlap did not close, 0.25 band at slow before DNL
      - high
      - range 3.65 to 4.35 GHz, fine range at least 1.6 band steps, top bits
        from unit cells
      - blocks bench: overlap of every adjacent pair, carry pairs measured
-     - sign-off run of 8bc5704 (schematic): 0.7432 band at tt, 0.3127 at slow,
-       1.3681 at fast (row 0.25); carry DNL within 0.013 LSB (earlier dco runs).
-       Drawn bank (``signoff/dco_bank.toml``, same run, SIGNOFF PASS): carry
-       DNL 0.036 / 0.034 / 0.039 band extracted against 0.030 / 0.027 / 0.034
-       on the schematic (bank bench). With its units re-sized for the drawn
-       wiring (not yet on the main line) the blocks bench on the extracted
-       bank read 0.846 / 0.362 / 1.577 band (blocks runs outside CI, tt
-       printed before a time-out); the extracted netlist doubles the DCO
-       decks' time a step, so it is not yet in the loop (``bank_in_loop``)
+     - sign-off run of 786fd6f (blocks bench, the drawn bank extracted):
+       overlap 0.8890 / 0.4121 / 1.6079 band at tt / slow / fast (row 0.25), band 0
+       tops 4.31507 / 4.22226 / 4.40949 GHz, band 63 bottoms 3.67579 / 3.55755 / 3.79835 GHz.
+       The schematic bank had read 0.7432 / 0.3127 / 1.3681 band (run of
+       8bc5704, first-cut units); the drawn wiring adds about 220 fF at band 0,
+       so the units were re-sized on the extracted bank (Cu 5.35, Cx 3.65 um).
+       Drawn bank alone (``signoff/dco_bank.toml``, same run, SIGNOFF PASS):
+       carry DNL 0.0024 / 0.0028 / 0.0022 band extracted against 0.0380 / 0.0350 /
+       0.0436 on the schematic (bank bench, bits 5 to 2 centred)
    * - R4
      - the band walk could ping-pong, and the DCO jumped a band at each walk
      - high
@@ -73,7 +74,7 @@ time, *low* costs clarity.
        the integral by the band step; one walk back at most
      - ``tb/dlf_tb.sv`` (saturation); logic bench cases at a band's edges and
        across a gap
-     - logic bench (sign-off run of 8bc5704, 206 cases, failures 0): the target 0.1 band inside each edge of a
+     - logic bench (sign-off run of 786fd6f, 206 cases, failures 0): the target 0.1 band inside each edge of a
        band with the overlap at 0.25 locks with no walk that lowers the
        headroom; a gap between two bands ends in FAIL (cause 3), never a hang
    * - R5
@@ -82,7 +83,7 @@ time, *low* costs clarity.
      - high
      - lockdet samples its fb count on the falling ref edge
      - logic bench: fb swept +-1 ns about ref in lock, one cycle slip
-     - logic bench (sign-off run of 8bc5704, 206 cases, failures 0): no false loss of lock over the sweep at any
+     - logic bench (sign-off run of 786fd6f, 206 cases, failures 0): no false loss of lock over the sweep at any
        set; the slip is caught and the loop relocks
    * - R6
      - the fb domain was timed at 8 ns but runs to 145 MHz
@@ -119,7 +120,7 @@ time, *low* costs clarity.
      - the loop bench adds OpenSTA's power of the synthesised logic with the
        run's own activity
      - loop bench: ``power_analog_mw``, ``power_logic_mw``, ``power_mw``
-     - sign-off run of 8bc5704, tt, schematic: 12.693 + 5.7153 = 18.409 mW
+     - sign-off run of 786fd6f, tt, schematic (bank extracted): 12.691 + 5.7349 = 18.425 mW
        (row 50), the logic being the whole roatix_ctrl in the loop (gate
        level in d_cosim, its own activity over the hold window)
    * - R11
@@ -129,9 +130,9 @@ time, *low* costs clarity.
      - DCC poles near 30 MHz; the loop starts 4 LSB and 50 ps off; overlap from
        bit weights and carry steps; each bench's time measured
      - each bench prints its ms per step; CI prints ``ci_seconds``
-     - clean-clone CI of 8bc5704 with the transistor loop and roatix_ctrl at
-       three corners: 5041 s; the loop deck 125174 / 124895 / 123383
-       steps at 35.410 / 33.737 / 36.090 ms a step, above the 90,000 planned
+     - clean-clone CI of 786fd6f with the transistor loop and roatix_ctrl at
+       three corners: 4608 s; the loop deck 124155 / 132206 / 120223
+       steps at 33.316 / 31.126 / 34.037 ms a step, above the 90,000 planned
        (``loop_steps``, out of reach from this start by the analysis there)
    * - R12
      - the prop step is smaller than one fine LSB, so some targets are held by
@@ -144,11 +145,11 @@ time, *low* costs clarity.
      - blocks bench: quarter step against prop at every corner; model sweep of
        the target over one LSB in 40 steps; loop bench: longest run of equal
        decisions in the hold
-     - sign-off run of 8bc5704: prop over the quarter unit 3.900 / 3.556 / 3.539 at tt /
+     - sign-off run of 786fd6f: prop over the quarter unit 3.800 / 3.556 / 3.834 at tt /
        slow / fast (at least 3). Loop bench with the sequencer, which loads
        the integral's calm-window mean at the gear shift: longest run of
-       equal decisions in the hold 7 / 14 / 4, hold 2.165 / 3.755 / 0.885 ps p-p, DCO TIE in
-       the hold 2.106 / 3.971 / 1.157 ps p-p. Model sweep: DJ and spur under R2
+       equal decisions in the hold 6 / 7 / 9, hold 1.941 / 2.310 / 2.742 ps p-p, DCO TIE in
+       the hold 1.865 / 2.211 / 2.826 ps p-p. Model sweep: DJ and spur under R2
    * - R13
      - acquisition cannot remove the up to 4 ns that the search leaves
      - high
@@ -160,7 +161,7 @@ time, *low* costs clarity.
        7.72 / 7.25 against 8.43 / 8.72 / 8.25 at 1.15 GHz, tspcdiv8 deck
        runs outside CI, tt / slow / fast). After a realign fb then comes 293.6 to
        1284.1 ps after the reference at the slow set (-204.4 to 499.7 at tt,
-       -740.2 to 45.1 at fast). Logic bench (sign-off run of 8bc5704, 206
+       -740.2 to 45.1 at fast). Logic bench (sign-off run of 786fd6f, 206
        cases, failures 0, 0 listed misses): worst cold lock of the slow
        sweep 36.246 us, no walk where the band reaches
    * - R14
@@ -170,7 +171,7 @@ time, *low* costs clarity.
        watchdog raises FAIL
      - logic bench: targets 20, 60, 300 MHz beyond each end, 5 to 15 MHz past
        a rail
-     - logic bench (sign-off run of 8bc5704, 206 cases, failures 0): every unreachable target ends in FAIL with
+     - logic bench (sign-off run of 786fd6f, 206 cases, failures 0): every unreachable target ends in FAIL with
        its cause within the search plus two windows; every walk past a rail
        goes the right way
    * - R15
@@ -179,7 +180,7 @@ time, *low* costs clarity.
      - centre only when min(c, 64 - c) grows; not counted toward the walk-back
        limit
      - logic bench at the slow set: settled codes 8, 12, 15, 49, 56
-     - logic bench (sign-off run of 8bc5704, 206 cases, failures 0): no FAIL and no walk that lowers the
+     - logic bench (sign-off run of 786fd6f, 206 cases, failures 0): no FAIL and no walk that lowers the
        headroom, after zero and after one walk
    * - R16
      - the dcc bench does not fit in CI
@@ -199,10 +200,10 @@ time, *low* costs clarity.
        17 equal decisions (``long_runs``); blocks bench's cold lock, which
        fails unless the phase stays within 10 ps and the count exact for 256
        cycles after the flag
-     - logic bench (sign-off run of 8bc5704, 206 cases, failures 0): no lock in each of the three cases at every
+     - logic bench (sign-off run of 786fd6f, 206 cases, failures 0): no lock in each of the three cases at every
        set; the planted fault without the run-length rule is caught by
        ``long_runs``. Blocks bench cold lock passes its check at every corner
-       (29.590 / 31.302 / 29.166 us at tt / slow / fast, model)
+       (29.150 / 30.446 / 29.742 us at tt / slow / fast, model)
    * - C2
      - the trim code is sign-magnitude in the cell and may be read as two's
        complement by the logic: -1 becomes -63 steps
@@ -212,7 +213,7 @@ time, *low* costs clarity.
      - logic bench with a negative trim; RTL trim search against the
        transistor DCC and sensor
      - ``benches/dcc.sp`` at tt: trim -63 gives 38.2 % duty. Logic bench
-       (sign-off run of 8bc5704, 206 cases, failures 0): a negative trim in both chop states against a DCC and
+       (sign-off run of 786fd6f, 206 cases, failures 0): a negative trim in both chop states against a DCC and
        sensor model, -1 sent as 1000001, flip codes and trim as expected. The
        joint run with the transistor DCC is pending (``case_c2_trim_encoding``)
    * - C3
@@ -223,7 +224,7 @@ time, *low* costs clarity.
        relocks; the walk count clears at each lock
      - logic bench: drift of two band steps up and back; a search landing at
        the range's edge
-     - logic bench (sign-off run of 8bc5704, 206 cases, failures 0): relocks after each walk, never FAIL, at every
+     - logic bench (sign-off run of 786fd6f, 206 cases, failures 0): relocks after each walk, never FAIL, at every
        set; a search at the range's edge is centred where that widens the
        headroom
    * - B1
@@ -265,7 +266,7 @@ time, *low* costs clarity.
      - the bench's ``long_runs`` cases end a run of 17 on a window's last
        cycle
      - the sign-off's fault ``lockdet_runlength``
-     - sign-off run of 8bc5704: the fault is caught (PASS of the faults check)
+     - sign-off run of 786fd6f: the fault is caught (PASS of the faults check)
    * - B6
      - the logic is larger than planned: 3,930 cells and 633 flops against
        about 1,500 to 2,500 cells, and its clock power about 5 mW (OpenSTA on
@@ -274,7 +275,7 @@ time, *low* costs clarity.
      - none yet; the power row has room (50 mW) and clock gating needs the
        kit's gating cells in the flow
      - loop bench's power with roatix_ctrl in the loop
-     - sign-off run of 8bc5704, tt: 5.7153 mW; the power row is met (18.409 mW of 50), the 1 mW
+     - sign-off run of 786fd6f, tt: 5.7349 mW; the power row is met (18.425 mW of 50), the 1 mW
        budget line is not (``logic_power_budget``)
    * - B7
      - the sequencer shifts gears only after 32 calm cycles in acquisition,
@@ -286,7 +287,28 @@ time, *low* costs clarity.
        at the shift, timed to the phase's zero crossing; a shorter calm rule
        was tried in the model and gives up the hold (runs up to 17)
      - loop bench: ``gear_cycle``, ``loop_steps``, ``hold_run_max``
-     - sign-off run of 8bc5704: gear after loop edge 75 / 77 / 73,
-       hold 2.165 / 3.755 / 0.885 ps with runs of 7 / 14 / 4 (before: 1.449 / 6.985 /
+     - sign-off run of 786fd6f: gear after loop edge 74 / 84 / 70,
+       hold 1.941 / 2.310 / 2.742 ps with runs of 6 / 7 / 9 (before: 1.449 / 6.985 /
        0.901 ps, runs 5 / 15 / 3, run of b8d5215); the step count stays
        (``loop_steps``)
+   * - B8
+     - the drawn bank's wiring (about 220 fF at band 0 and 6.5 fF across every
+       switch) took band 0 from 4.389 to 4.095 GHz at tt, under the 4.10 GHz
+       of dco_band_high (one DCO run on the first drawn bank)
+     - high
+     - the units were re-sized on the extracted bank (Cu 5.65 to 5.35 um, Cx
+       4.62 to 3.65 um), and every DCO bench simulates the extracted netlist
+     - blocks bench with the drawn bank extracted
+     - sign-off run of 786fd6f: band 0 tops 4.31507 / 4.22226 / 4.40949 GHz,
+       overlap 0.8890 / 0.4121 / 1.6079 band at tt / slow / fast
+   * - B9
+     - the extracted bank has a device for every switch finger and unit (840),
+       which doubles the DCO decks' time a step (44.5 against 21 ms at tt) and
+       would take the loop bench past CI's 90 minutes
+     - medium
+     - ``layout/merge_extracted.py`` merges identical parallel devices with m=
+       and sums capacitors between the same nets (80 instances)
+     - ``tests/test_merge_extracted.py``; the bank bench on both netlists; the
+       loop bench's ms a step
+     - bank bench identical to six digits on Magic's and the merged netlist
+       (runs outside CI); sign-off run of 786fd6f: the loop at 33.316 / 31.126 / 34.037 ms a step

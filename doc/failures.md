@@ -209,7 +209,10 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   acquisition's ring, where a longer latency shows most / the window is the whole
   acquisition up to the gear shift, and the model takes roatix_ctrl's own
   clock-to-output (599 ps at tt) instead of the filter's (500 ps): 20.1 % at slow,
-  but 19.8 % at fast (open, `model_agreement`).
+  but 19.8 % at fast. With roatix_ctrl itself in the model the slow corner still
+  read 17.9 %. On the drawn, extracted bank every wrong model reads over 20 % at
+  every corner (one more cycle of latency 21.8 / 22.1 / 31.7 %, sign-off run of
+  786fd6f), so the row is given at all three.
 - After the sequencer began loading the integral's calm-window mean at the shift,
   the model held 5.8 ps p-p at fast against 0.94 ps on transistors / the model drove
   the filter alone and shifted without the load, so it settled elsewhere, and each
