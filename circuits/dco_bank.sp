@@ -16,7 +16,8 @@
 *
 *   on  (g = vdd, bb = 0): a and c at 0 V, Msw shorts Cx:
 *       C_diff = Cu/2 = 21.4 fF, in series with Msw's ~18 ohm: unit Q ~ 100
-*       at 4 GHz (AC, tt, drawn: Q = 119 with all 63 units on, 79 at slow).
+*       at 4 GHz (AC, tt, first drawn placement: Q = 119 with all 63 units
+*       on, 79 at slow).
 *   off (g = 0, bb = vdd): a and c at vdd, Msw off with its junctions reverse
 *       biased by 1.2 V: C_diff = 1/(2/Cu + 1/(Cx + switch parasitics))
 *       ~ 12.9 fF here.
@@ -31,7 +32,8 @@
 *   scale with 2^k (poly-to-substrate capacitance and conductance on a, c).
 *   Without Cx the carry 011111 -> 100000 read +0.16 LSB of DNL (AC, tt); with
 *   it the drawn bank's worst carry reads 0.0024 band at tt (0.0028 slow,
-*   0.0022 fast; benches/bank.py on the extracted netlist).
+*   0.0022 fast; benches/bank.py on the extracted netlist, sign-off run of
+*   786fd6f).
 *   The bank's off-state capacitance (1.03 pF differential at band 0 drawn,
 *   0.81 pF here) is also the tank's fixed capacitance, so Cx costs no tuning
 *   range.
@@ -75,8 +77,8 @@ XS0 a0 g0 c0 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
 * Rb, rppd 0.5 x 19 um, ~10 kohm: defines a and c (vdd off, 0 V on). Lower
 * values load the off-state inner nodes (loss); longer ones add substrate
 * capacitance on a and c (carry DNL). Bank parallel loss at band 0: ~25 kohm
-* differential (AC, tt, drawn), 1.0 % of the coil's 254 ohm. Bit 5 settles with
-* tau = 10 kohm x ~2.7 pF ~ 27 ns after a band change.
+* differential (AC, tt, first drawn placement), 1.0 % of the coil's 254 ohm.
+* Bit 5 settles with tau = 10 kohm x ~2.7 pF ~ 27 ns after a band change.
 XRa0 a0 bb0 vss rppd w=0.5u l=19u b=0
 XRc0 c0 bb0 vss rppd w=0.5u l=19u b=0
 * ---- bit 1: 2 units ----

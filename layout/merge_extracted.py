@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Merges the parallel devices and capacitors of Magic's flat extracted netlist (usage: IN OUT)."""
+import os
 import sys
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "model"))
+from spice_number import spice_number  # noqa: E402
 
 
 class NetlistError(Exception):
@@ -11,18 +13,10 @@ class NetlistError(Exception):
 
 
 def number(text):
-    """Value of a SPICE number such as 4.5e-16, 12f or 3meg."""
-    low = text.lower()
-    for suffix in sorted(SCALE, key=len, reverse=True):
-        if low.endswith(suffix):
-            try:
-                return float(low[:-len(suffix)]) * SCALE[suffix]
-            except ValueError:
-                break
     try:
-        return float(low)
-    except ValueError:
-        raise NetlistError("not a number: %r" % text) from None
+        return spice_number(text)
+    except ValueError as e:
+        raise NetlistError(str(e)) from None
 
 
 def logical_lines(text):

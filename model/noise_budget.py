@@ -21,6 +21,8 @@ import time
 
 import numpy as np
 
+from spice_number import spice_number
+
 K_BOLTZMANN = 1.380649e-23
 F_REF = 125e6
 T_REF = 1.0 / F_REF
@@ -194,16 +196,11 @@ def coil_values(cells_text):
     return ind, res
 
 
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-          "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
 def _spice_number(text, name):
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
-                     text.strip().lower())
-    if not m:
-        raise ValueError("%s: not a SPICE number: %r" % (name, text))
-    return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)
+    try:
+        return spice_number(text)
+    except ValueError as e:
+        raise ValueError("%s: %s" % (name, e)) from None
 
 
 def tank_loss_density(ind, res, f0, temp_c):

@@ -134,6 +134,7 @@ def test_coil_values():
 
 @pytest.mark.parametrize("text", ["", ".subckt other a b\nL1 a b 1n\n.ends\n",
                                   COIL.replace("0.5n", "half"),
+                                  COIL.replace("2.513", "2.513ohm"),
                                   COIL.replace("Rs m1 m2 2.513\n", "")])
 def test_coil_values_rejects(text):
     with pytest.raises(ValueError):

@@ -254,14 +254,16 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   between the two halves loads bit 4 alone / each bit's links run in its own
   column, and open M3 stubs give the other bits the same wiring a unit.
 - With stubs of a quarter row a link row (from the drawn lengths) the carry DNL
-  read 0.125 band at tt, bit 5 strong / the fixed load of each bit's resistors
+  read 0.125 band at tt (bank bench, extracted, outside CI), bit 5 strong / the fixed load of each bit's resistors
   and driver wiring differs from bit to bit / the stub lengths come from each
-  bit's extracted step: 0.018 / 0.015 / 0.022 band with bits 5, 4 and 3 centred.
+  bit's extracted step: 0.018 / 0.015 / 0.022 band with bits 5, 4 and 3 centred
+  (bank bench, extracted, a77508f outside CI).
 - With bits 5 to 2 centred in both axes and no stubs the carry DNL read 0.097 /
-  0.091 / 0.103 band (tt / slow / fast), over the row at fast / bit 1 has no
+  0.091 / 0.103 band (tt / slow / fast; bank bench, extracted, outside CI), over
+  the row at fast / bit 1 has no
   link, bit 2 one link row and bit 4 five rows against bit 5's twelve, so bit 1
   carried 1.6 % more a unit / stubs re-sized from each bit's measured step in
-  four rounds: 0.0024 / 0.0028 / 0.0022 band.
+  three rounds: 0.0024 / 0.0028 / 0.0022 band (extracted, sign-off run of 786fd6f).
 - With the extracted bank the DCO's band 0 falls from 4.389 to 4.095 GHz at tt (one
   dco.sp run) / 1,887 fF of wiring in all: tp and tn carry 159 and 147 fF to ground,
   and each unit about 6.5 fF between a and c / Cu 5.65 to 5.35 um and Cx 4.62 to
