@@ -4,6 +4,8 @@
 #   make test   the project's tests, then the whole sign-off (signoff run of the
 #               drawn bank's configuration and of the whole IP's)
 SHELL := /bin/bash
+# a bench piped into tee still fails the target when it fails
+.SHELLFLAGS := -o pipefail -c
 CFG := signoff/roatix.toml
 BANK_CFG := signoff/dco_bank.toml
 # KLayout's Python module (the kit's PCells) lives with the EDA tools, not in the venv
@@ -15,9 +17,14 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all build venv rtl va model layout cases test pytest tb signoff blocks loop behav ten plots clean
+.PHONY: all build venv rtl va model layout cases test pytest tb signoff blocks loop behav ten dcc dcc_joint typical plots clean
 
-all: build blocks loop plots
+all: build typical plots
+
+# the two benches of the main job side by side: the loop (about 46 minutes at tt)
+# takes four cores for its own characterisation, the blocks bench four
+typical: build
+	$(MAKE) -j2 blocks loop ROATIX_JOBS_BLOCKS=4
 
 build: venv rtl va model layout
 
@@ -32,7 +39,7 @@ $(VENV)/stamp: requirements.txt
 # ---- logic: unit benches, lint, synthesis, the d_cosim objects (rtl/build.sh)
 rtl: build/rtl/ctrl_cosim.vvp
 
-build/rtl/ctrl_cosim.vvp: $(wildcard rtl/*.sv rtl/*.tcl) rtl/build.sh tb/dlf_tb.sv tb/dlf_replay.sv \
+build/rtl/ctrl_cosim.vvp: $(wildcard rtl/*.sv rtl/*.tcl) rtl/build.sh tb/dlf_tb.sv tb/dlf_replay.sv tb/dcc_search.sv \
 		tb/ctrl_unit_tb.sv tb/reset_tb.sv tb/reset.sh
 	bash rtl/build.sh
 
@@ -62,7 +69,17 @@ build/va/dco_behav.osdi: model/va/dco_behav.va
 	openvaf -o $@ $<
 
 # ---- benches at typical, while designing and for the datasheet figures
-blocks loop behav ten: build
+ROATIX_JOBS_BLOCKS ?= 1
+
+blocks: build
+	ROATIX_JOBS=$(ROATIX_JOBS_BLOCKS) signoff sim $(CFG) $@ --corner tt | tee build/$@_tt.txt
+
+loop behav ten dcc: build
+	signoff sim $(CFG) $@ --corner tt | tee build/$@_tt.txt
+
+# the trim search in d_cosim against the whole transistor chain, tt, 42 % in
+# (outside CI: about 10 minutes, the dcc bench beside it)
+dcc_joint: build
 	signoff sim $(CFG) $@ --corner tt | tee build/$@_tt.txt
 
 # the runs whose files are drawn: make's own at tt, or a sign-off run's (LOOP_RUN, and BLOCKS_RUN below)

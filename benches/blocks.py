@@ -8,7 +8,7 @@ the overlap of every adjacent band pair (R3):
     overlap(b) = (f(b+1, fine 0) - f(b, fine 64)) / (f(b, 0) - f(b+1, 0))
 read from measured frequencies where both ends were run (the carry pairs)
 and from the 1/f^2-linear fit elsewhere (benches/roatix_bench.py).
-CML swings of both dividers, the DCC stage and the buffer, and the first
+CML swings of both dividers and the buffer, and the first
 divider's highest dividing frequency (R7); divider chain delay; detector
 offset, metastability time constant and latch delay (benches/bbpd_char.py);
 reference buffer, bias. Writes tuning.csv (band, fine, f_ghz) in SIGNOFF_DIR.
@@ -36,7 +36,6 @@ DECKS = {
     "chain": ("divchain.sp", {"fin": 4.0}, ("t_div_ps", "fb_period_ns", "power_mw"), "chain"),
     "refbuf": ("refbuf.sp", {}, ("tpd_ps", "trise_ps", "duty_pct", "power_mw",
                                  "jitter_fs_est"), "refbuf"),
-    "dcc": ("dcc.sp", {"checks": 0}, ("out_duty_pct", "swing_mvpp", "power_mw"), "dcc"),
     "cmlbuf": ("cmlbuf.sp", {}, ("swing_mvpp",), "cmlbuf"),
 }
 

@@ -185,10 +185,37 @@ time, *low* costs clarity.
    * - R16
      - the dcc bench does not fit in CI
      - medium
-     - one decision a trial, 50 ns after a change; binary search in one chop
-       state, +-16 codes in the other
-     - one dcc run at tt with its ms per step and wall time
-     - pending (``dcc_trim_loop``)
+     - one decision a trial; binary search in one chop state, +-16 codes in
+       the other; the bench split at the decision (R18)
+     - the dcc bench's ``ms_per_step`` and ``sample_seconds``, CI's whole time
+     - dcc bench (``signoff sim signoff/roatix.toml dcc``, five samples a corner, on this landing's tree): 3.37 to 3.85 ms a step,
+       327 to 374 s a sample, eight at once; CI time in the closing note of
+       the landing
+   * - R17
+     - the sensor nulls the mean of sp - sn, about 2 % of duty from the 50 %
+       crossing at 42 and 58 % in (mean zero near trim +10 where the crossing
+       duty is 48.0 %)
+     - high
+     - chop swap at the serializer input, a limiter of three CML stages (the
+       third fully steered), then the two-pole filter and the comparator
+       (``circuits/dccsense.sp``)
+     - dcc bench at every corner without mismatch: the code of the 50 %
+       crossing, each chop state's flip, their difference in duty
+       (``sense_err_*_pct``)
+     - not met (benches/dcc.py at each corner without mismatch, run by hand on this landing's circuits): tt: 50 % crossing at codes 20.46 / 0.34 / -20.43 (42 / 50 / 58 % in), flips 13.98 and 10.94 / 0.62 and -3.60 / -13.10 and -16.58 (chop 0 and 1), reading -1.47 / -0.33 / +1.02 %; slow: 18.79 / 0.35 / -18.72, flips 10.51 and 0.61 / 0.44 and -6.72 / -10.16 and -14.12, reading -2.66 / -0.68 / +1.31 %; fast: 19.59 / 0.29 / -19.57, flips 12.86 and 14.41 / -1.72 and -0.02 / -16.13 and -14.97, reading -1.14 / -0.22 / +0.77 %. The limiter's own stages move the
+       crossing of a clock whose halves differ in shape by about 1 %, so the
+       reading stays between the crossing and the mean; pending
+       (``sensor_reading``, ``duty_after_trim``)
+   * - R18
+     - a joint search of the trim loop against the transistor chain costs
+       about as much as all of CI
+     - medium
+     - the dcc bench measures the chain and the sensor's threshold in one
+       ngspice run a sample and runs dcc_trim in Icarus against the decisions
+       they give; the wait after a change follows the step's size
+       (``rtl/dcc_trim.sv``); one joint run in d_cosim checks the split
+     - dcc bench; ``make dcc_joint`` (tt, 42 % in, outside CI)
+     - ``signoff sim signoff/roatix.toml dcc_joint --corner tt`` (this landing's circuits, before the walk windows were widened): the joint search ends at +13 (flips +13 and +13, 9 trials, 504 ns, 48.64 % left), the split bench's own search at +12, one code apart; 625 s at 4.78 ms a step
    * - C1
      - the lock flag can rise with hundreds of ps left and the cold-lock row
        accepts it
@@ -215,7 +242,9 @@ time, *low* costs clarity.
      - ``benches/dcc.sp`` at tt: trim -63 gives 38.2 % duty. Logic bench
        (sign-off run of 786fd6f, 206 cases, failures 0): a negative trim in both chop states against a DCC and
        sensor model, -1 sent as 1000001, flip codes and trim as expected. The
-       joint run with the transistor DCC is pending (``case_c2_trim_encoding``)
+       RTL search against the transistor chain (dcc bench, ``signoff sim signoff/roatix.toml dcc``, five samples a corner, on this landing's tree) ends at
+       negative codes at 58 % in, read back as sign-magnitude (-15 as 1001111)
+       with the duty on the right side; the joint run (R18) ends at +13 at 42 % in
    * - C3
      - drift after lock saturates the integral; fcal walks while lockdet drops
        lock, and re-warming ends in a false FAIL

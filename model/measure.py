@@ -15,7 +15,7 @@ import os
 import numpy as np
 
 __all__ = [
-    "read_wrdata", "crossings", "period", "tie", "tie_pp", "duty", "duty_diff",
+    "read_wrdata", "crossings", "period", "tie", "tie_pp", "duty", "duty_diff", "cycle_mean",
     "spur_dbc", "phase_error", "settle_time", "hold_pp", "limit_cycle_period",
 ]
 
@@ -235,6 +235,28 @@ def duty_diff(t, vp, vn):
     if vp.size != vn.size:
         raise ValueError(f"vp and vn differ in length ({vp.size} vs {vn.size})")
     return duty(t, vp - vn, 0.0)
+
+
+def cycle_mean(t, v, level=0.0):
+    """Mean of v over its whole cycles about level.
+
+    With rising crossings r_0 < ... < r_m of level (m >= 1):
+        mean = integral of v from r_0 to r_m / (r_m - r_0),
+    trapezoidal on the samples, the ends taken at the crossings themselves.
+    A rail-to-rail square of duty d between -A and A gives A * (2d - 1).
+    """
+    t = _vector(t, "t", 2)
+    v = _vector(v, "v", 2)
+    if t.size != v.size:
+        raise ValueError(f"t and v differ in length ({t.size} vs {v.size})")
+    r = crossings(t, v, level, "rise")
+    if r.size < 2:
+        raise ValueError(f"cycle_mean: {r.size} rising crossings, a whole cycle needs 2")
+    inside = (t > r[0]) & (t < r[-1])
+    tt = np.concatenate(([r[0]], t[inside], [r[-1]]))
+    vv = np.concatenate(([float(level)], v[inside], [float(level)]))
+    area = float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)))
+    return area / float(r[-1] - r[0])
 
 
 # ---------------------------------------------------------------------------

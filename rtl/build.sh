@@ -2,7 +2,9 @@
 # Build and check the logic; run from anywhere, writes into build/rtl/.
 #   rtl/build.sh            dlf: unit bench (RTL), synthesis, unit bench (netlist), its
 #                           d_cosim objects and replay bench; roatix_ctrl: lint, unit
-#                           bench, reset test, synthesis, its d_cosim objects
+#                           bench, reset test, synthesis, its d_cosim objects; dcc_trim:
+#                           the decision-table bench (tb/dcc_search.sv) and its d_cosim
+#                           object for the joint duty run
 #   rtl/build.sh power VCD  OpenSTA power of the dlf netlist with the activity in VCD
 #                           (a dlf_act.vcd written by a deck run with dlf_gate=1)
 # Each step stops the script on failure (set -e, pipefail).
@@ -60,6 +62,18 @@ vvp -n "$OUT/ctrl_unit_tb.vvp" > "$OUT/ctrl_unit_tb.log"
 grep -E "^ctrl_unit: [0-9]+ passed, 0 failed$" "$OUT/ctrl_unit_tb.log"
 SIGNOFF_DIR=$OUT/reset bash tb/reset.sh | grep -E "^unknown_outputs = 0$"
 
+# 6b. dcc_trim against a decision table (tb/dcc_search.py runs it for the dcc bench):
+#     build, then one known table (flips 20 and 22 give trim 21)
+iverilog -g2012 -s dcc_search -o "$OUT/dcc_search.vvp" tb/dcc_search.sv rtl/dcc_trim.sv
+mkdir -p "$OUT/dcc_search"
+for c in 0 1; do for s in $(seq -63 63); do
+    if [ "$c" = 0 ]; then d=$((s > 20 ? 1 : 0)); else d=$((s <= 22 ? 1 : 0)); fi
+    echo "$c $s $d"
+done; done > "$OUT/dcc_search/known.txt"
+(cd "$OUT/dcc_search" && vvp -n "$OUT/dcc_search.vvp" +table=known.txt > known.log)
+grep -qx "trim_signed = 21" "$OUT/dcc_search/known.log" && grep -qx "dcc_search: done" "$OUT/dcc_search/known.log"
+echo "dcc_search: known table gives trim 21"
+
 # 7. synthesis of roatix_ctrl, typical Liberty
 TMPDIR=/tmp yosys -q -l "$OUT/syn_ctrl.log" -c rtl/syn_ctrl.tcl
 
@@ -68,3 +82,7 @@ iverilog -g2012 -s ctrl_cosim -o "$OUT/ctrl_cosim.vvp" rtl/ctrl_cosim.sv "${CTRL
 ivl -g2012 -s ctrl_cosim -o "$OUT/ctrl_cosim_gate.vvp" rtl/ctrl_cosim.sv \
     "$OUT/roatix_ctrl_syn.v" "$CELLS/sg13g2_stdcell.v" "$CELLS/sg13g2_udp.v"
 echo "built $OUT/ctrl_cosim.vvp $OUT/ctrl_cosim_gate.vvp"
+
+# 9. dcc_trim's d_cosim object for the joint duty run (benches/dcc_joint.sp)
+iverilog -g2012 -s dcc_cosim -o "$OUT/dcc_cosim.vvp" rtl/dcc_cosim.sv rtl/dcc_trim.sv
+echo "built $OUT/dcc_cosim.vvp"

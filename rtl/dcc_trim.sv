@@ -4,7 +4,12 @@
 // most 16 codes each way with chop 1. The trim is then the mean of the two
 // switch points, the lower code on a tie, so the comparator's offset cancels;
 // each trial takes one decision, read one edge after the comparator's edge
-// that lies settle cycles after the change, and the cell gets {tsgn, t5..t0}.
+// that lies a wait after the change, and the cell gets {tsgn, t5..t0}.
+//
+// The decision waits for the sensor's low-pass to bring the residual of the
+// last change under half a code, so the wait grows with the bit length b of
+// the step: b + 2 reference edges, and 9 for a chop change or the start;
+// `settle` (DCC_TRIM[11:8]) adds edges to every wait.
 
 module dcc_trim (
     input  logic       clk,
@@ -45,10 +50,37 @@ module dcc_trim (
     } search_t;
 
     search_t    cur, next_low, next_high, next;
-    logic [3:0] timer;
+    logic [4:0] timer;           // reference edges since the last change
+    logic [4:0] need;            // edges the present trial waits before its decision
     logic       read;
 
-    assign read = (cur.phase == BINARY || cur.phase == STEP) && (timer >= settle);
+    assign read = (cur.phase == BINARY || cur.phase == STEP) && (timer >= need);
+
+    localparam logic [3:0] WAIT_FULL = 4'd9;
+
+    // bit length of a step's magnitude (0..127): 0..7
+    function automatic logic [2:0] bit_length(input logic [6:0] m);
+        logic [2:0] b;
+        b = 3'd0;
+        for (int i = 0; i < 7; i++)
+            if (m[i]) b = 3'(i + 1);
+        return b;
+    endfunction
+
+    // edges from the change to the comparator's decision, before the margin
+    function automatic logic [3:0] wait_of(input logic signed [7:0] s_old,
+                                           input logic signed [7:0] s_new, input logic full);
+        logic signed [8:0] d;
+        logic [6:0]        m;
+        logic [2:0]        b;
+        d = 9'(s_new) - 9'(s_old);
+        m = d[8] ? 7'(-d) : 7'(d);
+        b = bit_length(m);
+        if (full)
+            return WAIT_FULL;
+        else
+            return 4'(b) + 4'd2;
+    endfunction
 
     function automatic logic signed [7:0] clamp63(input logic signed [8:0] v);
         if (v > 9'sd63)
@@ -157,6 +189,7 @@ module dcc_trim (
         if (!rst_n) begin
             cur   <= '0;
             timer <= '0;
+            need  <= 5'(WAIT_FULL);
             trim  <= '0;
             flip0 <= '0;
             flip1 <= '0;
@@ -165,10 +198,13 @@ module dcc_trim (
             flip0 <= flip_code(next.l0);
             flip1 <= flip_code(next.l1);
             trim  <= manual ? manual_trim : sign_magnitude(next.s);
-            if (next.s != cur.s || next.chop != cur.chop || cur.phase == IDLE)
+            if (next.s != cur.s || next.chop != cur.chop || cur.phase == IDLE) begin
                 timer <= '0;
-            else if (timer != 4'hF)
-                timer <= timer + 4'd1;
+                need  <= 5'(wait_of(cur.s, next.s, next.chop != cur.chop || cur.phase == IDLE))
+                         + 5'(settle);
+            end else if (timer != 5'h1F) begin
+                timer <= timer + 5'd1;
+            end
         end
     end
 

@@ -121,7 +121,7 @@ module regs (
             band_step   <= 10'd581;
             acq_min     <= 10'd128;
             manual_trim <= 7'd0;
-            dcc_settle  <= 4'd7;
+            dcc_settle  <= 4'd0;       // margin cycles added to the duty trim's waits
             bias_wait   <= 8'd96;
             dco_wait    <= 6'd32;
             watchdog    <= 13'd5000;

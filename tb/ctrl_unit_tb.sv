@@ -153,7 +153,7 @@ module ctrl_unit_tb;
     // ---------------------------------------------------------------- dcc_trim
     logic       d_enable = 1'b0, d_go = 1'b0, d_manual = 1'b0, dec = 1'b0;
     logic [6:0] d_manual_trim = 7'd0;
-    logic [3:0] d_settle = 4'd7;
+    logic [3:0] d_settle = 4'd0;
     logic [6:0] trim;
     logic       chop, d_busy, d_done, d_miss;
     logic [7:0] flip0, flip1;
@@ -165,91 +165,177 @@ module ctrl_unit_tb;
         .flip1 (flip1)
     );
 
-    // Sensor: duty = duty0 + 0.19 % a signed step; the comparator sees the duty
-    // of the trim applied at least 50 ns before its edge, and, when the last
-    // change is more recent, the wrong sign, so an early read fails the case.
-    real  duty0 = 50.0, offset = 0.0, t_change = 0.0;
+    // Sensor as dccsense (R17, R18): the chop swap ahead of the limiter and a two-pole
+    // low-pass, followed exactly, then the comparator (offset referred to duty) on the
+    // rising edge and the retime on the falling edge. The poles are the sensor's as it
+    // drives its filter (11.5 and 2.4 ns at tt, the joint run) made 20 % slower, and
+    // each change of trim or chop reaches the filter 1 ns after its edge, so the bench
+    // holds the wait table to its corner margin. At every decision read, the filter's
+    // residual (its distance from the settled input) must be under half a code.
+    localparam real D_STEP = 0.19;               // % a code
+    localparam real D_TAU1 = 11.5 * 1.2;         // ns
+    localparam real D_TAU2 = 2.4 * 1.2;
+    localparam real D_LAG  = 1000.0;             // ps from the edge to the filter's input
+    real  duty0 = 50.0, offset = 0.0;
+    real  f_in = 50.0, f1 = 50.0, f2 = 50.0, f_t = 0.0;
+    real  res_at_edge = 0.0, worst_res = 0.0;
+    real  cal_duty[3] = '{42.0, 50.0, 58.0};
     int   early_reads = 0, trials = 0, misses = 0;
-    logic [6:0] trim_prev = '0;
-    logic       chop_prev = 1'b0;
 
     function automatic int signed_trim(input logic [6:0] t);
         return t[6] ? -int'(t[5:0]) : int'(t[5:0]);
     endfunction
 
+    // the filter's input: the limited copy's duty, swapped by chop
+    function automatic real sensed(input logic [6:0] t, input logic c);
+        real d;
+        d = duty0 + D_STEP * signed_trim(t);
+        return c ? 100.0 - d : d;
+    endfunction
+
+    task automatic filt_to(input real now);
+        real dt, e1, e2, k;
+        dt = (now - f_t) / 1000.0;
+        e1 = $exp(-dt / D_TAU1);
+        e2 = $exp(-dt / D_TAU2);
+        k  = (f1 - f_in) * D_TAU1 / (D_TAU1 - D_TAU2);
+        f2 = f_in + (f2 - f_in - k) * e2 + k * e1;
+        f1 = f_in + (f1 - f_in) * e1;
+        f_t = now;
+    endtask
+
+    // settled on the present trim and chop (between cases)
+    task automatic filt_settle();
+        f_in = sensed(trim, chop);
+        f1 = f_in;
+        f2 = f_in;
+        f_t = $realtime;
+    endtask
+
+    always @(trim or chop) begin
+        logic [6:0] t_new;
+        logic       c_new;
+        t_new = trim;
+        c_new = chop;
+        #(D_LAG);
+        filt_to($realtime);
+        f_in = sensed(t_new, c_new);
+    end
+
     always @(posedge clk) begin
-        real duty;
         logic d;
-        #1;
-        if (trim !== trim_prev || chop !== chop_prev) t_change = $realtime;
-        trim_prev = trim;
-        chop_prev = chop;
-        #1;
-        duty = duty0 + 0.19 * signed_trim(trim);
-        d = chop ? (-(duty - 50.0) + offset > 0.0) : ((duty - 50.0) + offset > 0.0);
-        if ($realtime - t_change < 50000.0) d = ~d;
+        filt_to($realtime);
+        // chop 0: above 50 %; chop 1: below (the swap inverts the filtered duty)
+        d = (f2 - 50.0 + offset) > 0.0;
+        res_at_edge = (f2 > f_in) ? (f2 - f_in) / D_STEP : (f_in - f2) / D_STEP;
         @(negedge clk) dec <= d;
     end
 
+    // the wait each read must have had: bit length of the trim's step + 2, 9 after a
+    // chop change or the start, plus the margin
+    int   want_wait = 0, bad_waits = 0;
+    logic [6:0] w_trim = '0;
+    logic       w_chop = 1'b0, w_busy = 1'b0;
+    always @(posedge clk) begin
+        int d, b;
+        #2;
+        d = signed_trim(trim) - signed_trim(w_trim);
+        if (d < 0) d = -d;
+        b = 0;
+        while ((d >> b) != 0) b++;
+        if ((d_busy && !w_busy) || chop !== w_chop)
+            want_wait = 9 + int'(d_settle);
+        else if (d != 0)
+            want_wait = b + 2 + int'(d_settle);
+        w_trim = trim;
+        w_chop = chop;
+        w_busy = d_busy;
+    end
+
+    // a read at this edge takes the decision of the edge before
+    real res_prev = 0.0;
     always @(posedge clk) begin
         if (d_miss) misses++;
         if (u_dcc.read) begin
             trials++;
-            if ($realtime - t_change < 58000.0) early_reads++;
+            if (int'(u_dcc.timer) != want_wait) begin
+                bad_waits++;
+                $display("dcc: read after %0d edges, the table gives %0d", u_dcc.timer, want_wait);
+            end
+            if (res_prev > worst_res) worst_res = res_prev;
+            if (res_prev >= 0.5) early_reads++;
         end
+        #1 res_prev = res_at_edge;
     end
 
-    // the bench's own answer: the last code read below 50 % in each chop state
-    task automatic want_trim(input real d0, input real off, output int want, output int l0,
-                             output int l1);
-        int s;
-        l0 = -64;
-        for (s = -63; s <= 63; s++)
-            if ((d0 + 0.19 * s - 50.0) + off <= 0.0) l0 = s;
-        l1 = -64;
-        for (s = -63; s <= 63; s++)
-            if (-(d0 + 0.19 * s - 50.0) + off > 0.0) l1 = s;
-        s = (l0 + l1 + 1 + 256) / 2 - 128;
-        if (s > 63) s = 63;
-        if (s < -63) s = -63;
-        want = s;
-    endtask
+    // the flip code in each chop state: the last code read below 50 %, settled,
+    // with the sensor's point moved by shift codes
+    function automatic int flip_of(input real d0, input real off, input bit c, input real shift);
+        int l;
+        real x;
+        l = -64;
+        for (int s = -63; s <= 63; s++) begin
+            x = d0 + D_STEP * (s - shift) - 50.0;
+            if (c ? (-x + off > 0.0) : (x + off <= 0.0)) l = s;
+        end
+        return l;
+    endfunction
 
-    task automatic dcc_case(input real d0, input real off);
-        int want, l0, l1, t0;
+    // the step search's reach: L1 from L0 - 17 to L0 + 16
+    function automatic int reach(input int l0, input int l1);
+        if (l1 < l0 - 17) return l0 - 17;
+        if (l1 > l0 + 16) return l0 + 16;
+        return l1;
+    endfunction
+
+    task automatic dcc_case(input real d0, input real off, input int margin = 0,
+                            output int cycles);
+        int l0, l1, l0_lo, l0_hi, l1_lo, l1_hi, got0, got1, want;
+        string tag;
+        tag = $sformatf("dcc duty %0.1f offset %0.2f margin %0d", d0, off, margin);
         d_enable = 1'b0;
         repeat (2) @(negedge clk);
         duty0  = d0;
         offset = off;
-        want_trim(d0, off, want, l0, l1);
+        d_settle = 4'(margin);
+        filt_settle();
+        // exact flips, and the flips a decision within half a code of its point may give
+        l0    = flip_of(d0, off, 0, 0.0);
+        l0_lo = flip_of(d0, off, 0, 0.5);
+        l0_hi = flip_of(d0, off, 0, -0.5);
         trials = 0;
+        bad_waits = 0;
         early_reads = 0;
         misses = 0;
+        worst_res = 0.0;
         d_enable = 1'b1;
         d_go     = 1'b1;
-        t0 = $time;
-        do @(negedge clk); while (!(d_done));
-        if (l1 < l0 - 17) begin
-            l1   = l0 - 17;
-            want = (l0 + l1 + 1 + 256) / 2 - 128;
-        end else if (l1 > l0 + 16) begin
-            l1   = l0 + 16;
-            want = (l0 + l1 + 1 + 256) / 2 - 128;
-        end
-        check($sformatf("dcc duty %0.1f offset %0.2f trim", d0, off), signed_trim(trim), want);
-        check($sformatf("dcc duty %0.1f offset %0.2f tsgn", d0, off), trim[6], want < 0);
-        check($sformatf("dcc duty %0.1f offset %0.2f magnitude", d0, off), trim[5:0],
-              want < 0 ? -want : want);
-        check($sformatf("dcc duty %0.1f offset %0.2f flip0", d0, off),
-              flip0[7] ? -int'(flip0[6:0]) : int'(flip0[6:0]), l0);
-        check($sformatf("dcc duty %0.1f offset %0.2f flip1", d0, off),
-              flip1[7] ? -int'(flip1[6:0]) : int'(flip1[6:0]), l1);
-        check($sformatf("dcc duty %0.1f offset %0.2f chop after", d0, off), chop, 0);
-        check($sformatf("dcc duty %0.1f offset %0.2f reads before 50 ns", d0, off),
-              early_reads, 0);
-        check_range($sformatf("dcc duty %0.1f offset %0.2f trials", d0, off), trials, 8, 24);
-        $display("dcc duty %0.1f offset %0.2f: trim %b (%0d), flips %0d %0d, %0d trials, %0.2f us",
-                 d0, off, trim, signed_trim(trim), l0, l1, trials, ($time - t0) / 1.0e6);
+        cycles = 0;
+        do begin
+            @(negedge clk);
+            cycles++;
+        end while (!(d_done));
+        got0 = flip0[7] ? -int'(flip0[6:0]) : int'(flip0[6:0]);
+        got1 = flip1[7] ? -int'(flip1[6:0]) : int'(flip1[6:0]);
+        l1    = reach(got0, flip_of(d0, off, 1, 0.0));
+        l1_lo = reach(got0, flip_of(d0, off, 1, -0.5));
+        l1_hi = reach(got0, flip_of(d0, off, 1, 0.5));
+        want = (got0 + got1 + 1 + 256) / 2 - 128;
+        if (want > 63) want = 63;
+        if (want < -63) want = -63;
+        check_range({tag, " flip0"}, got0, l0_lo < l0_hi ? l0_lo : l0_hi,
+                    l0_lo < l0_hi ? l0_hi : l0_lo);
+        check_range({tag, " flip1"}, got1, l1_lo < l1_hi ? l1_lo : l1_hi,
+                    l1_lo < l1_hi ? l1_hi : l1_lo);
+        check({tag, " trim"}, signed_trim(trim), want);
+        check({tag, " tsgn"}, trim[6], want < 0);
+        check({tag, " magnitude"}, trim[5:0], want < 0 ? -want : want);
+        check({tag, " chop after"}, chop, 0);
+        check({tag, " decisions read with a residual of half a code or more"}, early_reads, 0);
+        check({tag, " reads after a wait off the table"}, bad_waits, 0);
+        check_range({tag, " trials"}, trials, 8, 24);
+        $display("%s: trim %b (%0d), flips %0d %0d (settled %0d %0d), %0d trials, %0d cycles, worst residual %0.3f code",
+                 tag, trim, signed_trim(trim), got0, got1, l0, l1, trials, cycles, worst_res);
     endtask
 
     // ---------------------------------------------------------------- cases
@@ -521,15 +607,23 @@ module ctrl_unit_tb;
         l_run = 1'b0;
 
         // dcc_trim: both signs, offsets of both signs, a trim of -1
-        dcc_case(42.0, 0.7);
-        dcc_case(58.0, -1.3);
-        dcc_case(50.1, 0.0);
-        dcc_case(50.0, 1.5);
-        dcc_case(45.5, -1.2);
+        dcc_case(42.0, 0.7, 0, n);
+        dcc_case(58.0, -1.3, 0, n);
+        dcc_case(50.1, 0.0, 0, n);
+        dcc_case(50.0, 1.5, 0, n);
+        dcc_case(45.5, -1.2, 0, n);
+        // a flip point 0.05 code from a code, in the step search's path
+        dcc_case(58.0 - 0.19 * 0.05, -1.3, 0, n);
+        // calibration time at 42, 50 and 58 % with no offset, and the margin knob
+        // (every read's wait is checked against the table plus the margin)
+        foreach (cal_duty[i]) begin
+            dcc_case(cal_duty[i], 0.0, 0, n);
+            dcc_case(cal_duty[i], 0.0, 3, n);
+        end
 
         // an offset past the step search's reach: the flip code is taken just
         // beyond the 16 codes searched, and the miss is flagged
-        dcc_case(45.5, -2.2);
+        dcc_case(45.5, -2.2, 0, n);
         @(negedge clk);
         check("dcc offset past the search: miss flagged", misses, 1);
         d_enable = 1'b0;

@@ -4,8 +4,8 @@
 
 module logic_dcc #(
     parameter real STEP_PCT = 0.188,      // duty step of one trim LSB
-    parameter real TAU1_NS  = 6.1,        // sensor low-pass poles near 26 and 55 MHz
-    parameter real TAU2_NS  = 2.9
+    parameter real TAU1_NS  = 11.5,       // sensor low-pass poles, 14 and 66 MHz: dccsense's
+    parameter real TAU2_NS  = 2.4         // filter as its limiter drives it, tt (the joint run)
 ) (
     input  logic       clk_ref,
     input  logic [6:0] trim,              // {tsgn, t5..t0}, sign-magnitude
@@ -16,7 +16,8 @@ module logic_dcc #(
     real duty_in_pct = 50.0;              // set_input below
     real offset_pct  = 0.0;               // comparator offset, referred to duty
 
-    real duty_out_pct;
+    real duty_out_pct;                    // the corrector's output duty
+    real filt_in;                         // the filter's input: the limited copy, chopped
     real filt1, filt2;
     real t_last;
     logic resolved;
@@ -28,19 +29,22 @@ module logic_dcc #(
         return code[6] ? duty_in_pct - magnitude : duty_in_pct + magnitude;
     endfunction
 
-    // Both low-pass legs are followed exactly for a piecewise-constant duty,
-    // so the sensor settles as the cell does after each trim change. The duty
-    // held since the last event is used up to now, then the new one applies.
+    // As dccsense (R17): the chop swap sits ahead of the limiter and the filter, so
+    // the filter sees the duty, or with chop 1 its complement. Both poles are
+    // followed exactly for a piecewise-constant input, so the sensor settles as the
+    // circuit does after each trim or chop change (R18). The input held since the
+    // last event is used up to now, then the new one applies.
     task automatic advance(input real now);
         real dt, e1, e2, k;
         dt = (now - t_last) / 1000.0;
         e1 = $exp(-dt / TAU1_NS);
         e2 = $exp(-dt / TAU2_NS);
-        k  = (filt1 - duty_out_pct) * TAU1_NS / (TAU1_NS - TAU2_NS);
-        filt2  = duty_out_pct + (filt2 - duty_out_pct - k) * e2 + k * e1;
-        filt1  = duty_out_pct + (filt1 - duty_out_pct) * e1;
+        k  = (filt1 - filt_in) * TAU1_NS / (TAU1_NS - TAU2_NS);
+        filt2  = filt_in + (filt2 - filt_in - k) * e2 + k * e1;
+        filt1  = filt_in + (filt1 - filt_in) * e1;
         t_last = now;
         duty_out_pct = duty_of(trim);
+        filt_in = chop ? 100.0 - duty_out_pct : duty_out_pct;
     endtask
 
     // input duty and offset, the sensor settled on them
@@ -48,8 +52,9 @@ module logic_dcc #(
         duty_in_pct  = duty;
         offset_pct   = offset;
         duty_out_pct = duty_of(trim);
-        filt1        = duty_out_pct;
-        filt2        = duty_out_pct;
+        filt_in      = chop ? 100.0 - duty_out_pct : duty_out_pct;
+        filt1        = filt_in;
+        filt2        = filt_in;
         t_last       = $realtime;
     endtask
 
@@ -58,19 +63,18 @@ module logic_dcc #(
         filt2  = 50.0;
         t_last = 0.0;
         duty_out_pct = 50.0;
+        filt_in = 50.0;
         resolved = 1'b0;
         dec    = 1'b0;
     end
 
-    always @(trim) advance($realtime);
+    always @(trim or chop) advance($realtime);
 
-    // comparator on ref rising, chop swaps its inputs; retimed on ref falling
+    // comparator on ref rising (its offset, with the limiter's, after the chop);
+    // retimed on ref falling. dec = 1: chop 0, duty above 50 %; chop 1, below.
     always @(posedge clk_ref) begin
         advance($realtime);
-        if (chop)
-            resolved <= (50.0 - filt2 + offset_pct) > 0.0;
-        else
-            resolved <= (filt2 - 50.0 + offset_pct) > 0.0;
+        resolved <= (filt2 - 50.0 + offset_pct) > 0.0;
     end
 
     always @(negedge clk_ref) dec <= resolved;

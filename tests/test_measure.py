@@ -277,6 +277,29 @@ def test_duty_bad_input_raises():
         m.duty_diff(t, v, None)
 
 
+def test_cycle_mean_known():
+    t, v = trapezoid_35()
+    # 0..1 V trapezoid with ramps symmetric about 0.5 V: mean over whole cycles
+    # is 0.35 V, the partial phases left out (with them it would read 0.363)
+    assert m.cycle_mean(t, v, 0.5) == pytest.approx(0.35, abs=1e-6)
+    # a pair about 0 V: 2 * 0.35 - 1 = -0.3 V, and +0.3 V with its legs swapped
+    # (the 3 ps grid misses the ramps' corners by a few uV)
+    assert m.cycle_mean(t, v - (1.0 - v), 0.0) == pytest.approx(-0.3, abs=1e-4)
+    assert m.cycle_mean(t, (1.0 - v) - v, 0.0) == pytest.approx(0.3, abs=1e-4)
+
+
+def test_cycle_mean_bad_input_raises():
+    t, v = trapezoid_35()
+    with pytest.raises(ValueError):
+        m.cycle_mean(t, v, 2.0)            # never crosses
+    with pytest.raises(ValueError):
+        m.cycle_mean(t[t < 1.2 * NS], v[t < 1.2 * NS], 0.5)
+    with pytest.raises(ValueError):
+        m.cycle_mean(t, v[:-1], 0.5)
+    with pytest.raises(ValueError):
+        m.cycle_mean(t, None, 0.5)
+
+
 # ---------------------------------------------------------------------------
 # spur_dbc
 
@@ -311,7 +334,7 @@ def test_spur_period2_triangle():
     # Period-2 limit cycle: 0.6 ps p-p triangle at 62.5 MHz.
     # c1 = (8/pi^2) * 0.3 ps = 0.24317 ps; Phi = 2 pi * 4e9 * 0.24317e-12
     # = 6.1115 mrad; 20 log10(Phi/2) = 20 log10(3.0558e-3) = -50.298 dBc.
-    # (The brief quoted "about -50.9"; the closed form above gives -50.3:
+    # (Design review R1 puts this case at about -50 dBc; the closed form gives
     # -44.876 + 20 log10(0.6/1.12) = -44.876 - 5.421 = -50.297.)
     # Sampling: N = 32 a period, x = pi/32 = 0.098175, (x / sin x)^2 = 1.003219,
     # +0.028 dB: the DFT reads -50.270 dBc.

@@ -99,6 +99,40 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   minimum NAND, bounced by 60 mV at 4 GHz / one NAND per slice: 0.178 %.
 - Comparator alternated at a 1.3 mV input / the SR latch loaded the StrongARM by its
   state / inverters and a NOR latch, as in the detector.
+- The trim loop left about 2 % of duty at 42 and 58 % in before any mismatch
+  (design review R17) / the sensor low-passed sp - sn itself, and the mean of a soft
+  clock whose high and low halves differ in shape is zero 2 % away from its 50 %
+  crossing / the sensor now limits the clock ahead of its filter (below).
+- A limiter of two mirrored current-mirror legs and inverters read 63 % at a 50 %
+  crossing in the chain (scratch chain deck, tt) / the NMOS-input legs' outputs stayed
+  above 0.45 V, so their inverters tripped far from the crossing / CML stages.
+- Three CML stages followed by inverters left lp and ln short of the rails at slow,
+  and the first inverter's output a triangle at tt / an inverter in this process
+  driven by a slow edge does not reach the rails within 125 ps / the third CML stage
+  is fully steered and drives the filter itself, so the limiter's levels are vdd and
+  vdd - I R whatever the input's shape.
+- With 8 um PMOS in the chop swap the two chop states flipped 10 codes apart at tt
+  without mismatch (dcc bench outside CI) / the swap's resistance moves with the
+  signal, and sp and sn differ in shape, so each chop state sees another crossing /
+  the 4 um swap is kept: 2 codes apart at tt.
+- The limiter still reads 1 to 2.6 % toward the mean at 42 and 58 % in (dcc bench,
+  tt and slow, no mismatch) / without the chop swap its three stages alone move the
+  crossing by 1.1 % (chain runs): every stage of finite bandwidth moves the crossing
+  of such a clock, so the reading cannot be finer than that / open, in
+  `signoff/pending` (duty_after_trim, sensor_reading).
+- The dcc bench first found no flip inside its walk at slow / the limiter's
+  systematic offset puts the two chop states' flips up to 10 codes apart there /
+  the walk covers -10..32 at 42 % in, -32..10 at 58 % and -16..16 at 50 %, wide enough for the
+  flips of the mismatch samples of a sign-off run at slow (-4.5 to 22).
+- With mismatch the trim DAC's steps ran from -0.65 to 1.16 % of duty where 0.19 is
+  nominal, some carries going backwards (dcc bench, five samples a corner) / its
+  slices' 0.15 um switches split their current with about 15 % of an LSB of
+  mismatch each (design review R19, lesser) / open: the residual takes whatever step
+  the search ends on, under duty_after_trim in `signoff/pending`.
+- In the first joint run one chop-0 decision came out a code off (flip0 +11 for
+  +10) / the filter as the limiter drives it settles like poles of 11.5 and 2.4 ns,
+  not 4.2 and 4.7, and a wait of b + 1 edges left 0.35 code / the wait is b + 2
+  edges (`rtl/dcc_trim.sv`, doc/registers.md).
 
 ## Logic and co-simulation
 - A 40-bit d_cosim port hung ngspice / the Icarus shim keeps a port in one 32-bit
@@ -283,3 +317,4 @@ Runs were schematic, at tt unless said; their folders are outside the repository
 - The layout fault's build failed in its copy, which is no catch / `make layout`
   now goes on to extract, and the extraction refuses a layout that does not match
   / the fault builds the GDS alone and LVS catches it.
+

@@ -51,7 +51,7 @@ read-only addresses and to unused bits are ignored. Unused bits read 0.
 | 2 | PRESET | rw | [5:0] band, [12:6] code (0..64, above 64 reads 64) | 0x0820 |
 | 3 | BAND_STEP | rw | [9:0] band step in fine codes, unsigned 6.4 fixed point | 0x0245 |
 | 4 | ACQ_MIN | rw | [9:0] least cycles in acquisition before the gear shift | 0x0080 |
-| 5 | DCC_TRIM | rw | [6:0] manual trim {tsgn, t5..t0}, [11:8] dcc_settle | 0x0700 |
+| 5 | DCC_TRIM | rw | [6:0] manual trim {tsgn, t5..t0}, [11:8] dcc_margin: reference cycles added to every wait of the duty search | 0x0000 |
 | 6 | WAIT | rw | [7:0] bias_wait, [13:8] dco_wait, both in reference cycles | 0x2060 |
 | 7 | LOCK | rw | [12:0] watchdog in reference cycles (0 disables), [15:13] lock_window | 0x9388 |
 | 8 | STATUS | ro | [3:0] state, [4] lock, [5] fail, [6] gear, [7] sat, [8] dcc_busy, [9] dcc_done, [12:10] fail_cause, [15:13] walks since the last lock (saturates at 7) | |
@@ -72,7 +72,7 @@ The reset values give, with no write at all:
 | PRESET | band 32, code 32 | used only in preset mode |
 | BAND_STEP | 581 = 36.31 codes | the typical band step (10.9 MHz over a 0.30 MHz LSB) |
 | acq_min | 128 cycles | 1.02 us |
-| dcc_settle | 7 cycles | the decision is taken 56 ns after a trim or chop change |
+| dcc_margin | 0 cycles | each duty decision 3 to 9 cycles after its change, by the size of the step |
 | bias_wait, dco_wait | 96, 32 cycles | 1.02 us from reset release to the search |
 | watchdog | 5000 cycles | 40 us |
 | lock_window | 4 | one LSB, in quarter LSB (the DCO may drift by at most this in a 256-cycle window, about 0.15 MHz/us at tt, for lock to be flagged) |
@@ -231,9 +231,32 @@ again. With CTRL.dcc_manual the trim is DCC_TRIM[6:0] and the search does not ru
 
 The search works on the signed trim s = -63..63 (duty rises with s) and drives
 `dcc_trim` in sign-magnitude, {s < 0, |s|}. The sensor's decision reads "duty above
-50 %" when dcc_dec XOR dcc_chop is 1. After every change of trim or chop the
-decision is taken at the reference edge dcc_settle cycles later and read one edge
-after that, where the next trial is applied, so a trial takes dcc_settle + 1 cycles.
+50 %" when dcc_dec XOR dcc_chop is 1. Each trial takes one decision: the comparator
+decides at the reference edge `wait` cycles after the change of trim or chop, the
+retime flop passes it at the falling edge, and the logic reads it one edge after the
+comparator's, where the next trial is applied; so a trial takes wait + 1 cycles.
+
+The wait follows the size of the step just made (R18): with b the bit length of
+|new s - old s|, wait = b + 2 + dcc_margin, and a chop change and the first trial
+count as full scale, wait = 9 + dcc_margin:
+
+| step (codes) | 1 | 2..3 | 4..7 | 8..15 | 16..31 | 32..63 | 64..127, chop, start |
+|---|---|---|---|---|---|---|---|
+| wait (cycles, margin 0) | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+
+A decision only needs the sensor's low-pass to bring what it saw before under half a
+code of the step. The table was sized on the filter as the sensor drove it in the
+first joint run (poles of about 11.5 and 2.4 ns at tt), with the change reaching it
+about 1 ns after its edge and every earlier step's tail added (a step search walks
+one code a trial, so its lag adds up): it leaves at most 0.18 code at a decision,
+and 0.40 code with both poles 20 % slower. The present filter settles a full-scale
+step to 0.1 % in 56.8 ns at tt and 69.7 ns at slow (benches/dccsense.sp), against
+about 80 ns for the filter the table was sized on. A chop change moves the filter's input by twice the offset and is taken as full scale. dcc_margin
+(DCC_TRIM[11:8], reset 0) adds cycles to every wait, for a slower sensor or to test
+the settling. The search takes 7 binary trials (49 cycles at margin 0), the chop
+change and its trial (10) and 4 cycles a further step trial: 63 cycles (0.50 us) with
+the fewest step trials, two, and at most 123 (0.98 us) with all 17; the margin adds
+its cycles once a trial. The earlier fixed wait of 7 cycles took 72 to 192 cycles.
 
 1. Chop 0: a binary search over seven trials finds the flip code L0, the highest
    code that reads below 50 % (-64 when every code reads above).
