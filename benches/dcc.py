@@ -3,10 +3,12 @@
 
 One ngspice run a sample (benches/dcc.sp, its mismatch kept across reset) walks
 the trim through a window of codes at each input duty, both chop states at every
-code, and reads the chain's crossing duty and the limiter's mean (the sensor's
-filtered input once settled). At 50 % input it then steps the trim one code a
-reference cycle through the sensor's flip and reads the comparator's input and
-decision at every edge, which brackets its threshold. The RTL search (dcc_trim
+code, and reads the chain's crossing duty and the whole-cycle mean of sp - sn,
+which the sensor's filter settles to. At 50 % input it then steps the trim two
+codes a reference cycle through the sensor's flip and reads the comparator's input
+and decision at every edge, which brackets its threshold. The chop swaps the
+comparator's inputs, so its input settles to the mean in chop 0 and to minus the
+mean in chop 1. The RTL search (dcc_trim
 in Icarus) runs against the decisions those figures give, and the residual is
 read on transistors at the code where it ends.
 """
@@ -31,7 +33,7 @@ DUTIES = (50, 42, 58)
 # 50 % codes and their mismatch spread (benches/dcc.py runs of the corners)
 WINDOW = {50: (-16, 16), 42: (-10, 32), 58: (-32, 10)}
 # sweep codes, two a reference cycle: the threshold is bracketed to about two codes
-# of the limiter's mean, over the spread that mismatch gives it and the comparator
+# of the comparator's input, over the spread that mismatch gives the chain and the comparator
 SWEEP = tuple(range(-18, 19, 2))
 SWEEP_SKIP = 2           # edges while the filter leaves the walk's chop-averaged level
 
@@ -41,8 +43,8 @@ READ_FROM_NS = 0.2
 EDGE_PS = 60.0           # the logic's output edges
 REF_T0_NS, REF_NS = 2.0, 8.0
 STEP_NS = 0.005
-VECTORS = ("v(cp)", "v(cn)", "v(xsen.lp)", "v(xsen.ln)", "v(xsen.f2p)", "v(xsen.f2n)",
-           "v(dec)", "i(vddd)", "i(vddb)", "i(vdds)")
+VECTORS = ("v(cp)", "v(cn)", "v(xsen.inp)", "v(xsen.inn)", "v(dec)", "i(vddd)", "i(vddb)",
+           "i(vdds)")
 
 
 def bits(code):
@@ -113,10 +115,10 @@ def control(vdd):
 
 
 def walk(data, duty):
-    """Per code of the walk: crossing duty (%) and limiter mean (V) in each chop state."""
+    """Per code of the walk: crossing duty (%) and the comparator's settled input (V)
+    in each chop state."""
     t = data["time"]
     vd = data["v(cp)"] - data["v(cn)"]
-    vl = data["v(xsen.lp)"] - data["v(xsen.ln)"]
     lo, hi = WINDOW[duty]
     out = {}
     start = SETTLE_NS
@@ -127,17 +129,16 @@ def walk(data, duty):
             t1 = (start + (chop + 1) * HALF_NS) * 1e-9
             sel = (t >= t0) & (t <= t1)
             row["duty%d" % chop] = measure.duty(t[sel], vd[sel], 0.0)
-            row["mean%d" % chop] = measure.cycle_mean(t[sel], vl[sel], 0.0)
-            row["swing%d" % chop] = float(vl[sel].max() - vl[sel].min()) / 2
+            row["mean%d" % chop] = (1 - 2 * chop) * measure.cycle_mean(t[sel], vd[sel], 0.0)
         out[code] = row
         start += 2 * HALF_NS
     return out
 
 
 def threshold(data, vdd):
-    """The comparator's threshold on f2p - f2n (V), bracketed by the sweep's edges."""
+    """The comparator's threshold on inp - inn (V), bracketed by the sweep's edges."""
     t = data["time"]
-    vf = data["v(xsen.f2p)"] - data["v(xsen.f2n)"]
+    vf = data["v(xsen.inp)"] - data["v(xsen.inn)"]
     low, high = [], []
     for e in sweep_edges():
         v = float(np.interp(e * 1e-9, t, vf))
@@ -167,7 +168,7 @@ def crossing(codes, values, level):
 
 
 def table(meas, vth):
-    """Settled decision of every (chop, code): the limiter's mean against the threshold,
+    """Settled decision of every (chop, code): the comparator's settled input against its threshold,
     measured inside the window and extrapolated on a straight line outside it."""
     codes = sorted(meas)
     dec = {}
@@ -184,8 +185,11 @@ def main():
     c = rb.Corner()
     wall = time.time()
     rundir = c.rundir("dcc")
+    # Some mismatch samples pass a singular matrix on the way to the operating point
+    # (gmin stepping) and recover; every figure below is still read from the waveforms.
     figs, _ = ngrun.run(os.path.join(rb.BENCHES, "dcc.sp"), rundir, ["ran_duty"],
-                        header=c.header, cells=[c.netlist], files={"control.spice": control(c.vdd)})
+                        header=c.header, cells=[c.netlist], files={"control.spice": control(c.vdd)},
+                        allow_errors=("Warning: singular matrix",))
     with open(os.path.join(rundir, "deck.log")) as f:
         log = f.read()
     points = [int(x) for x in re.findall(r"Transient timepoints\s*=\s*(\d+)", log)]
@@ -233,7 +237,6 @@ def main():
             sel = (data[50]["time"] > 12e-9) & (data[50]["time"] < 34e-9)
             vd = data[50]["v(cp)"] - data[50]["v(cn)"]
             rb.say("swing_mvpp", 1e3 * float(vd[sel].max() - vd[sel].min()), "%.1f")
-            rb.say("limiter_swing_v", meas[0]["swing0"], "%.4f")
             tp = data[50]["time"][sel]
             power = {n: -1e3 * c.vdd * mean_in_time(tp, data[50]["i(%s)" % s][sel])
                      for n, s in (("dcc", "vddd"), ("cmlbuf", "vddb"), ("dccsense", "vdds"))}

@@ -11,9 +11,11 @@
 .include root/benches/fixtures/dcc_chain.sp
 * the bias block's operating point passes a singular matrix without it
 .nodeset v(vbn)=0.56
-* sensor filter near its common mode (the limiter's levels are vdd and about vdd - 0.6 V):
-* the run skips the filter's power-up charge
-.ic v(xsen.f1p)={vdd-0.3} v(xsen.f1n)={vdd-0.3} v(xsen.f2p)={vdd-0.3} v(xsen.f2n)={vdd-0.3}
+* and, in some fast mismatch samples, at the corrector's AC-coupled gates
+.nodeset v(xdcc.gp)={0.85*vdd} v(xdcc.gn)={0.85*vdd} v(xdcc.vb)={0.85*vdd}
+* sensor filter at the clock's common mode (cmlbuf's outputs swing 0.36 V down from
+* vdd): the run skips the filter's power-up charge
+.ic v(xsen.f1p)={vdd-0.18} v(xsen.f1n)={vdd-0.18} v(xsen.f2p)={vdd-0.18} v(xsen.f2n)={vdd-0.18}
 
 * trim and chop from the logic
 Vt0 t0 0 PWL(0 0 1 0)

@@ -1,52 +1,63 @@
-* dccsense bench: decisions near 50 %, the reading of soft clocks, the filter
+* dccsense bench: decision vs duty near 50 % in both chop states, and the
+* comparator's offset from a slow differential DC sweep up and down.
 *
-* Part A drives 4 GHz clocks at 50 - dd and 50 + dd % (chop 0, then 1 from 60 ns) and
-* checks the sign of the last three decisions in each chop state (sense_ok).
-* Part R drives soft clocks whose halves differ in shape, sp - sn = A sin(wt) +
-* B sin(2wt + phi) with a 2w common mode, and compares the crossing duty of sp - sn
-* with the duty that mean(lp - ln) implies between the limiter's own levels, over the
-* same 16 whole cycles (reading_err_pct, the worst of three shapes).
-* Part C gives the filter's 4 GHz ripple and f3db_mhz (.ac), and settle_ns, the time a
-* full-scale step takes to stay within 0.1 % (ref held low, so no kickback).
-* Every measure starts from a sentinel; ERROR when one fails, and beyond 64 ns of
-* settling or -75 dB of ripple.
+* Part A: sp/sn are 4 GHz CML-like clocks (ideal, through the driver's 150 ohm,
+* 0.32 V a side about 1.02 V, 40 ps edges) at duty 50 - dd and 50 + dd. chop = 0
+* until 60 ns, then 1. Decisions are read just before the next ref rising edge
+* (dec changes at ref falling). Per chop state the last three decisions (after the
+* filter settles and after the two discarded ones that follow a chop change) must
+* agree and carry the right sign: dec = (duty > 50) at chop 0, (duty < 50) at chop 1.
+* The filter nodes start at the common mode (.ic), so the run skips the power-up
+* charge of the filter; a duty step still settles through the whole filter.
+* Part B: sp/sn at DC, common mode 1.02 V, difference ramped -vr..+vr and back
+* (one ref cycle per step); the flip points up and down average to the input
+* offset (the filter's lag and any hysteresis cancel), per chop state; with
+* nominal models the offset is the circuit's systematic part only. Known answer:
+* vos_inj adds a difference ahead of the filter, so both chop states must read
+* -vos_inj (an offset ahead of the chopper is not cancelled by it).
+* The ramp has 16 steps each way: resolution vr/8 (0.25 mV at vr = 2 mV); with
+* mismatch models raise vr above the offset (vr = 12m: 1.5 mV steps). No flip fails.
+* Part C: the filter alone: .ac from sp - sn to f2p - f2n (ripple_4g_db at 4 GHz,
+* f3db_mhz), and a 10 mV differential step at 10 ns with the comparator idle (ref
+* held low: its kickback would hide the tail of the step) (settle_ns: time to stay
+* within 0.1 % of the step). Typical targets 50 ns and -80 dB; the bench fails
+* beyond 64 ns or -75 dB (corner limits, see the control section).
+* Figures: decA_c0/_c1 (duty 50 - dd), decB_c0/_c1 (50 + dd), sense_ok (1 = all
+* signs right), power_uw (Part A), offset_c0_mv, offset_c1_mv, hyst_c0_mv, hyst_c1_mv.
 .include header.spice
 .include cells.spice
-.param dd_pct=0.2 vcm=1.02 vse=0.32 tr_s=40p rs=150 duty_pct=50 refon=1 chop0=0
-.param part=0 ampl=0.315 b_rel=0.2 phi_deg=0 cm2=0.03 vstp=0.3
+.param dd_pct=0.2 vcm=1.02 vse=0.32 tr_s=40p rs=150 duty_pct=50 vr=2m partb=0 chop_b=0 vos_inj=0 pstep=0 refon=1
 .include params.spice
 .param tper=250p
 .param pw={duty_pct/100*tper - tr_s}
-.param w0={2*3.14159265358979/tper}
 Vdd vdd 0 {vdd}
 Vdds vdds 0 {vdd}
 * reference: 125 MHz, rail to rail, 50 ps edges, through 50 ohm; rising at 2 + 8k ns
 Vref ref0 0 PULSE(0 {vdd*refon} 2n 50p 50p 3.95n 8n)
 Rref ref0 ref 50
-* chop: Part A 0 -> 1 at 60 ns; otherwise held at chop0
-Vchop chop 0 PULSE({chop0*vdd} {((part==0)+(part!=0)*chop0)*vdd} 60n 50p 50p 10u 20u)
-* part 0: Part A clocks; part 1: Part R soft clocks; part 2: step / ac at DC
-Vpa pa 0 PULSE({vcm-vse/2} {vcm+vse/2} 0 {tr_s} {tr_s} {pw} {tper})
-Vpn pn 0 PULSE({vcm+vse/2} {vcm-vse/2} 0 {tr_s} {tr_s} {pw} {tper})
-Vstp stp 0 PWL(0 {-vstp} 10n {-vstp} 10.05n {vstp})
-Vac acs 0 DC 0 AC 1
-Bvd vds 0 V = ampl*sin(w0*time + 0.3) + b_rel*ampl*sin(2*w0*time + 0.6 + phi_deg*3.14159265358979/180)
-Bsp sp0 0 V = (part==0)*v(pa) + (part==1)*(vcm + cm2*sin(2*w0*time) + 0.5*v(vds)) + (part==2)*(vcm + 0.5*v(stp) + 0.5*v(acs))
-Bsn sn0 0 V = (part==0)*v(pn) + (part==1)*(vcm + cm2*sin(2*w0*time) - 0.5*v(vds)) + (part==2)*(vcm - 0.5*v(stp) - 0.5*v(acs))
+* chop: Part A 0 -> 1 at 60 ns; Part B held at chop_b
+Vchop chop 0 PULSE({partb*chop_b*vdd} {(1-partb+partb*chop_b)*vdd} 60n 50p 50p 10u 20u)
+* Part A clocks; Part B: DC about vcm with the difference from the ramp source
+Vpa pa 0 PULSE({vcm-vse/2} {vcm+vse/2} 0 {tr_s} {tr_s} {pw} {tper}) AC 0.5
+Vpn pn 0 PULSE({vcm+vse/2} {vcm-vse/2} 0 {tr_s} {tr_s} {pw} {tper}) AC 0.5 180
+* ramp: -vr held 62 ns, up to +vr over 16 ref cycles, back down over 16
+Vramp ramp 0 PWL(0 {-vr} 62n {-vr} 190n {vr} 318n {-vr})
+Bsp sp0 0 V = (1-partb)*v(pa) + partb*(vcm + 0.5*((1-pstep)*v(ramp) + vos_inj + pstep*v(stp)))
+Bsn sn0 0 V = (1-partb)*v(pn) + partb*(vcm - 0.5*((1-pstep)*v(ramp) + vos_inj + pstep*v(stp)))
+* Part C: a 10 mV differential step at 10 ns
+Vstp stp 0 PWL(0 0 10n 0 10.05n 10m)
 Rsp sp0 sp {rs}
 Rsn sn0 sn {rs}
-Cwp sp 0 20f
-Cwn sn 0 20f
 Xs sp sn ref chop dec vdds 0 dccsense
-.ic v(xs.f1p)={vdd/2} v(xs.f1n)={vdd/2} v(xs.f2p)={vdd/2} v(xs.f2n)={vdd/2}
+.ic v(xs.f1p)={vcm} v(xs.f1n)={vcm} v(xs.f2p)={vcm} v(xs.f2n)={vcm}
 .control
 option sparse
+* state across tran runs lives in shell variables (each tran opens a new plot)
 set ok = 1
-set rbad = 0
 * ---------------- Part A ----------------
-alterparam part = 0
 foreach side -1 1
   alterparam duty_pct = {50 + $side * dd_pct}
+  alterparam partb = 0
   reset
   tran 5p 106n 0 5p
   rusage all
@@ -67,6 +78,7 @@ foreach side -1 1
     end
     let k = k + 1
   end
+  * all three decisions of a chop state must agree
   if d0 gt 0 and d0 lt 3
     echo "ERROR: chop 0 decisions disagree ($&d0 of 3)"
   end
@@ -100,82 +112,64 @@ echo "sense_ok = $ok"
 if $ok eq 0
   echo "ERROR: a decision has the wrong sign"
 end
-* ---------------- Part R ----------------
-alterparam part = 1
-alterparam duty_pct = 50
-alterparam refon = 0
-set errw = 0
-set sidx = 1
-foreach ph -90 0 90
-  alterparam phi_deg = $ph
+* ---------------- Part B ----------------
+alterparam partb = 1
+foreach cb 0 1
+  alterparam chop_b = $cb
   reset
-  tran 1p 7n 0 1p
+  tran 20p 326n 0 20p
   rusage all
-  let vd = v(sp) - v(sn)
-  let vl = v(xs.lp) - v(xs.ln)
-  * the first rising crossing after 2 ns, then 16 whole cycles
-  let tr0 = -1e30
-  meas tran tr0 when vd=0 rise=1 td=2n
-  if tr0 eq -1e30
-    echo "ERROR: no rising crossing of sp - sn after 2 ns"
-  end
-  let thi = 0
-  let tst = tr0
-  let n = 0
-  while n lt 16
-    let tf = -1e30
-    let tr = -1e30
-    meas tran tf when vd=0 fall=1 td=$&tst
-    meas tran tr when vd=0 rise=1 td=$&tf
-    if tf eq -1e30 or tr eq -1e30
-      echo "ERROR: a crossing of cycle $&n not measured"
+  let k = 8
+  let prev = -1
+  let vprev = 0
+  let fup = 1e30
+  let fdn = 1e30
+  while k le 39
+    let tk = 2e-9 + 8e-9 * k
+    let tr = tk + 7.9e-9
+    let dv = -1e30
+    meas tran dv find v(dec) at=$&tr
+    let vin = -1e30
+    meas tran vin find v(ramp) at=$&tk
+    if dv eq -1e30 or vin eq -1e30
+      echo "ERROR: sweep decision $&k not measured"
     end
-    let thi = thi + tf - tst
-    let tst = tr
-    let n = n + 1
+    let bit = dv gt 0.6
+    if k eq 8 or k eq 24
+      let prev = bit
+    end
+    if bit ne prev
+      if k lt 24 and fup eq 1e30
+        let fup = 0.5 * (vin + vprev)
+      end
+      if k ge 24 and fdn eq 1e30
+        let fdn = 0.5 * (vin + vprev)
+      end
+    end
+    let prev = bit
+    let vprev = vin
+    let k = k + 1
   end
-  let xd = 100 * thi / (tst - tr0)
-  let ml = -1e30
-  let vh = -1e30
-  let hi = -1e30
-  let lo = -1e30
-  meas tran ml avg vl from=$&tr0 to=$&tst
-  meas tran vh avg v(vdds) from=$&tr0 to=$&tst
-  meas tran hi max v(xs.lp) from=$&tr0 to=$&tst
-  meas tran lo min v(xs.lp) from=$&tr0 to=$&tst
-  if ml eq -1e30 or vh eq -1e30 or hi eq -1e30 or lo eq -1e30
-    echo "ERROR: Part R mean or levels not measured"
+  if fup eq 1e30 or fdn eq 1e30
+    echo "ERROR: no flip in the offset sweep at chop $cb (offset beyond +-vr?)"
+  else
+    let os = 500 * (fup + fdn)
+    let hy = 1000 * (fup - fdn)
+    if $cb eq 0
+      echo "offset_c0_mv = $&os"
+      echo "hyst_c0_mv = $&hy"
+    else
+      echo "offset_c1_mv = $&os"
+      echo "hyst_c1_mv = $&hy"
+    end
   end
-  let rd = 100 * (0.5 + ml / (2 * (hi - lo)))
-  let er = rd - xd
-  echo "xduty_s$sidx = $&xd"
-  echo "read_s$sidx = $&rd"
-  echo "reading_err_s$sidx = $&er"
-  echo "lp_hi_s$sidx = $&hi"
-  echo "lp_lo_s$sidx = $&lo"
-  let ew = $errw
-  if abs(er) gt abs(ew)
-    set errw = "$&er"
-  end
-  let sw = hi - lo
-  set swv = "$&sw"
-  let sx = $sidx + 1
-  set sidx = "$&sx"
 end
-echo "swing_v = $swv"
-echo "reading_err_pct = $errw"
-* the budget is 0.1 % (architecture, duty budget); a miss is printed, not failed,
-* so the other parts still report
-let ew = $errw
-let over = abs(ew) gt 0.1
-echo "reading_over_budget = $&over"
 * ---------------- Part C ----------------
-alterparam part = 2
-alterparam refon = 0
-alterparam vstp = 0
+alterparam partb = 0
+alterparam pstep = 0
 reset
 ac dec 50 1meg 10g
-let hf = mag((v(xs.f2p) - v(xs.f2n)) / (v(xs.lp) - v(xs.ln)))
+let hf = mag((v(xs.f2p) - v(xs.f2n)) / (v(sp) - v(sn)))
 let hdb = db(hf)
 let f4 = -1e30
 let f3 = -1e30
@@ -187,28 +181,25 @@ end
 let f3m = f3 / 1e6
 echo "ripple_4g_db = $&f4"
 echo "f3db_mhz = $&f3m"
-alterparam vstp = 0.3
+alterparam partb = 1
+alterparam pstep = 1
+alterparam chop_b = 0
+alterparam refon = 0
 reset
-tran 20p 150n 0 20p
+tran 20p 80n 0 20p
 let fd = v(xs.f2p) - v(xs.f2n)
-let f0 = -1e30
-let f1 = -1e30
-meas tran f0 find fd at=9.9n
-meas tran f1 find fd at=149.9n
-if f0 eq -1e30 or f1 eq -1e30
-  echo "ERROR: filter step end points not measured"
-end
-let tol = 1e-3 * abs(f1 - f0)
-let er = abs(fd - f1)
+let er = abs(fd - 10m)
 let ts = -1e30
-meas tran ts when er=$&tol fall=last
+meas tran ts when er=10u fall=last
 if ts eq -1e30
   echo "ERROR: filter step settling not measured"
 end
 let tsn = (ts - 10n) * 1e9
-let fsv = f1 - f0
-echo "step_v = $&fsv"
 echo "settle_ns = $&tsn"
+* limits at every corner: RC moves +-20 % (rppd and cmim +-10 % each), so the typical
+* targets (ripple < -80 dB, 0.1 % in 50 ns) become -77.5 dB at fast and 59 ns at slow.
+* What the sensor needs: ripple well under one trim step (~1.2 mV), and settling inside
+* the logic's 128 ns between decisions.
 if tsn gt 64
   echo "ERROR: filter settles slower than 64 ns (half the decision interval)"
 end

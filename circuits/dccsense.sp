@@ -1,62 +1,56 @@
 * dccsense: duty sensor of the Roatix duty-cycle corrector
 *
-* Ports: sp sn  serializer clock input (cmlbuf outputs)
-*        ref    125 MHz reference, rail to rail; the comparator decides on its rising edge
-*        chop   1 swaps sp and sn ahead of the limiter
-*        dec    decision, retimed on ref falling
-*        vdd vss
+* Ports: sp sn  serializer clock input (cmlbuf outputs), sensed through a low-pass
+*        ref    125 MHz reference from refbuf, rail-to-rail; rising edge = decision
+*        chop   CMOS level; 1 swaps the comparator's inputs
+*        dec    decision, retimed on ref FALLING (held through the next rising edge)
+*        vdd vss supplies
 *
-* dec = 1 at chop 0 when the crossing duty of sp (time sp > sn) is above 50 %, and at
-* chop 1 when it is below. The sensor must read the crossing, not the mean of the soft
-* clock, so the clock is hard-limited before the low-pass: a filter of the soft clock
-* itself nulls its mean, which sits 2 % of duty away from the crossing at 42 % in.
-* The limiter's first stage is fast and narrow-ranged because every pole ahead of
-* saturation moves the crossings of a clock whose halves differ in shape.
-* The chop swap sits ahead of the limiter, so the chop pair cancels the limiter's
-* offset and edge asymmetry with the comparator's.
+* dec = 1: chop = 0 -> the duty of sp (time sp > sn) is above 50 %
+*          chop = 1 -> the duty of sp is below 50 %
+* The mean of sp - sn over whole cycles is (2*duty - 1) times the swing, so the
+* filtered difference carries the duty; only its sign is taken.
+*
+* Structure, per leg: two-pole rppd/cap_cmim low-pass (R1 C1, R2 C2, tau ~4.2 and
+* ~4.7 ns; poles ~26 and ~55 MHz, -3 dB at 21.8 MHz; 4 GHz ripple -81.2 dB; a step
+* settles to 0.1 % in 48 ns: benches/dccsense.sp Part C, tt). The filter carries no
+* DC current (the comparator's inputs are gates), so R and C mismatch leave the mean
+* exact. Then a transmission-gate swap driven by chop, a StrongARM comparator clocked
+* by ref (NMOS input pair at the ~1 V common mode of the CML clock), inverters and a
+* NOR SR latch that holds the decision through precharge, and a static master-slave
+* flop on ref falling (R8), as in bbpd. Offset: the 2 um^2 pair gives ~4 mV sigma;
+* the logic cancels it by chopping (R9).
+* MOS junction areas and perimeters are left 0: the kit computes them from w, l, ng.
+* Nets inside the cell are shorter than a cell: no wire estimate here; the cell
+* sits at the serializer input, so sp and sn need no route of their own.
 *
 .subckt dccsense sp sn ref chop dec vdd vss
-* ---- chop swap, PMOS only: at the ~1 V common mode an NMOS gate at vdd is off
-XCHn chopb chop vss vss sg13_lv_nmos w=0.3u l=0.13u    ; local inverter, static level
-XCHp chopb chop vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XSA sp chop ca vdd sg13_lv_pmos w=4u l=0.13u           ; ~0.7 kohm; wider sets the two chop states apart
-XSB sn chop cb vdd sg13_lv_pmos w=4u l=0.13u
-XSC sn chopb ca vdd sg13_lv_pmos w=4u l=0.13u
-XSD sp chopb cb vdd sg13_lv_pmos w=4u l=0.13u
-* ---- limiter: three CML stages with tails mirrored from a local reference (no bias
-*      port). The third is fully steered, so lp and ln are squares between vdd and
-*      vdd - I*R whatever the input's shape; lp is high while ca > cb.
-XRB vdd nb vss rppd w=0.5u l=11.8u b=0                 ; ~6.2 kohm: ~100 uA into the unit diode
-XMB nb nb vss vss sg13_lv_nmos w=4u l=0.26u            ; CML unit device: 100 uA a unit
-XA1 a1n ca ta vss sg13_lv_nmos w=8u l=0.13u            ; wide at 0.3 mA a side: a narrow linear range
-XA2 a1p cb ta vss sg13_lv_nmos w=8u l=0.13u
-XAR1 vdd a1p vss rppd w=1u l=3.8u b=0                  ; ~1 kohm: gain ~3, 0.6 V of swing
-XAR2 vdd a1n vss rppd w=1u l=3.8u b=0
-XAT ta nb vss vss sg13_lv_nmos w=4u l=0.26u m=6        ; 0.6 mA
-XB1 b1n a1p tb vss sg13_lv_nmos w=6u l=0.13u
-XB2 b1p a1n tb vss sg13_lv_nmos w=6u l=0.13u
-XBR1 vdd b1p vss rppd w=1u l=3.8u b=0
-XBR2 vdd b1n vss rppd w=1u l=3.8u b=0
-XBT tb nb vss vss sg13_lv_nmos w=4u l=0.26u m=5        ; 0.5 mA
-XC1 ln b1p tc vss sg13_lv_nmos w=6u l=0.13u
-XC2 lp b1n tc vss sg13_lv_nmos w=6u l=0.13u
-XCR1 vdd lp vss rppd w=1u l=3.8u b=0                   ; ~1 kohm: 0.6 V of fully steered swing, so the
-XCR2 vdd ln vss rppd w=1u l=3.8u b=0                   ; levels no longer depend on the input's shape
-XCT tc nb vss vss sg13_lv_nmos w=4u l=0.26u m=6        ; 0.6 mA
-* ---- low-pass, two poles a leg; no DC current, so its output is the mean of lp
-XR1P lp f1p vss rppd w=0.5u l=9.6u b=0                 ; 5 kohm, a fifth of R2: the poles hardly interact
-XR1N ln f1n vss rppd w=0.5u l=9.6u b=0
-XC1P f1p vss cap_cmim w=23.1u l=23.1u                  ; 800 fF: tau1 ~4.8 ns with the limiter's 1 kohm
-XC1N f1n vss cap_cmim w=23.1u l=23.1u
-XR2P f1p f2p vss rppd w=0.5u l=38.7u b=0               ; 20 kohm
+* ---- low-pass filter, two poles a leg
+XR1P sp f1p vss rppd w=0.5u l=4.97u b=0                ; 2.6 kohm: ~5 % load on the 150 ohm clock driver
+XR1N sn f1n vss rppd w=0.5u l=4.97u b=0
+XC1P f1p vss cap_cmim w=32.7u l=32.7u                  ; 1.6 pF: tau1 = 4.2 ns
+XC1N f1n vss cap_cmim w=32.7u l=32.7u
+XR2P f1p f2p vss rppd w=0.5u l=38.7u b=0               ; 20 kohm; C2 = C1/8 keeps R1*C2 (0.5 ns) small, so the
+*                                                         poles stay close (~26, ~55 MHz) and settle fast
 XR2N f1n f2n vss rppd w=0.5u l=38.7u b=0
-XC2P f2p vss cap_cmim w=11.55u l=11.55u                ; 200 fF: tau2 ~4.5 ns with the comparator's gates;
-XC2N f2n vss cap_cmim w=11.55u l=11.55u                ; ~6x its input, so its kickback stays a few mV
+XC2P f2p vss cap_cmim w=11.55u l=11.55u                ; 200 fF (+~35 fF of gates and TG): tau2 ~4.7 ns;
+XC2N f2n vss cap_cmim w=11.55u l=11.55u                ; ~6x the comparator's input, kickback a few mV
+* ---- chopper: inp = chop ? f2n : f2p, inn = chop ? f2p : f2n
+XCHn chopb chop vss vss sg13_lv_nmos w=0.5u l=0.13u    ; local inverter, static level
+XCHp chopb chop vdd vdd sg13_lv_pmos w=1u l=0.13u
+XSAn f2p chopb inp vss sg13_lv_nmos w=0.5u l=0.13u     ; transmission gates; the PMOS carries at ~1 V,
+XSAp f2p chop inp vdd sg13_lv_pmos w=1u l=0.13u        ; the NMOS keeps the pair symmetric; no DC current
+XSBn f2n chopb inn vss sg13_lv_nmos w=0.5u l=0.13u
+XSBp f2n chop inn vdd sg13_lv_pmos w=1u l=0.13u
+XSCn f2n chop inp vss sg13_lv_nmos w=0.5u l=0.13u
+XSCp f2n chopb inp vdd sg13_lv_pmos w=1u l=0.13u
+XSDn f2p chop inn vss sg13_lv_nmos w=0.5u l=0.13u
+XSDp f2p chopb inn vdd sg13_lv_pmos w=1u l=0.13u
 * ---- StrongARM: ref low precharges o1 o2 x1 x2; ref high evaluates.
-*      f2p > f2n discharges x1, then o1, first: o1 low sets q = 1.
+*      inp > inn discharges x1, then o1, first: o1 low sets q = 1.
 XMt tail ref vss vss sg13_lv_nmos w=4u l=0.13u         ; twice an input device: the pair sets the current
-XM1 x1 f2p tail vss sg13_lv_nmos w=4u l=0.5u           ; 2 um^2: ~4 mV offset sigma, ~25 fF of gate on C2
-XM2 x2 f2n tail vss sg13_lv_nmos w=4u l=0.5u
+XM1 x1 inp tail vss sg13_lv_nmos w=4u l=0.5u           ; 2 um^2: ~4 mV offset sigma, ~25 fF gate on 300 fF
+XM2 x2 inn tail vss sg13_lv_nmos w=4u l=0.5u
 XM3 o1 o2 x1 vss sg13_lv_nmos w=1u l=0.13u             ; cross-coupled NMOS: regeneration
 XM4 o2 o1 x2 vss sg13_lv_nmos w=1u l=0.13u
 XM5 o1 o2 vdd vdd sg13_lv_pmos w=1u l=0.13u            ; cross-coupled PMOS: restores the winner to vdd

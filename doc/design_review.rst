@@ -188,23 +188,29 @@ time, *low* costs clarity.
      - one decision a trial; binary search in one chop state, +-16 codes in
        the other; the bench split at the decision (R18)
      - the dcc bench's ``ms_per_step`` and ``sample_seconds``, CI's whole time
-     - dcc bench (``signoff sim signoff/roatix.toml dcc``, five samples a corner, on this landing's tree): 3.37 to 3.85 ms a step,
-       327 to 374 s a sample, eight at once; CI time in the closing note of
+     - dcc bench (``signoff sim signoff/roatix.toml dcc``, five samples a corner, on this landing's tree): 2.12 to 2.31 ms a step,
+       206 to 224 s a sample, eight at once; CI time in the closing note of
        the landing
    * - R17
      - the sensor nulls the mean of sp - sn, about 2 % of duty from the 50 %
        crossing at 42 and 58 % in (mean zero near trim +10 where the crossing
        duty is 48.0 %)
      - high
-     - chop swap at the serializer input, a limiter of three CML stages (the
-       third fully steered), then the two-pole filter and the comparator
-       (``circuits/dccsense.sp``)
+     - tried: a chop swap at the serializer input and a limiter of three CML
+       stages (the third fully steered) ahead of the filter; it read 1.1 to
+       2.7 % off and, in the whole loop at slow, left the model comparison
+       unable to tell a model with twice the latency (18.67 %, clean-clone CI
+       run of bcc099b), so the sensor of 1d5c354 stays
      - dcc bench at every corner without mismatch: the code of the 50 %
        crossing, each chop state's flip, their difference in duty
        (``sense_err_*_pct``)
-     - not met (benches/dcc.py at each corner without mismatch, run by hand on this landing's circuits): tt: 50 % crossing at codes 20.46 / 0.34 / -20.43 (42 / 50 / 58 % in), flips 13.98 and 10.94 / 0.62 and -3.60 / -13.10 and -16.58 (chop 0 and 1), reading -1.47 / -0.33 / +1.02 %; slow: 18.79 / 0.35 / -18.72, flips 10.51 and 0.61 / 0.44 and -6.72 / -10.16 and -14.12, reading -2.66 / -0.68 / +1.31 %; fast: 19.59 / 0.29 / -19.57, flips 12.86 and 14.41 / -1.72 and -0.02 / -16.13 and -14.97, reading -1.14 / -0.22 / +0.77 %. The limiter's own stages move the
-       crossing of a clock whose halves differ in shape by about 1 %, so the
-       reading stays between the crossing and the mean; pending
+     - not met (benches/dcc.py at each corner without mismatch, by hand, on
+       this landing's circuits): tt, 50 % crossing at codes 21.32 / 0.41 /
+       -21.07 (42 / 50 / 58 % in), flips 11.03 and 9.82 / 0.86 and -0.42 /
+       -9.47 and -10.69 (chop 0 and 1), reading -1.92 / -0.03 / +1.93 %; slow,
+       19.57 / 0.44 / -19.25, reading -2.02 / -0.01 / +2.03 %; fast, 20.44 /
+       0.35 / -20.22, reading -1.88 / -0.03 / +1.89 %. With the limiter: -1.47
+       / -0.33 / +1.02 % at tt, -2.66 / -0.68 / +1.31 at slow. Pending
        (``sensor_reading``, ``duty_after_trim``)
    * - R18
      - a joint search of the trim loop against the transistor chain costs
@@ -215,7 +221,7 @@ time, *low* costs clarity.
        they give; the wait after a change follows the step's size
        (``rtl/dcc_trim.sv``); one joint run in d_cosim checks the split
      - dcc bench; ``make dcc_joint`` (tt, 42 % in, outside CI)
-     - ``signoff sim signoff/roatix.toml dcc_joint --corner tt`` (this landing's circuits, before the walk windows were widened): the joint search ends at +13 (flips +13 and +13, 9 trials, 504 ns, 48.64 % left), the split bench's own search at +12, one code apart; 625 s at 4.78 ms a step
+     - ``signoff sim signoff/roatix.toml dcc_joint --corner tt`` on this landing's circuits: the joint search ends at +10 (flips +10 and +10, 9 trials, 504 ns, 48.0 % left) and the split bench's own search at +10; 483 s at 3.69 ms a step
    * - C1
      - the lock flag can rise with hundreds of ps left and the cold-lock row
        accepts it
@@ -243,8 +249,8 @@ time, *low* costs clarity.
        (sign-off run of 786fd6f, 206 cases, failures 0): a negative trim in both chop states against a DCC and
        sensor model, -1 sent as 1000001, flip codes and trim as expected. The
        RTL search against the transistor chain (dcc bench, ``signoff sim signoff/roatix.toml dcc``, five samples a corner, on this landing's tree) ends at
-       negative codes at 58 % in, read back as sign-magnitude (-15 as 1001111)
-       with the duty on the right side; the joint run (R18) ends at +13 at 42 % in
+       negative codes at 58 % in, read back as sign-magnitude (-12 as 1001100 at tt sample 1)
+       with the duty on the right side; the joint run (R18) ends at +10 at 42 % in
    * - C3
      - drift after lock saturates the integral; fcal walks while lockdet drops
        lock, and re-warming ends in a false FAIL

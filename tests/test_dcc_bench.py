@@ -35,12 +35,12 @@ def test_pwl_edges_follow_the_schedule():
 
 
 def sweep_data(vf_at_edges, dec_at_edges):
-    """A record with f2p - f2n held at each sweep edge's value and dec after it."""
+    """A record with inp - inn held at each sweep edge's value and dec after it."""
     edges = dcc.sweep_edges()
     t = np.arange(0.0, (edges[-1] + 9.0) * 1e-9, 0.05e-9)
     vf = np.interp(t, [e * 1e-9 for e in edges], vf_at_edges)
     dec = np.interp(t, [(e + 7.5) * 1e-9 for e in edges], [VDD * d for d in dec_at_edges])
-    return {"time": t, "v(xsen.f2p)": 0.6 + vf / 2, "v(xsen.f2n)": 0.6 - vf / 2, "v(dec)": dec}
+    return {"time": t, "v(xsen.inp)": 1.0 + vf / 2, "v(xsen.inn)": 1.0 - vf / 2, "v(dec)": dec}
 
 
 def test_threshold_bracket():
@@ -79,8 +79,8 @@ def test_crossing_fractional_and_missing():
 
 
 def test_table_inside_and_outside_the_window():
-    # limiter mean 4.6 mV a code, zero at +20.5; chop 1 the mirror image
-    meas = {k: {"mean0": 0.0046 * (k - 20.5), "mean1": -0.0046 * (k - 20.5)} for k in range(10, 31)}
+    # comparator input 2 mV a code, zero at +20.5; chop 1 the mirror image
+    meas = {k: {"mean0": 0.002 * (k - 20.5), "mean1": -0.002 * (k - 20.5)} for k in range(10, 31)}
     tab = dcc.table(meas, 0.0)
     assert tab[(0, 20)] == 0 and tab[(0, 21)] == 1
     assert tab[(1, 20)] == 1 and tab[(1, 21)] == 0
@@ -88,7 +88,7 @@ def test_table_inside_and_outside_the_window():
     assert tab[(0, -63)] == 0 and tab[(0, 63)] == 1
     assert tab[(1, -63)] == 1 and tab[(1, 63)] == 0
     # a threshold one code up moves chop 0's flip up and chop 1's down
-    tab = dcc.table(meas, 0.0046)
+    tab = dcc.table(meas, 0.002)
     assert tab[(0, 21)] == 0 and tab[(0, 22)] == 1
     assert tab[(1, 19)] == 1 and tab[(1, 20)] == 0
     assert len(tab) == 2 * 127

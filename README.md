@@ -61,7 +61,7 @@ bank's); *estimate* is the noise budget.
 | logic_unreachable (>= 1) | 3 | | | logic, as above |
 | logic_reset: unknown_outputs (0) | 0 | | | reset, Icarus RTL |
 | bank_carry_dnl: carry_dnl_lsb (<= 0.1 band) | 0.0024 | 0.0028 | 0.0022 | bank (signoff/dco_bank.toml), extracted |
-| duty_after_trim: duty_error_pct (<= 1.5) | 1.827 | 2.864 | 1.474 | dcc, schematic, worst of five mismatch samples (run below); pending |
+| duty_after_trim: duty_error_pct (<= 1.5) | 2.625 | 2.903 | 2.337 | dcc, schematic, worst of five mismatch samples (run below); pending |
 | flow_* | pending | | | not built yet (`signoff/pending`) |
 
 Other figures of the same run (not rows):
@@ -109,41 +109,41 @@ at the slow set.
 The trim is checked on transistors by the `dcc` bench, split at the sensor's
 decision. One ngspice run a mismatch sample walks the trim through a window of
 codes at 42, 50 and 58 % in, both chop states at every code, and reads the
-crossing duty at the serializer's input and the limiter's mean, which is what
-the sensor's filter settles to. At 50 % in it then steps the trim a code a
-reference cycle through the sensor's flip and reads the comparator's input and
-decision at each edge, which brackets the comparator's threshold. dcc_trim then
-searches in Icarus against the decisions those figures give, and the residual
-is read on transistors at the code where it ends. The joint run (`make
-dcc_joint`) puts dcc_trim in d_cosim against the whole chain with the sensor's
-own settling, at tt and 42 % in, beside the split bench's own search.
+crossing duty at the serializer's input and the whole-cycle mean of sp - sn,
+which is what the sensor's filter settles to. At 50 % in it then steps the trim
+two codes a reference cycle through the sensor's flip and reads the comparator's
+input and decision at each edge, which brackets the comparator's threshold.
+dcc_trim then searches in Icarus against the decisions those figures give, and
+the residual is read on transistors at the code where it ends. The joint run
+(`make dcc_joint`) puts dcc_trim in d_cosim against the whole chain with the
+sensor's own settling, at tt and 42 % in, beside the split bench's own search.
 
 | dcc bench, schematic, five mismatch samples a corner | tt | slow | fast |
 |---|---|---|---|
-| duty_error_pct, worst sample (row <= 1.5) | 1.827 | 2.864 | 1.474 |
-| residual duty at 42 / 50 / 58 % in, over the samples (%) | 48.17-48.88 / 49.57-49.87 / 50.77-51.16 | 47.14-47.60 / 48.99-49.62 / 51.09-51.67 | 48.53-48.99 / 49.69-49.85 / 50.57-50.74 |
-| largest distance of the two flip codes (the chop-1 search reaches 16) | 17 | 17 | 14 |
-| samples whose chop-1 search ran out of reach | 2 | 4 | 0 |
-| trim DAC steps, smallest and largest (%, 0.19 nominal) | -0.54, 1.06 | -0.51, 1.07 | -0.65, 1.16 |
-| calibration time (ns) | 600 to 984 | 536 to 984 | 504 to 920 |
-| sensor's reading at 42 / 50 / 58 % in, no mismatch (%) | -1.47 / -0.33 / +1.02 | -2.66 / -0.68 / +1.31 | -1.14 / -0.22 / +0.77 |
-| seconds a sample; ms a step (eight samples at once) | 327 to 349; 3.37 to 3.60 | 328 to 366; 3.38 to 3.77 | 344 to 374; 3.54 to 3.85 |
+| duty_error_pct, worst sample (row <= 1.5) | 2.625 | 2.903 | 2.337 |
+| residual duty at 42 / 50 / 58 % in, over the samples (%) | 47.37-48.31 / 49.31-50.08 / 51.28-52.07 | 47.10-47.86 / 49.13-50.07 / 51.34-52.12 | 47.66-48.38 / 49.60-50.07 / 51.44-52.00 |
+| largest distance of the two flip codes (the chop-1 search reaches 16) | 16 | 16 | 16 |
+| samples whose chop-1 search ran out of reach | 1 | 1 | 1 |
+| trim DAC steps, smallest and largest (%, 0.19 nominal) | -0.53, 0.97 | -0.51, 0.95 | -0.60, 1.09 |
+| calibration time (ns) | 504 to 984 | 504 to 984 | 504 to 984 |
+| sensor's reading at 42 / 50 / 58 % in, no mismatch (%) | -1.92 / -0.03 / +1.93 | -2.02 / -0.01 / +2.03 | -1.88 / -0.03 / +1.89 |
+| seconds a sample; ms a step (eight samples at once) | 218 to 222; 2.25 to 2.29 | 217 to 224; 2.24 to 2.31 | 206 to 216; 2.12 to 2.22 |
 
-The rows with mismatch come from `signoff sim signoff/roatix.toml dcc`, five samples a corner, on this landing's tree; the sensor's reading without mismatch from
-benches/dcc.py run by hand at each corner on the same circuits. The joint run
-(`make dcc_joint`, tt, 42 % in) ends at +13 where the split bench's own search
-ends at +12, one code apart, in 625 s at 4.78 ms a step.
+The rows with mismatch come from `signoff sim signoff/roatix.toml dcc` (five
+samples a corner, on this landing's tree, the same runs as its CI); the reading
+without mismatch from benches/dcc.py run by hand at each corner on the same
+circuits. The joint run (`make dcc_joint`, tt, 42 % in) ends at +10 (flips +10 and +10, 9 trials, 504 ns, 48.0 % left), where the split bench's own search also ends, in 483 s at 3.69 ms a step.
 
-The row is not met. The sensor reads the crossing 1 to 2.7 % toward the mean of
-the soft clock, most at slow; with mismatch, the limiter's offset sets the two
-chop states up to 17 codes apart, past the chop-1 search's reach of 16, and the
-trim DAC's steps run from -0.65 to 1.16 % where 0.19 is nominal. Its limiter (a chop swap, then three CML stages,
-the third fully steered) replaced a filter of the clock itself, which read about
-2 % off (design review R17), but each of its stages moves the crossing of a
-clock whose halves differ in shape by about 1 %, so no CML front end in this
-process reads it to 0.1 %. The attempts and the reasoning are in
-`signoff/pending` and `doc/failures.md`. The sensor draws 2.1 mW at tt, which
-the loop bench's power now includes; the results table above predates it.
+The row is not met. The sensor low-passes the soft clock itself, and the mean of
+a clock whose high and low halves differ in shape sits away from its 50 %
+crossing (design review R17), so the trim ends short of 50 % at 42 and 58 % in.
+A sensor with a chop swap and a three-stage CML limiter ahead of its filter was
+built and run. It read the crossing 1.1 to 2.7 % off, since each of its own
+stages moves the crossing of such a clock by about 1 %. It drew 2.1 mW, and in
+the whole loop at slow it left the model comparison unable to tell a model with
+twice the latency (18.67 % against the 20 % a wrong model must exceed, clean-clone
+CI run of bcc099b), so it was taken out again. The attempts and the reasoning are
+in `signoff/pending` and `doc/failures.md`.
 
 ### Drawn bank
 

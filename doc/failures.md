@@ -102,7 +102,7 @@ Runs were schematic, at tt unless said; their folders are outside the repository
 - The trim loop left about 2 % of duty at 42 and 58 % in before any mismatch
   (design review R17) / the sensor low-passed sp - sn itself, and the mean of a soft
   clock whose high and low halves differ in shape is zero 2 % away from its 50 %
-  crossing / the sensor now limits the clock ahead of its filter (below).
+  crossing / a limiter ahead of the filter was tried (below); the row stays open.
 - A limiter of two mirrored current-mirror legs and inverters read 63 % at a 50 %
   crossing in the chain (scratch chain deck, tt) / the NMOS-input legs' outputs stayed
   above 0.45 V, so their inverters tripped far from the crossing / CML stages.
@@ -114,12 +114,19 @@ Runs were schematic, at tt unless said; their folders are outside the repository
 - With 8 um PMOS in the chop swap the two chop states flipped 10 codes apart at tt
   without mismatch (dcc bench outside CI) / the swap's resistance moves with the
   signal, and sp and sn differ in shape, so each chop state sees another crossing /
-  the 4 um swap is kept: 2 codes apart at tt.
+  4 um was the better: 2 codes apart at tt.
 - The limiter still reads 1 to 2.6 % toward the mean at 42 and 58 % in (dcc bench,
   tt and slow, no mismatch) / without the chop swap its three stages alone move the
   crossing by 1.1 % (chain runs): every stage of finite bandwidth moves the crossing
   of such a clock, so the reading cannot be finer than that / open, in
   `signoff/pending` (duty_after_trim, sensor_reading).
+- With the limiter in the whole loop, the loop bench at slow gave no
+  model_error_pct: a model with one more cycle of latency read 18.67 %, short of the
+  20 % a wrong model must exceed, where it read 22.06 % before (clean-clone CI run
+  of bcc099b) / the sensor is the only change in the loop deck, and its load on the
+  serializer clock moved the loop's start and trajectory; the comparison's margin at
+  slow was 2 points (not separated further) / the sensor of 1d5c354 is back, the
+  limiter kept as an attempt under duty_after_trim.
 - The dcc bench first found no flip inside its walk at slow / the limiter's
   systematic offset puts the two chop states' flips up to 10 codes apart there /
   the walk covers -10..32 at 42 % in, -32..10 at 58 % and -16..16 at 50 %, wide enough for the
@@ -129,6 +136,11 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   slices' 0.15 um switches split their current with about 15 % of an LSB of
   mismatch each (design review R19, lesser) / open: the residual takes whatever step
   the search ends on, under duty_after_trim in `signoff/pending`.
+- Some mismatch samples of the dcc bench stopped on "singular matrix" warnings, at
+  the corrector's AC-coupled gates and at a node of the bias block's divider / the
+  operating point passes a singular matrix during gmin stepping with those draws,
+  and recovers / a nodeset at the corrector's gates, and the dcc bench lets that
+  one warning through (every figure is still read from the waveforms).
 - In the first joint run one chop-0 decision came out a code off (flip0 +11 for
   +10) / the filter as the limiter drives it settles like poles of 11.5 and 2.4 ns,
   not 4.2 and 4.7, and a wait of b + 1 edges left 0.35 code / the wait is b + 2

@@ -245,13 +245,15 @@ count as full scale, wait = 9 + dcc_margin:
 | wait (cycles, margin 0) | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
 
 A decision only needs the sensor's low-pass to bring what it saw before under half a
-code of the step. The table was sized on the filter as the sensor drove it in the
-first joint run (poles of about 11.5 and 2.4 ns at tt), with the change reaching it
+code of the step. The table was sized on the filter as a limiter draft of the sensor
+drove it in a joint run (poles of about 11.5 and 2.4 ns at tt), with the change reaching it
 about 1 ns after its edge and every earlier step's tail added (a step search walks
 one code a trial, so its lag adds up): it leaves at most 0.18 code at a decision,
-and 0.40 code with both poles 20 % slower. The present filter settles a full-scale
-step to 0.1 % in 56.8 ns at tt and 69.7 ns at slow (benches/dccsense.sp), against
-about 80 ns for the filter the table was sized on. A chop change moves the filter's input by twice the offset and is taken as full scale. dcc_margin
+and 0.40 code with both poles 20 % slower. The sensor's filter settles a full-scale
+step to 0.1 % in 48 ns at tt (benches/dccsense.sp), faster than the draft the table
+was sized on, so the waits hold for it too. A chop change is taken as full scale:
+with the swap ahead of the filter, as in that draft, it moves the filter's input by
+twice the offset; the sensor of today swaps the comparator's inputs and needs less. dcc_margin
 (DCC_TRIM[11:8], reset 0) adds cycles to every wait, for a slower sensor or to test
 the settling. The search takes 7 binary trials (49 cycles at margin 0), the chop
 change and its trial (10) and 4 cycles a further step trial: 63 cycles (0.50 us) with
