@@ -4,8 +4,8 @@
 
 module logic_dcc #(
     parameter real STEP_PCT = 0.188,      // duty step of one trim LSB
-    parameter real TAU1_NS  = 11.5,       // sensor low-pass poles, 14 and 66 MHz: dccsense's
-    parameter real TAU2_NS  = 2.4         // filter as its limiter drives it, tt (the joint run)
+    parameter real TAU1_NS  = 11.5,       // sensor low-pass poles, 14 and 66 MHz: the filter as
+    parameter real TAU2_NS  = 2.4         // a limiter draft of dccsense drove it, tt (a joint run)
 ) (
     input  logic       clk_ref,
     input  logic [6:0] trim,              // {tsgn, t5..t0}, sign-magnitude
@@ -29,8 +29,9 @@ module logic_dcc #(
         return code[6] ? duty_in_pct - magnitude : duty_in_pct + magnitude;
     endfunction
 
-    // As dccsense (R17): the chop swap sits ahead of the limiter and the filter, so
-    // the filter sees the duty, or with chop 1 its complement. Both poles are
+    // The chop swap sits ahead of the filter, as in the limiter draft of dccsense
+    // (R17), so a chop change is a full-scale step for the filter: the harder case
+    // for the search's waits than the committed sensor, which swaps after it. Both poles are
     // followed exactly for a piecewise-constant input, so the sensor settles as the
     // circuit does after each trim or chop change (R18). The input held since the
     // last event is used up to now, then the new one applies.
@@ -70,7 +71,7 @@ module logic_dcc #(
 
     always @(trim or chop) advance($realtime);
 
-    // comparator on ref rising (its offset, with the limiter's, after the chop);
+    // comparator on ref rising (its offset after the chop);
     // retimed on ref falling. dec = 1: chop 0, duty above 50 %; chop 1, below.
     always @(posedge clk_ref) begin
         advance($realtime);
