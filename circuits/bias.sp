@@ -1,38 +1,4 @@
-* bias: Roatix bias block
-*
-* Ports: ibias_dco vbn en vdd vss
-*   ibias_dco  PMOS mirror output, ~100 uA pushed INTO the diode-connected NMOS that
-*              dco_core holds (constant-gm current, rppd-referenced).
-*   vbn        gate voltage for every CML tail, set by a replica-bias loop.
-*   en         1 = run; 0 = everything off (vbn and the core gates pulled to the rails).
-*
-* CML unit convention (unchanged from the architecture; every CML block follows it):
-*   unit tail   sg13_lv_nmos w=4u l=0.26u carrying I_u = 100 uA at vbn
-*   unit load   R_u = rppd w=0.5u l=6.8u b=0 (~3.6 kohm typ, 13.6 squares plus heads)
-*   a stage of m units: tail m units (m=m), loads R_u/m (the same rppd with m=m)
-*   the loop holds I_u * R_u = 0.3 * vdd, so every swing is 0.3 * vdd per side at every
-*   corner, whatever the sheet resistance and the NMOS corner.
-*   unit switching device (pair of every latch or buffer): w=2u l=0.13u per unit (one 2u finger;
-*   narrower fingers at l=0.13u have a much higher threshold in this kit).
-*
-* Constant-gm core: MN1 (1x) and MN2 (4x) with RS in MN2's source; PMOS mirror MP1/MP2.
-*   I0 ~ 25 uA per branch; MP3 (4x) gives ~100 uA into ibias_dco.
-* Start-up: MS1 (weak, always on when enabled) pulls su high while the core carries no
-*   current; MS3 then pulls pg down until MN1 conducts and MS2 returns su to vss.
-* Replica loop: R_u -> two unit switching devices (gates at vdd, as a fully switched
-*   CML stack) -> one unit tail at vbn. The OTA compares vrep with vref = 0.7 * vdd from a
-*   3:7 rppd divider of ten identical units and drives the PMOS MPC, which feeds a
-*   half-unit diode MDN; the diode's gate is vbn (low impedance for the tails' kickback).
-*   Dominant pole: oa with CC to vdd; non-dominant: vbn (diode 1/gm and decap CB).
-*
-* Measured (schematic, benches/bias.sp): ibias_dco 99.9 / 118 / 94.8 uA at tt / slow / fast
-*   (a constant-gm current follows 1/(mu R^2)); replica swing within 1.4 % of 0.3 * vdd.
-*   The CML stages' own DC swings (benches/cmldiv2.sp) are 0 to -7 % off: their tails sit at a
-*   lower Vds than the replica's when the clock common mode is 0.85 * vdd.
-*
-* Junction areas and perimeters (as, ad, ps, pd) are left 0: the kit computes them
-* from w and ng. Wires inside the block are shorter than a cell; the vbn and ibias_dco
-* routes to other blocks carry their cparasitic at the assembly (and in the benches).
+* bias: Roatix bias block (constant-gm current for dco_core, replica-biased vbn)
 
 .subckt bias ibias_dco vbn en vdd vss
 
@@ -46,7 +12,7 @@ XMP2 pg pg vdd vdd sg13_lv_pmos w=4u l=1u m=2   ; diode of the PMOS mirror
 XMN1 ng ng vss vss sg13_lv_nmos w=2u l=1u       ; 1x, moderate inversion at 25 uA (Vgs ~0.5 V)
 XMN2 pg ng rs vss sg13_lv_nmos w=2u l=1u m=4    ; 4x: I0 = 2/(k'(W/L) RS^2) * (1-1/2)^2
 XRS rs vss vss rppd w=1u l=20.5u b=0            ; ~5.4 kohm sets I0 ~25 uA at tt
-XMP3 ibias_dco pg vdd vdd sg13_lv_pmos w=4u l=1u m=8   ; 4x of MP1: ~100 uA to dco_core
+XMP3 ibias_dco pg vdd vdd sg13_lv_pmos w=4u l=1u m=8   ; 4x of MP1: ~100 uA into dco_core's diode
 
 * ---- start-up
 XMS1 su enb vdd vdd sg13_lv_pmos w=0.15u l=4u   ; weak pull-up, ~2 uA, on only when enabled
@@ -75,6 +41,13 @@ XRD10 d9 vss vss rppd w=0.5u l=20u b=0
 XCR vref vss cap_cmim w=10u l=10u               ; 150 fF: filters the divider's noise
 
 * ---- replica of one CML unit, fully switched
+* Every CML block is built of this unit: a tail w=4u l=0.26u carrying I_u = 100 uA
+* at vbn, a load R_u = rppd w=0.5u l=6.8u (~3.6 kohm), and one 2u finger a unit in
+* each switching pair (narrower fingers at l=0.13u have a much higher threshold in
+* this kit). A stage of m units has m tails and R_u/m loads (the same rppd with
+* m=m). The loop holds vrep at 0.7 * vdd, so I_u * R_u = 0.3 * vdd and every swing
+* is 0.3 * vdd a side at every corner, whatever the sheet resistance and the NMOS
+* corner.
 XRU vdd vrep vss rppd w=0.5u l=6.8u b=0         ; R_u, the unit load
 XMR1 vrep vdd vr1 vss sg13_lv_nmos w=2u l=0.13u ; unit switching device (data pair position)
 XMR2 vr1 vdd vr2 vss sg13_lv_nmos w=2u l=0.13u  ; unit switching device (clock pair position)

@@ -1,20 +1,9 @@
-* cml2cmos: Roatix CML (1 GHz, 0.3 * vdd per side from the second cmldiv2) to rail-to-rail CMOS
-*
-* cml2cmos ip in o vdd vss
-* Each input is AC-coupled (cap_cmim) into an inverter self-biased at its own trip point by
-* an rppd from its output to its input: the inverter's mean output sits at its input bias,
-* which pulls its duty towards 50 % whatever the corner's trip point. Two more inverters
-* square the edges and drive tspcdiv8. The chain on in is a replica that loads the second
-* divider's outputs equally (a cross-coupled tie between the chains was tried: it latched at
-* the slow corner). The output o follows ip. No bias current is needed: no vbn pin.
-* Known limit (first cut): the duty follows ip's own single-ended shape, 43 % in place at
-* the slow corner (see /work/notes/div.md); tspcdiv8 uses only rising edges.
-*
-* Junction areas and perimeters are left 0: the kit computes them from w and ng.
-* All wires inside are shorter than a cell; the route from the second cmldiv2 and the route to
-* tspcdiv8 carry their cparasitic where the blocks are joined.
+* cml2cmos: Roatix CML (1 GHz, from the second cmldiv2) to rail-to-rail CMOS
 
 .subckt cml2cmos ip in o vdd vss
+* AC coupling and self-bias
+* An rppd from each inverter's output to its input holds the input at the
+* inverter's own trip point, which pulls the duty towards 50 % at every corner.
 XCA ip a cap_cmim w=5u l=5u              ; 37.5 fF: ~0.88 of the input swing reaches the gate
 XCB in b cap_cmim w=5u l=5u
 XRA xa a vss rppd w=0.5u l=90u b=0       ; ~47 kohm self-bias: high-pass ~90 MHz
@@ -30,11 +19,14 @@ XNA2 ya xa vss vss sg13_lv_nmos w=1u l=0.13u
 XPB2 yb xb vdd vdd sg13_lv_pmos w=2u l=0.13u
 XNB2 yb xb vss vss sg13_lv_nmos w=1u l=0.13u
 * output: ya has ip's polarity (two inversions); two more keep o = ip
+* The duty of o follows ip's own single-ended shape; tspcdiv8 uses only its
+* rising edges.
 XPA3 za ya vdd vdd sg13_lv_pmos w=2u l=0.13u
 XNA3 za ya vss vss sg13_lv_nmos w=1u l=0.13u
 XPA4 o za vdd vdd sg13_lv_pmos w=4u l=0.13u    ; drives tspcdiv8's clock gates and wire
 XNA4 o za vss vss sg13_lv_nmos w=2u l=0.13u
-* dummy load on yb so both chains see the same load
+* dummy load on yb, so the chain on in loads the divider like the one on ip
+* (a cross-coupled tie between the chains latched at the slow corner)
 XPDM zd yb vdd vdd sg13_lv_pmos w=2u l=0.13u
 XNDM zd yb vss vss sg13_lv_nmos w=1u l=0.13u
 .ends cml2cmos

@@ -1,36 +1,4 @@
 * dcc: duty-cycle corrector stage of Roatix (CML stage + signed offset-current DAC)
-*
-* Ports: ip in   tank inputs, AC-coupled here (cap_cmim + rppd to the local bias vb)
-*        op on   CML outputs to cmlbuf
-*        t0..t5  trim magnitude, CMOS levels, t0 LSB, binary weights 1..32
-*        tsgn    trim sign, CMOS level
-*        vbn     replica-bias gate voltage of the CML unit tail (from bias)
-*        vdd vss supplies
-*
-* Trim encoding (fixed): sign-magnitude. Magnitude t5..t0 = 0..63 (t0 LSB); one step
-* moves the output duty (time op > on) by ~0.19 %, full scale ~12 % each way.
-*   tsgn = 0: the selected DAC current is drawn from the on load -> on lower -> duty UP
-*   tsgn = 1: the selected DAC current is drawn from the op load -> op lower -> duty DOWN
-*   magnitude 0 gives zero offset whatever tsgn is.
-* Each DAC cell splits its current equally between op and on when its bit is 0 and
-* sends all of it to one side when its bit is 1, so the output common mode and the
-* cell's current-source drain stay put as the code moves.
-* Every cell is mc copies of one LSB slice (sink, two switches, two NAND2 drivers),
-* so current density, switch Vgs and the switch gates' hold against their Cgs kick
-* are alike in every cell: the major carry (31 -> 32) keeps its step in the transient
-* (with one minimum NAND per cell the 32-cell's gate bounced +-60 mV at 4 GHz and the
-* step 31 -> 32 read 0.00 %).
-*
-* CML unit convention (bias.sp header): unit tail sg13_lv_nmos w=4u l=0.26u at vbn =
-* 100 uA; unit load R_u = rppd w=0.5u l=6.8u (~3.6 kohm, I_u*R_u = 0.3*vdd); a stage of
-* m units has tail m units and loads R_u/m, built as m unit resistors in parallel so
-* the load tracks the bias replica.
-* MOS junction areas and perimeters (as/ad/ps/pd) are left 0: the kit computes them
-* from w, l and ng. Nets inside this cell are shorter than a cell: no wire estimate;
-* the tank-to-dcc route belongs to the assembly.
-* Measured (benches/dcc.sp, tt): input 13.9 fF a side at 4 GHz (pin alone), 2.27 mW,
-* step 0.188 %, trim +63/-63 -> 61.9 / 38.2 % at a 50 % input (slow 0.202 %, fast 0.200 %).
-*
 .subckt dcc ip in op on t0 t1 t2 t3 t4 t5 tsgn vbn vdd vss
 *
 * -- input coupling. The tank sees C_c in series with the pair's gate (~14 fF at the
@@ -56,6 +24,9 @@ XMT cs vbn vss vss sg13_lv_nmos w=4u l=0.26u m=12   ; 12 CML units
 *
 * -- offset-current DAC: cell k = 2^k LSB slices at vbn. LSB sink w=0.42u gives ~8.5 uA
 *    (0.085 unit); 63 LSB ~0.54 mA = 0.45 of the tail, ~0.19 V of offset on 300 ohm.
+*    Sign-magnitude trim, t0 the LSB: ~0.19 % of duty (time op > on) a step, ~12 %
+*    full scale each way. tsgn = 0 draws the current from the on load (duty up),
+*    tsgn = 1 from the op load (duty down); magnitude 0 gives no offset.
 XTSI tsgn tsgnb vdd vss dcc_inv
 XS0 t0 tsgn tsgnb op on vbn vdd vss dcc_cell mc=1
 XS1 t1 tsgn tsgnb op on vbn vdd vss dcc_cell mc=2
@@ -66,7 +37,11 @@ XS5 t5 tsgn tsgnb op on vbn vdd vss dcc_cell mc=32
 .ends dcc
 
 * One DAC cell of mc slices: the op switch conducts when (b = 0 or tsgn = 1), the on
-* switch when (b = 0 or tsgn = 0).
+* switch when (b = 0 or tsgn = 0). A cell whose bit is 0 splits its current equally
+* between op and on, so the output common mode and the sink's drain stay put as the
+* code moves. Every cell is mc copies of one LSB slice, so density, switch Vgs and the
+* gates' hold against their Cgs kick match in every cell. With one minimum NAND a
+* cell the 32-cell's gate bounced +-60 mV at 4 GHz and the step 31 -> 32 read 0.00 %.
 .subckt dcc_cell b tsgn tsgnb op on vbn vdd vss params: mc=1
 XMC x vbn vss vss sg13_lv_nmos w=0.42u l=0.26u m={mc}   ; LSB sink; l of the unit tail so it tracks vbn
 XSP op gp x vss sg13_lv_nmos w=0.15u l=0.13u m={mc}     ; minimum switch a slice: same density in

@@ -1,31 +1,9 @@
 * dccsense: duty sensor of the Roatix duty-cycle corrector
-*
-* Ports: sp sn  serializer clock input (cmlbuf outputs), sensed through a low-pass
-*        ref    125 MHz reference from refbuf, rail-to-rail; rising edge = decision
-*        chop   CMOS level; 1 swaps the comparator's inputs
-*        dec    decision, retimed on ref FALLING (held through the next rising edge)
-*        vdd vss supplies
-*
-* dec = 1: chop = 0 -> the duty of sp (time sp > sn) is above 50 %
-*          chop = 1 -> the duty of sp is below 50 %
-* The mean of sp - sn over whole cycles is (2*duty - 1) times the swing, so the
-* filtered difference carries the duty; only its sign is taken.
-*
-* Structure, per leg: two-pole rppd/cap_cmim low-pass (R1 C1, R2 C2, tau ~4.2 and
-* ~4.7 ns; poles ~26 and ~55 MHz, -3 dB at 21.8 MHz; 4 GHz ripple -81.2 dB; a step
-* settles to 0.1 % in 48 ns: benches/dccsense.sp Part C, tt). The filter carries no
-* DC current (the comparator's inputs are gates), so R and C mismatch leave the mean
-* exact. Then a transmission-gate swap driven by chop, a StrongARM comparator clocked
-* by ref (NMOS input pair at the ~1 V common mode of the CML clock), inverters and a
-* NOR SR latch that holds the decision through precharge, and a static master-slave
-* flop on ref falling (R8), as in bbpd. Offset: the 2 um^2 pair gives ~4 mV sigma;
-* the logic cancels it by chopping (R9).
-* MOS junction areas and perimeters are left 0: the kit computes them from w, l, ng.
-* Nets inside the cell are shorter than a cell: no wire estimate here; the cell
-* sits at the serializer input, so sp and sn need no route of their own.
-*
 .subckt dccsense sp sn ref chop dec vdd vss
 * ---- low-pass filter, two poles a leg
+* The mean of sp - sn over whole cycles is (2 * duty - 1) times the swing, and only
+* its sign is taken. The filter carries no DC current (the comparator's inputs are
+* gates), so R and C mismatch leave the mean exact.
 XR1P sp f1p vss rppd w=0.5u l=4.97u b=0                ; 2.6 kohm: ~5 % load on the 150 ohm clock driver
 XR1N sn f1n vss rppd w=0.5u l=4.97u b=0
 XC1P f1p vss cap_cmim w=32.7u l=32.7u                  ; 1.6 pF: tau1 = 4.2 ns
@@ -36,6 +14,7 @@ XR2N f1n f2n vss rppd w=0.5u l=38.7u b=0
 XC2P f2p vss cap_cmim w=11.55u l=11.55u                ; 200 fF (+~35 fF of gates and TG): tau2 ~4.7 ns;
 XC2N f2n vss cap_cmim w=11.55u l=11.55u                ; ~6x the comparator's input, kickback a few mV
 * ---- chopper: inp = chop ? f2n : f2p, inn = chop ? f2p : f2n
+*      the logic chops to cancel the comparator's offset
 XCHn chopb chop vss vss sg13_lv_nmos w=0.5u l=0.13u    ; local inverter, static level
 XCHp chopb chop vdd vdd sg13_lv_pmos w=1u l=0.13u
 XSAn f2p chopb inp vss sg13_lv_nmos w=0.5u l=0.13u     ; transmission gates; the PMOS carries at ~1 V,
@@ -77,6 +56,7 @@ XNb2 pb q vdd vdd sg13_lv_pmos w=1u l=0.13u
 XNb3 qb s1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XNb4 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
 * ---- retime flop on ref FALLING: master open while ref high, slave while ref low
+*      (dec holds through the next rising edge)
 XCKn refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u      ; local clock inverter for the gates below
 XCKp refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u
 XTMn q ref m vss sg13_lv_nmos w=0.3u l=0.13u           ; master input gate; q settles ~4 ns before ref falls
@@ -95,6 +75,8 @@ XFSn sf sb vss vss sg13_lv_nmos w=0.3u l=0.13u         ; slave keeper, closed wh
 XFSp sf sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XKSn sf ref s vss sg13_lv_nmos w=0.3u l=0.13u
 XKSp sf refb s vdd sg13_lv_pmos w=0.3u l=0.13u
-XOn dec s vss vss sg13_lv_nmos w=1u l=0.13u            ; output: dec = NOT s = q; drives one logic input
+* ---- output: dec = NOT s = q, 1 when sp's duty (time sp > sn) is above 50 % with
+*      chop = 0, below 50 % with chop = 1
+XOn dec s vss vss sg13_lv_nmos w=1u l=0.13u            ; drives one logic input
 XOp dec s vdd vdd sg13_lv_pmos w=2u l=0.13u            ; and its route (~10 fF)
 .ends dccsense

@@ -1,84 +1,41 @@
 * dco_bank: 6-bit binary switched-capacitor coarse bank of the Roatix DCO
-* (first-cut schematic; the block drawn in use case 3)
-*
-* tp, tn   tank nodes
-* b0..b5   band code, binary, b0 = LSB, CMOS levels. b_i = 1 switches
-*          capacitance IN (lower f). Band 0 = all off = highest frequency.
-*
-* Unit cell (one per LSB). Bit k is 2^k parallel copies of the same unit,
-* written as m = 2^k on each of the unit's devices (Cu, Cu, Cx, Msw), so the
-* top bits are built from unit cells like the bottom ones. Each bit owns one
-* bias-resistor pair and one driver, which do not scale with the bit.
-*
-*     tp --Cu-- a --+-- Cx --+-- c --Cu-- tn      Cu : cap_cmim 5.35 x 5.35 um
-*                   +--Msw---+                    Cx : cap_cmim 3.65 x 3.65 um
-*     a --Rb-- bb,  c --Rb-- bb                   Msw: NMOS 40/0.13 um, gate g
-*
-*   on  (g = vdd, bb = 0): a and c at 0 V, Msw shorts Cx:
-*       C_diff = Cu/2 = 21.4 fF, in series with Msw's ~18 ohm: unit Q ~ 100
-*       at 4 GHz (AC, tt, first drawn placement: Q = 119 with all 63 units
-*       on, 79 at slow).
-*   off (g = 0, bb = vdd): a and c at vdd, Msw off with its junctions reverse
-*       biased by 1.2 V: C_diff = 1/(2/Cu + 1/(Cx + switch parasitics))
-*       ~ 12.9 fF here.
-*   Step (on - off) = 9.0 fF differential here and 8.0 fF in the drawn bank
-*   (benches/bank.py, tt), whose wiring adds about 6.5 fF between a and c of
-*   every unit, in parallel with Cx.
-*
-* Why Cx across the switch: in the off state it is the largest capacitance on
-*   a and c, so the off-state capacitance is set by linear cmim (it tracks the
-*   cmim corner with the rest of the bank) and is desensitised to the switch
-*   junctions and to each bit's bias resistors, the one part that does not
-*   scale with 2^k (poly-to-substrate capacitance and conductance on a, c).
-*   Without Cx the carry 011111 -> 100000 read +0.16 LSB of DNL (AC, tt); with
-*   it the drawn bank's worst carry reads 0.0024 band at tt (0.0028 slow,
-*   0.0022 fast; benches/bank.py on the extracted netlist, sign-off run of
-*   786fd6f).
-*   The bank's off-state capacitance (1.03 pF differential at band 0 drawn,
-*   0.81 pF here) is also the tank's fixed capacitance, so Cx costs no tuning
-*   range.
-*
-* Cmim orientation: the bottom plate (MINUS) of each Cu is on the tank node
-*   (low impedance), so its substrate parasitic is a fixed tank load and not a
-*   load on the switched inner nodes. Cx has its bottom plate on c here, and
-*   so in every unit of the drawn cell (LVS matches a MIM's top plate first).
-*
-* Junction areas and perimeters (as/ad/ps/pd) are left 0: the kit computes
-* them from w and ng. Internal nets stay within the cell (no estimated wire
-* loads); the drawn, extracted bank replaces this schematic's parasitics.
-*
 .subckt dco_bank tp tn b0 b1 b2 b3 b4 b5 vdd vss
 * ---- bit 0: 1 unit (device reasons given here hold for every bit) ----
-* Driver, stage 1: b -> bb, minimum length, 0.5/1 um. bb is the bit's
-* inverted control; it only feeds stage 2 and the bias resistors (DC).
+* Bit k is 2^k copies of the unit (m = 2^k on Cu, Cu, Cx and Msw) with one bias
+* resistor pair and one driver of its own. b_k = 1 switches capacitance in (lower
+* f), so band 0 is the highest frequency.
+* driver stage 1, b -> bb: minimum length, 0.5/1 um; bb only feeds stage 2 and Rb
 XI1n0 bb0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XI1p0 bb0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-* Driver, stage 2: bb -> g, 1/2 um. Bit 5's gates (32 x 40 um, ~1.5 pF)
-* switch in ~4 ns; band changes are slow, so one driver size serves all bits.
+* driver stage 2, bb -> g: 1/2 um switches bit 5's gates (32 x 40 um, ~1.5 pF) in
+* ~4 ns; band changes are slow, so one driver size serves every bit
 XI2n0 g0 bb0 vss vss sg13_lv_nmos w=1u l=0.13u
 XI2p0 g0 bb0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-* Cu, 5.35 x 5.35 um = 42.9 fF: with Cx below it sets the drawn step to
-* 8.0 fF differential; top plate on a/c, bottom on the tank. Cu and Cx are
-* smaller than in the first cut (5.65 and 4.62 um), because the drawn bank's
-* wiring moved band 0 from 4.39 to 4.10 GHz at tt. The smaller units take back
-* that fixed capacitance, so the range again holds 3.90 to 4.10 GHz at every
+* Cu, 5.35 x 5.35 um = 42.9 fF, top plate on a/c and bottom plate on the tank, so
+* its substrate parasitic is a fixed tank load. With Cx it sets the drawn step to
+* 8.0 fF. Cu and Cx are smaller than in the first cut (5.65 and 4.62 um) to take
+* back the drawn wiring's fixed capacitance, so 3.90 to 4.10 GHz holds at every
 * corner with the coil unchanged. The step stays under the first cut's 8.6 fF,
-* because at slow the cmim step grows ~12 % while the MOS fine range shrinks
-* ~14 %, and the slow-corner overlap must stay above 0.25 band.
+* because at slow the cmim step grows ~12 % while the MOS fine range shrinks ~14 %,
+* and the slow-corner overlap must stay above 0.25 band.
 XCa0 a0 tp cap_cmim w=5.35u l=5.35u m=1
 XCb0 c0 tn cap_cmim w=5.35u l=5.35u m=1
-* Cx, 3.65 x 3.65 um = 20.0 fF: off-state capacitance (with Cu and the drawn
-* wiring) of ~14.9 fF, which with the core, fine DAC and loads puts band 0
-* near 4.34 GHz at tt. A larger Cx lowers band 0 and shrinks the step.
+* Cx, 3.65 x 3.65 um = 20.0 fF across the switch: the largest capacitance on a and
+* c when off, so linear cmim (tracking the bank's corner) sets the off state, not
+* the switch junctions and bias resistors, which do not scale with 2^k. Without Cx
+* the carry 011111 -> 100000 read +0.16 LSB of DNL. It costs no tuning range (the
+* off state is the tank's fixed capacitance). ~14.9 fF off with Cu and the drawn
+* wiring puts band 0 near 4.34 GHz at tt; a larger Cx lowers band 0 and shrinks the
+* step. Bottom plate on c, here and in every drawn unit (LVS matches a MIM's top
+* plate first).
 XCx0 a0 c0 cap_cmim w=3.65u l=3.65u m=1
 * Msw, 40/0.13 um in 8 fingers of 5 um: ~18 ohm on (Vgs = 1.2 V), unit
 * Q ~ 90 at 4 GHz; wider adds off-state junction capacitance for little Q.
 XS0 a0 g0 c0 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-* Rb, rppd 0.5 x 19 um, ~10 kohm: defines a and c (vdd off, 0 V on). Lower
-* values load the off-state inner nodes (loss); longer ones add substrate
-* capacitance on a and c (carry DNL). Bank parallel loss at band 0: ~25 kohm
-* differential (AC, tt, first drawn placement), 1.0 % of the coil's 254 ohm.
-* Bit 5 settles with tau = 10 kohm x ~2.7 pF ~ 27 ns after a band change.
+* Rb, rppd 0.5 x 19 um, ~10 kohm: holds a and c at vdd off (switch junctions
+* reverse-biased) and at 0 V on. Lower values load the off-state inner nodes
+* (loss); longer ones add substrate capacitance on a and c (carry DNL). Bit 5
+* settles with tau = 10 kohm x ~2.7 pF ~ 27 ns after a band change.
 XRa0 a0 bb0 vss rppd w=0.5u l=19u b=0
 XRc0 c0 bb0 vss rppd w=0.5u l=19u b=0
 * ---- bit 1: 2 units ----

@@ -1,69 +1,23 @@
-* dco_fine: fine-tuning MOS-varactor array of the Roatix DCO (first-cut schematic)
-*
-* tp, tn   tank nodes
-* f0..f63  thermometer fine code, CMOS levels. f_i = 1 ADDS one LSB of
-*          capacitance (lower f), ~0.30 MHz at 4 GHz.
-* fh, fq   the integral's top two fractional bits: a half and a quarter unit,
-*          so the integral's smallest step on the DCO is a quarter LSB, at most
-*          a third of the prop step at every corner.
-* p0, p1   proportional path (both driven by bbpd.prop). p = 1 REMOVES
-*          capacitance (raises f). p0's unit sits on tp, p1's on tn; each is
-*          half a fine unit, so p0 = p1 = 1 together make one prop step equal to
-*          one fine LSB, and the tank stays balanced when they move together.
-*
-* Varactor: sg13_lv_nmos, 0.86 um x 0.13 um, quasi-static model (rfmode=0;
-* svaricap is not used, it stops a transient above 50 C). Gate on the tank node
-* (common mode ~vdd/2), source and drain tied together to the unit's driver
-* output s, bulk on vss:
-*   s = 0    (f = 1): Vgs ~ +0.6 V, channel inverted, high capacitance
-*   s = vdd  (f = 0): Vgs ~ -0.6 V, depleted, low capacitance (overlap, fringe)
-* Why rfmode=0 and 0.86 um: the kit's RF card (rfmode=1) turns on the
-* non-quasi-static charge model and widens the charge model by 0.48 um
-* (dwq), so its 0.15 um minimum device holds the capacitance swing of a
-* 0.86 um quasi-static one at 4 GHz (dco bench, band 0: 0.38 MHz a unit with
-* either). At L = 0.13 um the non-quasi-static correction at 4 GHz is
-* negligible, while its internal nodes made the whole loop five times slower
-* (2705 against 7914 equations, 1229 against 4518 time points for 6 ns of the
-* loop deck; doc/failures.md), too slow for the transistor loop in CI.
-* A unit has one device on each tank node.
-* Every unit is identical and a thermometer code only ever adds units, so the
-* fine DAC is monotonic by construction.
-* Measured (benches/dco.sp with placeholder tank loads, schematic, band 28):
-*   tt   0.308 MHz a unit at 4.007 GHz (fine 0 -> 64: 19.69 MHz = 1.79 band
-*        steps), 0.305 to 0.309 MHz/LSB near fine 32; prop step 0.297 MHz
-*   slow 0.241 MHz a unit at 3.879 GHz (0.264 scaled to 4 GHz by f^3): the
-*        MOS step shrinks ~14 % (tank common mode 0.64 V, smaller swing) while
-*        the cmim band step grows ~13 %; prop step 0.241 MHz
-*   fast 0.403 MHz a unit at 4.139 GHz (0.364 at 4 GHz)
-* The fractional units' steps (dco bench with the real tank loads, fine 32, at
-* the band nearest 4 GHz) in fine LSB, and the prop step over the quarter's:
-*          band  LSB (MHz)  prop (LSB)  half   quarter  prop / quarter
-*   tt      28    0.316      0.95      0.513   0.256     3.70
-*   slow    20    0.247      1.03      0.484   0.258     4.00
-*   fast    38    0.386      0.96      0.489   0.255     3.75
-* At tt the step is linear in the varactor's width (0.377 MHz/um from 0.15 to
-* 0.43 um); at slow and fast the half unit falls 3 to 6 % short of twice the
-* quarter, which still keeps every quarter-LSB step of the integral (the
-* carry 0.75 -> 1 included, 0.23 to 0.26 LSB) under a third of the prop step.
-*
-* Driver: each unit has its own inverter (0.3/0.45 um, minimum length) from
-* f_i to s. The two devices of a unit draw opposite currents at f0 into s, so
-* s carries only even harmonics and the driver's size hardly matters to Q.
-* The prop units have two inverters (p -> pb -> s) so that p = 1 puts s at vdd
-* (low capacitance).
-*
-* Junction areas and perimeters (as/ad/ps/pd) are left 0: the kit computes
-* them from w and ng. All nets stay within the cell (no wire loads).
-*
+* dco_fine: fine-tuning MOS-varactor array of the Roatix DCO
+
 * One fine unit: f = 1 adds ~1 LSB.
+* Varactor: sg13_lv_nmos, gate on the tank, source and drain on the driver
+* output s, bulk on vss. s = 0 (f = 1) inverts the channel (high capacitance),
+* s = vdd (f = 0) depletes it (low).
+* Use rfmode=0 at 0.86 um. The kit's RF card (rfmode=1) widens the charge model
+* by 0.48 um (dwq), so its 0.15 um minimum device swings like 0.86 um here, and its
+* non-quasi-static nodes made the transistor loop five times slower for a
+* negligible correction at l=0.13u and 4 GHz. svaricap is not used: it stops a
+* transient above 50 C.
 .subckt dco_fine_unit tp tn f vdd vss
-XMn s f vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMp s f vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XMn s f vss vss sg13_lv_nmos w=0.3u l=0.13u     ; own inverter a unit: the varactors' f0 currents cancel
+XMp s f vdd vdd sg13_lv_pmos w=0.45u l=0.13u    ; at s, so its size hardly matters to Q
 XVp s tp s vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0   ; one LSB (~0.3 MHz at 4 GHz) with XVn
 XVn s tn s vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0
 .ends dco_fine_unit
 *
-* One prop half-unit on tank node t: p = 1 removes ~1/2 LSB.
+* One prop half-unit on tank node t: p = 1 removes ~1/2 LSB. Two inverters, so
+* that p = 1 puts s at vdd (low capacitance).
 .subckt dco_fine_prop t p vdd vss
 XM1n pb p vss vss sg13_lv_nmos w=0.3u l=0.13u
 XM1p pb p vdd vdd sg13_lv_pmos w=0.45u l=0.13u
@@ -74,6 +28,8 @@ XV s t s vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0    ; half a fine unit: p0 and
 *
 * One fractional unit (half or quarter): a fine unit with narrower varactors,
 * one on each tank node like the fine unit, so its driver node s stays quiet.
+* The integral's smallest step is then a quarter LSB, at most a third of the prop
+* step at every corner.
 .subckt dco_fine_frac tp tn f vdd vss params: wv=0.43u
 XMn s f vss vss sg13_lv_nmos w=0.3u l=0.13u      ; the fine unit's driver: s carries only even
 XMp s f vdd vdd sg13_lv_pmos w=0.45u l=0.13u     ; harmonics, so its size hardly matters
@@ -86,7 +42,7 @@ XVn s tn s vss sg13_lv_nmos w={wv} l=0.13u rfmode=0
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
 + fh fq p0 p1 vdd vss
-* 64 thermometer units
+* 64 thermometer units: a code only adds identical units, so monotonic by construction
 XU0 tp tn f0 vdd vss dco_fine_unit
 XU1 tp tn f1 vdd vss dco_fine_unit
 XU2 tp tn f2 vdd vss dco_fine_unit
@@ -152,9 +108,10 @@ XU61 tp tn f61 vdd vss dco_fine_unit
 XU62 tp tn f62 vdd vss dco_fine_unit
 XU63 tp tn f63 vdd vss dco_fine_unit
 * the integral's half and quarter LSB
-XH tp tn fh vdd vss dco_fine_frac wv=0.43u    ; half the fine unit's width: 0.48 to 0.51 LSB
-XQ tp tn fq vdd vss dco_fine_frac wv=0.215u   ; a quarter of it: 0.255 to 0.258 LSB
-* 2 prop half-units: p0 on tp, p1 on tn
+XH tp tn fh vdd vss dco_fine_frac wv=0.43u    ; half the fine unit's width
+XQ tp tn fq vdd vss dco_fine_frac wv=0.215u   ; a quarter of it
+* 2 prop half-units (both from bbpd.prop): p0 on tp, p1 on tn, together one LSB
+* that raises f, with the tank balanced
 XP0 tp p0 vdd vss dco_fine_prop
 XP1 tn p1 vdd vss dco_fine_prop
 .ends dco_fine

@@ -1,13 +1,6 @@
-* Roatix core: the leaf blocks joined into the PLL and the DCC path.
-* Not a drawn cell: the assembly that the benches include after the cells.
-* Wire capacitance estimates use 0.15 fF/um (a Metal3-Metal5 signal wire of
-* minimum width over substrate with neighbours), as the kit's cparasitic; each
-* line names the route's estimated length. The coil stays outside every drawn
-* cell (circuits/coil.sp).
+* Roatix core: the leaf blocks joined into the PLL and the DCC path
 
-* The LC tank: coil, core, switched bank and fine DAC, with the tank's routes to
-* its two loads (first divider and DCC input). Kept as its own subcircuit so the
-* DCO characterisation sees exactly the tank of the loop.
+* LC tank, its own subcircuit so that the DCO bench sees exactly the loop's tank
 .subckt roatix_tank tp tn ibias en b0 b1 b2 b3 b4 b5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
@@ -23,19 +16,21 @@ Xfine tp tn
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
 + fh fq p0 p1 vdd vss dco_fine
+* Wires at 0.15 fF/um, as the kit's cparasitic (minimum-width Metal3-Metal5 over
+* substrate with neighbours), each with its route's estimated length.
 * tank to first divider (40 um) and to the DCC input (60 um), each side
 Xwtp tp vss cparasitic c=15f
 Xwtn tn vss cparasitic c=15f
 .ends roatix_tank
 
-* The tank's loads as the loop sees them: the first divider (with the second
-* as its load) and the DCC path to the serializer's clock input, with their
-* routes. Kept as its own subcircuit so that the DCO bench loads its tank
-* exactly as the loop does.
+* tank loads as the loop has them (dividers, DCC path), its own subcircuit so that
+* the DCO bench loads its tank exactly as the loop does
 .subckt roatix_tankload tp tn vbn d2p d2n t0 t1 t2 t3 t4 t5 tsgn sp sn vdd vss
 Xd1 tp tn d1p d1n vbn vdd vss cmldiv2
 Xwd1p d1p vss cparasitic c=3f
 Xwd1n d1n vss cparasitic c=3f
+* second divider, 2 -> 1 GHz: 10 units, triple track and hold pairs for the gain to
+* divide from the first's ~0.19 V swing at slow and 4.6 GHz, 294 fF coupling
 Xd2 d1p d1n d2p d2n vbn vdd vss cmldiv2 m=10 cf=1 df=3 hf=3 cc=14u
 Xwd2p d2p vss cparasitic c=3f
 Xwd2n d2n vss cparasitic c=3f
@@ -49,9 +44,7 @@ Xwsp sp vss cparasitic c=7.5f
 Xwsn sn vss cparasitic c=7.5f
 .ends roatix_tankload
 
-* The whole analog part. The logic (loop filter, later the sequencer) sits
-* outside: it receives ref, early, fb and cnt, and drives b0..b5, f0..f63, fh, fq, rstb,
-* the DCC trim t0..t5/tsgn and chop.
+* the whole analog part; the logic (roatix_ctrl) sits outside
 .subckt roatix_core refin ref early fb cnt b0 b1 b2 b3 b4 b5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31

@@ -1,28 +1,7 @@
 * tspcdiv8: Roatix divide-by-8 (1 GHz -> 125 MHz), three TSPC divide-by-2 stages
-*
-* i is the 1 GHz rail-to-rail clock from cml2cmos (up to 1.15 GHz at the DCO's top
-* band). fb goes to bbpd's StrongARM and the logic, fbb is its complement for the
-* StrongARM, cnt is the second stage's output (f_DCO/16) for the search's counter.
-*
-* Each stage is the 9-transistor TSPC flip-flop (positive edge, q = NOT d) with
-* d = q, so it toggles on every rising edge of its clock, and the next stage is
-* clocked by its qb: a ripple counter, fb = NOT q3.
-*
-* Reset and realign: while rstb is low the divider holds q1 = 1, q2 = 1, q3 = 0
-* (fb high). Stage 1 is reset synchronously through its NAND input; the clocks of
-* stages 2 and 3 are then low and their outputs are set by one weak device each,
-* with no contention. rstb reaches the stages through two flops on i (a synchroniser,
-* since rstb is released from a ref edge), so stage 1 first toggles at the third i
-* edge after rstb rises (fb falls) and fb first rises at the seventh: 6 to 7 i
-* periods plus the ripple after the release. With the logic's clock-to-output and
-* the CML dividers' delay added, a release from a ref edge puts fb's first edge
-* between 0.8 ns before and 1.3 ns after the next ref edge over the corners. A third
-* flop put it 1.3 to 2.3 ns late at slow, which acquisition pulls in only slowly.
-*
-* Junction areas and perimeters are left 0: the kit computes them from w and ng.
-* The fb, fbb and cnt routes carry their cparasitic where the blocks are joined.
 
-* one TSPC toggle stage, c its clock; pu low pulls q up, pd high pulls it down
+* One TSPC toggle stage: the 9-transistor flip-flop (rising edge, q = NOT d) with
+* d = q, c its clock; pu low pulls q up, pd high pulls it down.
 .subckt tspc_t2 c q qb rstb pu pd vdd vss params: wn=0.6u wp=1u
 * input stage: x = NOT(q AND rstb) while c is low
 XP1 a q vdd vdd sg13_lv_pmos w={wp} l=0.13u
@@ -72,8 +51,12 @@ XNK q qk vss vss sg13_lv_nmos w=0.15u l=1u
 .ends tspc_d
 
 .subckt tspcdiv8 i fb fbb cnt rstb vdd vss
-* reset retiming: two flops on a local copy of i, so they add about 1 fF to
-* cml2cmos's load instead of 3.5 fF
+* Reset retiming. rstb is released from a ref edge, so it reaches the stages
+* through two flops on i, a synchroniser; stage 1 then first toggles at the third
+* i edge after rstb rises (fb falls) and fb first rises at the seventh. A third
+* flop made fb's first edge so late at slow that acquisition pulled it in only
+* slowly. The flops run on a local copy of i, about 1 fF on cml2cmos instead of
+* 3.5 fF.
 XPB1 ib i vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XNB1 ib i vss vss sg13_lv_nmos w=0.3u l=0.13u
 XPB2 ick ib vdd vdd sg13_lv_pmos w=1u l=0.13u      ; drives the two flops' clock gates (~3.5 fF)
@@ -89,7 +72,8 @@ XR1 ick r0 r1 vdd vss tspc_d
 XR2 ick r1 rst vdd vss tspc_d
 XPB3 rstd rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XNB3 rstd rst vss vss sg13_lv_nmos w=0.3u l=0.13u
-* the counter
+* ripple counter, each stage clocked by the one before; in reset q1 = 1, q2 = 1
+* and q3 = 0, so fb is high
 XS1 i q1 qb1 rstd vdd vss vdd vss tspc_t2 wn=0.6u wp=1u    ; 1 GHz clock, reset through its input
 XS2 qb1 q2 qb2 rstd rstd vss vdd vss tspc_t2 wn=0.5u wp=0.8u  ; 500 MHz, q2 set in reset
 XS3 qb2 q3 qb3 rstd vdd rst vdd vss tspc_t2 wn=0.5u wp=0.8u   ; 250 MHz, q3 cleared in reset
@@ -104,7 +88,7 @@ XNT g1 vdd qb3 vss sg13_lv_nmos w=0.5u l=0.13u
 XPT g1 vss qb3 vdd sg13_lv_pmos w=1u l=0.13u
 XPG2 fbb g1 vdd vdd sg13_lv_pmos w=2u l=0.13u     ; drives ~5 fF of gates plus ~15 fF of wire
 XNG2 fbb g1 vss vss sg13_lv_nmos w=1u l=0.13u
-* cnt: qb2 -> two inverters
+* cnt (f_DCO/16) for the search's counter: qb2 -> two inverters
 XPC1 c1 qb2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; small, so stage 3's clock hardly slows
 XNC1 c1 qb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XPC2 cnt c1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u   ; ~3 fF of counter input plus ~15 fF of wire

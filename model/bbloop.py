@@ -1,26 +1,5 @@
 #!/usr/bin/env python3
-"""Phase-domain picture of the Roatix bang-bang loop, used to choose the
-loop filter's gains and the loop bench's gear shift and length from the
-measured DCO gains (doc/loop-design.md).
-
-One step per reference cycle k (T = 8 ns, f0 = 4 GHz). e_k is the fb edge
-time minus the reference edge time, about the detector's balance point
-(positive: fb late, DCO slow).
-
-    D_k      = +1 if e_k < 0 (fb early: the detector says early) else -1
-    prop_k   = 1 if D_k = -1 else 0     (SR latch, acts latency L after the edge)
-    I_k      = I_{k-1} + 2^-ki(gear) * D_{k-1}   (decision retimed, one cycle late)
-    q_k      = I_k rounded half up to a quarter LSB
-    u_k      = floor(q_k) + kp(gear) * D_{k-1} + h * fh_k + q * fq_k
-    df_k     = (u_lock - u_k) * lsb + (prop - 1/2) * pstep       [Hz, + = fast]
-    e_{k+1}  = e_k - T * df_k / f0
-
-with fh, fq the half and quarter bits of q_k and h, q the half and quarter
-units' steps in LSB (0.5 and 0.25 when exact); prop acts for (1 - L) of the
-cycle after its edge and the previous prop for the first L. The picture has
-no noise and no metastability: it only sizes gains and the run, and the
-transistor loop judges.
-"""
+"""Phase-domain picture of the Roatix bang-bang loop, for choosing gains and the loop bench's run."""
 import argparse
 
 import numpy as np
@@ -34,7 +13,25 @@ def simulate(e0, off, target=0.0, kp_acq=4, ki_acq=1, ki_trk=3, kp_trk=0, n_acq=
     """Phase errors e_k (s) and decisions D_k for a start e0 (s) with the
     integral off LSB above the lock value (off > 0: the DCO slow). target
     (0..1) puts the lock value that far above a whole code. ki are right
-    shifts (2^-ki LSB a cycle)."""
+    shifts (2^-ki LSB a cycle).
+
+    One step per reference cycle k (T = 8 ns, f0 = 4 GHz), e_k the fb edge
+    minus the reference edge about the detector's balance point (positive:
+    fb late, DCO slow):
+
+        D_k      = +1 if e_k < 0 (fb early: the detector says early) else -1
+        prop_k   = 1 if D_k = -1 else 0     (SR latch, acts latency L after the edge)
+        I_k      = I_{k-1} + 2^-ki(gear) * D_{k-1}   (decision retimed, one cycle late)
+        q_k      = I_k rounded half up to a quarter LSB
+        u_k      = floor(q_k) + kp(gear) * D_{k-1} + h * fh_k + q * fq_k
+        df_k     = (u_lock - u_k) * lsb + (prop - 1/2) * pstep       [Hz, + = fast]
+        e_{k+1}  = e_k - T * df_k / f0
+
+    with fh, fq the half and quarter bits of q_k and h, q the half and quarter
+    units' steps in LSB (0.5 and 0.25 when exact); prop acts for (1 - L) of the
+    cycle after its edge and the previous prop for the first L. There is no
+    noise and no metastability: the picture only sizes gains and the run, and
+    the transistor loop judges (doc/loop-design.md)."""
     e = float(e0)
     integ = float(target + off)
     d_prev = None

@@ -1,8 +1,5 @@
 #!/bin/bash
 # Builds the real-number model around the real logic with Verilator into build/model/.
-#   rnm_dlf   the loop filter alone, driven as the transistor loop bench drives it
-#   rnm_ctrl  roatix_ctrl, the whole logic
-#   rnm_loop  roatix_ctrl on the transistor loop bench's start
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -23,6 +20,9 @@ build() {
     echo "built $OUT/$name ($(grep -c '^%Warning' "$OUT/$name.build.log") warnings, $OUT/$name.build.log)"
 }
 
+# the loop filter alone, driven as the transistor loop bench drives it
 build rnm_dlf rnm_dlf_top rtl/dlf.sv model/rnm/rnm_dlf_top.sv
+# the whole logic (roatix_ctrl), cold or preset start
 build rnm_ctrl rnm_ctrl_top $(ls rtl/*.sv | grep -v -e _cosim.sv) model/rnm/rnm_ctrl_top.sv
+# the whole logic on the transistor loop bench's start
 build rnm_loop rnm_loop_top $(ls rtl/*.sv | grep -v -e _cosim.sv) model/rnm/rnm_loop_top.sv

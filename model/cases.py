@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Parameter sets of the real-number model for the logic testbench.
-
-    python3 model/cases.py RUN_FOLDER OUT      from a blocks run's model_params.txt
-    python3 model/cases.py --readme CORNER OUT from the README's schematic figures
-
-The file is the model's own format (name = value, # comments) and begins with a
-line that says it is generated, by this script, from which run.
-"""
+"""Parameter sets of the real-number model for the logic testbench."""
 import argparse
 import math
 import os
@@ -31,8 +24,8 @@ README = {
                  range_bands=2.37, offset_ps=25.5, tau_ps=34.0),
 }
 
-# Not in the README's tables: the architecture's latch time and values of the
-# first loop's order, the same at every corner until a blocks run writes them.
+# Not in the README's tables: the detector's latch time and delays of the first
+# loop's order, the same at every corner until a blocks run writes them.
 ASSUMED = dict(div_delay_ps=150.0, refbuf_delay_ps=100.0, bbpd_latch_ps=200.0,
                logic_rise_ps=500.0, logic_fall_ps=500.0)
 
@@ -56,6 +49,8 @@ def check(p, where):
 
 
 def write(path, p, first_line, notes=()):
+    """The set in the model's own format (name = value, # comments), its first
+    line saying it is generated, by this script, from which run."""
     with open(path, "w") as f:
         f.write("# %s\n" % first_line)
         for line in notes:

@@ -1,13 +1,4 @@
-"""Roatix measurements: period, TIE, duty, reference spur and loop figures.
-
-Units are SI throughout (seconds, hertz, volts) unless a name says otherwise
-(band_ps is in picoseconds). Every function checks its input and raises
-ValueError on a missing, garbled or too-short input; none returns a zero or an
-empty figure in place of a failure.
-
-Inputs come from ngspice `wrdata` files (read_wrdata) or from the behavioural
-model's edge and phase logs; the same functions serve both.
-"""
+"""Roatix measurements: period, TIE, duty, reference spur and loop figures, in SI units."""
 
 import math
 import os
@@ -19,8 +10,8 @@ __all__ = [
     "spur_dbc", "phase_error", "settle_time", "hold_pp", "limit_cycle_period",
 ]
 
-# Smallest number of phase samples per reference cycle that spur_dbc accepts
-# (design review R2: fewer samples alias the in-cycle excursion).
+# Smallest number of phase samples per reference cycle that spur_dbc accepts;
+# fewer samples alias the in-cycle excursion.
 MIN_SAMPLES_PER_REF = 16
 
 
@@ -375,8 +366,9 @@ def limit_cycle_period(x, n=32, deadband=0.05, max_period=16):
         d = deadband * (max - min) over the window,
     so that decisions (0/1 or -1/+1, any mix of both values) come out as
     their own signs and phase errors sampled on a triangle's mid-points
-    (-K, 0, +K, 0 of a period-4 cycle) read 0 there. Returns the smallest p in 1..max_period with s_i = s_{i+p} for every i in
-    the window, or None when no such p exists. Needs n >= 2*max_period.
+    (-K, 0, +K, 0 of a period-4 cycle) read 0 there. Returns the smallest p
+    in 1..max_period with s_i = s_{i+p} for every i in the window, or None
+    when no such p exists. Needs n >= 2*max_period.
     """
     n = int(n)
     max_period = int(max_period)

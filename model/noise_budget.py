@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Random-jitter estimate of Roatix at one corner: an estimate, never a simulated jitter.
-
-We assume that device noise is white near f0 and that its density at a phase
-of the cycle is that of the quasi-static bias point with tp and tn held there
-(slow nodes such as the tail settle at DC). The coil's loss follows from its
-Q. The ISF comes from differential charge kicks read after the amplitude has
-settled, and the flicker corner is Hajimiri's f_1/f (Gamma_dc / Gamma_rms)^2.
-The detector is linearised from the rms error it sees, limit cycle included.
-Reference buffer and detector noise is white and independent from edge to
-edge, and the dividers' own jitter is left out.
-"""
+"""Random-jitter estimate of Roatix at one corner: an estimate, never a simulated jitter."""
 
 import argparse
 import concurrent.futures as cf
@@ -596,7 +586,17 @@ def estimate(runner, cells_text, temp_c, vdd, band, fine, f_est, prop_hz, lsb_hz
     runner(name, deck, params, expect, files) runs a deck of benches/ in a run
     folder of its own and returns (figures, stats, folder); f_est is the DCO's
     frequency at (band, fine) with the ISF deck's step. Writes
-    phase_noise.csv in out_dir and returns the figures."""
+    phase_noise.csv in out_dir and returns the figures.
+
+    We assume that device noise is white near f0 and that its density at a
+    phase of the cycle is that of the quasi-static bias point with tp and tn
+    held there (slow nodes such as the tail settle at DC). The coil's loss
+    follows from its Q. The ISF comes from differential charge kicks read after
+    the amplitude has settled, and the flicker corner is Hajimiri's
+    f_1/f (Gamma_dc / Gamma_rms)^2. The detector is linearised from the rms
+    error it sees, limit cycle included. Reference buffer and detector noise is
+    white and independent from edge to edge, and the dividers' own jitter is
+    left out."""
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     import measure
     t0 = time.time()

@@ -1,30 +1,4 @@
-"""Roatix plots: DCO tuning curves and lock transient, as small PNG files.
-
-Usage:
-    python3 model/plots.py tuning IN.csv OUT.png --title "RUN"
-    python3 model/plots.py lock   IN.csv OUT.png --title "RUN" [--gear-shift CYCLE]
-
-The title names the run that made the data (bench, corner, schematic/extracted
-or model). Input files are comma-separated text:
-  - lines starting with '#' are comments; blank lines are not allowed;
-  - the first other line is the header, with exactly the column names below,
-    in that order;
-  - every following line holds one number per column.
-
-tuning CSV: header `band,fine,f_ghz`; one row per (band code, fine
-    code) point, f_ghz the DCO frequency in GHz. Bands are integers 0..63,
-    fine codes integers 0..64. Each band is drawn as the range between its
-    lowest and highest frequency over the fine codes given (normally fine = 0
-    and fine = 64), with a marker at each point of the file (the file says which
-    points were measured and which fitted).
-lock CSV: header `cycle,e_ps,early,code`; one row per reference cycle, cycle the
-    reference-cycle index, e_ps the phase error t_fb - t_ref in ps
-    (positive = fb late), the decision and the DCO code. The gear shift, if given with --gear-shift, is drawn
-    as a vertical line at that cycle.
-
-Any missing file, wrong header, ragged row, non-numeric or non-finite cell,
-or empty table raises ValueError. Plots use the Agg backend at 90 dpi.
-"""
+"""Roatix plots: DCO tuning curves and lock transient, as small PNG files."""
 
 import argparse
 import math
@@ -41,13 +15,17 @@ DPI = 90
 FIGSIZE = (6.4, 4.0)
 TUNING_COLUMNS = ("band", "fine", "f_ghz")
 LOCK_COLUMNS = ("cycle", "e_ps", "early", "code")
-REQUIRED_SPAN_GHZ = (3.90, 4.10)   # specification: bands span 3.90 to 4.10 GHz
+REQUIRED_SPAN_GHZ = (3.90, 4.10)   # the bands must span 3.90 to 4.10 GHz
 
 
 def read_csv(path, names):
     """Read a comma-separated table with the exact header names.
 
-    Returns {name: float array}. Raises ValueError on anything garbled.
+    Lines starting with '#' are comments; the first other line is the header,
+    exactly the names in order, and every following line holds one number per
+    column. Returns {name: float array}. Raises ValueError on a missing file,
+    a wrong header, a ragged row, a non-numeric or non-finite cell, or an empty
+    table.
     """
     path = os.fspath(path)
     try:
@@ -106,9 +84,13 @@ def _save(fig, out_png):
 def plot_tuning(in_csv, out_png, title, span=REQUIRED_SPAN_GHZ):
     """DCO frequency against band code, the fine range drawn as a band.
 
-    For each band b: f_lo(b) = min over fine codes, f_hi(b) = max; the shaded
-    area is f_lo..f_hi, the markers the points of the file. span (GHz) is drawn
-    as the required range. Returns the PNG size in bytes.
+    The CSV has columns band,fine,f_ghz: band codes 0..63, fine codes 0..64
+    (normally 0 and 64), the DCO frequency in GHz. For each band b:
+    f_lo(b) = min over fine codes, f_hi(b) = max; the shaded area is
+    f_lo..f_hi, the markers the points of the file (which says which points
+    were measured and which fitted). span (GHz) is drawn as the required
+    range. The title names the run that made the data (bench, corner,
+    schematic/extracted or model). Returns the PNG size in bytes.
     """
     title = _title(title)
     d = read_csv(in_csv, TUNING_COLUMNS)
@@ -137,6 +119,8 @@ def plot_tuning(in_csv, out_png, title, span=REQUIRED_SPAN_GHZ):
 def plot_lock(in_csv, out_png, title, gear_shift=None):
     """Phase error (ps) against reference cycle, the gear shift marked.
 
+    The CSV has columns cycle,e_ps,early,code: one row per reference cycle,
+    e_ps = t_fb - t_ref (positive = fb late), the decision and the DCO code.
     Returns the PNG size in bytes.
     """
     title = _title(title)

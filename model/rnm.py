@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Real-number model of Roatix: parameters, runs of the Verilator model, figures.
-
-The DCO's phase is exactly piecewise linear between the breakpoints of a run's
-log, so TIE peak-to-peak is read at the breakpoints and the spur from the phase
-sampled SAMPLES_PER_REF times a reference cycle over whole limit-cycle periods.
-"""
+"""Real-number model of Roatix: parameters, runs of the Verilator model, figures."""
 import argparse
 import math
 import os
@@ -28,7 +23,7 @@ AFTER_LOCK = 1024          # reference cycles measured after the lock flag
 MAX_PERIOD = 512           # longest limit cycle searched, reference cycles
 C1_CYCLES = 256            # cycles checked after the flag in the cold-lock run
 C1_PHASE_PS = 10.0
-COLD_MAX_CYCLES = 7500     # 60 us: past the 40 us row and the logic's own watchdog
+COLD_MAX_CYCLES = 7500     # 60 us: past the 40 us cold-lock limit and the logic's own watchdog
 PRESET_MAX_CYCLES = 4000
 
 
@@ -405,7 +400,9 @@ def limit_cycle(log, k0, n, max_period=MAX_PERIOD, tol=1e-14):
 def spur(log, k0, n):
     """Largest sideband (dBc, Hz) of the DCO in (0, f_ref] over the whole
     limit-cycle periods that fit in edges k0..k0+n-1, and the period (None
-    when the pattern does not repeat: then all n cycles are used)."""
+    when the pattern does not repeat: then all n cycles are used). The phase
+    is exact on the piecewise-linear record, sampled SAMPLES_PER_REF times a
+    reference cycle."""
     p = limit_cycle(log, k0, n)
     cycles = n if p is None else (n // p) * p
     fs = SAMPLES_PER_REF * log.f_ref
@@ -566,7 +563,7 @@ def cold_lock(params_path, workdir, seed=1):
 
 
 def check_after_flag(log, k0, offset):
-    """C1: phase error and cycle count over the cycles after the lock flag."""
+    """Phase error and cycle count over the C1_CYCLES cycles after the lock flag."""
     e = log.phase_error(k0, C1_CYCLES, offset)
     worst_e = float(np.max(np.abs(e)))
     if worst_e > C1_PHASE_PS * 1e-12:

@@ -1,14 +1,5 @@
 #!/usr/bin/env bash
 # Build and check the logic; run from anywhere, writes into build/rtl/.
-#   rtl/build.sh            dlf: unit bench (RTL), synthesis, unit bench (netlist), its
-#                           d_cosim objects and replay bench; roatix_ctrl: lint, unit
-#                           bench, reset test, synthesis, its d_cosim objects; dcc_trim:
-#                           the decision-table bench (tb/dcc_search.sv) and its d_cosim
-#                           object for the joint duty run
-#   rtl/build.sh power VCD  OpenSTA power of the dlf netlist with the activity in VCD
-#                           (a dlf_act.vcd written by a deck run with dlf_gate=1)
-# Each step stops the script on failure (set -e, pipefail).
-# Tools: Icarus Verilog 13, Verilator 5, Yosys with read_slang, OpenSTA (sta).
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -23,6 +14,8 @@ cd "$ROOT"
 # those lines, keep everything else.
 ivl() { iverilog "$@" 2> >(grep -v "sorry: ifnone with an edge-sensitive path" >&2); }
 
+# rtl/build.sh power VCD: OpenSTA power of the dlf netlist with the activity of a
+# deck run with dlf_gate=1 (its dlf_act.vcd)
 if [ "${1:-}" = "power" ]; then
     VCD=$(cd "$(dirname "${2:?usage: rtl/build.sh power VCD}")" && pwd)/$(basename "$2")
     DLF_VCD=$VCD sta -no_init -exit rtl/power.tcl

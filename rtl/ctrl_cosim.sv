@@ -1,13 +1,8 @@
 // Wrapper of roatix_ctrl for ngspice's d_cosim under Icarus (simulation="ivlng");
 // not synthesised. The shim maps the node vectors onto the ports in declaration
-// order, most significant bit first, at most 32 bits a port. The plusarg +vcd
-// (or +vcd:FILE) dumps every cell pin of the gate-level build for OpenSTA.
-//
-// din[27:0]  = {clk_ref, rst_n, fb, cnt, early, dcc_dec, we, re, addr[3:0], wdata[15:0]}
-// fine_hi    = fine[63:32], fine_lo = fine[31:0]
-// ctl[22:0]  = {band[5:0], fine_frac[1:0], div_rst_n, gear, dcc_trim[6:0], dcc_chop,
-//               en_bias, en_dco, en_div, lock, fail}
-// rdata_o    = rdata[15:0]
+// order, most significant bit first, at most 32 bits a port, so the bit order
+// below is the deck's node order. The plusarg +vcd (or +vcd:FILE) dumps every
+// cell pin of the gate-level build for OpenSTA.
 
 `timescale 1ps/1ps
 

@@ -1,8 +1,7 @@
 // dcc_trim for ngspice's d_cosim (Icarus), for the joint duty run; not synthesised.
 // enable and go are held high, as roatix_ctrl's free mode. The shim maps node
-// vectors onto ports in declaration order, MSB first, at most 32 bits a port:
-// din = {clk_ref, rst_n, dec}; dout = {tsgn, t5..t0, chop, done, busy, miss,
-// flip0[7:0], flip1[7:0], trials[4:0]}.
+// vectors onto ports in declaration order, MSB first, at most 32 bits a port,
+// so the bit order below is the deck's node order.
 
 `timescale 1ps/1ps
 

@@ -1,22 +1,16 @@
 // Proportional-integral loop filter of the Roatix bang-bang PLL, clocked by the
-// 125 MHz reference. Each cycle the integral (6.10 fixed point) moves by
-// 2^-ki LSB towards the decision and saturates at 0 and 64.0; the DCO sees it
-// rounded to a quarter LSB, the integer part on the thermometer (plus, in
-// acquisition, a proportional term of kp LSB) and the two fractional bits on
-// the half and quarter varactor units. The saturation flag is judged on the
-// integral alone and rises after 16 cycles at a rail.
-//
-// early = 1 means fb was early and the DCO runs fast; more fine code adds
-// capacitance, so early raises the integral. early comes from the detector's
-// falling-edge flop and is stable half a cycle before the edge that samples it.
-// Reset is synchronous: while rst_n is low at a rising edge the integral loads
-// preset plus preset_frac quarters, which also lets a controller reload it for
-// one cycle (a band walk, or the calm mean at the gear shift).
+// 125 MHz reference. Each cycle the integral (6.10 fixed point) moves by 2^-ki LSB
+// towards the decision and saturates at 0 and 64.0, and sat rises after 16 cycles
+// of the integral at a rail. The DCO sees it rounded to a quarter LSB: the integer
+// part on the thermometer (plus, in acquisition, a proportional term of kp LSB)
+// and the two fractional bits on the half and quarter varactor units. The reset is
+// synchronous and loads preset plus preset_frac quarters, so a controller can also
+// reload the integral for one cycle (a band walk, or the calm mean at the gear shift).
 
 module dlf (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        early,
+    input  logic        early,     // 1: fb early, DCO fast; raises the integral
     input  logic        gear,      // 0 acquisition, 1 tracking
     input  logic [6:0]  preset,    // above 64 reads 64
     input  logic [1:0]  preset_frac,

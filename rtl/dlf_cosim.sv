@@ -7,24 +7,7 @@
 // (it keeps each port in one 32-bit VPI vector word). So the inputs are one
 // 25-bit vector and the outputs three vectors that read, concatenated in
 // declaration order, as one 74-bit MSB-first stream {fine[63:0], code, sat,
-// frac}.
-//
-// Input din[24:0], d_cosim input node order = din[24] first:
-//   din[24]     clk       reference clock, rising edge active
-//   din[23]     rst_n     synchronous reset, active low (loads preset)
-//   din[22]     early     1: fb early (DCO fast), raises the fine code
-//   din[21]     gear      0 acquisition, 1 tracking
-//   din[20:14]  preset[6:0]
-//   din[13:11]  kp_acq[2:0]
-//   din[10:8]   kp_trk[2:0]
-//   din[7:4]    ki_acq[3:0]
-//   din[3:0]    ki_trk[3:0]
-// Outputs, d_cosim output node order = fine[63] first:
-//   fine_hi[31:0] = fine[63:32]
-//   fine_lo[31:0] = fine[31:0]
-//   stat[9:3]     = code[6:0]
-//   stat[2]       = sat
-//   stat[1:0]     = frac[1:0] = {fh, fq}
+// frac}; the bit order below is the deck's node order.
 //
 // The outputs are undefined (x, the dac_bridge's out_undef) until the first
 // rising clk with rst_n low; the shim drives every input 0 at time 0.

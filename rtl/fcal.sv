@@ -1,12 +1,10 @@
-// Counter frequency detector and band control: a Gray counter in the cnt
-// domain (f_DCO/16) crosses through a two-flop synchroniser, and each window
-// counts its edges over 512 reference cycles (1024 at 4.000 GHz, 3.9 MHz a
-// count). The search sets the band MSB first, one window a bit. Afterwards the
-// windows run back to back and add up the phase the DCO has slipped since
-// acquisition began, and two counts either way walk the band that way. The
-// integral's rail walks at once in lock, but before a lock only after 512
-// cycles on it, and the centring request walks toward mid-range. A walk past
-// either end band, or a second walk back, raises fail.
+// Counter frequency detector and band control. A Gray counter in the cnt domain
+// (f_DCO/16) crosses through a two-flop synchroniser, and each window counts its
+// edges over 512 reference cycles (1024 at 4.000 GHz, 3.9 MHz a count). The search
+// sets the band MSB first, one window a bit; afterwards the windows run back to
+// back, add up the phase slipped since acquisition began, and walk the band on two
+// counts either way, as do the integral's rail and the centring request. A walk
+// past either end band, or a second walk back, raises fail.
 
 module fcal (
     input  logic        clk,
@@ -129,13 +127,15 @@ module fcal (
 
     // Rail time before a lock: acquisition swings the integral onto a rail
     // for as long as it takes to pull in the realign's phase, a few hundred
-    // cycles at most, so only 512 cycles on a rail in all walk there.
+    // cycles at most, so only 512 cycles on a rail in all walk there. In lock
+    // a rail walks at once.
     logic [8:0] rail_time;
     logic       rail_held;
 
     assign rail_held = sat && (!watch || rail_time == 9'd511);
 
-    // Centring is judged on the integral settled in tracking, in quarter LSB.
+    // Centring toward mid-range is judged on the integral settled in tracking, in
+    // quarter LSB.
     // The walk must raise min(c, 64 - c) by more than a quarter LSB, so that
     // the rounding of level cannot turn it into a loss.
     logic [8:0]  step_q;

@@ -1,19 +1,5 @@
 # Power of the synthesised dlf at the typical Liberty (1.2 V, 25 C), with the
-# activity of a d_cosim run of the same netlist (R10).
-#   DLF_VCD=RUN/dlf_act.vcd sta -no_init -exit rtl/power.tcl   (from anywhere)
-# or rtl/build.sh power RUN/dlf_act.vcd.
-# The VCD comes from a deck run with .param dlf_gate=1 (benches/dlf_cosim.sp):
-# ngspice then runs build/rtl/dlf_cosim_gate.vvp, the netlist build/rtl/dlf_syn.v
-# under Icarus, and rtl/dlf_cosim.sv dumps every cell instance's ports under
-# the scope dlf_cosim.u_dlf. OpenSTA's read_vcd annotates pins (not nets), so
-# those instance ports (_0566_/X ...) match the netlist's pins one for one;
-# the script fails when fewer than 95 % of the cell pins are annotated.
-# Around the netlist, the same conditions as the bridges of benches/dlf_cosim.sp:
-#   clock tree: one sg13g2_buf_8 (clkbuf) inserted here between the port clk
-#     and the 94 flop clocks, plus 50 fF of wire on that net
-#   inputs: 96.6 ps transitions; outputs: 23.4 fF each (wire to dco_fine)
-# Prints power_logic_mw (total, clock buffer included), its parts, and the
-# annotation count. Optional: DLF_NETLIST (default build/rtl/dlf_syn.v).
+# activity of a d_cosim run of the same netlist.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
@@ -43,12 +29,14 @@ connect_pin clk clkbuf/A
 connect_pin clk_tree clkbuf/X
 set_load 0.050 [get_nets clk_tree]
 
+# clock, input edges and the output wires to dco_fine as in benches/dlf_cosim.sp
 create_clock -name ref -period 8.0 [get_ports clk]
 set_input_transition 0.0966 [all_inputs]
 set_load 0.0234 [all_outputs]
 
-# scope of the netlist in the VCD: the d_cosim wrapper's by default, the
-# replay bench's (tb/dlf_replay.sv) when DLF_SCOPE says so
+# Scope of the netlist in the VCD: the d_cosim wrapper's by default, the
+# replay bench's (tb/dlf_replay.sv) when DLF_SCOPE says so. read_vcd annotates
+# pins, not nets, so the dump must hold the ports of every cell instance.
 set scope dlf_cosim/u_dlf
 if {[info exists ::env(DLF_SCOPE)]} { set scope $::env(DLF_SCOPE) }
 read_vcd -scope $scope $vcd

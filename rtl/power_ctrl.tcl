@@ -1,12 +1,5 @@
 # Power of the synthesised roatix_ctrl at the typical Liberty (1.2 V, 25 C), with the
 # activity of a d_cosim run of the same netlist (benches/ctrl_cosim.sp, ctrl_gate=1).
-#   CTRL_VCD=RUN/ctrl_act.vcd sta -no_init -exit rtl/power_ctrl.tcl   (from anywhere)
-# The reference clock gets the tree that benches/ctrl_cosim.sp assumes: one sg13g2_buf_8
-# into 11 sg13g2_buf_8 leaves, each into a share of the flop clock pins, 50 fF of wire
-# on each leaf net and 90 fF on the root's. fb and cnt drive their counters directly.
-# Inputs have 96.6 ps transitions and outputs 23.4 fF. Fails when fewer than 95 % of
-# the cell pins have activity. Optional: CTRL_NETLIST, CTRL_SCOPE (default
-# ctrl_cosim/u_ctrl).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
@@ -24,7 +17,8 @@ read_liberty $lib
 read_verilog $netlist
 link_design roatix_ctrl
 
-# clock tree of clk_ref
+# clock tree of clk_ref as benches/ctrl_cosim.sp assumes: a root buf_8 into 11
+# buf_8 leaves, each into a share of the flop clock pins
 set loads [get_pins -of_objects [get_nets clk_ref]]
 set nleaf 11
 make_instance clk_root sg13g2_buf_8
@@ -46,6 +40,7 @@ foreach p $loads {
 }
 connect_pin clk_ref clk_root/A
 
+# clocks and edges; fb and cnt drive their counters directly
 create_clock -name ref -period 8.0 [get_ports clk_ref]
 create_clock -name cnt -period 3.4 [get_ports cnt]
 create_clock -name fb -period 6.5 [get_ports fb]

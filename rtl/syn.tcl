@@ -1,12 +1,4 @@
 # Synthesis of dlf to the sg13g2 standard cells, typical Liberty (1.2 V, 25 C).
-#   TMPDIR=/tmp yosys -c rtl/syn.tcl        (from the project root)
-# Writes build/rtl/dlf_syn.v (flat gate netlist, module dlf, the same ports as
-# rtl/dlf.sv) and build/rtl/dlf_syn_stat.txt, and prints
-#   dlf_cells = N        standard cells in the netlist
-#   dlf_flops = N        of which flip-flops
-#   dlf_area_um2 = X     cell area from the Liberty
-# Cells the kit's own flow keeps out of synthesis
-# (libs.tech/librelane/sg13g2_stdcell/synth_exclude.cells) are kept out here.
 
 yosys -import
 
@@ -17,6 +9,8 @@ if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
 set lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
              sg13g2_stdcell_typ_1p20V_25C.lib]
 if {![file exists $lib]} { error "missing Liberty $lib" }
+# the kit's own flow keeps these out of synthesis
+# (libs.tech/librelane/sg13g2_stdcell/synth_exclude.cells)
 set excl {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_sdfbbp_1 sg13g2_dfrbp_2}
 set du {}
 foreach c $excl { lappend du -dont_use $c }

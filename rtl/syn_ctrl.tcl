@@ -1,7 +1,4 @@
 # Synthesis of roatix_ctrl to the sg13g2 standard cells, typical Liberty (1.2 V, 25 C).
-#   TMPDIR=/tmp yosys -c rtl/syn_ctrl.tcl        (from the project root)
-# Writes build/rtl/roatix_ctrl_syn.v and build/rtl/roatix_ctrl_syn_stat.txt and
-# prints roatix_ctrl_cells, roatix_ctrl_flops and roatix_ctrl_area_um2.
 
 yosys -import
 

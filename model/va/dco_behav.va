@@ -1,39 +1,4 @@
-// dco_behav: behavioural LC DCO of Roatix for the `behav` bench (Verilog-A, OpenVAF).
-//
-// Build (from the project root; the output folder must exist):
-//   openvaf model/va/dco_behav.va -o build/va/dco_behav.osdi
-// Load in ngspice with "pre_osdi root/build/va/dco_behav.osdi" in the deck's
-// .control section (or an osdi line in .spiceinit); instance N<name> <ports> <model>
-// with ".model <model> dco_behav <parameters>".
-//
-// Ports (electrical, in this order): tp tn b0..b5 f0..f63 fh fq p0 p1.
-//   tp, tn   tank outputs: tp = vcm + amp/2*sin(phase), tn = vcm - amp/2*sin(phase),
-//            each through the output resistance rout (the loads see a source impedance).
-//   b0..b5   band bits (b0 LSB, binary); 1 switches capacitance IN (lower f).
-//   f0..f63  fine thermometer units; each 1 adds cf (lower f).
-//   fh, fq   the integral's half and quarter units; 1 adds cfh, cfq.
-//   p0, p1   prop units; each 1 REMOVES cp/2 (raise f); both high = one prop step cp.
-// Logic inputs are node voltages against ground, read as v/vlog through a smooth
-// threshold s(v) = (1 + tanh((v - vlog/2)/(vsw*vlog)))/2, so the model stays
-// continuous and a logic edge moves the frequency along its own ramp.
-//
-// Model (the capacitance picture of the transistor tank: 1/f^2 linear in C):
-//   C     = c0 + sum_i s(b_i)*cb_i + nfine*cf + s(fh)*cfh + s(fq)*cfq - nprop*cp
-//           nfine = sum_i s(f_i), nprop = (s(p0) + s(p1))/2
-//   f     = 1/(2*pi*sqrt(L*C))
-//   phase = idt(2*pi*f, phi0)        (plain idt: no idtmod, no events)
-// So 1/f^2 = (2*pi)^2*L*C is linear in every code bit: a least-squares fit of
-// measured 1/f^2 on the codes gives (2*pi)^2*L times c0, cb_i, cf and cp; with L
-// fixed (the coil's), the fit sets c0, cb0..cb5, cf, cfh, cfq, cp directly.
-//
-// Defaults (hand values until the fit): L = 1 nH; 4.000 GHz at band 32, fine 32
-// with the prop units half on (the mean of a period-2 limit cycle); band step
-// 11.3 MHz and fine LSB 0.30 MHz there (cb_i = 2^i * 8.945 fF, cf = cp = 0.2375 fF);
-// 4.43 GHz at band 0, fine 0, prop off; 3.68 GHz at band 63, fine 64, prop off.
-//
-// The absolute phase grows to about 4e4 rad over 1.6 us; its integral of a
-// piecewise-constant frequency is exact under trap, and the phase's relative
-// precision (1e-16) keeps absolute phase errors near 1e-11 rad.
+// dco_behav: behavioural LC DCO of Roatix for the behav bench (Verilog-A, OpenVAF)
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -55,7 +20,8 @@ module dco_behav(
     electrical f38, f39, f40, f41, f42, f43, f44, f45, f46, f47, f48, f49, f50, f51;
     electrical f52, f53, f54, f55, f56, f57, f58, f59, f60, f61, f62, f63, fh, fq, p0, p1;
 
-    // tank inductance and capacitances (fitted at the corner)
+    // tank inductance and capacitances, fitted at the corner; the defaults give
+    // 4.000 GHz at band 32, fine 32 with the prop units half on
     parameter real L    = 1.0e-9        from (0:inf);   // differential coil inductance [H]
     parameter real c0   = 1.289431e-12  from (0:inf);   // tank C with every bit off [F]
     parameter real cb0  = 8.94476e-15   from [0:inf);   // band bit 0 (LSB) [F]
@@ -83,7 +49,8 @@ module dco_behav(
     (* desc = "oscillation frequency", units = "Hz" *) real freq;
     (* desc = "accumulated phase", units = "rad" *) real phase;
 
-    // smooth logic threshold
+    // smooth logic threshold, so the model stays continuous and a logic edge
+    // moves the frequency along its own ramp
     analog function real lg;
         input v, vl, w;
         real v, vl, w;
@@ -92,6 +59,10 @@ module dco_behav(
         end
     endfunction
 
+    // The capacitance picture of the transistor tank: 1/f^2 = (2 pi)^2 L C is linear
+    // in every code bit, so a least-squares fit of measured 1/f^2 on the codes sets
+    // c0, cb0..cb5, cf, cfh, cfq and cp directly with L fixed. The prop units each
+    // remove cp/2.
     analog begin
         nband_c = cb0 * lg(V(b0), vlog, vsw) + cb1 * lg(V(b1), vlog, vsw)
                 + cb2 * lg(V(b2), vlog, vsw) + cb3 * lg(V(b3), vlog, vsw)
@@ -132,8 +103,12 @@ module dco_behav(
         ctank = c0 + nband_c + nfine * cf + lg(V(fh), vlog, vsw) * cfh
               + lg(V(fq), vlog, vsw) * cfq - nprop * cp;
         freq  = 1.0 / (`M_TWO_PI * sqrt(L * ctank));
+        // Plain idt, no idtmod and no events: the integral of a piecewise-constant
+        // frequency is exact under trap, and at ~4e4 rad after 1.6 us the phase's
+        // relative precision leaves errors near 1e-11 rad.
         phase = idt(`M_TWO_PI * freq, phi0);
         vout  = 0.5 * amp * sin(phase);
+        // tp and tn at vcm +- vout, each through rout
         I(tp) <+ (V(tp) - vcm - vout) / rout;
         I(tn) <+ (V(tn) - vcm + vout) / rout;
     end

@@ -1,47 +1,26 @@
-* divbehav: behavioural divide-by-32 of Roatix (XSPICE) for the `behav` bench.
-* Stands for cmldiv2 + cmldiv2 + cml2cmos + tspcdiv8, fitted at the corner to
-* their transistor benches: tdiv is the transistor chain's delay from the tank
-* crossing (tp - tn rising through 0) to fb rising through vdd/2; trise/tfall
-* are tspcdiv8's fb edges (0-100 % of the linear ramp; a 10-90 % edge e is
-* e/0.8 here).
+* divbehav: behavioural divide-by-32 of Roatix (XSPICE), for the behav bench only
 *
-* Ports: tp tn fb fbb vdd vss rstb
-*   tp, tn   tank (differential, any common mode): the clock is sign(tp - tn),
-*            threshold 0 V differential, no hysteresis (adc_bridge with
-*            in_low = in_high = 0; an UNKNOWN state can't occur).
-*   fb, fbb  divided clock and its complement, vss to vdd (they follow the
-*            supply pins), duty 50 % (16 tank cycles high, 16 low).
-*   rstb     analog; below vrst (default vdd/2 against vss) the count is HELD:
-*            the tank clock is gated off before the counter, so fb keeps its
-*            level. The bench holds rstb low from t = 0 (count 0, fb = 0) and
-*            releases it to set the starting phase: d_fdiv starts its cycle
-*            with the high half, so fb first rises tdiv after the FIRST tank
-*            rising crossing after rstb passes vrst, then every 32 crossings.
-*            (The gate is analog and smooth: a release while tp - tn > 0 counts
-*            that half cycle as an edge; release while tp - tn < 0.)
-*            Unlike tspcdiv8 (synchronous reset of the /8 only), the whole /32
-*            is held; only the starting phase is set this way.
-*
-* Timing: every XSPICE delay and ramp is set here (none is left at the 1 ns
-* default). The bridge and the counter take 1 ps each (XSPICE's smallest); the
-* delay element takes the rest, so fb and fbb cross vdd/2 tdiv after the first
-* analog time point past the tank crossing (rising: tdiv - trise/2 - 2 ps to
-* the start of the ramp; falling: tdiv - tfall/2 - 2 ps; needs tdiv >
-* max(trise, tfall)/2 + 3 ps). XSPICE events are exact in time and force no
-* analog time point of their own (the dac_bridge ramps do), so the counter's
-* events cost nothing; the error is the adc_bridge's: it sees the crossing at
-* the first analog time point after it, up to one time step late. The bench
-* bounds the step near the crossings that make the fb edges it measures.
-*
-* Not a design block: an ideal model for the bench only (the behavioural run of
-* use case 1); no part of the IP.
-*
+* Not a design block: it stands for cmldiv2 + cmldiv2 + cml2cmos + tspcdiv8,
+* fitted at the corner to their transistor benches. tdiv is the chain's delay
+* from tp - tn rising through 0 to fb rising through vdd/2; trise and tfall are
+* tspcdiv8's fb edges, 0-100 % of the ramp (a 10-90 % edge e is e/0.8 here).
 .subckt divbehav tp tn fb fbb vdd vss rstb
 + params: tdiv=0.6n trise=40p tfall=40p vrst=0.6 vrw=0.02
 * analog clock gate: x = (tp - tn) while rstb is high; -0.5 V (clock low) while
 * it is low; s is a smooth step of width vrw around vrst (continuous model)
+* Below vrst the whole /32 is held with fb at its level, unlike tspcdiv8, which
+* resets only its /8. The bench holds rstb low from t = 0 (fb = 0) and releases it
+* to set the starting phase. Release while tp - tn < 0, because a release while
+* tp - tn > 0 counts that half cycle as an edge. fb first rises tdiv after the first
+* tank rising crossing after the release, then every 32 crossings.
 Bgate x 0 V = v(tp,tn) * (0.5 + 0.5 * tanh((v(rstb,vss) - vrst) / vrw))
 + - 0.25 * (1 - tanh((v(rstb,vss) - vrst) / vrw))
+* Every XSPICE delay and ramp is set here, none left at the 1 ns default. The
+* bridge and the counter take 1 ps each, XSPICE's smallest, and the delay element
+* the rest (tdiv > max(trise, tfall)/2 + 3 ps). The adc_bridge sees a crossing at
+* the first analog time point after it, up to one time step late, so the bench
+* bounds the step near the crossings that make the fb edges it measures.
+* in_low = in_high = 0: the clock is sign(tp - tn), no hysteresis, never UNKNOWN
 Aclk [x] [clkd] adc_dco
 .model adc_dco adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
 * divide by 32: high for 16 input cycles, starts at count 0 with the output low
