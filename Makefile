@@ -17,7 +17,7 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all build venv rtl va model layout cases test pytest tb signoff blocks loop behav ten dcc dcc_joint typical plots clean
+.PHONY: all build venv rtl va model layout cases test pytest tb signoff blocks loop behav ten dcc dcc_joint flow crossings typical plots clean
 
 all: build typical plots
 
@@ -81,6 +81,26 @@ loop behav ten dcc: build
 # (outside CI: about 10 minutes, the dcc bench beside it)
 dcc_joint: build
 	signoff sim $(CFG) $@ --corner tt | tee build/$@_tt.txt
+
+# the logic's stock OpenROAD flow in build/flow (10 minutes on three cores), its figures and the picture of the routed logic
+flow:
+	bash flow/run.sh build/flow | tee build/flow.txt
+	$(KLAYOUT_PY) flow/picture.py build/flow/results/ihp-sg13g2/roatix_ctrl/base/6_final.gds doc/roatix_ctrl_layout.png
+
+# the blocks and dcc benches once at each corner crossing, three side by side (outside CI)
+CROSSINGS ?= slow_cold fast_hot tt_pas_slow tt_pas_fast slow_pas_fast fast_pas_slow
+CROSSINGS_REF ?=
+
+crossings: build
+	for c in $(CROSSINGS); do mkdir -p build/crossings/$$c; done
+	status=0; printf '%s\n' $(CROSSINGS) | xargs -P3 -I{} sh -c 's=0; \
+	  ROATIX_JOBS=1 signoff sim benches/crossings.toml blocks --corner {} -j 1 --out build/crossings/{}/blocks \
+	    > build/crossings/{}/blocks.txt 2>&1 || s=1; \
+	  signoff sim benches/crossings.toml dcc --corner {} --samples 2 -j 1 --out build/crossings/{}/dcc \
+	    > build/crossings/{}/dcc.txt 2>&1 || s=1; exit $$s' || status=1; \
+	$(PY) benches/crossings.py build/crossings $(CROSSINGS) $(if $(CROSSINGS_REF),--reference $(CROSSINGS_REF)) \
+	  | tee build/crossings/summary.md || status=1; \
+	exit $$status
 
 # the runs whose files are drawn: make's own at tt, or a sign-off run's (LOOP_RUN, and BLOCKS_RUN below)
 LOOP_RUN ?= build/signoff/roatix.sim.loop/spec/loop

@@ -91,7 +91,9 @@ time, *low* costs clarity.
      - fb is its own 6.5 ns clock, Gray bits under set_max_delay
      - flow's SDC and slack rows; logic bench at the top frequency
      - logic bench: the counter at 290 MHz counts as the model predicts, lock
-       with fb at 145 MHz. The flow is pending (``flow``)
+       with fb at 145 MHz. Flow (``flow/roatix_ctrl.sdc``, routed logic, 5 %
+       derate, one corner a session): setup slack 0.0797 / 0.6196 ns and hold
+       slack 0.1753 / 0.0555 ns at the slow / fast Liberty, 0 route violations
    * - R7
      - a constant-gm tail moves CML swing x1.4 at slow and x0.76 at fast
      - high
@@ -113,7 +115,10 @@ time, *low* costs clarity.
      - flip code in each chop state, trim at their mean
      - dcc bench with five mismatch samples prints both flip codes and the
        residual duty
-     - pending (``dcc_trim_loop``)
+     - sign-off run of a3d061b: both flip codes found in 12 of 15 samples, 0
+       to 11 codes apart; in sample 3 of every corner the chop-1 search ran
+       out at its 16-code reach (``dcc_chop1_reach``); the residual is set by
+       the sensor's reading (R17), not by the comparator's offset
    * - R10
      - the power row missed the logic, which draws no current in d_cosim
      - medium
@@ -347,3 +352,42 @@ time, *low* costs clarity.
        loop bench's ms a step
      - bank bench identical to six digits on Magic's and the merged netlist
        (runs outside CI); sign-off run of 786fd6f: the loop at 33.316 / 31.126 / 34.037 ms a step
+   * - B10
+     - at slow transistors, 1.14 V and -40 C the DCO does not start from
+       band 17 up (0.042 V at band 31, 0.005 V at band 63 after 16 ns), and
+       the 4.000 GHz lock point lies in those bands
+     - high
+     - none yet: at rest the complementary pair's stack is starved (tail at
+       16 mV in triode, net tank conductance +0.54 mS at band 31 and +1.28 mS
+       at band 63), so the fix is in dco_core's headroom or its bias current,
+       which moves every DCO and loop figure
+     - ``make crossings`` (slow_cold), DCO deck runs and an AC of the tank at
+       the operating point by hand
+     - run C1 of ``doc/crossings.md``: not mended, in ``signoff/pending``
+       (``crossing_slow_cold_dco``)
+   * - B11
+     - at slow transistors, 1.14 V and -40 C cml2cmos in the divider chain
+       stays within 14 mV of ground, so fb never comes
+     - high
+     - none yet
+     - ``make crossings`` (slow_cold), divider chain deck by hand
+     - run C1: not mended (``crossing_slow_cold_c2c``)
+   * - B12
+     - with resistors at bcs, 125 C and 1.20 V or less the second CML divider
+       free-runs at 1.18 to 1.41 GHz with 19 to 100 mV of swing, with ff, tt
+       and ss transistors alike
+     - high
+     - none yet
+     - ``make crossings`` (fast_hot, slow_pas_fast), cmldiv2 deck by hand
+       over supply, temperature and passives
+     - run C1: not mended (``crossing_hot_bcs_div2``)
+   * - B13
+     - a planted slip in a circuit must move a block row and a model row
+     - medium
+     - two circuit faults on the blocks bench: the fine unit's varactors at
+       0.68 um (``fine_unit_narrow``, the overlap at slow) and the prop
+       half-unit's at 8.6 um (``prop_unit_wide``, the model's spur)
+     - sign-off faults check; blocks bench on patched copies by hand
+     - patched copies: overlap 0.1191 band at slow (row at least 0.25),
+       spur -41.10 dBc at tt (row at most -45); sign-off result in the
+       closing run

@@ -181,9 +181,45 @@ module dcc_trim (
         return n;
     endfunction
 
-    assign next_low  = advance(cur, 1'b0, read, enable && go, enable);
-    assign next_high = advance(cur, 1'b1, read, enable && go, enable);
-    assign next      = (dec ^ cur.chop) ? next_high : next_low;
+    // register inputs for either reading
+    typedef struct packed {
+        logic       moved;
+        logic [4:0] need;
+        logic [6:0] trim;
+        logic [7:0] flip0;
+        logic [7:0] flip1;
+    } update_t;
+
+    function automatic update_t update_of(input logic signed [7:0] s_old, input logic chop_old,
+                                          input logic idle, input logic signed [7:0] s_new,
+                                          input logic chop_new, input logic signed [7:0] l0,
+                                          input logic signed [7:0] l1, input logic [3:0] margin,
+                                          input logic hand, input logic [6:0] hand_trim);
+        update_t u;
+        u.moved = s_new != s_old || chop_new != chop_old || idle;
+        u.need  = 5'(wait_of(s_old, s_new, chop_new != chop_old || idle)) + 5'(margin);
+        u.trim  = hand ? hand_trim : sign_magnitude(s_new);
+        u.flip0 = flip_code(l0);
+        u.flip1 = flip_code(l1);
+        return u;
+    endfunction
+
+    update_t update_low, update_high, update;
+    logic    pick_high;
+
+    assign next_low    = advance(cur, 1'b0, read, enable && go, enable);
+    assign next_high   = advance(cur, 1'b1, read, enable && go, enable);
+    assign update_low  = update_of(cur.s, cur.chop, cur.phase == IDLE, next_low.s,
+                                   next_low.chop, next_low.l0, next_low.l1, settle, manual,
+                                   manual_trim);
+    assign update_high = update_of(cur.s, cur.chop, cur.phase == IDLE, next_high.s,
+                                   next_high.chop, next_high.l0, next_high.l1, settle, manual,
+                                   manual_trim);
+
+    // the late decision only selects
+    assign pick_high = dec ^ cur.chop;
+    assign next      = pick_high ? next_high : next_low;
+    assign update    = pick_high ? update_high : update_low;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -195,13 +231,12 @@ module dcc_trim (
             flip1 <= '0;
         end else begin
             cur   <= next;
-            flip0 <= flip_code(next.l0);
-            flip1 <= flip_code(next.l1);
-            trim  <= manual ? manual_trim : sign_magnitude(next.s);
-            if (next.s != cur.s || next.chop != cur.chop || cur.phase == IDLE) begin
+            flip0 <= update.flip0;
+            flip1 <= update.flip1;
+            trim  <= update.trim;
+            if (update.moved) begin
                 timer <= '0;
-                need  <= 5'(wait_of(cur.s, next.s, next.chop != cur.chop || cur.phase == IDLE))
-                         + 5'(settle);
+                need  <= update.need;
             end else if (timer != 5'h1F) begin
                 timer <= timer + 5'd1;
             end

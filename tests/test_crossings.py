@@ -1,0 +1,79 @@
+"""The crossings summary's reading of signoff's lines and the benches' logs."""
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import crossings  # noqa: E402
+
+ROWS_BLOCKS = (
+    "blocks slow_cold: dco_f_low_ghz=3.5\n"
+    "row dco_band_low, met on the schematic: 3.5 GHz (at most 3.9) at slow_cold\n"
+    "row jitter_random, not measured: no figure rj_ps\n"
+    "Not a sign-off.\n")
+ROWS_DCC = ("row duty_after_trim, missed on the schematic: 2.6 % (at most 1.5) at slow_cold"
+            " sample 2; 2 values from 2.1 to 2.6, 1 outside\n")
+
+
+def crossing(folder, name, blocks=None, dcc=None, rows=ROWS_BLOCKS):
+    run = folder / name / "blocks" / "spec" / "blocks" / name
+    run.mkdir(parents=True)
+    figures = {n: "1" for n, *_ in crossings.BLOCKS} | (blocks or {})
+    (run / "command.log").write_text(
+        "# comment\nnote: a line of no figure\n"
+        + "".join("%s = %s\n" % item for item in figures.items() if item[1] is not None))
+    (run / "tuning.csv").write_text("# blocks bench at slow (schematic, dco_bank extracted): DCO\n")
+    for n, sample in enumerate(dcc or [{}, {}], 1):
+        sample_run = folder / name / "dcc" / "spec" / "dcc" / ("%s_sample_%d" % (name, n))
+        sample_run.mkdir(parents=True)
+        figures = {f: "0" for f, *_ in crossings.DCC} | sample
+        (sample_run / "command.log").write_text("".join("%s = %s\n" % item for item in figures.items()))
+    (folder / name / "blocks.txt").write_text(rows)
+    (folder / name / "dcc.txt").write_text(ROWS_DCC)
+
+
+def test_known_answer(tmp_path):
+    crossing(tmp_path, "slow_cold", blocks={"dco_f_low_ghz": "3.55755", "div1_fmax_ghz": "5"},
+             dcc=[{"duty_error_pct": "2.1", "duty_42_pct": "47.9", "miss_42": "1"},
+                  {"duty_error_pct": "2.6", "duty_42_pct": "47.4", "miss_42": "1"}])
+    text, problems = crossings.summary(str(tmp_path), ["slow_cold"])
+    assert problems == []
+    assert "| DCO lowest frequency (GHz) | schematic | 3.55755 |" in text
+    assert "| first divider's highest frequency (GHz) | schematic | 5 |" in text
+    assert "| duty error after trim (%) | schematic | 2.6 |" in text
+    assert "| duty after trim, 42 % in (%) | schematic | 47.4 to 47.9 |" in text
+    assert "| searches out of reach, 42 % in | schematic | 2 |" in text
+    assert "| slow_cold | schematic, dco_bank extracted |" in text
+    assert "| dco_band_low | met: 3.5 GHz (at most 3.9) at slow_cold |" in text
+    assert "| duty_after_trim | missed: 2.6 % (at most 1.5)" in text
+    assert "| jitter_random | not measured: no figure rj_ps |" in text
+
+
+def test_garbled_figure_fails(tmp_path):
+    crossing(tmp_path, "slow_cold", blocks={"dco_f_low_ghz": "3.55x"})
+    with pytest.raises(crossings.SummaryError, match="unreadable figure line"):
+        crossings.summary(str(tmp_path), ["slow_cold"])
+    assert crossings.main([str(tmp_path), "slow_cold"]) == 1
+
+
+def test_missing_figure_is_listed(tmp_path):
+    crossing(tmp_path, "slow_cold", blocks={"cold_lock_us": None})
+    log = tmp_path / "slow_cold" / "blocks" / "spec" / "blocks" / "slow_cold" / "command.log"
+    log.write_text(log.read_text() + "bench error: dco_b31_f00_p0: no oscillation\n")
+    text, problems = crossings.summary(str(tmp_path), ["slow_cold"])
+    assert "| cold lock (us) | model | none |" in text
+    assert problems == ["slow_cold, blocks: 1 figures missing; "
+                        "bench error: dco_b31_f00_p0: no oscillation"]
+    assert crossings.main([str(tmp_path), "slow_cold"]) == 1
+
+
+def test_garbled_row_fails(tmp_path):
+    crossing(tmp_path, "slow_cold", rows="row dco_band_low, passed: 3.5 GHz\n")
+    with pytest.raises(crossings.SummaryError, match="unreadable row line"):
+        crossings.summary(str(tmp_path), ["slow_cold"])
+    (tmp_path / "slow_cold" / "blocks.txt").write_text("blocks slow_cold: 1 of 1 runs failed\n")
+    with pytest.raises(crossings.SummaryError, match="printed no row"):
+        crossings.summary(str(tmp_path), ["slow_cold"])

@@ -62,7 +62,9 @@ bank's); *estimate* is the noise budget.
 | logic_reset: unknown_outputs (0) | 0 | | | reset, Icarus RTL |
 | bank_carry_dnl: carry_dnl_lsb (<= 0.1 band) | 0.0024 | 0.0028 | 0.0022 | bank (signoff/dco_bank.toml), extracted |
 | duty_after_trim: duty_error_pct (<= 1.5) | 2.625 | 2.903 | 2.337 | dcc, schematic, worst of five mismatch samples (run below); pending |
-| flow_* | pending | | | not built yet (`signoff/pending`) |
+| flow_setup_slow / fast: setup slack, ns (>= 0) | | 0.0797 | 0.6196 | flow: routed logic, stock OpenROAD flow, 5 % derate, one Liberty corner a session (run below) |
+| flow_hold_slow / fast: hold slack, ns (>= 0) | | 0.1753 | 0.0555 | flow, as above |
+| flow_derate: derate_pct (>= 5); flow_routed: route_violations (0) | 5; 0 | | | flow, as above |
 
 Other figures of the same run (not rows):
 
@@ -98,8 +100,20 @@ Every wrong model reads over 20 % at every corner (prop x2 60.87 to 76.85 %,
 prop x0.5 51.56 to 75.95 %, one more cycle of latency 21.77 to 31.67 %), so
 model_error_pct is given at all three corners: 9.03, 9.93 and 12.17 %.
 
-The logic (`rtl/`) is 3,930 cells and 633 flops at the typical Liberty (Yosys,
-`rtl/syn_ctrl.tcl`); the stock flow's timing is not built yet. In the logic
+The logic (`rtl/`) is 4,100 cells and 639 flops at the typical Liberty (Yosys,
+`rtl/syn_ctrl.tcl`, after the change to dcc_trim below). `flow/run.sh` takes it
+through the kit's stock OpenROAD flow (`make flow`, and the `flow` bench in CI)
+and times the routed layout with one Liberty corner loaded at a time, on its
+own extracted parasitics with the 5 % derate. The SDC (`flow/roatix_ctrl.sdc`)
+has ref at 8 ns, cnt at 3.4 ns and fb at 6.5 ns, the Gray bits of both counters
+under set_max_delay of one period of their clock, and the port budgets of the
+analog part: the DCO's codes must settle within 1.0 ns of ref's rising edge,
+and early and dcc_dec arrive 0.3 ns after its falling edge. In the first flow
+runs the duty sensor's decision missed setup at the slow Liberty by 0.75 ns,
+because dcc_trim worked out its next wait behind it. dcc_trim now works out both
+possible updates and lets the decision select one. The flow figures in the table
+come from `bash flow/run.sh` on this tree (10 minutes on four cores); the routed
+logic is `doc/roatix_ctrl_layout.png`. In the logic
 bench every R13 case locks under 40 us (worst cold lock of the slow sweep
 36.246 us), and after a realign fb comes 293.6 to 1284.1 ps after the reference
 at the slow set.
@@ -190,6 +204,10 @@ source, estimate). `make plots` draws them from make's own runs.
     make dcc      the dcc bench at tt (five mismatch samples)
     make dcc_joint  the trim search in d_cosim against the whole chain, tt,
                   42 % in, beside the dcc bench's own search (outside CI)
+    make flow     the logic through the kit's stock OpenROAD flow and its
+                  timing at the slow and fast Liberty (the flow bench)
+    make crossings  the blocks and dcc benches once at each corner crossing
+                  (outside CI; doc/crossings.md)
 
 Both make their own Python environment (`build/venv`, from `requirements.txt`).
 `make` takes about as long as the loop bench at tt, since the blocks bench (four
@@ -216,9 +234,10 @@ SIGNOFF OPEN.
 | circuits/ | one hand-written SPICE subcircuit a block; `roatix_core.sp` joins them |
 | layout/ | the drawn bank's KLayout script, the merge of its extracted netlist, its plot |
 | rtl/ | the logic (`roatix_ctrl` and its modules), its d_cosim wrappers, synthesis and power scripts |
+| flow/ | the logic's stock OpenROAD flow: its configuration, SDC and report script |
 | model/ | measurements (`measure.py`), the real-number model (`rnm/`, `rnm.py`), the noise budget, the Verilog-A DCO and XSPICE divider, plots |
-| benches/ | ngspice decks, one a block, and the command benches blocks, loop, behav, ten |
+| benches/ | ngspice decks, one a block, and the command benches blocks, loop, behav, ten, dcc and the crossings configuration |
 | tb/ | unit benches of the logic, the reset test, the self-checking logic bench |
 | signoff/ | the configuration, the locked limits, the pending list |
-| doc/ | registers, review table, design failures, loop design, plots |
+| doc/ | datasheet, registers, review table, design failures, loop design, corner crossings, plots |
 | tests/ | pytest tests; `cases/` the model's parameter sets, `faults/` planted faults |

@@ -182,6 +182,14 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   decision falls on a window's last cycle reaches the dropped term / the bench's
   long_runs cases put a run of 17 every 257 decisions.
 
+- Setup slack -0.75 ns at the slow Liberty in the stock flow (flow runs
+  by hand, three layouts of the clock tree) / dcc_trim worked out the next
+  wait, the trim and the flip codes from the trial it had picked, so the
+  duty sensor's decision, which comes from a falling-edge flop half a cycle
+  late, ran through a subtract, a magnitude and a bit length / both updates
+  are worked out from the registers and the decision only selects one:
+  +0.0797 ns (flow run by hand after the change).
+
 ## Real-number model
 - A decision of the wrong sign with fb 4 ns away / fb rose in the same
   femtosecond as the detector's balance point, before the detector had seen it /
@@ -330,3 +338,20 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   now goes on to extract, and the extraction refuses a layout that does not match
   / the fault builds the GDS alone and LVS catches it.
 
+
+## Corner crossings
+Run C1 of doc/crossings.md (make crossings on 1f18deb) and deck runs by hand on
+its headers. None of these is mended yet; each stands in signoff/pending.
+- DCO silent from band 17 up at ss, 1.14 V, -40 C / at rest the complementary
+  pair's stack leaves the tail at 16 mV in triode, and with the bias current at
+  63 uA the tank keeps a net loss at resonance (+0.54 mS at band 31, +1.28 mS at
+  band 63, AC at the operating point); a 0.25 V kick dies too / not mended.
+- No fb at ss, 1.14 V, -40 C / cml2cmos stays within 14 mV of ground in the
+  chain although its own deck converts (41.36 %, 594.5 ps) / not mended.
+- Second divider free-running at 1.18 to 1.41 GHz with resistors at bcs, 125 C
+  and 1.20 V or less / its swing falls to 19 to 100 mV, so the 2 GHz input no
+  longer locks it / not mended.
+- A first circuit fault, the fine unit's varactors at 8.6 um, made the blocks
+  bench stop (no oscillation at band 63 at slow), which is a crash and not a
+  catch / the planted slip became 0.68 um (two digits swapped), which keeps the
+  DCO running and takes the overlap at slow to 0.119 band.

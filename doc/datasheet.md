@@ -1,0 +1,204 @@
+# Roatix datasheet
+
+Roatix is a 4.000 GHz clock generator for an 8 Gb/s half-rate serializer in IHP
+SG13G2 (sg13_lv devices), for 1.2 V ±5 % and -40 to 125 °C. It is a bang-bang
+digital PLL with an LC DCO, locked to a 125 MHz reference (divide by 32), and a
+duty-cycle corrector that trims the clock at the serializer's input to 50 %. The IP
+is two parts: `roatix_core`, the analog part as transistor schematics
+(`circuits/roatix_core.sp` joins the blocks), and `roatix_ctrl`, the synthesised
+logic (`rtl/`), which runs on the reference clock.
+
+The detector samples the divided clock at each reference edge. Its SR latch drives
+two varactor half-units of the DCO directly (the proportional path, about one fine
+LSB), and its retimed decision goes to the logic, whose PI filter sets a 64-unit
+thermometer fine DAC plus a half and a quarter unit. A counter search picks one of
+64 bands of the drawn cap_cmim bank. In tracking the loop holds a period-2 limit
+cycle of the proportional step, which sets the deterministic jitter and the
+reference spur.
+
+## Operation
+
+After `rst_n` rises the logic enables the bias and, a microsecond later, the DCO and
+the dividers. The band search counts `cnt` (f_DCO/16) over six 512-cycle windows,
+MSB first, and keeps the band nearest 4.000 GHz. The divider is then held in reset
+and released from a reference edge, so fb starts near the reference, and the loop
+acquires with the filter's proportional term on. After 32 calm cycles the sequencer
+shifts to tracking (prop path plus a small integral), loads the integral with its
+calm mean, and lockdet raises `lock` after a 256-cycle window in which the fine code
+stays within one LSB, the fb count is exactly 256 and no run of equal decisions
+exceeds 16. After the first lock the duty trim runs once: a binary search of the
+sensor's flip code with the chop off, a ±16-code search with the chop on, and the
+trim set to the mean of the two flip codes, which cancels the comparator's offset.
+
+A band that cannot reach the target, a watchdog time-out (40 µs by default) or a
+walk back past one band raises `fail`, which holds until reset. Saturation of the
+integral after lock drops `lock`, walks one band and relocks. The sequencer's states,
+the walks and every register are described in `doc/registers.md`.
+
+## Ports
+
+The integrator joins `roatix_core` and `roatix_ctrl` as below and brings out the
+reference input, the supply, the serializer's clock, `rst_n`, `lock`, `fail` and
+the register port.
+
+| roatix_core | roatix_ctrl | dir (core) | what |
+|---|---|---|---|
+| refin | | in | 125 MHz reference, AC coupled inside (cap_cmim), driven through 50 Ω |
+| ref | clk_ref | out | buffered reference, the logic's clock |
+| early | early | out | detector decision, 1 = fb early (DCO fast), retimed on ref's falling edge |
+| fb | fb | out | divided clock, 125 MHz in lock, counted by lockdet |
+| cnt | cnt | out | f_DCO/16 (about 250 MHz), counted by the band search |
+| b0..b5 | band[5:0] | in | band, b_i = 1 adds capacitance (band 0 is the highest) |
+| f0..f63 | fine[63:0] | in | fine code, thermometer, f_i = 1 adds one LSB of capacitance |
+| fh, fq | fine_frac[1:0] | in | the integral's half and quarter LSB |
+| rstb | div_rst_n | in | divider reset, active low |
+| en | en_bias | in | enable of bias, DCO and dividers (one pin in this version) |
+| t0..t5, tsgn | dcc_trim[6:0] | in | duty trim, sign-magnitude, tsgn = 1 lowers the duty |
+| chop | dcc_chop | in | sensor chop, 1 swaps the comparator's inputs |
+| dec | dcc_dec | out | sensor decision, retimed on ref's falling edge |
+| sp, sn | | out | clock to the serializer's clock input (CML, 4 GHz) |
+| vdd, vss | | | 1.2 V supply |
+
+In this version the core has one enable, so `en_dco` and `en_div` stay
+unconnected and the DCO and dividers start with the bias.
+
+| roatix_ctrl | dir | what |
+|---|---|---|
+| rst_n | in | asynchronous reset, active low, released two ref edges after it rises |
+| lock, fail | out | lock flag; calibration failed (held until reset) |
+| gear | out | 0 acquisition, 1 tracking (status) |
+| addr[3:0], wdata[15:0], we, re | in | register port, synchronous to clk_ref |
+| rdata[15:0] | out | register read data, valid after the edge that sampled `re` |
+
+## Registers and modes
+
+Sixteen 16-bit registers hold the gains of both gears, a preset mode (band and
+code from PRESET, no search), the band step the walks use, the waits, the
+watchdog, the lock window and the duty trim's controls (automatic, manual code,
+free running, extra settling). Read-only registers give the state, the code in
+use, sticky flags, the last counts and the trim's flip codes. The reset values
+lock the PLL and trim the duty with no write. The map and the reset values are in
+`doc/registers.md`.
+
+## Results
+
+The figures below come from the clean-clone sign-off run of a3d061b
+(`.ci/run`: `signoff run signoff/dco_bank.toml` and `signoff run
+signoff/roatix.toml`), whose circuits are those of this tree, and the flow
+figures from `bash flow/run.sh` on this tree's logic. *Schematic* figures are
+transistor runs of `circuits/` with the drawn bank's extracted netlist in place of
+its schematic; *model* figures come from the real-number model around the real
+logic, fitted at the corner to the same run's block benches; *estimate* is the
+noise budget; *flow* figures are OpenROAD's reports on the routed logic. The
+corners are typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives at
+their slow extreme) and fast (ff, 1.26 V, -40 °C, passives at their fast extreme).
+
+| row (limit) | tt | slow | fast | bench, kind |
+|---|---|---|---|---|
+| settle time, ns (≤ 2000) | 536.0 | 344.0 | 560.0 | loop, schematic, roatix_ctrl in d_cosim |
+| phase error in the hold, ps p-p (≤ 10) | 1.941 | 2.310 | 2.742 | loop, schematic |
+| model against transistors, % (≤ 20) | 9.03 | 9.93 | 12.17 | loop, model on the transistor loop's start |
+| power, mW (≤ 50, tt) | 18.467 | 16.266 | 20.773 | loop: analog from the supply, logic from OpenSTA |
+| settle time, behavioural DCO and divider, ns (≤ 2000) | 360.0 | 352.0 | 368.0 | behav, model DCO and divider, transistor refbuf and bbpd |
+| phase error in the hold, behavioural, ps p-p (≤ 10) | 0.386 | 1.996 | 0.709 | behav |
+| ten cycles started in lock: count and sign errors (0) | 0, 0 | 0, 0 | 0, 0 | ten, schematic |
+| lowest frequency, GHz (≤ 3.90) | 3.67579 | 3.55755 | 3.79835 | blocks, schematic |
+| highest frequency, GHz (≥ 4.10) | 4.31507 | 4.22226 | 4.40949 | blocks, schematic |
+| band overlap, band (≥ 0.25) | 0.8890 | 0.4121 | 1.6079 | blocks, schematic |
+| cold lock, µs (≤ 40) | 29.150 | 30.446 | 29.742 | blocks, model |
+| deterministic jitter, ps p-p (≤ 4) | 0.8012 | 0.7203 | 0.6539 | blocks, model, worst of 40 targets across one LSB |
+| reference spur, dBc (≤ -45) | -54.26 | -52.14 | -52.85 | blocks, model, as above |
+| random jitter, ps rms (≤ 2.0, tt) | 0.1022 | | | blocks, estimate |
+| bank carry DNL, band (≤ 0.1) | 0.0024 | 0.0028 | 0.0022 | bank, extracted |
+| duty after trim, % from 50 (≤ 1.5) | 2.625 | 2.903 | 2.337 | dcc, schematic, worst of five mismatch samples; not met |
+| logic bench failures (0); unreachable cases flagged (≥ 1) | 0; 3 | | | logic, Verilator, model around the RTL |
+| unknown outputs under reset (0) | 0 | | | reset, Icarus, RTL |
+| setup slack, ns (≥ 0) | | 0.0797 | 0.6196 | flow: routed logic, slow and fast Liberty, 5 % derate |
+| hold slack, ns (≥ 0) | | 0.1753 | 0.0555 | flow, as above |
+| route violations (0) | 0 | | | flow: DRC markers, antenna violations and open nets |
+
+The loop starts about 4 LSB off lock with fb 65 to 70 ps late, and the hold window
+is the 32 cycles from three cycles after the gear shift. The model against
+transistors compares the phase error of both over the acquisition; a model with
+twice or half the proportional step reads 51.56 to 76.85 % and one with a cycle
+more latency 21.77 to 31.67 %, so the comparison can tell them apart at every
+corner. The duty row is not met: the sensor low-passes the soft CML clock, whose
+mean is about 2 % of duty away from its crossing at 42 and 58 % in, and the trim
+ends there (README, Duty-cycle corrector).
+
+Other figures of the same run:
+
+| figure | tt | slow | fast | bench, kind |
+|---|---|---|---|---|
+| band step at band 0, MHz | 12.5113 | 13.2646 | 11.6814 | blocks, schematic |
+| fine LSB, MHz; fine range, bands | 0.3693; 1.889 | 0.2927; 1.412 | 0.4760; 2.608 | blocks, schematic |
+| prop step, MHz; over the quarter unit (≥ 3) | 0.3537; 3.800 | 0.2852; 3.556 | 0.4472; 3.834 | blocks, schematic |
+| DCO amplitude, V peak differential, band 0 | 1.0066 | | | blocks, schematic |
+| detector offset, ps; metastability τ, ps | 34; 47.02 | 47.35; 60.41 | 25.49; 33.9 | blocks, schematic |
+| first divider's highest input, GHz | 6.5 | 5 | 8 | blocks, schematic |
+| limit cycle in the hold, ps p-p: transistors; model at the same code | 0.702; 0.445 | 0.372; 0.319 | 0.500; 0.578 | loop |
+| DCO TIE in the hold, ps p-p | 1.865 | 2.211 | 2.826 | loop, schematic |
+| duty trim: residual at 42 / 50 / 58 % in, % | 47.37-48.31 / 49.31-50.08 / 51.28-52.07 | 47.10-47.86 / 49.13-50.07 / 51.34-52.12 | 47.66-48.38 / 49.60-50.07 / 51.44-52.00 | dcc, schematic, five samples |
+| duty trim: calibration time, ns | 504 to 984 | 504 to 984 | 504 to 984 | dcc, RTL search on the transistor decisions |
+
+## Known limits
+
+These are not met in this version and stand in `signoff/pending`:
+
+- Duty after trim is 2.3 to 2.9 % from 50 % against 1.5 % (above).
+- At the corner crossings (`doc/crossings.md`, run C1) three blocks stop. At
+  slow transistors, 1.14 V and -40 °C the DCO does not start from band 17 up,
+  where the lock point lies, and cml2cmos gives no output in the divider chain.
+  With resistors at their low extreme, 125 °C and 1.20 V or less the second
+  divider stops dividing, with any transistor corner. At typical transistors
+  with passives at either extreme, and at fast transistors with slow passives,
+  every row that the blocks bench bears on is met.
+- The loop bench's hold window starts three cycles after the gear shift, not at
+  `lock`, and the logic draws 5.8 mW against a 1 mW budget line.
+
+## Power by block
+
+| block | mW at tt | run, kind |
+|---|---|---|
+| whole analog part in the loop (one supply) | 12.691 | loop, schematic |
+| divider chain (two CML ÷2, CML to CMOS, TSPC ÷8) | 3.79 | blocks (divchain bench), schematic |
+| DCC, CML buffer, sensor | 2.305, 2.880, 0.017 | dcc, schematic, sample 1 |
+| bias | 0.405 | blocks (bias bench), schematic |
+| reference buffer | 0.049 | blocks (refbuf bench), schematic |
+| logic (roatix_ctrl) | 5.776 | loop, OpenSTA with the typical Liberty and the loop's activity, the logic before the change to dcc_trim |
+
+The DCO core, bank and fine DAC have no bench of their own. The remainder of the
+loop's analog figure after the blocks above is about 3.2 mW, which includes the
+detector and the logic's drivers at the DCO; this is a subtraction across benches,
+not a measurement.
+
+## Plots
+
+| plot | what, run, kind |
+|---|---|
+| `doc/tuning_tt.png` | DCO frequency against band at fine 0 and 64, blocks bench at tt, schematic |
+| `doc/lock_tt.png`, `doc/lock_slow.png`, `doc/lock_fast.png` | phase error and code of the loop bench's lock, schematic |
+| `doc/phase_noise_tt.png` | phase noise by source, noise budget at tt, estimate |
+| `doc/dco_bank_layout.png` | the drawn bank, 271.4 × 227.0 µm |
+| `doc/roatix_ctrl_layout.png` | the routed logic, stock OpenROAD flow |
+
+## Integration
+
+- Drive `refin` from a 125 MHz source through about 50 Ω with edges of 100 ps or
+  less. The buffer is AC coupled and self-biased, so any common mode serves.
+- Place the coil (1.0 nH differential, Q about 10 at 4 GHz) beside the DCO. The
+  schematics model it as a pi network (`circuits/coil.sp`); a drawn coil must be
+  extracted and the band range re-read, since the range holds 3.90 to 4.10 GHz with
+  about 100 MHz of margin at slow.
+- Keep the routes of `fine`, `band`, `fh` and `fq` short (the benches assume about
+  100 µm, 15 fF). The model takes the logic's clock-to-output at the DCO as 0.50 /
+  0.74 / 0.32 ns at tt / slow / fast, and the flow's SDC holds those outputs to
+  1.0 ns.
+- The sensor taps the serializer's clock input. Its route back (about 50 µm) and the
+  serializer's input capacitance are part of the duty budget.
+- Release `rst_n` with the supply and the reference stable. With no register
+  write the PLL locks within 40 µs and then trims the duty. Poll STATUS or watch
+  `lock` and `fail`.
+- The logic is placed and routed by `flow/` with the kit's stock flow. Its SDC
+  (`flow/`) gives the clocks (ref 8 ns, cnt 3.4 ns, fb 6.5 ns, the last two
+  asynchronous to ref) and the port budgets the analog part needs.
