@@ -54,11 +54,13 @@ def netlist_kind(path):
 
 
 def jobs():
-    """How many ngspice runs a bench starts at once by default: signoff runs
-    every bench at every corner side by side, so each takes one core unless
-    ROATIX_JOBS says otherwise; the loop bench, the longest, takes more for
-    its own DCO characterisation (benches/loop.py)."""
-    return max(1, int(os.environ.get("ROATIX_JOBS", "1")))
+    """How many ngspice runs a bench starts at once by default: two unless
+    ROATIX_JOBS says otherwise. signoff runs every bench at every corner side
+    by side, but shares the cores among the planted faults (two each for the
+    three of signoff/roatix.toml on eight cores), and a blocks bench rerun for
+    a fault one run at a time left half of them idle. The loop bench, the
+    longest, takes four for its own DCO characterisation (benches/loop.py)."""
+    return max(1, int(os.environ.get("ROATIX_JOBS", "2")))
 
 
 def run_deck(corner, name, deck, params=None, expect=(), files=None):
