@@ -389,5 +389,6 @@ time, *low* costs clarity.
        half-unit's at 8.6 um (``prop_unit_wide``, the model's spur)
      - sign-off faults check; blocks bench on patched copies by hand
      - patched copies: overlap 0.1191 band at slow (row at least 0.25),
-       spur -41.10 dBc at tt (row at most -45); sign-off result in the
-       closing run
+       spur -41.10 dBc at tt (row at most -45); clean-clone sign-off run of
+       2fccbd4: both caught, with lockdet_runlength (faults 3 of 3; the
+       layout's bank_unit_open in signoff/dco_bank.toml, 1 of 1)

@@ -62,7 +62,7 @@ bank's); *estimate* is the noise budget.
 | logic_reset: unknown_outputs (0) | 0 | | | reset, Icarus RTL |
 | bank_carry_dnl: carry_dnl_lsb (<= 0.1 band) | 0.0024 | 0.0028 | 0.0022 | bank (signoff/dco_bank.toml), extracted |
 | duty_after_trim: duty_error_pct (<= 1.5) | 2.625 | 2.903 | 2.337 | dcc, schematic, worst of five mismatch samples (run below); pending |
-| flow_setup_slow / fast: setup slack, ns (>= 0) | | 0.0797 | 0.6196 | flow: routed logic, stock OpenROAD flow, 5 % derate, one Liberty corner a session (run below) |
+| flow_setup_slow / fast: setup slack, ns (>= 0) | | 0.0797 | 0.6196 | flow: routed logic, stock OpenROAD flow, 5 % derate, one Liberty corner a session (sign-off run of 2fccbd4) |
 | flow_hold_slow / fast: hold slack, ns (>= 0) | | 0.1753 | 0.0555 | flow, as above |
 | flow_derate: derate_pct (>= 5); flow_routed: route_violations (0) | 5; 0 | | | flow, as above |
 
@@ -112,8 +112,9 @@ and early and dcc_dec arrive 0.3 ns after its falling edge. In the first flow
 runs the duty sensor's decision missed setup at the slow Liberty by 0.75 ns,
 because dcc_trim worked out its next wait behind it. dcc_trim now works out both
 possible updates and lets the decision select one. The flow figures in the table
-come from `bash flow/run.sh` on this tree (10 minutes on four cores); the routed
-logic is `doc/roatix_ctrl_layout.png`. In the logic
+come from the flow bench of the clean-clone sign-off run of 2fccbd4, and
+`bash flow/run.sh` by hand on the same logic (10 minutes on four cores) gave the
+same; the routed logic is `doc/roatix_ctrl_layout.png`. In the logic
 bench every R13 case locks under 40 us (worst cold lock of the slow sweep
 36.246 us), and after a realign fb comes 293.6 to 1284.1 ps after the reference
 at the slow set.
@@ -225,7 +226,15 @@ It runs the benches of `signoff/roatix.toml` at the typical, slow and fast corne
 and holds each figure to the locked limits. Its last line is the verdict: only
 SIGNOFF PASS is signed off. Every row not met yet, and every part not built
 yet, is listed with its reason in `signoff/pending`, so the verdict today is
-SIGNOFF OPEN.
+SIGNOFF OPEN. Four planted faults, each a patch in `tests/faults/` applied to a
+copy, must each turn a met row into a miss: lockdet without its run-length rule
+(the logic bench), one unit of bank bit 5 cut off the tank rails (LVS of the
+drawn bank), the fine unit's varactors at 0.68 um (the band overlap at slow) and
+the prop half-unit's at 8.6 um (the model's reference spur). The clean-clone
+sign-off run of 2fccbd4 caught all four. The corner crossings (`make
+crossings`, `doc/crossings.md`) run outside CI; three blocks stop at them,
+and each stands in `signoff/pending`. `doc/datasheet.md` has the ports,
+registers, results and integration notes.
 
 ## Layout of the repository
 

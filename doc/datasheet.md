@@ -82,10 +82,10 @@ lock the PLL and trim the duty with no write. The map and the reset values are i
 
 ## Results
 
-The figures below come from the clean-clone sign-off run of a3d061b
+The figures below come from the clean-clone sign-off run of 2fccbd4
 (`.ci/run`: `signoff run signoff/dco_bank.toml` and `signoff run
-signoff/roatix.toml`), whose circuits are those of this tree, and the flow
-figures from `bash flow/run.sh` on this tree's logic. *Schematic* figures are
+signoff/roatix.toml`, 78 minutes), whose circuits and logic are those of this
+tree. *Schematic* figures are
 transistor runs of `circuits/` with the drawn bank's extracted netlist in place of
 its schematic; *model* figures come from the real-number model around the real
 logic, fitted at the corner to the same run's block benches; *estimate* is the
@@ -98,7 +98,7 @@ their slow extreme) and fast (ff, 1.26 V, -40 °C, passives at their fast extrem
 | settle time, ns (≤ 2000) | 536.0 | 344.0 | 560.0 | loop, schematic, roatix_ctrl in d_cosim |
 | phase error in the hold, ps p-p (≤ 10) | 1.941 | 2.310 | 2.742 | loop, schematic |
 | model against transistors, % (≤ 20) | 9.03 | 9.93 | 12.17 | loop, model on the transistor loop's start |
-| power, mW (≤ 50, tt) | 18.467 | 16.266 | 20.773 | loop: analog from the supply, logic from OpenSTA |
+| power, mW (≤ 50, tt) | 18.466 | 16.263 | 20.773 | loop: analog from the supply, logic from OpenSTA |
 | settle time, behavioural DCO and divider, ns (≤ 2000) | 360.0 | 352.0 | 368.0 | behav, model DCO and divider, transistor refbuf and bbpd |
 | phase error in the hold, behavioural, ps p-p (≤ 10) | 0.386 | 1.996 | 0.709 | behav |
 | ten cycles started in lock: count and sign errors (0) | 0, 0 | 0, 0 | 0, 0 | ten, schematic |
@@ -165,7 +165,7 @@ These are not met in this version and stand in `signoff/pending`:
 | DCC, CML buffer, sensor | 2.305, 2.880, 0.017 | dcc, schematic, sample 1 |
 | bias | 0.405 | blocks (bias bench), schematic |
 | reference buffer | 0.049 | blocks (refbuf bench), schematic |
-| logic (roatix_ctrl) | 5.776 | loop, OpenSTA with the typical Liberty and the loop's activity, the logic before the change to dcc_trim |
+| logic (roatix_ctrl) | 5.776 | loop, OpenSTA with the typical Liberty and the loop's activity |
 
 The DCO core, bank and fine DAC have no bench of their own. The remainder of the
 loop's analog figure after the blocks above is about 3.2 mW, which includes the
