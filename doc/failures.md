@@ -189,6 +189,20 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   late, ran through a subtract, a magnitude and a bit length / both updates
   are worked out from the registers and the decision only selects one:
   +0.0797 ns (flow run by hand after the change).
+- Detailed routing stopped with DPL-0036 (first flow run) / fillers placed
+  before routing left no room for the antenna diodes / the stock post-route
+  filler step places them.
+- 11 route violations in one flow run / nets of the code registers' clock
+  branch were named like instances, which confused the SPEF reader / the
+  branch's nets get names of their own (flow/post_cts.tcl).
+- Two flow runs of the same tree differed (one Metal2 spacing marker in the
+  first sign-off run of the bench) / the clock branch grouped its registers in
+  memory order / they are grouped by name, and repeat runs now match bit for
+  bit.
+- CI's loop at 17.9 to 19.8 ms a step instead of 12.6 to 14.8 (clean-clone runs
+  of ddc8a3c and 2fccbd4) / two ngspice runs a bench by default put more runs
+  than cores on the machine while the loop ran / not mended yet (ci_time in
+  signoff/pending).
 
 ## Real-number model
 - A decision of the wrong sign with fb 4 ns away / fb rose in the same
