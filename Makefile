@@ -17,7 +17,7 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all build venv rtl va model layout cases test pytest tb signoff blocks loop behav ten dcc dcc_joint flow crossings typical plots clean
+.PHONY: all build venv rtl va model layout cases test pytest tb signoff blocks loop behav ten dcc dcc_joint flow crossings loop_start track typical plots clean
 
 all: build typical plots
 
@@ -86,6 +86,34 @@ dcc_joint: build
 flow:
 	bash flow/run.sh build/flow | tee build/flow.txt
 	$(KLAYOUT_PY) flow/picture.py build/flow/results/ihp-sg13g2/roatix_ctrl/base/6_final.gds doc/roatix_ctrl_layout.png
+
+# the loop bench at one corner from another start (outside CI): PRESET_OFF LSB
+# from the DCO bench's lock code (negative: the DCO fast) and fb E0_PS beyond the
+# detector's balance point (negative: early), in build/loop_start/START
+START ?= other_side
+PRESET_OFF ?= -2
+E0_PS ?= -53
+CORNER ?= tt
+loop_start: build
+	mkdir -p build/loop_start
+	LOOP_PRESET_OFF=$(PRESET_OFF) LOOP_E0_PS=$(E0_PS) signoff sim $(CFG) loop --corner $(CORNER) \
+	  --out build/loop_start/$(START) | tee build/loop_start/$(START).txt
+
+# the track bench (benches/track.py) at each corner side by side, and at tt until
+# lockdet's flag at the loop bench's own step (outside CI: about two hours), from
+# the loop bench's run in TRACK_LOOP_RUN
+TRACK_CORNERS ?= tt slow fast
+TRACK_LOOP_RUN ?= build/signoff/roatix/spec/loop
+track: build
+	mkdir -p build/track
+	status=0; ( TRACK_LOOP_RUN=$(abspath $(TRACK_LOOP_RUN)) TRACK_STEPS=32 TRACK_UNTIL_LOCK=1 TRACK_CHECK=0 \
+	    signoff sim benches/track.toml track --corner tt -j 1 --out build/track/tt_lock \
+	    > build/track/tt_lock.txt 2>&1 || exit 1 ) & \
+	for c in $(TRACK_CORNERS); do ( TRACK_LOOP_RUN=$(abspath $(TRACK_LOOP_RUN)) \
+	    signoff sim benches/track.toml track --corner $$c -j 1 --out build/track/$$c \
+	    > build/track/$$c.txt 2>&1 || exit 1 ) & done; \
+	for j in $$(jobs -p); do wait $$j || status=1; done; \
+	tail -n 40 build/track/*.txt; exit $$status
 
 # the blocks and dcc benches once at each corner crossing, three side by side (outside CI)
 CROSSINGS ?= slow_cold fast_hot tt_pas_slow tt_pas_fast slow_pas_fast fast_pas_slow

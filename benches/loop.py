@@ -40,12 +40,14 @@ import bbpd_char  # noqa: E402
 import measure  # noqa: E402
 import loop_model  # noqa: E402
 
-PRESET_OFF = 6        # LSB above the DCO bench's lock code: the DCO starts slow.
+# the start; LOOP_PRESET_OFF and LOOP_E0_PS move it (make loop_start, outside CI)
+PRESET_OFF = int(os.environ.get("LOOP_PRESET_OFF", "6"))
+                      # LSB above the DCO bench's lock code: the DCO starts slow.
                       # In the loop the DCO holds about 2 LSB above that code
                       # (trap's frequency shift is smaller with the loop's shorter
                       # steps near the logic's events), so the start is about
                       # 4 LSB from the loop's own lock code (start_offset_lsb)
-E0_FROM_BALANCE = 80e-12
+E0_FROM_BALANCE = float(os.environ.get("LOOP_E0_PS", "80")) * 1e-12
                       # fb late by this much beyond the detector bench's balance
                       # point at the first loop edge: in the loop the detector
                       # balances 10 to 25 ps later (fb's edges come from the
@@ -59,8 +61,10 @@ CTRL_GATE = 1         # the synthesised netlist in the loop: it steps as fast as
 N_HOLD = 32
 N_TRACK = 16          # the last cycles, for the tracking limit cycle
 SETTLE_BAND_PS = 5.0  # settled: within +-5 ps of the final mean (hold row: 10 ps p-p)
-TMAX = 7.8125e-12     # largest time step: 32 steps a 4 GHz cycle (the DCO's lock
-                      # point is measured at the same step; doc/loop-design.md)
+TMAX = 1.0 / (rb.F_OUT * int(os.environ.get("LOOP_STEPS", "32")))
+                      # largest time step: 32 steps a 4 GHz cycle, 7.8125 ps (the DCO's
+                      # lock point is measured at the same step; doc/loop-design.md);
+                      # LOOP_STEPS sets another for runs outside CI
 T_DECISION = 1.0e-9   # prop, the decision itself, read this long after the reference
                       # edge (the SR latch resolves in about 0.2 ns)
 T_CODE = 2.0e-9       # the logic's outputs, read this long after the reference edge

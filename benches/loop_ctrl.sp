@@ -26,9 +26,12 @@
 *
 * Parameters (params.spice): tstop, tmax, tpre, tloop0, tsrc_last, e0 as in
 * benches/loop.sp; glimit, nafter, and nhold (the supply current is averaged
-* from nhold cycles after the gear's edge to the last edge).
-* Writes wave.txt (wrdata: ref, fb, tank, prop, early, the code, the logic's
-* band, fractional bits, gear, lock) and prints align_delta_ns, align_tbuf_ns,
+* from nhold cycles after the gear's edge to the last edge). With untillock=1
+* (benches/track.py) the run ends nlock cycles after the reference edge that
+* raised the lock flag, nafter cycles after the gear's edge at the latest, and
+* prints lock_edge.
+* Writes wave.txt (wrdata: refin, ref, fb, tank, prop, early, the code, the
+* logic's band, fractional bits, gear, lock) and prints align_delta_ns, align_tbuf_ns,
 * align_per_ns, gear_edge and idd_ma.
 .include header.spice
 .include cells.spice
@@ -37,6 +40,7 @@
 .include root/benches/ctrl_cosim.sp
 .param tstop=40n tmax=5p tp0=0.62 tn0=0.58
 .param tpre=25.5n tloop0=26n tsrc_last=18n e0=110p glimit=100 nafter=34 nhold=3
+.param untillock=0 nlock=8
 .param tper=8n tedge=100p
 .include params.spice
 
@@ -99,6 +103,8 @@ Bband cband 0 V = (v(cb0) + 2 * v(cb1) + 4 * v(cb2) + 8 * v(cb3) + 16 * v(cb4)
 .csparam glimit={glimit}
 .csparam nafter={nafter}
 .csparam nhold={nhold}
+.csparam untillock={untillock}
+.csparam nlock={nlock}
 .csparam tper={tper}
 .csparam tedge={tedge}
 .csparam vddv={vdd}
@@ -164,16 +170,30 @@ if a_ok > 0
     delete all
     let a_tend = t_ref0 + (gear_edge + nafter) * tper + 1e-9
     stop when time = $&a_tend
+    if untillock > 0
+      stop when v(lock) gt $&vh
+    end
     resume
+    if untillock > 0
+      let l_n = length(time)
+      if v(lock)[l_n - 1] > vh
+        let lock_edge = floor((time[l_n - 1] - t_ref0) / tper + 0.5)
+        echo "lock_edge = $&lock_edge"
+        delete all
+        let a_tend = t_ref0 + (lock_edge + nlock) * tper + 1e-9
+        stop when time = $&a_tend
+        resume
+      end
+    end
     rusage all
     set wr_singlescale
     set wr_vecnames
     option numdgt=15
-    wrdata wave.txt v(ref) v(fb) v(xcore.tp) v(xcore.tn) v(xcore.prop) v(early) v(code) v(cband) v(fh) v(fq) v(gear) v(lock)
+    wrdata wave.txt v(refin) v(ref) v(fb) v(xcore.tp) v(xcore.tn) v(xcore.prop) v(early) v(code) v(cband) v(fh) v(fq) v(gear) v(lock)
     let idd = -i(vdd)
     let iavg = -1
     let tpow0 = t_start + (gear_edge + nhold) * tper
-    let tpow1 = t_start + (gear_edge + nafter) * tper
+    let tpow1 = a_tend - 1e-9 - a_tbuf
     meas tran iavg avg idd from=$&tpow0 to=$&tpow1
     if iavg > 0
       let idd_ma = iavg * 1e3
@@ -186,7 +206,7 @@ if a_ok > 0
     set wr_singlescale
     set wr_vecnames
     option numdgt=15
-    wrdata wave.txt v(ref) v(fb) v(xcore.tp) v(xcore.tn) v(xcore.prop) v(early) v(code) v(cband) v(fh) v(fq) v(gear) v(lock)
+    wrdata wave.txt v(refin) v(ref) v(fb) v(xcore.tp) v(xcore.tn) v(xcore.prop) v(early) v(code) v(cband) v(fh) v(fq) v(gear) v(lock)
     echo "ERROR: loop bench: the gear did not shift within $&glimit loop edges"
   end
 end

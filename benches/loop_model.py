@@ -139,6 +139,9 @@ def compare_model(c, lk, t_div_ps, refbuf_ps, bp, writes, c_hold, e, e_lock, k_e
     err = rb.model_error_pct(e, e_m, k_end)
     rb.say("model_start_error_pct", err, "%.2f")
     rb.say("model_e0_from_lock_ps", (e_m[0] - e_m[-N_HOLD:].mean()) * 1e12, "%.2f")
+    # lock points, each the mean of its own hold window (R20)
+    rb.say("model_lock_point_ps", e_m[-N_HOLD:].mean() * 1e12, "%.2f")
+    rb.say("lock_point_diff_ps", (e_lock - e_m[-N_HOLD:].mean()) * 1e12, "%.2f")
     rb.say("model_hold_pp_ps", measure.hold_pp(e_m, N_HOLD) * 1e12, "%.3f")
     # the comparison must fail a model whose prop step or latency is off by a
     # factor of 2; the row's figure is given only when it does

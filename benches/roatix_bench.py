@@ -477,19 +477,21 @@ CTRL_TIMING = {
 }
 
 
-def ctrl_writes(band, preset, acq_min, gains=GAINS):
+def ctrl_writes(band, preset, acq_min, gains=GAINS, frac=0, warm=False):
     """The register writes of the loop bench's preset start, as (reference
     edge, address, data): PRESET first, so the DCO reaches its start code
     early, then CTRL (preset mode, duty trim off) and WAIT = 0, which lets the
     sequencer through BIAS and DCO into a two-cycle REALIGN and ACQ at edge
     K_ALIGN_CTRL. GAIN, ACQ_MIN and LOCK (watchdog off, lock_window 4) are
-    read only later, so they fill the edges that remain."""
-    if not 0 <= band <= 63 or not 0 <= preset <= 64:
-        raise ValueError("ctrl_writes: band %d or code %d out of range" % (band, preset))
+    read only later, so they fill the edges that remain. warm: a warm start,
+    TRACK at that edge with the preset code and frac quarters loaded."""
+    if not 0 <= band <= 63 or not 0 <= preset <= 64 or not 0 <= frac <= 3:
+        raise ValueError("ctrl_writes: band %d, code %d or frac %d out of range"
+                         % (band, preset, frac))
     gain = (gains["kp_acq"] | gains["kp_trk"] << 3 | gains["ki_acq"] << 6
             | gains["ki_trk"] << 10)
-    return [(2, 2, band | preset << 6), (3, 0, 0x0001), (4, 6, 0x0000),
-            (5, 1, gain), (6, 4, acq_min), (7, 7, 4 << 13)]
+    return [(2, 2, band | preset << 6 | frac << 13), (3, 0, 0x0011 if warm else 0x0001),
+            (4, 6, 0x0000), (5, 1, gain), (6, 4, acq_min), (7, 7, 4 << 13)]
 
 
 def ctrl_port(vdd, writes):

@@ -13,6 +13,7 @@ module regs (
 
     // fields
     output logic        preset_mode,
+    output logic        preset_warm,
     output logic        dcc_en,
     output logic        dcc_manual,
     output logic        dcc_free,
@@ -22,6 +23,7 @@ module regs (
     output logic [3:0]  ki_trk,
     output logic [5:0]  preset_band,
     output logic [6:0]  preset_code,
+    output logic [1:0]  preset_frac,
     output logic [9:0]  band_step,
     output logic [9:0]  acq_min,
     output logic [6:0]  manual_trim,
@@ -86,9 +88,9 @@ module regs (
     always_comb begin
         read_value = '0;
         case (addr)
-            A_CTRL:      read_value = {12'd0, dcc_free, dcc_manual, dcc_en, preset_mode};
+            A_CTRL:      read_value = {11'd0, preset_warm, dcc_free, dcc_manual, dcc_en, preset_mode};
             A_GAIN:      read_value = {2'd0, ki_trk, ki_acq, kp_trk, kp_acq};
-            A_PRESET:    read_value = {3'd0, preset_code, preset_band};
+            A_PRESET:    read_value = {1'b0, preset_frac, preset_code, preset_band};
             A_BAND_STEP: read_value = {6'd0, band_step};
             A_ACQ_MIN:   read_value = {6'd0, acq_min};
             A_DCC_TRIM:  read_value = {4'd0, dcc_settle, 1'b0, manual_trim};
@@ -109,6 +111,7 @@ module regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             preset_mode <= 1'b0;
+            preset_warm <= 1'b0;
             dcc_en      <= 1'b1;
             dcc_manual  <= 1'b0;
             dcc_free    <= 1'b0;
@@ -118,6 +121,7 @@ module regs (
             ki_trk      <= 4'd5;
             preset_band <= 6'd32;
             preset_code <= 7'd32;
+            preset_frac <= 2'd0;
             band_step   <= 10'd581;
             acq_min     <= 10'd128;
             manual_trim <= 7'd0;
@@ -131,11 +135,12 @@ module regs (
         end else begin
             if (we) begin
                 case (addr)
-                    A_CTRL:      {dcc_free, dcc_manual, dcc_en, preset_mode} <= wdata[3:0];
+                    A_CTRL:      {preset_warm, dcc_free, dcc_manual, dcc_en, preset_mode} <= wdata[4:0];
                     A_GAIN:      {ki_trk, ki_acq, kp_trk, kp_acq} <= wdata[13:0];
                     A_PRESET: begin
                         preset_band <= wdata[5:0];
                         preset_code <= (wdata[12:6] > 7'd64) ? 7'd64 : wdata[12:6];
+                        preset_frac <= wdata[14:13];
                     end
                     A_BAND_STEP: band_step <= wdata[9:0];
                     A_ACQ_MIN:   acq_min <= wdata[9:0];

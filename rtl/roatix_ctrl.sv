@@ -42,11 +42,12 @@ module roatix_ctrl (
     assign rst_ref_n = rst_sync[1];
 
     // register fields
-    logic        preset_mode, dcc_en, dcc_manual, dcc_free;
+    logic        preset_mode, preset_warm, dcc_en, dcc_manual, dcc_free;
     logic [2:0]  kp_acq, kp_trk;
     logic [3:0]  ki_acq, ki_trk;
     logic [5:0]  preset_band;
     logic [6:0]  preset_code;
+    logic [1:0]  preset_frac;
     logic [9:0]  band_step, acq_min;
     logic [6:0]  manual_trim;
     logic [3:0]  dcc_settle;
@@ -160,6 +161,8 @@ module roatix_ctrl (
         .rst_n         (rst_ref_n),
         .preset_mode   (preset_mode),
         .preset_code   (preset_code),
+        .preset_frac   (preset_frac),
+        .preset_warm   (preset_warm),
         .bias_wait     (bias_wait),
         .dco_wait      (dco_wait),
         .acq_min       (acq_min),
@@ -230,6 +233,7 @@ module roatix_ctrl (
         .re           (re),
         .rdata        (rdata),
         .preset_mode  (preset_mode),
+        .preset_warm  (preset_warm),
         .dcc_en       (dcc_en),
         .dcc_manual   (dcc_manual),
         .dcc_free     (dcc_free),
@@ -239,6 +243,7 @@ module roatix_ctrl (
         .ki_trk       (ki_trk),
         .preset_band  (preset_band),
         .preset_code  (preset_code),
+        .preset_frac  (preset_frac),
         .band_step    (band_step),
         .acq_min      (acq_min),
         .manual_trim  (manual_trim),

@@ -2,7 +2,9 @@
 // and divider, runs the band search (or takes the preset band), realigns the
 // divider to the reference, and acquires with the filter's acquisition gains
 // until the decisions toggle, then shifts to tracking and loads the filter with
-// the integral's mean over that calm window. At lockdet's first good
+// the integral's mean over that calm window. A warm start (preset mode with
+// preset_warm) goes from the realign straight to tracking with the preset code
+// and fraction loaded. At lockdet's first good
 // window it either makes the centring walk or flags lock. A walk or a wrong fb
 // count sends the loop back through realign and acquisition, and a watchdog
 // ends in fail when no lock comes in time.
@@ -13,6 +15,8 @@ module seq (
 
     input  logic        preset_mode,
     input  logic [6:0]  preset_code,
+    input  logic [1:0]  preset_frac,
+    input  logic        preset_warm,
     input  logic [7:0]  bias_wait,
     input  logic [5:0]  dco_wait,
     input  logic [9:0]  acq_min,
@@ -79,6 +83,7 @@ module seq (
     logic [3:0]  state_next;
     logic [6:0]  realign_code, realign_next;
     logic        gear_point;
+    logic        warm;                  // the realign of a warm start
 
     // decisions toggling: runs of at most 4 for the last 32 cycles
     logic                 early_prev;
@@ -164,7 +169,7 @@ module seq (
                 end
             REALIGN:
                 if (timer == 10'd3)
-                    state_next = ACQ;
+                    state_next = warm ? TRACK : ACQ;
             ACQ, TRACK, LOCK:
                 if (walk_fail) begin
                     state_next = FAIL;
@@ -218,7 +223,7 @@ module seq (
     logic [1:0] mean_frac;
 
     assign {mean_code, mean_frac} = level_mean;
-    assign filter_frac = (state == TRACK) ? mean_frac : 2'b00;
+    assign filter_frac = (state == TRACK || warm) ? mean_frac : 2'b00;
 
     always_comb begin
         case (state)
@@ -242,6 +247,7 @@ module seq (
             level_sum    <= '0;
             level_mean   <= '0;
             mean_load    <= 1'b0;
+            warm         <= 1'b0;
             early_last   <= '0;
             early_before <= '0;
             late_last    <= '0;
@@ -263,6 +269,8 @@ module seq (
             early_prev   <= early;
             run_len      <= run_next;
 
+            warm <= (state_next == REALIGN) && ((state == DCO && preset_warm) || warm);
+
             // calm windows and the integral's mean over each
             if (!calm_cycle) begin
                 calm      <= '0;
@@ -277,6 +285,9 @@ module seq (
                 calm      <= calm + 1'b1;
                 level_sum <= level_sum_next;
             end
+            // a warm start tracks from the preset
+            if (state == DCO && state_next == REALIGN && preset_warm)
+                level_mean <= {preset_code, preset_frac};
 
             if (state == ACQ && calm_point && zero_wait != 3'd7)
                 zero_wait <= zero_wait + 3'd1;
@@ -295,7 +306,7 @@ module seq (
 
             // The mean is loaded in TRACK's first cycle: the gains in use follow
             // gear a cycle late, so that cycle would still take an ACQ step.
-            mean_load <= (state == ACQ) && (state_next == TRACK) && calm_full;
+            mean_load <= (state_next == TRACK) && ((state == ACQ && calm_full) || warm);
 
             if (sat)
                 off_rail <= '0;

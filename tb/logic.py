@@ -142,6 +142,11 @@ def case_list():
         # cold lock
         add("cold", "cold_lock/%s" % c, path, target_hz=F_TARGET, centred=1, **base)
 
+        # warm start at the lock code to a quarter LSB: tracking from the realign
+        q = round(d.code(b0, F_TARGET) * 4)
+        add("warm", "warm_start/%s" % c, path, target_hz=F_TARGET, mode="warm",
+            preset_band=b0, preset_code=q // 4, preset_frac=q % 4, **base)
+
         # references that no band reaches (R14), and walks past a rail
         fail_cycles = BIAS_DCO_WAIT + 6 * SEARCH_WINDOW + REALIGN + 2 * SEARCH_WINDOW + SLACK
         for mhz in (20, 60, 300):

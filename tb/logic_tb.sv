@@ -23,7 +23,7 @@ module logic_tb;
     // ---------------------------------------------------------------- the case
     string id          = "unnamed";
     string params      = "";
-    string mode        = "cold";      // cold, preset
+    string mode        = "cold";      // cold, preset, warm
     string expect_end  = "lock";      // lock, fail, nolock
     string at_gear     = "none";      // none, phase, slip, runs
     string after_lock  = "none";      // none, sweep, slip, drift, dcc, count
@@ -31,6 +31,7 @@ module logic_tb;
     real   band_step   = 36.8;        // codes, for BAND_STEP
     int    preset_band = 32;
     int    preset_code = 32;
+    int    preset_frac = 0;           // quarter LSB, warm start
     int    gain        = -1;          // GAIN register, -1 keeps its reset value
     int    cause       = 0;           // expected fail_cause, 0 any
     int    fail_cycles = 0;           // FAIL within this many reference cycles, 0 no bound
@@ -709,8 +710,13 @@ module logic_tb;
     // ------------------------------------------------------------- stimulus
     task automatic setup();
         rnm_pkg::reg_writes_t writes;
-        writes = rnm_pkg::start_writes($rtoi(band_step * 16.0 + 0.5), gain, mode == "preset",
-                                       preset_band, preset_code);
+        writes = rnm_pkg::start_writes($rtoi(band_step * 16.0 + 0.5), gain,
+                                       mode == "preset" || mode == "warm", preset_band, preset_code);
+        if (mode == "warm")
+            foreach (writes[i]) begin
+                if (writes[i].addr == rnm_pkg::REG_CTRL) writes[i].data[4] = 1'b1;
+                if (writes[i].addr == rnm_pkg::REG_PRESET) writes[i].data[14:13] = 2'(preset_frac);
+            end
         bus_on = 1;
         foreach (writes[i]) reg_write(writes[i].addr, writes[i].data);
     endtask
@@ -739,6 +745,19 @@ module logic_tb;
         end
     end
 
+    // a warm start goes from the realign straight to tracking
+    localparam int ST_ACQ = 5;
+    bit saw_acq = 0;
+    always @(posedge clk_ref) if (state_now() == ST_ACQ) saw_acq = 1;
+
+    task automatic check_warm();
+        logic [15:0] code_reg;
+        if (saw_acq) miss("the warm start went through ACQ");
+        reg_read(A_CODE, code_reg);
+        if (code_reg[5:0] != 6'(preset_band))
+            miss($sformatf("band %0d after the warm start, preset %0d", code_reg[5:0], preset_band));
+    endtask
+
     task automatic run_case();
         if (after_lock == "count") first_count();
         if (expect_end == "fail") begin
@@ -748,6 +767,7 @@ module logic_tb;
             if (at_gear == "runs") check_runs();
         end else begin
             expect_lock();
+            if (mode == "warm") check_warm();
             if (lock === 1'b1) begin
                 case (after_lock)
                     "sweep": sweep_fb();
@@ -775,6 +795,7 @@ module logic_tb;
         void'($value$plusargs("band_step=%f", band_step));
         void'($value$plusargs("preset_band=%d", preset_band));
         void'($value$plusargs("preset_code=%d", preset_code));
+        void'($value$plusargs("preset_frac=%d", preset_frac));
         void'($value$plusargs("gain=%d", gain));
         void'($value$plusargs("cause=%d", cause));
         void'($value$plusargs("fail_cycles=%d", fail_cycles));

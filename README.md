@@ -209,6 +209,13 @@ source, estimate). `make plots` draws them from make's own runs.
                   timing at the slow and fast Liberty (the flow bench)
     make crossings  the blocks and dcc benches once at each corner crossing
                   (outside CI; doc/crossings.md)
+    make track    the transistor loop started warm in the tracking gear at each
+                  corner beside the model, and at tt until lockdet's flag
+                  (outside CI, about two hours; TRACK_LOOP_RUN names the loop
+                  bench run it starts from)
+    make loop_start  the loop bench from another start: CORNER, PRESET_OFF (LSB
+                  from the DCO bench's lock code) and E0_PS (fb beyond the
+                  detector's balance point), in build/loop_start/START
 
 Both make their own Python environment (`build/venv`, from `requirements.txt`).
 `make` takes about as long as the loop bench at tt, since the blocks bench (four

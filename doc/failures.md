@@ -369,3 +369,17 @@ its headers. None of these is mended yet; each stands in signoff/pending.
   bench stop (no oscillation at band 63 at slow), which is a crash and not a
   catch / the planted slip became 0.68 um (two digits swapped), which keeps the
   DCO running and takes the overlap at slow to 0.119 band.
+
+
+## Tracking on transistors (track bench)
+- Half-step run 10 MHz fast, its decisions apart from the full-step run's from
+  the second cycle / at half the step trap's frequency shift is a band smaller,
+  so the DCO bench locks a band higher (27 against 26 at tt), but the run was
+  preset to the full-step run's band with the half-step code / the half-step run
+  takes the band and code of its own DCO bench.
+- Warm start on the model flags lock 513 cycles after TRACK, not 257 / the
+  divider restarts at the realign's release, and lockdet's first window opens as
+  TRACK starts, while the fb count's synchroniser still reads the count from
+  before fb ran, so that window counts short / left as it is and written down in
+  doc/registers.md (a warm start costs one more window); the transistor bench's
+  divider runs from the start.

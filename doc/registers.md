@@ -46,9 +46,9 @@ read-only addresses and to unused bits are ignored. Unused bits read 0.
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
-| 0 | CTRL | rw | [0] preset_mode, [1] dcc_en, [2] dcc_manual, [3] dcc_free | 0x0002 |
+| 0 | CTRL | rw | [0] preset_mode, [1] dcc_en, [2] dcc_manual, [3] dcc_free, [4] preset_warm | 0x0002 |
 | 1 | GAIN | rw | [2:0] kp_acq, [5:3] kp_trk, [9:6] ki_acq, [13:10] ki_trk | 0x1444 |
-| 2 | PRESET | rw | [5:0] band, [12:6] code (0..64, above 64 reads 64) | 0x0820 |
+| 2 | PRESET | rw | [5:0] band, [12:6] code (0..64, above 64 reads 64), [14:13] {fh, fq}, used by a warm start | 0x0820 |
 | 3 | BAND_STEP | rw | [9:0] band step in fine codes, unsigned 6.4 fixed point | 0x0245 |
 | 4 | ACQ_MIN | rw | [9:0] least cycles in acquisition before the gear shift | 0x0080 |
 | 5 | DCC_TRIM | rw | [6:0] manual trim {tsgn, t5..t0}, [11:8] dcc_margin: reference cycles added to every wait of the duty search | 0x0000 |
@@ -69,7 +69,7 @@ The reset values give, with no write at all:
 |---|---|---|
 | kp_acq, kp_trk | 4, 0 | proportional step in LSB |
 | ki_acq, ki_trk | 1, 5 | integral step 2^-ki LSB a cycle (1/2 and 1/32) |
-| PRESET | band 32, code 32 | used only in preset mode |
+| PRESET | band 32, code 32, fraction 0 | used only in preset mode |
 | BAND_STEP | 581 = 36.31 codes | the typical band step (10.9 MHz over a 0.30 MHz LSB) |
 | acq_min | 128 cycles | 1.02 us |
 | dcc_margin | 0 cycles | each duty decision 3 to 9 cycles after its change, by the size of the step |
@@ -222,6 +222,16 @@ tracking runs start this way. To start at once, write after reset release, one
 write a cycle, in this order: CTRL = 0x0001 (or 0x0003 to keep the duty trim),
 PRESET, GAIN or ACQ_MIN if needed, and WAIT = 0 last. The sequencer then leaves
 BIAS and DCO at the edges after the WAIT write.
+
+A warm start (CTRL.preset_mode and CTRL.preset_warm, 0x0011 or 0x0013) restarts
+from a stored code: the filter is loaded with PRESET.code plus PRESET[14:13]
+quarters, the layout of CODE[14:13], so a code read from CODE can be written back
+as it is. The sequencer then goes from the divider's release straight to TRACK,
+with no ACQ and no gear shift, and flags lock at lockdet's first good window.
+The divider restarts at the release, so the first window, which opens as TRACK
+starts, counts fb short and lock comes one window later at the earliest, 513
+cycles after TRACK. The track bench (benches/track.py) starts the transistor loop
+this way; its divider runs from the bench's start, so there the first window counts.
 
 ## Duty-cycle trim
 
