@@ -218,6 +218,63 @@ def balance_corner(corner, span=100.0, res_fs=500.0, max_runs=12):
             "runs": c.runs}
 
 
+def balance_divider_corner(corner, span=100.0, res_fs=100.0, preset="early",
+                           max_runs=16, params=None, name="bbpd_div", centre_ps=0.0):
+    """The balance point with fb and fbb from tspcdiv8 (benches/bbpd_div.sp),
+    as the loop's detector sees them. One run finds the divider's delay from
+    its clock to fb at this corner; a bisection on the clock delay then
+    brackets the flip of the decision (latch preset early, or late with
+    preset="late") to res_fs, fb between centre_ps - span and centre_ps + span
+    ps from ref.
+    Returns offset_ps (fb 50 % minus ref 50 %, the mean of the two bracket
+    runs' measured values), offset_res_fs (their difference) and the runs
+    made, one ngspice at a time; raises ngrun.BenchError on any failure,
+    including a preset that did not take and a flip outside the span."""
+    import roatix_bench as rb
+
+    if preset not in ("early", "late"):
+        raise ngrun.BenchError("bbpd_div: preset must be early or late")
+    shift, want_pre = (-250.0, 0) if preset == "early" else (250.0, 1)
+    runs = []
+
+    def run(tck_ps):
+        if len(runs) >= max_runs:
+            raise ngrun.BenchError("bbpd_div: run budget of %d spent" % max_runs)
+        p = dict(params or {})
+        p.update({"tck_ps": "%.12g" % tck_ps, "pre_ps": "%g" % shift})
+        figs, _ = rb.run_deck(corner, name, "bbpd_div.sp", p,
+                              ("dt_meas_ps", "prop_pre", "prop", "early", "prop_toggled"))
+        runs.append(tck_ps)
+        print("# bbpd_div run %d: tck_ps=%.6f dt_meas_ps=%.4f prop=%d" % (
+            len(runs), tck_ps, figs["dt_meas_ps"], figs["prop"]), flush=True)
+        if figs["prop_pre"] != want_pre:
+            raise ngrun.BenchError("bbpd_div: the preset edge left prop = %d, not %d"
+                                   % (figs["prop_pre"], want_pre))
+        return figs
+
+    # the divider's delay: fb's measured offset against the clock's
+    guess = 1500.0
+    f = run(guess)
+    lag = f["dt_meas_ps"] - guess
+    lo, hi = centre_ps - span - lag, centre_ps + span - lag
+    dt_lo = dt_hi = None
+    while (hi - lo) * 1e3 > res_fs:
+        mid = 0.5 * (lo + hi)
+        f = run(mid)
+        if f["prop"] == 1:
+            hi, dt_hi = mid, f["dt_meas_ps"]
+        else:
+            lo, dt_lo = mid, f["dt_meas_ps"]
+    if dt_lo is None or dt_hi is None:
+        raise ngrun.BenchError("bbpd_div: no flip within %g +-%g ps of ref"
+                               % (centre_ps, span))
+    if dt_hi < dt_lo:
+        raise ngrun.BenchError("bbpd_div: fb's measured offset fell as the clock "
+                               "moved later (%.4f ps early, %.4f ps late)" % (dt_lo, dt_hi))
+    return {"offset_ps": 0.5 * (dt_lo + dt_hi), "offset_res_fs": (dt_hi - dt_lo) * 1e3,
+            "runs": len(runs)}
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--header", help="corner header (default $SIGNOFF_HEADER)")

@@ -10,10 +10,13 @@ read from measured frequencies where both ends were run (the carry pairs)
 and from the 1/f^2-linear fit elsewhere (benches/roatix_bench.py).
 CML swings of both dividers and the buffer, and the first
 divider's highest dividing frequency (R7); divider chain delay; detector
-offset, metastability time constant and latch delay (benches/bbpd_char.py);
+offset, metastability time constant and latch delay (benches/bbpd_char.py),
+and its balance with fb and fbb from the divider itself (bbpd_div.sp), which
+the model takes as its offset (R20);
 reference buffer, bias. Writes tuning.csv (band, fine, f_ghz) in SIGNOFF_DIR.
 Every figure is schematic (transistor) at the corner.
 """
+import concurrent.futures as cf
 import os
 import sys
 
@@ -99,7 +102,9 @@ def main():
             for fi in (0, 64):
                 f.write("%d,%d,%.6f\n" % (b, fi, fit.f(b, fi) / 1e9))
 
-    # ---- the other blocks
+    # ---- the other blocks, the detector's balance on the divider's fb beside them
+    ex = cf.ThreadPoolExecutor(1)
+    bal_div = ex.submit(bbpd_char.balance_divider_corner, c)
     res = rb.run_many(c, {n: (d, p, e) for n, (d, p, e, _) in DECKS.items()})
     for n, (_, _, expect, prefix) in DECKS.items():
         figs, _ = res[n]
@@ -110,6 +115,9 @@ def main():
     bp = bbpd_char.characterise_corner(c)
     for k in ("offset_ps", "tau_ps", "t_prop_ps"):
         rb.say("bbpd_%s" % k, bp[k], "%.4g")
+    bp["offset_ps"] = bal_div.result()["offset_ps"]
+    ex.shutdown()
+    rb.say("bbpd_div_offset_ps", bp["offset_ps"], "%.4g")
 
     # ---- model
     # The real-number model around roatix_ctrl on this corner's figures: cold

@@ -112,6 +112,7 @@ def main():
         figs, st = rb.run_deck(c, "loop_run", "loop_ctrl.sp", params, ("idd_ma", "gear_edge"),
                                files={"stim.spice": stim})
         t_div_ps, refbuf_ps, bp = blocks.result()
+    rb.say("bbpd_div_offset_ps", bp["offset_ps"], "%.2f")
     t_start, t_buf = rb.alignment(figs, rb.T_LOOP0_CTRL)
     if st:
         rb.say("loop_steps", st["points"], "%d")

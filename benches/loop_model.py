@@ -37,12 +37,16 @@ WRONG_MODELS = (
 def model_blocks(c):
     """The detector, divider and reference buffer figures the model needs
     at this corner: the divider's delay (benches/divchain.sp at 4 GHz), the
-    buffer's (benches/refbuf.sp), and the detector's balance, metastability
-    time constant and latch delay (a lighter bbpd_char run: 100 fs
-    resolution, deltas of 4, 1 and 0.25 ps)."""
+    buffer's (benches/refbuf.sp), the detector's metastability time constant
+    and latch delay (a lighter bbpd_char run: 100 fs resolution, deltas of 4,
+    1 and 0.25 ps), and its balance with fb and fbb from the divider itself
+    (bbpd_char.balance_divider_corner), the model's offset (R20); the balance
+    with ideal fb and fbb stays in offset_ideal_ps."""
     res = rb.run_many(c, {"model_chain": ("divchain.sp", {"fin": 4.0}, ("t_div_ps",)),
                           "model_refbuf": ("refbuf.sp", {}, ("tpd_ps",))}, workers=1)
     bp = bbpd_char.characterise_corner(c, res_fs=100.0, deltas=(4.0, 1.0, 0.25))
+    bp["offset_ideal_ps"] = bp["offset_ps"]
+    bp["offset_ps"] = bbpd_char.balance_divider_corner(c)["offset_ps"]
     return res["model_chain"][0]["t_div_ps"], res["model_refbuf"][0]["tpd_ps"], bp
 
 

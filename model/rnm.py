@@ -218,7 +218,8 @@ def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, frac=None,
         "DCO: DcoFit at fine 0 and 64 of every band; prop step at band 0, fine 0",
         frac_note,
         "divider delay from divchain.sp, reference buffer from refbuf.sp, detector "
-        "from bbpd_char (latch delay at +-%g ps)" % window_ps,
+        "from bbpd_char (latch delay at +-%g ps; offset with the divider's fb and fbb, "
+        "bbpd_div.sp)" % window_ps,
         "logic clock-to-output from the Liberty figures of benches/dlf_cosim.sp",
     )
     return v, comments
