@@ -125,10 +125,13 @@ def main():
     import time
     sys.path.insert(0, os.path.join(rb.ROOT, "model"))
     import rnm
+    # the prop step fitted to the transistor loop's tracking (R19)
+    prop_fit = rnm.read_prop_fit(c.name)
+    rb.say("model_prop_fit", prop_fit, "%.4f")
     values, notes = rnm.params_from_blocks(c.name, fit, freq, res["chain"][0]["t_div_ps"],
                                            res["refbuf"][0]["tpd_ps"], bp,
                                            frac=(half_step / lsb, quarter_step / lsb),
-                                           kind=c.kind)
+                                           kind=c.kind, prop_fit=prop_fit)
     model_params = os.path.join(c.dir, "model_params.txt")
     rnm.write_params(model_params, values, notes)
     print("# model parameters in %s; %s" % (model_params, notes[2]), flush=True)

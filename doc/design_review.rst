@@ -227,6 +227,64 @@ time, *low* costs clarity.
        (``rtl/dcc_trim.sv``); one joint run in d_cosim checks the split
      - dcc bench; ``make dcc_joint`` (tt, 42 % in, outside CI)
      - ``signoff sim signoff/roatix.toml dcc_joint --corner tt`` on this landing's circuits: the joint search ends at +10 (flips +10 and +10, 9 trials, 504 ns, 48.0 % left) and the split bench's own search at +10; 483 s at 3.69 ms a step
+   * - R19
+     - the jitter and spur rows rest on a model whose tracking had not met
+       transistors: in the loop bench's last 16 cycles the transistor limit
+       cycle read 0.702 / 0.372 / 0.500 ps p-p at tt / slow / fast against the
+       model's 0.445 / 0.319 / 0.578 (sign-off run of 786fd6f), a window that
+       still holds the gear shift's recovery
+     - high
+     - a warm start in the logic (CTRL.preset_warm, PRESET[14:13]: TRACK from
+       the realign with the code and its quarters loaded); the track bench
+       (``benches/track.py``, ``make track``) starts the transistor loop that
+       way in lock at the register values after reset and reads 64 cycles
+       after 40 of settling; the model's prop step is multiplied by the ratio
+       of the per-cycle phase steps where the model reads low
+       (``model/prop_fit.txt``, written by ``benches/track_fit.py``)
+     - ``make track`` at 80 steps a DCO cycle (circuits and logic of e2a2353,
+       schematic, bank extracted; analysis rerun with the committed
+       ``benches/track.py``), beside the model at the same target; the edges
+       against a run at 160 steps; at tt at the loop bench's 32 steps until
+       lockdet's flag; the blocks bench rerun with the fit
+     - last 64 cycles, transistors against model, tt / slow / fast: mean phase
+       step 0.184 / 0.165 / 0.242 against 0.175 / 0.150 / 0.220 ps (ratio
+       1.050 / 1.097 / 1.100, the fit); limit cycle 0.457 / 0.594 / 0.618
+       against 0.199 / 0.478 / 0.589 ps p-p (at tt both hold period 2, the
+       transistors from cycle 44 with 0.28 ps p-p from there: the window's
+       first four cycles still settle); DCO TIE 0.605 / 0.755 / 0.788 against 0.322 / 0.618 /
+       0.691 ps p-p; spur from the DCO's edges (16 a cycle) -56.74 / -58.96 /
+       -57.92 dBc against the model's -56.35 / -56.54 / -58.42 at the same
+       target. Edges at 80 against 160 steps, tt: divider 0.094 ps, reference
+       buffer 0.077 ps (rule 0.1). Blocks bench with the fit (``signoff sim``
+       at each corner on this landing's tree, model): dj_pp_ps 0.5772 / 0.7568
+       / 0.7198 ps, ref_spur_dbc -53.82 / -52.20 / -51.94 dBc, cold lock
+       29.286 / 30.254 / 29.870 us (without it, CI run of ddc8a3c: 0.8012 /
+       0.7203 / 0.6539 ps, -54.26 / -52.14 / -52.85 dBc). The run until
+       lockdet's flag at tt is still running
+   * - R20
+     - the model agreed with the transistor loop from the bench's start only,
+       and put the lock point 12 ps early at tt: its detector offset came from
+       ideal fb and fbb
+     - high
+     - the detector's balance with fb and fbb from tspcdiv8 itself
+       (``benches/bbpd_div.sp``, ``bbpd_char.balance_divider_corner``) is the
+       model's offset in the blocks and loop benches (fbb leads fb by 29 / 44
+       / 21 ps and crosses it at 0.37 / 0.35 / 0.38 V); ``make loop_start``
+       runs the loop bench from any start
+     - loop bench prints ``lock_point_ps`` and ``model_lock_point_ps``;
+       ``make loop_start`` at tt from the other side of lock (``PRESET_OFF=-2
+       E0_PS=-53``) and with frequency and phase opposed (``PRESET_OFF=-2
+       E0_PS=77``), circuits and logic of e2a2353, schematic
+     - balance with the divider's fb 47.42 / 71.16 / 34.03 ps against the
+       loop's lock points 45.86 / 68.95 / 33.01 (ideal sources: 33.85 / 47.53
+       / 25.32); in the track runs the model's lock point lies 1.64 / 2.35 /
+       0.97 ps from the transistors'. Other side (e0 -68.00 ps from lock, DCO
+       3.7 LSB fast): settle 520 ns, hold 1.229 ps, model_error_pct 13.65 %
+       (wrong models 44.66 to 64.02 %). Opposed (e0 +66.03 ps, DCO 3.5 LSB
+       fast): settle 536 ns, hold 2.634 ps, model 27.50 %, and the model with
+       twice the latency reads 16.20 %, so no model_error_pct is given; at 64
+       steps a DCO cycle 22.33 % (latency x2 18.63 %). Not met: pending
+       (``model_opposed_start``)
    * - C1
      - the lock flag can rise with hundreds of ps left and the cold-lock row
        accepts it

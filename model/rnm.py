@@ -138,22 +138,28 @@ class Params:
         return Params(v)
 
 
-def read_params(path):
-    """Read a parameter file: 'name = value' lines, '#' comments, blank lines.
-    Fails on a missing file, a garbled, unknown or repeated line, or a
-    missing name."""
+def name_value_lines(path, what):
+    """(line number, line, name, text, has '=') of each line of a 'name =
+    value' file that is not blank or a '#' comment."""
     try:
         with open(path, encoding="ascii") as fh:
             lines = fh.read().splitlines()
     except (OSError, UnicodeDecodeError) as exc:
-        raise ModelError("cannot read parameter file %s: %s" % (path, exc)) from None
-    values = {}
+        raise ModelError("cannot read %s %s: %s" % (what, path, exc)) from None
     for no, line in enumerate(lines, 1):
         s = line.strip()
         if not s or s.startswith("#"):
             continue
         name, eq, text = s.partition("=")
-        name, text = name.strip(), text.strip()
+        yield no, line, name.strip(), text.strip(), bool(eq)
+
+
+def read_params(path):
+    """Read a parameter file: 'name = value' lines, '#' comments, blank lines.
+    Fails on a missing file, a garbled, unknown or repeated line, or a
+    missing name."""
+    values = {}
+    for no, line, name, text, eq in name_value_lines(path, "parameter file"):
         if not eq or not name or not text or " " in name or len(text.split()) != 1:
             raise ModelError("%s:%d: not a 'name = value' line: %r" % (path, no, line))
         if name not in NAMES:
@@ -179,8 +185,27 @@ def write_params(path, params, comments=()):
     return params
 
 
+PROP_FIT = os.path.join(HERE, "prop_fit.txt")
+
+
+def read_prop_fit(corner, path=PROP_FIT):
+    """The prop step's factor at a corner from the track bench's fit file
+    ('corner = factor' lines, '#' comments); 1.0 for a corner it does not
+    name. Fails on a missing file or a garbled, repeated or non-positive line."""
+    fits = {}
+    for no, line, name, text, eq in name_value_lines(path, "fit file"):
+        try:
+            x = float(text)
+        except ValueError:
+            x = float("nan")
+        if not eq or not name or name in fits or not math.isfinite(x) or x <= 0:
+            raise ModelError("%s:%d: not a 'corner = factor' line: %r" % (path, no, line))
+        fits[name] = x
+    return fits.get(corner, 1.0)
+
+
 def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, frac=None,
-                       window_ps=BBPD_WINDOW_PS, kind="schematic"):
+                       window_ps=BBPD_WINDOW_PS, kind="schematic", prop_fit=1.0):
     """Model parameters from the blocks bench's measurements at a corner.
 
     fit: the DcoFit of benches/roatix_bench.py; freq: its measured points
@@ -195,7 +220,7 @@ def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, frac=None,
     for b in range(64):
         v["dco_b%02d_f00_hz" % b] = fit.f(b, 0)
         v["dco_b%02d_f64_hz" % b] = fit.f(b, 64)
-    v["dco_prop_step_hz"] = freq[(0, 0, 1)] - freq[(0, 0, 0)]
+    v["dco_prop_step_hz"] = (freq[(0, 0, 1)] - freq[(0, 0, 0)]) * prop_fit
     if frac is None:
         v["dco_half_unit_lsb"], v["dco_quarter_unit_lsb"] = 0.5, 0.25
         v["dco_frac_units_measured"] = 0
@@ -215,7 +240,8 @@ def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, frac=None,
     v["logic_rise_ps"], v["logic_fall_ps"] = LIBERTY_PS[corner]
     comments = (
         "Roatix model parameters, blocks bench at corner %s (%s)" % (corner, kind),
-        "DCO: DcoFit at fine 0 and 64 of every band; prop step at band 0, fine 0",
+        "DCO: DcoFit at fine 0 and 64 of every band; prop step at band 0, fine 0, times "
+        "%.4f, the track bench's fit (model/prop_fit.txt)" % prop_fit,
         frac_note,
         "divider delay from divchain.sp, reference buffer from refbuf.sp, detector "
         "from bbpd_char (latch delay at +-%g ps; offset with the divider's fb and fbb, "

@@ -454,3 +454,28 @@ def test_params_from_blocks_takes_the_corner_liberty():
     assert not any("assumed" in n for n in notes)
     with pytest.raises(rnm.ModelError):
         rnm.params_from_blocks("nokit", Fit(), freq, 310.0, 160.0, bbpd)
+
+
+def test_prop_fit_file(tmp_path):
+    p = tmp_path / "fit.txt"
+    p.write_text("# comment\ntt = 1.06\nfast = 1.1\n")
+    assert rnm.read_prop_fit("tt", str(p)) == pytest.approx(1.06)
+    assert rnm.read_prop_fit("slow", str(p)) == 1.0
+    for bad in ("tt = 0\n", "tt 1.0\n", "tt = x\n", "tt = 1\ntt = 1.1\n"):
+        p.write_text(bad)
+        with pytest.raises(rnm.ModelError):
+            rnm.read_prop_fit("tt", str(p))
+    with pytest.raises(rnm.ModelError):
+        rnm.read_prop_fit("tt", str(tmp_path / "none.txt"))
+
+
+def test_prop_fit_scales_the_prop_step():
+    class Fit:
+        def f(self, band, fine):
+            return dco_table()["dco_b%02d_f%02d_hz" % (band, fine)]
+    freq = {(0, 0, 0): 4.2e9, (0, 0, 1): 4.2004e9}
+    bbpd = {"offset_ps": 40.0, "tau_ps": 45.0, "t_prop_ps": 250.0}
+    v1, _ = rnm.params_from_blocks("tt", Fit(), freq, 310.0, 160.0, bbpd)
+    v2, notes = rnm.params_from_blocks("tt", Fit(), freq, 310.0, 160.0, bbpd, prop_fit=1.5)
+    assert v2["dco_prop_step_hz"] == pytest.approx(1.5 * v1["dco_prop_step_hz"])
+    assert "1.5000" in notes[1]

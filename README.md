@@ -100,8 +100,10 @@ Every wrong model reads over 20 % at every corner (prop x2 60.87 to 76.85 %,
 prop x0.5 51.56 to 75.95 %, one more cycle of latency 21.77 to 31.67 %), so
 model_error_pct is given at all three corners: 9.03, 9.93 and 12.17 %.
 
-The logic (`rtl/`) is 4,100 cells and 639 flops at the typical Liberty (Yosys,
-`rtl/syn_ctrl.tcl`, after the change to dcc_trim below). `flow/run.sh` takes it
+The logic (`rtl/`) is 4,168 cells and 643 flops at the typical Liberty (Yosys,
+`rtl/syn_ctrl.tcl`, with the warm start of the tracking section below). With the
+warm start the flow by hand (`bash flow/run.sh`, two cores) gave setup slack 0.1043
+/ 0.6275 ns and hold slack 0.2281 / 0.0777 ns at slow / fast, no route violation. `flow/run.sh` takes it
 through the kit's stock OpenROAD flow (`make flow`, and the `flow` bench in CI)
 and times the routed layout with one Liberty corner loaded at a time, on its
 own extracted parasitics with the 5 % derate. The SDC (`flow/roatix_ctrl.sdc`)
@@ -159,6 +161,31 @@ the whole loop at slow it left the model comparison unable to tell a model with
 twice the latency (18.67 % against the 20 % a wrong model must exceed, clean-clone
 CI run of bcc099b), so it was taken out again. The attempts and the reasoning are
 in `signoff/pending` and `doc/failures.md`.
+
+### Tracking on transistors
+
+The loop bench ends about 34 cycles after the gear shift, so its tracking window
+still holds the shift's recovery. The track bench (`benches/track.py`, `make
+track`, outside CI) starts the transistor loop in lock in the tracking gear with a
+warm start of the logic: preset mode with CTRL.preset_warm takes the sequencer from
+the realign straight into TRACK, with the integral loaded at PRESET's code and its
+quarters (PRESET[14:13], the layout of CODE[14:13]). From the loop bench's held
+code and lock point, at the register values after reset, it runs 104 cycles at 80
+steps a DCO cycle and reads the last 64, beside the model on the same start at the
+same target. The per-cycle phase step of the transistors is 1.050 / 1.097 / 1.100
+times the model's at tt / slow / fast, so the blocks bench's model now takes its
+prop step times those factors (`model/prop_fit.txt`, written by
+`benches/track_fit.py`); the spur read from the DCO's own edges is -56.74 /
+-58.96 / -57.92 dBc against the model's -56.35 / -56.54 / -58.42 at the same
+target. The figures are in the datasheet and in design review rows R19 and R20.
+
+The model's detector offset now comes from a bench that drives the detector with
+fb and fbb from the divider itself (`benches/bbpd_div.sp`): fbb leads fb, so the
+balance lies 13.6 / 23.6 / 8.7 ps later than with ideal fb and fbb, 1.0 to 2.2 ps
+from the loop's lock points, and the loop bench prints both lock points. From a
+start on the other side of lock the model agrees with the transistors to 13.65 %;
+from one with frequency and phase opposed it does not (27.50 %, 22.33 % at 64
+steps a DCO cycle; `model_opposed_start` in `signoff/pending`).
 
 ### Drawn bank
 

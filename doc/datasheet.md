@@ -73,7 +73,8 @@ unconnected and the DCO and dividers start with the bias.
 ## Registers and modes
 
 Sixteen 16-bit registers hold the gains of both gears, a preset mode (band and
-code from PRESET, no search), the band step the walks use, the waits, the
+code from PRESET, no search) and a warm start (the code and its quarters from
+PRESET, straight into tracking), the band step the walks use, the waits, the
 watchdog, the lock window and the duty trim's controls (automatic, manual code,
 free running, extra settling). Read-only registers give the state, the code in
 use, sticky flags, the last counts and the trim's flip codes. The reset values
@@ -141,6 +142,31 @@ Other figures of the same run:
 | duty trim: residual at 42 / 50 / 58 % in, % | 47.37-48.31 / 49.31-50.08 / 51.28-52.07 | 47.10-47.86 / 49.13-50.07 / 51.34-52.12 | 47.66-48.38 / 49.60-50.07 / 51.44-52.00 | dcc, schematic, five samples |
 | duty trim: calibration time, ns | 504 to 984 | 504 to 984 | 504 to 984 | dcc, RTL search on the transistor decisions |
 
+## Tracking on transistors
+
+`make track` starts the transistor loop warm (CTRL.preset_warm) in lock in the
+tracking gear, at the register values after reset (prop alone, the integral
+1/32 LSB a cycle), from the loop bench's held code and lock point, and reads the
+last 64 of 104 cycles at 80 steps a DCO cycle; the model runs the same start at
+the same target. Circuits and logic of e2a2353, schematic with the bank extracted,
+the analysis rerun with the committed `benches/track.py`. The deterministic
+jitter and spur rows keep their model figures (worst of 40 targets, above); these
+are one target each.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| per-cycle phase step, ps: transistors; model | 0.184; 0.175 | 0.165; 0.150 | 0.242; 0.220 |
+| limit cycle, ps p-p: transistors; model | 0.457; 0.199 | 0.594; 0.478 | 0.618; 0.589 |
+| DCO TIE, ps p-p: transistors; model | 0.605; 0.322 | 0.755; 0.618 | 0.788; 0.691 |
+| spur, dBc: transistors (DCO edges, 16 a cycle); model | -56.74; -56.35 | -58.96; -56.54 | -57.92; -58.42 |
+| lock point, ps: transistors; model | 45.83; 47.47 | 68.78; 71.14 | 33.10; 34.07 |
+
+The model's prop step is multiplied by the step ratio (1.050 / 1.097 / 1.100,
+`model/prop_fit.txt`) in the blocks bench. At tt the transistor loop holds period
+2 from cycle 44 (0.28 ps p-p from there); the 64-cycle window's first cycles still
+settle. Against a run at 160 steps the divider's edge moves 0.094 ps and the
+reference buffer's 0.077 ps at tt.
+
 ## Known limits
 
 These are not met in this version and stand in `signoff/pending`:
@@ -155,6 +181,10 @@ These are not met in this version and stand in `signoff/pending`:
   every row that the blocks bench bears on is met.
 - The loop bench's hold window starts three cycles after the gear shift, not at
   `lock`, and the logic draws 5.8 mW against a 1 mW budget line.
+- From a start with frequency and phase opposed (DCO 3.5 LSB fast, fb 66 ps
+  late, tt) the model's response lies 27.50 % from the transistors' (22.33 % at
+  64 steps a DCO cycle) against 20 %; from the other side of lock it lies 13.65 %
+  (`make loop_start`, circuits and logic of e2a2353).
 
 ## Power by block
 

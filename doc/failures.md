@@ -377,6 +377,17 @@ its headers. None of these is mended yet; each stands in signoff/pending.
   so the DCO bench locks a band higher (27 against 26 at tt), but the run was
   preset to the full-step run's band with the half-step code / the half-step run
   takes the band and code of its own DCO bench.
+- Track runs at 80 steps stopped at slow and fast before simulating / the bench
+  required the loop run's lock band, but at 80 steps trap's shift is smaller and
+  the DCO bench locks a band higher / the bench prints both bands and starts from
+  its own.
+- The first track run (32 steps, 66 cycles) read a limit cycle of 4.2 ps p-p and a spur of -41.1 dBc at
+  tt / the loop bench's tracking gain (ki_trk 3) and 66 cycles with fb 3.5 ps
+  off at the start left the settling in the window / the bench runs at the
+  register values after reset (ki_trk 5), 104 cycles, and reads the last 64.
+- Spur of the slow track run stopped: 2047 DCO edges in 64 cycles / the window
+  ended half a DCO cycle short of 64 reference cycles and cut off the last edge
+  when the DCO's phase put it there / the window is exactly the 64 cycles.
 - Warm start on the model flags lock 513 cycles after TRACK, not 257 / the
   divider restarts at the realign's release, and lockdet's first window opens as
   TRACK starts, while the fb count's synchroniser still reads the count from
