@@ -259,8 +259,15 @@ time, *low* costs clarity.
        at each corner on this landing's tree, model): dj_pp_ps 0.5772 / 0.7568
        / 0.7198 ps, ref_spur_dbc -53.82 / -52.20 / -51.94 dBc, cold lock
        29.286 / 30.254 / 29.870 us (without it, CI run of ddc8a3c: 0.8012 /
-       0.7203 / 0.6539 ps, -54.26 / -52.14 / -52.85 dBc). The run until
-       lockdet's flag at tt is still running
+       0.7203 / 0.6539 ps, -54.26 / -52.14 / -52.85 dBc). At tt at the loop
+       bench's 32 steps until lockdet's flag: the flag rises at loop edge 513
+       (4104 ns after TRACK; the first window, with decision runs of at most 12
+       and the code within two quarters, was not judged good, the cause not
+       found yet); over the 64 cycles before it limit cycle 0.796 against the
+       model's 0.127 ps p-p, DCO TIE 1.045 against 0.221, spur -59.31 against
+       -59.02 dBc; over the 256 before it the spur reads -60.33 dBc at 16.6 MHz
+       (that run's model took the ideal-source offset: it started before the
+       change)
    * - R20
      - the model agreed with the transistor loop from the bench's start only,
        and put the lock point 12 ps early at tt: its detector offset came from

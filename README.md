@@ -177,7 +177,9 @@ times the model's at tt / slow / fast, so the blocks bench's model now takes its
 prop step times those factors (`model/prop_fit.txt`, written by
 `benches/track_fit.py`); the spur read from the DCO's own edges is -56.74 /
 -58.96 / -57.92 dBc against the model's -56.35 / -56.54 / -58.42 at the same
-target. The figures are in the datasheet and in design review rows R19 and R20.
+target. At tt at the loop bench's 32 steps the warm-started transistor loop
+raises lockdet's flag at loop edge 513 (4.10 us after TRACK). The figures are in
+the datasheet and in design review rows R19 and R20.
 
 The model's detector offset now comes from a bench that drives the detector with
 fb and fbb from the divider itself (`benches/bbpd_div.sp`): fbb leads fb, so the

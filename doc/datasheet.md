@@ -167,6 +167,14 @@ The model's prop step is multiplied by the step ratio (1.050 / 1.097 / 1.100,
 settle. Against a run at 160 steps the divider's edge moves 0.094 ps and the
 reference buffer's 0.077 ps at tt.
 
+At tt at the loop bench's 32 steps the same warm start runs until lockdet's flag,
+which rises at loop edge 513, 4.10 us after TRACK (two windows: the first was not
+judged good, the cause not found yet). Over the 64 cycles before the flag the
+limit cycle reads 0.796 ps p-p and the DCO's TIE 1.045 ps against the model's
+0.127 and 0.221, the spur -59.31 dBc against -59.02; over the 256 cycles before
+it -60.33 dBc. At 32 steps the transistors' limit cycle is larger than at 80
+(`loop_step_32` in `signoff/pending`).
+
 ## Known limits
 
 These are not met in this version and stand in `signoff/pending`:

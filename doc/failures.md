@@ -392,5 +392,7 @@ its headers. None of these is mended yet; each stands in signoff/pending.
   divider restarts at the realign's release, and lockdet's first window opens as
   TRACK starts, while the fb count's synchroniser still reads the count from
   before fb ran, so that window counts short / left as it is and written down in
-  doc/registers.md (a warm start costs one more window); the transistor bench's
-  divider runs from the start.
+  doc/registers.md (a warm start costs one more window). On transistors (track
+  bench, tt, 32 steps) the flag also came at edge 513, with the bench's divider
+  running from the start, decision runs of at most 12 and the code within two
+  quarters in the first window: that cause is not found yet.

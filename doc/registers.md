@@ -231,7 +231,8 @@ with no ACQ and no gear shift, and flags lock at lockdet's first good window.
 The divider restarts at the release, so the first window, which opens as TRACK
 starts, counts fb short and lock comes one window later at the earliest, 513
 cycles after TRACK. The track bench (benches/track.py) starts the transistor loop
-this way; its divider runs from the bench's start, so there the first window counts.
+this way; there too lock came at loop edge 513 at tt, although the bench's divider
+runs from its start (cause not found yet).
 
 ## Duty-cycle trim
 
