@@ -116,7 +116,7 @@ track: build
 	for j in $$(jobs -p); do wait $$j || status=1; done; \
 	tail -n 40 build/track/*.txt; exit $$status
 
-# the blocks and dcc benches once at each corner crossing, three side by side (outside CI)
+# the blocks, dcc and edge benches once at each corner crossing, three side by side (outside CI)
 CROSSINGS ?= slow_cold fast_hot tt_pas_slow tt_pas_fast slow_pas_fast fast_pas_slow
 CROSSINGS_REF ?=
 
@@ -126,7 +126,9 @@ crossings: build
 	  ROATIX_JOBS=1 signoff sim benches/crossings.toml blocks --corner {} -j 1 --out build/crossings/{}/blocks \
 	    > build/crossings/{}/blocks.txt 2>&1 || s=1; \
 	  signoff sim benches/crossings.toml dcc --corner {} --samples 2 -j 1 --out build/crossings/{}/dcc \
-	    > build/crossings/{}/dcc.txt 2>&1 || s=1; exit $$s' || status=1; \
+	    > build/crossings/{}/dcc.txt 2>&1 || s=1; \
+	  ROATIX_JOBS=1 signoff sim benches/crossings.toml edge --corner {} -j 1 --out build/crossings/{}/edge \
+	    > build/crossings/{}/edge.txt 2>&1 || s=1; exit $$s' || status=1; \
 	$(PY) benches/crossings.py build/crossings $(CROSSINGS) $(if $(CROSSINGS_REF),--reference $(CROSSINGS_REF)) \
 	  | tee build/crossings/summary.md || status=1; \
 	exit $$status

@@ -7,7 +7,8 @@ quarter units' steps (their ratio to prop, R12), and from them
 the overlap of every adjacent band pair (R3):
     overlap(b) = (f(b+1, fine 0) - f(b, fine 64)) / (f(b, 0) - f(b+1, 0))
 read from measured frequencies where both ends were run (the carry pairs)
-and from the 1/f^2-linear fit elsewhere (benches/roatix_bench.py).
+and from the 1/f^2-linear fit elsewhere (benches/roatix_bench.py). The
+start-up margin at rest at bands 0, 31 and 63 (benches/dco_margin.sp, R21).
 CML swings of both dividers and the buffer, and the first
 divider's highest dividing frequency (R7); divider chain delay; detector
 offset, metastability time constant and latch delay (benches/bbpd_char.py),
@@ -28,12 +29,14 @@ import bbpd_char  # noqa: E402
 # block decks: name -> (deck, params, expected figures, printed prefix)
 DECKS = {
     "bias": ("bias.sp", {}, ("ibias_ua", "vbn_v", "swing_mv", "power_mw"), "bias"),
-    "div_4g0": ("cmldiv2.sp", {"fin": 4.0}, ("dcswing1_mv", "dcswing2_mv", "swing1_mv",
-                                            "swing2_mv", "divides", "cin_ff"), "div"),
+    "div_4g0": ("cmldiv2.sp", {"fin": 4.0, "dosens": 1},
+                ("dcswing1_mv", "dcswing2_mv", "swing1_mv", "swing2_mv", "divides", "cin_ff",
+                 "power1_mw", "power2_mw", "hold_gmr2", "hold_gmr2_gds", "div2_min_mvpp"), "div"),
     "div_fmax": ("cmldiv2.sp", {"fin": 4.6, "dofmax": 1}, ("fmax_ghz",), "div1"),
     "div_3g45": ("cmldiv2.sp", {"fin": 3.45}, ("divides",), "div_3g45"),
     "div_4g6": ("cmldiv2.sp", {"fin": 4.6}, ("divides", "swing1_mv", "swing2_mv"), "div_4g6"),
-    "c2c": ("cml2cmos.sp", {}, ("duty_pct", "tpd_ps"), "c2c"),
+    "c2c": ("cml2cmos.sp", {}, ("duty_pct", "duty_hi_pct", "tpd_ps", "gain1", "gain1_lo",
+                                "power_mw"), "c2c"),
     "tspc": ("tspcdiv8.sp", {"fin": 1.15}, ("reset_ok", "fb_ratio", "fb_duty_pct", "cnt_ratio",
                                            "t_first_periods"), "tspc"),
     "chain": ("divchain.sp", {"fin": 4.0}, ("t_div_ps", "fb_period_ns", "power_mw"), "chain"),
@@ -94,6 +97,8 @@ def main():
     st = extra[(0, 0, 0)][1]
     if st:
         rb.say("dco_ms_per_step", st["ms_per_step"], "%.3f")
+    # start-up margin at rest at bands 0, 31 and 63 (R21), as the edge bench reads it
+    rb.say_start_margin(rb.dco_start_margin(c))
     with open(os.path.join(c.dir, "tuning.csv"), "w") as f:
         f.write("# blocks bench at %s (%s): DCO at fine 0 and 64 of every band,\n"
                 "# measured where the point was run (%d points), else the fit of\n"
@@ -131,7 +136,8 @@ def main():
     values, notes = rnm.params_from_blocks(c.name, fit, freq, res["chain"][0]["t_div_ps"],
                                            res["refbuf"][0]["tpd_ps"], bp,
                                            frac=(half_step / lsb, quarter_step / lsb),
-                                           kind=c.kind, prop_fit=prop_fit)
+                                           kind=c.kind, prop_fit=prop_fit,
+                                           liberty=c.liberty)
     model_params = os.path.join(c.dir, "model_params.txt")
     rnm.write_params(model_params, values, notes)
     print("# model parameters in %s; %s" % (model_params, notes[2]), flush=True)
@@ -145,10 +151,10 @@ def main():
     rb.say("model_wall_s", time.time() - t_model, "%.1f")
 
     # ---- noise budget
-    # Random jitter at the typical corner only, an estimate: the DCO's ISF from
+    # Random jitter with typical transistors only, an estimate: the DCO's ISF from
     # charge kicks at the lock point, .noise of the tank and the detector, the
     # refbuf deck's added jitter, and the loop linearised (model/noise_budget.py).
-    if c.name == "tt":
+    if c.process == "tt":
         sys.path.insert(0, os.path.join(rb.ROOT, "model"))
         import noise_budget
 

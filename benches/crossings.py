@@ -22,6 +22,7 @@ BLOCKS = (
     ("dco_lock_band", "lock band", "schematic"),
     ("dco_lock_fine", "lock fine code", "schematic"),
     ("dco_amp_vpk", "tank amplitude at band 0 (V peak)", "schematic"),
+    ("dco_start_margin", "DCO start-up margin at rest, bands 0, 31, 63", "schematic"),
     ("cold_lock_us", "cold lock (us)", "model"),
     ("dj_pp_ps", "deterministic jitter (ps p-p)", "model"),
     ("ref_spur_dbc", "reference spur (dBc)", "model"),
@@ -29,11 +30,16 @@ BLOCKS = (
     ("div_3g45_divides", "both dividers divide at 3.45 GHz", "schematic"),
     ("div_4g6_divides", "both dividers divide at 4.6 GHz", "schematic"),
     ("div1_fmax_ghz", "first divider's highest frequency (GHz)", "schematic"),
+    ("div_hold_gmr2", "second divider's hold gm*R at a 70 mV clock", "schematic"),
+    ("div_hold_gmr2_gds", "the same with gds", "schematic"),
+    ("div_div2_min_mvpp", "second divider's smallest dividing clock (mV p-p)", "schematic"),
     ("div_swing1_mv", "divider swings at 4.0 GHz, first (mV)", "schematic"),
     ("div_swing2_mv", "divider swings at 4.0 GHz, second (mV)", "schematic"),
     ("div_4g6_swing1_mv", "divider swings at 4.6 GHz, first (mV)", "schematic"),
     ("div_4g6_swing2_mv", "divider swings at 4.6 GHz, second (mV)", "schematic"),
-    ("c2c_duty_pct", "cml2cmos duty (%)", "schematic"),
+    ("c2c_duty_pct", "cml2cmos duty at 1.0 GHz (%)", "schematic"),
+    ("c2c_duty_hi_pct", "cml2cmos duty at 1.15 GHz (%)", "schematic"),
+    ("c2c_gain1", "cml2cmos first-stage gain at 1.15 GHz", "schematic"),
     ("c2c_tpd_ps", "cml2cmos delay (ps)", "schematic"),
     ("tspc_reset_ok", "tspcdiv8 reset_ok", "schematic"),
     ("tspc_fb_ratio", "tspcdiv8 fb ratio", "schematic"),
@@ -64,6 +70,11 @@ DCC = (
     ("dac_step_max_pct", "largest trim step (%)", "max"),
     ("swing_mvpp", "serializer clock swing (mV p-p)", "range"),
 )
+EDGE = (
+    ("dco_start_margin", "edge: DCO start-up margin at rest", "schematic"),
+    ("dco_amp_v", "edge: DCO settled amplitude, smallest (V)", "schematic"),
+    ("chain_errors", "edge: divider chain errors at 3.45, 4.0, 4.6 GHz", "schematic"),
+)
 STATUS = re.compile(r"^(met|missed|measured|not measured)( on the schematic)?$")
 
 
@@ -71,12 +82,12 @@ class SummaryError(Exception):
     pass
 
 
-def read_figures(path):
+def read_figures(path, table=BLOCKS + DCC):
     """The 'name = number' lines of a bench's log, as {name: text}. A line
-    that names a figure of the summary but holds no number is an error."""
+    that names a figure of the table but holds no number is an error."""
     if not os.path.isfile(path):
         raise SummaryError("%s: no such log" % path)
-    wanted = {name for name, *_ in BLOCKS + DCC}
+    wanted = {name for name, *_ in table}
     figures = {}
     with open(path) as f:
         for line in f:
@@ -139,6 +150,19 @@ def bench_error(path):
     return None
 
 
+def edge_column(edge_spec, corner):
+    """The edge bench's figures at one crossing: {name: text or None} and
+    what is missing."""
+    log = os.path.join(edge_spec, "edge", corner, "command.log")
+    figures = read_figures(log, EDGE)
+    missing = [name for name, _, _ in EDGE if name not in figures]
+    problems = []
+    if missing:
+        problems.append("%s, edge: %d figures missing; %s" % (
+            corner, len(missing), bench_error(log) or "no bench error line"))
+    return {name: figures.get(name) for name, _, _ in EDGE}, problems
+
+
 def column(blocks_spec, dcc_spec, corner, samples=None):
     """Figures of one corner from the spec folders of its runs: {name: text
     or None}, the netlist kind, the mismatch samples read, and what is
@@ -175,17 +199,20 @@ def column(blocks_spec, dcc_spec, corner, samples=None):
 
 def summary(folder, crossings, reference=None):
     """The summary's text, and the list of what is missing."""
-    columns, kinds, rows, samples, problems = {}, {}, {}, None, []
+    columns, kinds, rows, samples, problems, edges = {}, {}, {}, None, [], {}
     for name in crossings:
         runs = os.path.join(folder, name)
         columns[name], kinds[name], chosen, missing = column(
             os.path.join(runs, "blocks", "spec"), os.path.join(runs, "dcc", "spec"), name)
+        problems += missing
+        edges[name], missing = edge_column(os.path.join(runs, "edge", "spec"), name)
         problems += missing
         if samples is not None and chosen != samples:
             raise SummaryError("%s: dcc samples %s, the other crossings %s" % (name, chosen, samples))
         samples = chosen
         rows[name] = read_rows(os.path.join(runs, "blocks.txt"))
         rows[name].update(read_rows(os.path.join(runs, "dcc.txt")))
+        rows[name].update(read_rows(os.path.join(runs, "edge.txt")))
     corners = list(crossings)
     if reference:
         for corner in REFERENCE_CORNERS:
@@ -205,6 +232,9 @@ def summary(folder, crossings, reference=None):
         lines.append("| %s | %s | " % (label, kind) + " | ".join(cell(columns[c][name]) for c in corners) + " |")
     for name, label, _ in DCC:
         lines.append("| %s | schematic | " % label + " | ".join(cell(columns[c][name]) for c in corners) + " |")
+    lines += ["", "| figure | kind | " + " | ".join(crossings) + " |", "|---" * (len(crossings) + 2) + "|"]
+    for name, label, kind in EDGE:
+        lines.append("| %s | %s | " % (label, kind) + " | ".join(cell(edges[c][name]) for c in crossings) + " |")
     lines += ["", "| row (signoff sim) | " + " | ".join(crossings) + " |", "|---" * (len(crossings) + 1) + "|"]
     for row in sorted({r for c in crossings for r in rows[c]}):
         cells = []

@@ -21,11 +21,20 @@
 * Parameters (params.spice overrides): band, fine, fh, fq, prop, tstop, tmeas, ncyc,
 * tmax (largest time step: 50 steps a cycle at the top band, 4.35 GHz).
 *
+* With nwin > 0 the deck reads the settled amplitude instead (benches/edge.py): it
+* runs window by window of twin from t = 0 and prints each window's amp_vpk as
+* amp_wK (K from 1). It stops with win_settled = 1 once the last nrun windows lie
+* within wtol of the last, which is at least wfloor (an oscillation); otherwise
+* with win_settled = 0 when a window falls under wdead (a dead tank) or after nwin
+* windows. tstop must reach nwin * twin. A tank that decays is a result in this
+* mode, not an error, so it prints no ERROR line for it.
+*
 .include header.spice
 .include cells.spice
 .include root/circuits/roatix_core.sp
 .include root/benches/fixtures/serload.sp
 .param band=31 fine=32 fh=0 fq=0 prop=0 tstop=16n tmeas=10n ncyc=20 tmax=4.5p vic=0.01 vcm0=0.70
+.param nwin=0 twin=2n nrun=5 wtol=0.02 wfloor=0.1 wdead=0.01
 .include params.spice
 * band bits from the integer band code (b0 = LSB)
 .param bb0={band-2*floor(band/2)}
@@ -149,8 +158,75 @@ Xload sp sn vddl 0 serload
 .csparam tmeas={tmeas}
 .csparam ncyc={ncyc}
 .csparam vddv={vdd}
+.csparam nwin={nwin}
+.csparam twin={twin}
+.csparam nrun={nrun}
+.csparam wtol={wtol}
+.csparam wfloor={wfloor}
+.csparam wdead={wdead}
 
 .control
+if nwin > 0
+  * ---- settled amplitude, window by window
+  let w_amp = vector(nwin) * 0
+  let w_k = 0
+  let w_done = 0
+  while w_k < nwin & w_done = 0
+    let w_t1 = (w_k + 1) * twin
+    stop when time = $&w_t1
+    if w_k = 0
+      run
+    else
+      resume
+    end
+    let w_t0 = w_k * twin
+    let w_tend = time[length(time) - 1]
+    let vd = v(tp) - v(tn)
+    let w_max = -1
+    let w_min = 1
+    meas tran w_max max vd from=$&w_t0 to=$&w_tend
+    meas tran w_min min vd from=$&w_t0 to=$&w_tend
+    if w_max < 0 | w_min > 0
+      echo "ERROR: dco bench: window $&w_k not measured"
+      let w_done = 2
+    else
+      let w_a = (w_max - w_min) / 2
+      let w_amp[w_k] = w_a
+      let w_k = w_k + 1
+      echo "amp_w$&w_k = $&w_a"
+      if w_a < wdead
+        let w_done = 3
+      end
+      if w_k >= nrun & w_a >= wfloor
+        let w_hi = w_a
+        let w_lo = w_a
+        let w_i = w_k - nrun
+        while w_i < w_k
+          if w_amp[w_i] > w_hi
+            let w_hi = w_amp[w_i]
+          end
+          if w_amp[w_i] < w_lo
+            let w_lo = w_amp[w_i]
+          end
+          let w_i = w_i + 1
+        end
+        if w_hi - w_lo <= wtol * w_a
+          let w_done = 1
+        end
+      end
+    end
+  end
+  rusage all
+  if w_done < 2 | w_done = 3
+    let win_settled = 0
+    if w_done = 1
+      let win_settled = 1
+    end
+    let win_n = w_k
+    print win_settled
+    print win_n
+  end
+else
 run
 rusage all
 set numdgt=10
@@ -190,6 +266,7 @@ if m_ta > 0 & m_tb > m_ta & m_amp > 0.1 & m_vcm > 0 & m_idd > 0
   print p_mw
 else
   echo "ERROR: dco bench: no oscillation or a failed measure (ta $&m_ta tb $&m_tb amp $&m_amp)"
+end
 end
 .endc
 .end

@@ -33,7 +33,7 @@ Ik2 o2p vss pulse(2u 100u 0 10p 10p 100p 1)
 XD1 tp tn o1p o1n vbn vdd1 vss cmldiv2 m=20
 XCW1 o1p vss cparasitic c=5f      ; stage 1 -> stage 2, ~30 um
 XCW2 o1n vss cparasitic c=5f
-XD2 o1p o1n o2p o2n vbn vdd2 vss cmldiv2 m=10 cf=1 df=3 hf=3 cc=14u
+XD2 o1p o1n o2p o2n vbn vdd2 vss cmldiv2 m=10 cf=2 df=3 hf=4 cc=14u ckcm=0.75
 XCW3 o2p vss cparasitic c=5f      ; stage 2 -> cml2cmos, ~30 um
 XCW4 o2n vss cparasitic c=5f
 XC o2p o2n ck vdd3 vss cml2cmos
@@ -52,7 +52,7 @@ XL3 cnt vss cparasitic c=18f      ; search counter 3 fF, ~100 um of wire
 .option rshunt=1e10
 * initial guess for the AC-coupled clock gates (only an rppd holds them at DC): without
 * it the first Newton step can hit a singular matrix and fall back to gmin stepping
-.nodeset v(xd1.ckp)={0.85*vdd} v(xd1.ckn)={0.85*vdd} v(xd2.ckp)={0.85*vdd} v(xd2.ckn)={0.85*vdd}
+.nodeset v(xd1.ckp)={0.85*vdd} v(xd1.ckn)={0.85*vdd} v(xd2.ckp)={0.75*vdd} v(xd2.ckn)={0.75*vdd}
 .csparam fin={fin}
 .csparam trst={trst}
 .tran {0.02n/fin} {trst+128n/fin} 0 {0.02n/fin}

@@ -100,7 +100,7 @@ def main():
     # ---- the loop
     vdd = c.vdd
     params = {"tmax": TMAX, "ctrl_gate": CTRL_GATE}
-    params.update(rb.CTRL_TIMING[c.name])
+    params.update(rb.CTRL_TIMING[c.liberty])
     params.update(rb.ctrl_align_params(e_bal + E0_FROM_BALANCE, GEAR_LIMIT, N_AFTER,
                                        N_AFTER + 1 - N_HOLD))
     writes = rb.ctrl_writes(lk["band"], preset, ACQ_MIN)

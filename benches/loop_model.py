@@ -16,6 +16,13 @@ import bbpd_char  # noqa: E402
 import measure  # noqa: E402
 
 MODEL_LIMIT_PCT = 20.0  # the model_agreement row
+# The margin a wrong model should keep: the row's limit plus this many points,
+# and this many times the nominal figure, so that a change of the loop deck
+# cannot take the comparison's discrimination away unnoticed. Printed, and
+# listed as pending where it is short; the figure itself needs each wrong model
+# over the row's limit.
+WRONG_MARGIN_PCT = 5.0
+WRONG_RATIO = 1.5
 N_HOLD = 32
 N_TRACK_RUN = 128    # tracking from lock: the integral settles, the last 32 held
 
@@ -78,7 +85,7 @@ def model_params(c, lk, t_div_ps, refbuf_ps, bp):
     v["bbpd_tau_ps"] = bp["tau_ps"]
     v["bbpd_latch_ps"] = bp["t_prop_ps"]
     v["bbpd_window_ps"] = rnm.BBPD_WINDOW_PS
-    v["logic_rise_ps"], v["logic_fall_ps"] = ctrl_output_ps(c.name)
+    v["logic_rise_ps"], v["logic_fall_ps"] = ctrl_output_ps(c.liberty)
     return rnm.Params(v)
 
 
@@ -88,6 +95,16 @@ def ctrl_output_ps(corner):
     t = {k: float(v.rstrip("p")) for k, v in rb.CTRL_TIMING[corner].items()}
     head = t["ctrl_tclk_r"] + t["ctrl_tcq"]
     return head + t["ctrl_tr"] / 2, head + t["ctrl_tf"] / 2
+
+
+def wrong_models_untold(nominal_pct, wrong):
+    """Names of the wrong models {name: error %} that the comparison does not
+    tell apart with margin: each should read over the row's limit by
+    WRONG_MARGIN_PCT and at least WRONG_RATIO times the nominal figure."""
+    if not wrong:
+        raise ValueError("wrong_models_untold: no wrong model")
+    return [n for n, x in wrong.items()
+            if not (x > MODEL_LIMIT_PCT + WRONG_MARGIN_PCT and x >= WRONG_RATIO * nominal_pct)]
 
 
 def compare_model(c, lk, t_div_ps, refbuf_ps, bp, writes, c_hold, e, e_lock, k_end):
@@ -106,7 +123,8 @@ def compare_model(c, lk, t_div_ps, refbuf_ps, bp, writes, c_hold, e, e_lock, k_e
     a model with one more cycle of latency, whose larger acquisition limit
     cycle comes after the settle rule is met); the same for the models of
     WRONG_MODELS (proportional step or latency off by a factor of 2), and
-    model_error_pct only when each of those exceeds the row's limit."""
+    model_error_pct only when each of those exceeds the row's limit; how far
+    each clears it (wrong_models_untold) is printed beside."""
     import rnm
     band = lk["band"]
     measured = model_params(c, lk, t_div_ps, refbuf_ps, bp)
@@ -148,7 +166,7 @@ def compare_model(c, lk, t_div_ps, refbuf_ps, bp, writes, c_hold, e, e_lock, k_e
     rb.say("lock_point_diff_ps", (e_lock - e_m[-N_HOLD:].mean()) * 1e12, "%.2f")
     rb.say("model_hold_pp_ps", measure.hold_pp(e_m, N_HOLD) * 1e12, "%.3f")
     # the comparison must fail a model whose prop step or latency is off by a
-    # factor of 2; the row's figure is given only when it does
+    # factor of 2, with margin; the row's figure is given only when it does
     wrong = {}
     for name, factor, knobs in WRONG_MODELS:
         e_w, gear_w = response(locked_at_hold(factor), name, knobs)
@@ -156,6 +174,8 @@ def compare_model(c, lk, t_div_ps, refbuf_ps, bp, writes, c_hold, e, e_lock, k_e
         rb.say("model_%s_error_pct" % name.replace(".", ""), wrong[name], "%.2f")
         if gear_w is not None:
             print("note: the model (%s) shifted gear after edge %d" % (name, gear_w))
+    rb.say("model_wrong_least_pct", min(wrong.values()), "%.2f")
+    rb.say("model_wrong_over_nominal", min(wrong.values()) / max(err, 1e-9), "%.3f")
     if min(wrong.values()) > MODEL_LIMIT_PCT:
         rb.say("model_error_pct", err, "%.2f")
     else:
@@ -163,6 +183,12 @@ def compare_model(c, lk, t_div_ps, refbuf_ps, bp, writes, c_hold, e, e_lock, k_e
               "latency is off by a factor of 2 (%s under %g %%): model_error_pct not given"
               % (", ".join(n for n, x in wrong.items() if x <= MODEL_LIMIT_PCT),
                  MODEL_LIMIT_PCT))
+    short = wrong_models_untold(err, wrong)
+    rb.say("model_wrong_short", len(short), "%d")
+    if short:
+        print("note: %s under %g %% or under %g times the nominal %.2f %%: the "
+              "comparison's margin is short" % (", ".join(short), MODEL_LIMIT_PCT
+                                                + WRONG_MARGIN_PCT, WRONG_RATIO, err))
     # the model's tracking limit cycle at the code the transistor loop held (R12)
     wd = os.path.join(run, "tracking")
     os.makedirs(wd, exist_ok=True)

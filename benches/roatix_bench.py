@@ -23,6 +23,9 @@ N_DIV = 32
 F_OUT = F_REF * N_DIV
 
 
+LIBERTY_OF_PROCESS = {"tt": "tt", "ss": "slow", "ff": "fast"}
+
+
 class Corner:
     """The corner a bench runs at, from signoff's environment."""
 
@@ -40,6 +43,16 @@ class Corner:
         self.header = env["SIGNOFF_HEADER"]
         self.netlist = env["SIGNOFF_NETLIST"]
         self.kind = netlist_kind(self.netlist)
+        self.process = env.get("SIGNOFF_PROCESS", "")
+
+    @property
+    def liberty(self):
+        """The logic's Liberty corner for this corner's transistors: the kit
+        has tt, slow and fast only, so a crossing takes its process's."""
+        if self.process not in LIBERTY_OF_PROCESS:
+            raise ngrun.BenchError("no Liberty corner for process %r (SIGNOFF_PROCESS)"
+                                   % self.process)
+        return LIBERTY_OF_PROCESS[self.process]
 
     def rundir(self, name):
         return os.path.join(self.dir, name)
@@ -71,11 +84,10 @@ def run_deck(corner, name, deck, params=None, expect=(), files=None):
 
 
 def run_many(corner, tasks, workers=None):
-    """Run tasks {name: (deck, params, expect)} in parallel; all must pass."""
+    """Run tasks {name: (deck, params, expect[, files])} in parallel; all must pass."""
     out, errors = {}, []
     with cf.ProcessPoolExecutor(max_workers=workers or jobs()) as ex:
-        futs = {ex.submit(run_deck, corner, n, d, p, e): n
-                for n, (d, p, e) in tasks.items()}
+        futs = {ex.submit(run_deck, corner, n, *t): n for n, t in tasks.items()}
         for fut in cf.as_completed(futs):
             n = futs[fut]
             try:
@@ -649,3 +661,143 @@ def vcd_window(src, dst, t0, t1):
             raise ValueError("vcd_window: %s ends at %s, before %g" % (src, now, t1))
         if last != t1:
             g.write("#%d\n" % (t1 - t0))
+
+
+# ------------------------------------------------------ range edges (R21 to R23)
+def tank_split(core_text):
+    """roatix_tank with its core split off, as subcircuit tank_split: the
+    core's tank pins on two new ports cp, cn and its supply on cvdd, placed
+    after tp tn, so that a deck can put sense sources between them. Taken from
+    circuits/roatix_core.sp's own text, so it follows the tank as drawn there."""
+    m = re.search(r"^\.subckt roatix_tank (tp tn .*?)^\.ends roatix_tank", core_text,
+                  re.M | re.S)
+    if not m:
+        raise ngrun.BenchError("roatix_tank not found in roatix_core.sp")
+    body = m.group(1)
+    core = re.compile(r"^Xcore tp tn (\S+) (\S+) vdd vss dco_core\s*$", re.M)
+    if len(core.findall(body)) != 1:
+        raise ngrun.BenchError("roatix_tank's core line is not 'Xcore tp tn IBIAS EN vdd vss "
+                               "dco_core': the split tank cannot be made")
+    body = core.sub(r"Xcore cp cn \1 \2 cvdd vss dco_core", body)
+    return (".subckt tank_split tp tn cp cn cvdd " + body.replace("tp tn ", "", 1)
+            + ".ends tank_split\n")
+
+
+# The start-up margin at rest: fine 32, the code the band search presets and
+# near which the loop locks; fine 0 and 64 move it by under 1 %.
+MARGIN_BANDS = (0, 31, 63)
+MARGIN_FINE = 32
+
+
+def resonance(freq, g_core, g_tank, b_total):
+    """(f, G_neg, G_tank) where the total admittance's imaginary part rises
+    through zero, each interpolated linearly between the two sweep points
+    around it; G_neg = -G_core. Raises BenchError unless there is exactly one
+    such crossing."""
+    import numpy as np
+    f = np.asarray(freq, dtype=float)
+    gc = np.asarray(g_core, dtype=float)
+    gt = np.asarray(g_tank, dtype=float)
+    b = np.asarray(b_total, dtype=float)
+    if not (f.size == gc.size == gt.size == b.size) or f.size < 2:
+        raise ngrun.BenchError("resonance: sweep vectors of unequal or too short length")
+    if not np.all(np.isfinite(np.concatenate([f, gc, gt, b]))):
+        raise ngrun.BenchError("resonance: non-finite admittance in the sweep")
+    up = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
+    if up.size != 1:
+        raise ngrun.BenchError("resonance: %d upward zero crossings of the susceptance "
+                               "between %.3g and %.3g Hz, one expected"
+                               % (up.size, f[0], f[-1]))
+    k = int(up[0])
+    x = -b[k] / (b[k + 1] - b[k])
+
+    def at(v):
+        return float(v[k] + x * (v[k + 1] - v[k]))
+
+    return at(f), -at(gc), at(gt)
+
+
+def dco_start_margin(corner, bands=MARGIN_BANDS, fine=MARGIN_FINE, prefix="margin",
+                     workers=None):
+    """The DCO's start-up margin |G_neg| / G_tank at rest at each band, from
+    benches/dco_margin.sp: {band: {"margin", "g_neg", "g_tank", "f_res"}} (S,
+    Hz), under "rest" the core's rest point (tail_v, itail_ma, vcm_v) and
+    under "seconds" the runs' wall time."""
+    import numpy as np
+    import time
+    with open(os.path.join(ROOT, "circuits", "roatix_core.sp")) as f:
+        files = {"tank_split.spice": tank_split(f.read())}
+    names = {b: "%s_b%02d" % (prefix, b) for b in bands}
+    t0 = time.time()
+    res = run_many(corner, {names[b]: ("dco_margin.sp", {"band": b, "fine": fine},
+                                       ("tail_v", "itail_ma", "vcm_v"), files)
+                            for b in bands}, workers)
+    out = {"rest": dict(res[names[bands[len(bands) // 2]]][0]),
+           "seconds": time.time() - t0}
+    for b in bands:
+        path = os.path.join(corner.rundir(names[b]), "margin.txt")
+        try:
+            data = np.loadtxt(path, skiprows=1)
+        except (OSError, ValueError) as exc:
+            raise ngrun.BenchError("margin deck at band %d wrote no sweep: %s" % (b, exc))
+        f_res, g_neg, g_tank = resonance(data[:, 0], data[:, 1], data[:, 2], data[:, 3])
+        if g_tank <= 0:
+            raise ngrun.BenchError("tank loss %.4g S at band %d is not positive" % (g_tank, b))
+        out[b] = {"margin": g_neg / g_tank, "g_neg": g_neg, "g_tank": g_tank, "f_res": f_res}
+    return out
+
+
+def settled_amplitude(amps, tol=0.02, run=5, floor=0.1):
+    """(last amplitude, settled): settled when the last run windows lie
+    within tol of the last one and that is at least floor (an oscillation).
+    A decaying or still growing tank gives settled False."""
+    a = [float(x) for x in amps]
+    if not a:
+        raise ValueError("settled_amplitude: no windows")
+    last = a[-1]
+    tail = a[-run:]
+    settled = len(tail) == run and last >= floor and max(tail) - min(tail) <= tol * last
+    return last, settled
+
+
+def rising_edges(t, v, level):
+    """Times at which v rises through level, interpolated linearly."""
+    import numpy as np
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+
+
+def division_ratios(t, v, level, t_from, f_in, skip=2, count=6):
+    """The last count periods of v (rising through level) after t_from, in
+    periods of f_in, when at least skip rising edges come before them, so that
+    the first ones after a reset are never judged; else the periods after
+    those skip edges, fewer than count."""
+    import numpy as np
+    e = rising_edges(t, v, level)
+    e = e[e > t_from]
+    e = e[-(count + 1):] if len(e) >= skip + count + 1 else e[skip:]
+    return list(np.diff(e) * f_in)
+
+
+def divides_by(ratios, n, count=6, tol=0.25):
+    """True when there are count ratios and each is within tol of n."""
+    return len(ratios) == count and all(abs(r - n) <= tol for r in ratios)
+
+
+def say_start_margin(margin):
+    """Print dco_start_margin (the smallest) and each band's margin, G_neg,
+    G_tank and resonance, then the core's rest point."""
+    bands = [b for b in margin if isinstance(b, int)]
+    say("dco_start_margin", min(margin[b]["margin"] for b in bands), "%.4f")
+    for b in bands:
+        m = margin[b]
+        say("dco_margin_b%02d" % b, m["margin"], "%.4f")
+        say("dco_gneg_b%02d_ms" % b, m["g_neg"] * 1e3, "%.4f")
+        say("dco_gtank_b%02d_ms" % b, m["g_tank"] * 1e3, "%.4f")
+        say("dco_fres_b%02d_ghz" % b, m["f_res"] / 1e9, "%.4f")
+    rest = margin["rest"]
+    say("dco_rest_tail_v", rest["tail_v"], "%.4f")
+    say("dco_rest_itail_ma", rest["itail_ma"], "%.4f")
+    say("dco_rest_vcm_v", rest["vcm_v"], "%.4f")

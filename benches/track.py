@@ -86,7 +86,7 @@ def run_track(c, name, tmax, band, code, frac, e0, cycles, until_lock):
     """One warm-start run of benches/loop_ctrl.sp; returns (figs, stats)."""
     vdd = c.vdd
     params = {"tmax": tmax, "ctrl_gate": 0}
-    params.update(rb.CTRL_TIMING[c.name])
+    params.update(rb.CTRL_TIMING[c.liberty])
     n = LOCK_LIMIT if until_lock else cycles
     params.update(rb.ctrl_align_params(e0, 2, n, 3))
     params.update({"untillock": int(until_lock), "nlock": N_AFTER_LOCK})

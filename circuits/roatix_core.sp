@@ -29,9 +29,11 @@ Xwtn tn vss cparasitic c=15f
 Xd1 tp tn d1p d1n vbn vdd vss cmldiv2
 Xwd1p d1p vss cparasitic c=3f
 Xwd1n d1n vss cparasitic c=3f
-* second divider, 2 -> 1 GHz: 10 units, triple track and hold pairs for the gain to
-* divide from the first's ~0.19 V swing at slow and 4.6 GHz, 294 fF coupling
-Xd2 d1p d1n d2p d2n vbn vdd vss cmldiv2 m=10 cf=1 df=3 hf=3 cc=14u
+* second divider, 2 -> 1 GHz: 10 units, 294 fF coupling
+* Hot with bcs resistors the replica pushes more current through the same widths,
+* so the hold pair is four units wide for its gm/Id, and the clock pair is twice as
+* wide on a 0.75 * vdd clock common mode to stay out of triode.
+Xd2 d1p d1n d2p d2n vbn vdd vss cmldiv2 m=10 cf=2 df=3 hf=4 cc=14u ckcm=0.75
 Xwd2p d2p vss cparasitic c=3f
 Xwd2n d2n vss cparasitic c=3f
 * duty-cycle corrector path to the serializer's clock input

@@ -205,7 +205,8 @@ def read_prop_fit(corner, path=PROP_FIT):
 
 
 def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, frac=None,
-                       window_ps=BBPD_WINDOW_PS, kind="schematic", prop_fit=1.0):
+                       window_ps=BBPD_WINDOW_PS, kind="schematic", prop_fit=1.0,
+                       liberty=None):
     """Model parameters from the blocks bench's measurements at a corner.
 
     fit: the DcoFit of benches/roatix_bench.py; freq: its measured points
@@ -213,9 +214,12 @@ def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, frac=None,
     frac: (half, quarter) unit steps in fine LSB as measured, or None to take
     LSB/2 and LSB/4 (said so in the file). The resolve time is measured as
     t_prop_ps at +-window_ps from the balance point (the bench's span), so the
-    metastability law starts there. Returns (values, comments)."""
-    if corner not in LIBERTY_PS:
-        raise ModelError("no Liberty figures for corner %r" % corner)
+    metastability law starts there. liberty names the logic's Liberty corner
+    (tt, slow or fast) when the corner's own name is not one of them.
+    Returns (values, comments)."""
+    liberty = liberty or corner
+    if liberty not in LIBERTY_PS:
+        raise ModelError("no Liberty figures for corner %r" % liberty)
     v = {}
     for b in range(64):
         v["dco_b%02d_f00_hz" % b] = fit.f(b, 0)
@@ -237,7 +241,7 @@ def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, frac=None,
     v["bbpd_tau_ps"] = bbpd["tau_ps"]
     v["bbpd_latch_ps"] = bbpd["t_prop_ps"]
     v["bbpd_window_ps"] = window_ps
-    v["logic_rise_ps"], v["logic_fall_ps"] = LIBERTY_PS[corner]
+    v["logic_rise_ps"], v["logic_fall_ps"] = LIBERTY_PS[liberty]
     comments = (
         "Roatix model parameters, blocks bench at corner %s (%s)" % (corner, kind),
         "DCO: DcoFit at fine 0 and 64 of every band; prop step at band 0, fine 0, times "
@@ -246,7 +250,7 @@ def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, frac=None,
         "divider delay from divchain.sp, reference buffer from refbuf.sp, detector "
         "from bbpd_char (latch delay at +-%g ps; offset with the divider's fb and fbb, "
         "bbpd_div.sp)" % window_ps,
-        "logic clock-to-output from the Liberty figures of benches/dlf_cosim.sp",
+        "logic clock-to-output from the %s Liberty figures of benches/dlf_cosim.sp" % liberty,
     )
     return v, comments
 

@@ -18,7 +18,10 @@ ROWS_DCC = ("row duty_after_trim, missed on the schematic: 2.6 % (at most 1.5) a
             " sample 2; 2 values from 2.1 to 2.6, 1 outside\n")
 
 
-def crossing(folder, name, blocks=None, dcc=None, rows=ROWS_BLOCKS):
+ROWS_EDGE = "row edge_divider_chain, met on the schematic: 0 (at most 0) at slow_cold\n"
+
+
+def crossing(folder, name, blocks=None, dcc=None, rows=ROWS_BLOCKS, edge=None):
     run = folder / name / "blocks" / "spec" / "blocks" / name
     run.mkdir(parents=True)
     figures = {n: "1" for n, *_ in crossings.BLOCKS} | (blocks or {})
@@ -33,10 +36,17 @@ def crossing(folder, name, blocks=None, dcc=None, rows=ROWS_BLOCKS):
         (sample_run / "command.log").write_text("".join("%s = %s\n" % item for item in figures.items()))
     (folder / name / "blocks.txt").write_text(rows)
     (folder / name / "dcc.txt").write_text(ROWS_DCC)
+    edge_run = folder / name / "edge" / "spec" / "edge" / name
+    edge_run.mkdir(parents=True)
+    figures = {n: "2" for n, *_ in crossings.EDGE} | (edge or {})
+    (edge_run / "command.log").write_text(
+        "".join("%s = %s\n" % item for item in figures.items() if item[1] is not None))
+    (folder / name / "edge.txt").write_text(ROWS_EDGE)
 
 
 def test_known_answer(tmp_path):
     crossing(tmp_path, "slow_cold", blocks={"dco_f_low_ghz": "3.55755", "div1_fmax_ghz": "5"},
+             edge={"dco_start_margin": "0.758", "chain_errors": "1"},
              dcc=[{"duty_error_pct": "2.1", "duty_42_pct": "47.9", "miss_42": "1"},
                   {"duty_error_pct": "2.6", "duty_42_pct": "47.4", "miss_42": "1"}])
     text, problems = crossings.summary(str(tmp_path), ["slow_cold"])
@@ -50,6 +60,16 @@ def test_known_answer(tmp_path):
     assert "| dco_band_low | met: 3.5 GHz (at most 3.9) at slow_cold |" in text
     assert "| duty_after_trim | missed: 2.6 % (at most 1.5)" in text
     assert "| jitter_random | not measured: no figure rj_ps |" in text
+    assert "| edge: DCO start-up margin at rest | schematic | 0.758 |" in text
+    assert "| edge: divider chain errors at 3.45, 4.0, 4.6 GHz | schematic | 1 |" in text
+    assert "| edge_divider_chain | met: 0 (at most 0) at slow_cold |" in text
+
+
+def test_missing_edge_figure_is_listed(tmp_path):
+    crossing(tmp_path, "slow_cold", edge={"dco_amp_v": None})
+    text, problems = crossings.summary(str(tmp_path), ["slow_cold"])
+    assert "| edge: DCO settled amplitude, smallest (V) | schematic | none |" in text
+    assert problems == ["slow_cold, edge: 1 figures missing; no bench error line"]
 
 
 def test_garbled_figure_fails(tmp_path):

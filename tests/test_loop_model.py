@@ -35,6 +35,7 @@ def tank(point):
 
 class Corner:
     name = "tt"
+    liberty = "tt"
     kind = "schematic"
 
     def __init__(self, path):
@@ -87,9 +88,11 @@ def test_the_model_agrees_with_itself_and_every_wrong_model_fails(bench, capsys)
     # the same model from the same start, so the same response and gear shift
     assert got["model_start_error_pct"] < 1.0
     assert got["model_gear_cycle"] == bench[5]
-    # here 61, 56 and 21 %
+    # here 61, 56 and 21 %: latency x2 is short of the margin
     for name in ("prop_x2", "prop_x05", "latency_x2"):
         assert got["model_%s_error_pct" % name] > loop_model.MODEL_LIMIT_PCT
+    assert got["model_wrong_short"] == 1
+    assert abs(got["model_wrong_least_pct"] - got["model_latency_x2_error_pct"]) < 0.01
     assert got["model_error_pct"] == got["model_start_error_pct"]
     assert os.path.exists(os.path.join(bench[0].dir, "model.csv"))
 
@@ -102,6 +105,25 @@ def test_no_figure_when_a_wrong_model_passes(bench, capsys, monkeypatch):
     assert "model_error_pct" not in figures(out)
     note = [line for line in out.splitlines() if "model_error_pct not given" in line]
     assert len(note) == 1 and "same" in note[0]
+
+
+@pytest.mark.parametrize("nominal, wrong, untold", [
+    (10.0, {"a": 30.0, "b": 26.0}, []),
+    (10.0, {"a": 30.0, "b": 24.0}, ["b"]),
+    (10.0, {"b": 24.0, "a": 30.0}, ["b"]),
+    (20.0, {"a": 29.0, "b": 31.0}, ["a"]),
+    (20.0, {"b": 31.0, "a": 29.0}, ["a"]),
+    (18.0, {"a": 27.0}, []),
+    (5.0, {"a": 25.0}, ["a"]),
+])
+def test_wrong_models_need_margin_and_ratio(nominal, wrong, untold):
+    # over 25 % and at least 1.5 times the nominal figure, each
+    assert loop_model.wrong_models_untold(nominal, wrong) == untold
+
+
+def test_no_wrong_model_fails():
+    with pytest.raises(ValueError):
+        loop_model.wrong_models_untold(10.0, {})
 
 
 def test_logic_delay_is_roatix_ctrl_s():
