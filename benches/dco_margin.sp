@@ -117,6 +117,9 @@ Xc2c d2p d2n clk1g vdd 0 cml2cmos
 Xwc2c clk1g 0 cparasitic c=1.5f
 Vddl vddl 0 {vdd}
 Xload sp sn vddl 0 serload
+* Straight to gmin stepping: at slow, 27 C the first Newton step of the joint
+* operating point was singular in the bias block, which the runner rejects.
+.option noopiter
 .nodeset v(xtl.xd1.ckp)={0.85*vdd} v(xtl.xd1.ckn)={0.85*vdd}
 + v(xtl.xd2.ckp)={0.85*vdd} v(xtl.xd2.ckn)={0.85*vdd}
 

@@ -50,6 +50,8 @@ XL3 cnt vss cparasitic c=18f      ; search counter 3 fF, ~100 um of wire
 * (-40 C, no junction leakage) the operating point then fails: 100 pA/V to ground on every
 * node (10 Gohm, a 2 fF node decays in 20 us) keeps it defined without touching function
 .option rshunt=1e10
+* gmin stepping fails on those nodes at ff, 1.14 V, 125 C; source stepping finds the point
+.option gminsteps=0
 * initial guess for the AC-coupled clock gates (only an rppd holds them at DC): without
 * it the first Newton step can hit a singular matrix and fall back to gmin stepping
 .nodeset v(xd1.ckp)={0.85*vdd} v(xd1.ckn)={0.85*vdd} v(xd2.ckp)={0.75*vdd} v(xd2.ckn)={0.75*vdd}

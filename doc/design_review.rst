@@ -292,6 +292,124 @@ time, *low* costs clarity.
        twice the latency reads 16.20 %, so no model_error_pct is given; at 64
        steps a DCO cycle 22.33 % (latency x2 18.63 %). Not met: pending
        (``model_opposed_start``)
+   * - R21
+     - the complementary DCO core has no headroom where both thresholds are
+       high: at ss, 1.14 V, -40 C (passives wcs) Vth_n + \|Vth_p\| is 1.04 V,
+       the tail sits at 16.5 mV and carries 0.41 mA, and the tank decays from
+       band 17 up; its start-up margin is under 2 at band 63 at tt and slow
+     - high
+     - not mended in this landing: the core is redesigned next. The edge
+       bench and the blocks bench now measure the margin at rest
+       (``benches/dco_margin.sp``: operating point and AC of the core and of
+       the loaded tank apart, resonance where the total susceptance crosses
+       zero) and the settled amplitude (``benches/dco.sp`` window by window,
+       five 2 ns windows within 2 %)
+     - ``edge`` bench at the slow and fast process and passives, 1.14 V, -40,
+       27 and 125 C (rows ``edge_dco_start_margin``, ``edge_dco_amplitude``);
+       blocks bench ``dco_start_margin`` at every corner
+     - edge bench by hand on this landing's circuits (schematic, bank
+       extracted): margin 0.758 / 0.974 / 1.246 at slow -40 / 27 / 125 C,
+       2.224 / 2.431 / 2.616 at fast; settled amplitude 0.0055 V (bands 31 and
+       63 decay) / 0.0096 V (band 63 decays) / 0.689 V at slow, 0.816 / 0.902
+       / 0.935 V at fast; blocks bench at tt 1.910 (bands 0 / 31 / 63: 2.727 /
+       2.248 / 1.910). Not met: ``signoff/pending``
+       (``dco_start_margin``, ``edge_dco_start_margin``,
+       ``edge_dco_amplitude``, ``crossing_slow_cold_dco``)
+   * - R22
+     - hot with bcs resistors the replica pushes more current through the
+       second divider's widths, its hold pair's gm*R falls to 1.59 (1.37 with
+       gds) at fast_hot, and the divider free-runs near 1.34 GHz
+     - high
+     - second stage: hold pair of four units (hf=4), clock pair twice as wide
+       (cf=2) on a 0.75 * vdd clock common mode (new parameter ``ckcm``), so
+       0.80 to 0.89 of the tail reaches the hold pair at a 70 mV clock. First
+       stage: 150 fF coupling (cc=10u, 0.75 of the tank swing at the gates)
+       and hf=1.4, so it divides 3.45 to 4.6 GHz from 0.6 V differential peak
+       at every point
+     - ``benches/cmldiv2.sp`` prints ``hold_gmr2``, ``hold_gmr2_gds`` and
+       ``div2_min_mvpp`` (blocks bench); the edge bench's divider chain row;
+       the crossing run
+     - cmldiv2 deck at each point by hand (schematic): hold gm*R 2.24 / 2.03 /
+       2.39 at tt / slow / fast, 1.86 to 1.92 at the four hot bcs points
+       (1.48 to 1.83 with gds); second stage divides from 31 to 51 mV p-p a
+       side at its gates (181 mV at fast_hot before); both stages divide 3.45,
+       4.0 and 4.6 GHz from 0.6 V at the eleven points run; stage-1 input
+       37.9 fF at tt (30.1 before). gm*R and the first stage's top frequency
+       from 0.6 V at slow stand in ``signoff/pending`` (``div2_hold_gain``,
+       ``div1_fmax_06``)
+   * - R23
+     - cml2cmos's self-biased inverter runs near threshold at ss, 1.14 V,
+       -40 C (1.5 uA, gain 0.72 at 1 GHz on the chain's 237 mV input), so fb
+       never comes; its square-wave bench hid it
+     - high
+     - a CML gain stage first (16 um NMOS pair, 8.8 kohm rppd loads, an rppd
+       and diode bias that tracks the NMOS threshold), a small limiter, then
+       both limiter outputs through their own self-biased inverters averaged
+       on one node; the bench drives it from a 200 mV p-p a side sine through
+       720 ohm
+     - ``benches/cml2cmos.sp`` prints ``gain1`` (1.15 GHz), ``gain1_lo`` (1.0
+       GHz), ``duty_pct``, ``duty_hi_pct``; the edge bench's divider chain row
+     - cml2cmos deck at the twelve points by hand (schematic): first-stage
+       gain 2.42 to 3.28 at 1.15 GHz (slow lowest), duty 47.75 to 50.44 %,
+       0.40 mW at tt (0.13 before); the divider chain divides by 32 at tt,
+       slow, fast and slow_cold
+   * - R27
+     - a tracking phase step cannot carry model_agreement: at the rows'
+       tracking gain a model with twice the latency reads only 5 to 6 % from
+       the nominal
+     - medium
+     - model_error_pct stays on acquisition from the loop bench's start; the
+       bench prints how far each wrong model clears the row
+       (``model_wrong_least_pct``, ``model_wrong_over_nominal``,
+       ``model_wrong_short``: over 25 % and 1.5 times the nominal)
+     - loop bench at every corner; model runs alone over starts, windows and
+       averaging against perturbed responses (``benches/loop_model.py``'s
+       model on the loop bench's own parameters, outside CI); the transistor
+       loop from two larger starts (``LOOP_PRESET_OFF=11`` and ``12``,
+       ``LOOP_E0_PS=72``) at each corner on bd87d69
+     - from the bench's start latency x2 reads 21.77 / 22.05 / 31.67 % against
+       the nominal 9.04 / 9.94 / 12.17 % (loop bench on bd87d69, schematic):
+       short of the margin; with this landing's dividers and cml2cmos see R31. The larger starts raise latency x2 to 30.25 to
+       47.46 % but the nominal model to 20.30 / 15.72 / 25.00 % (11 LSB) and
+       27.44 / 11.84 / 16.22 % (12 LSB): after the first turn the transistor
+       loop overshoots to -29.4 ps against the model's -16.0 at tt. Not met:
+       ``model_margin`` in ``signoff/pending``, waiting for the model's repair
+   * - R28
+     - a second transistor loop response in CI (acquisition from both sides)
+       would take about 137 minutes of loop alone on the slower machine
+     - medium
+     - one transistor loop run a corner in CI; other starts run outside CI
+       (``make loop_start``)
+     - ``signoff/roatix.toml``: one ``loop`` bench
+     - the loop took 120,223 to 132,206 steps a corner (loop bench on bd87d69,
+       14.1 to 15.7 ms a step on this machine, about 30 minutes); the starts of
+       R27 took 143,510 to 161,225 steps
+   * - R30
+     - a hold gm*R of 2 in the first divider would need five times its hold
+       width and triple its tank load
+     - medium
+     - the gm*R target is the second stage's; the first stage divides 3.45 to
+       4.6 GHz from 0.6 V differential peak (R22's row)
+     - cmldiv2 deck with ``amp=0.3`` and ``dofmax=1`` at every corner, edge
+       point and hot crossing; the edge bench's chain row
+     - divides 3.45, 4.0 and 4.6 GHz from 0.6 V at every point run; highest
+       frequency 4.6 GHz at slow (4.9 fails on swing), 4.9 to 7.0 GHz
+       elsewhere, against 4.85 GHz asked (``div1_fmax_06`` in
+       ``signoff/pending``); tank load 37.9 fF a side at tt
+   * - R31
+     - the next changes of the loop deck (a new core, clock stages in the
+       tank's load) could take latency x2 under 20 % while it has 2 points of
+       margin
+     - medium
+     - this landing's divider and cml2cmos changes go through the whole loop
+       in CI before the core's; the margin is printed at every corner (R27)
+     - loop bench in the clean-clone sign-off run of this landing
+     - clean-clone sign-off run of 863cc5f (schematic, bank extracted): the
+       nominal model 15.66 / 12.64 / 19.63 % at tt / slow / fast (9.04 / 9.94
+       / 12.17 on bd87d69's dividers and cml2cmos), latency x2 38.57 / 28.49 /
+       27.61 %, prop x2 and x0.5 59.29 to 77.51 %: the row is met, the margin
+       is short at fast (1.406 times the nominal), and the nominal at fast has
+       0.37 points left. In ``signoff/pending`` (``model_margin``)
    * - C1
      - the lock flag can rise with hundreds of ps left and the cold-lock row
        accepts it

@@ -31,42 +31,52 @@ are in the specification; the locked limits are `signoff/roatix.limits.toml`.
 ## Results
 
 Every figure below comes from one run: the whole sign-off of commit
-786fd6f (`.ci/run` in a clean clone, `signoff run signoff/dco_bank.toml` and
-`signoff run signoff/roatix.toml`, 77 minutes), on the transistor
+863cc5f (`.ci/run` in a clean clone, `signoff run signoff/dco_bank.toml` and
+`signoff run signoff/roatix.toml`, main run 61 minutes), on the transistor
 schematics of `circuits/` with the drawn bank extracted: every bench that holds
 the DCO simulates `dco_bank`'s extracted netlist (capacitance only, parallel
 devices merged). *Schematic* figures are transistor runs on those netlists;
 *model* figures come from the real-number model around the real logic, fitted
 at the corner to that run's own block benches (so its DCO gain is the extracted
-bank's); *estimate* is the noise budget.
+bank's); *estimate* is the noise budget. That run's edge bench stopped at one
+point (slow, 27 °C) on a solver warning, mended since (`doc/failures.md`); its
+other figures are as below.
 
 | row (limit) | tt | slow | fast | bench, kind |
 |---|---|---|---|---|
-| lock_tt_settle, lock_settle: settle_ns (<= 2000) | 536.0 | 344.0 | 560.0 | loop, schematic (bank extracted), roatix_ctrl in d_cosim |
-| lock_tt_hold, lock_hold: hold_pp_ps (<= 10) | 1.941 | 2.310 | 2.742 | loop, as above |
-| model_agreement: model_error_pct (<= 20) | 9.03 | 9.93 | 12.17 | loop: the model (roatix_ctrl itself) on the transistor loop's start |
-| power_mw (<= 50, tt) | 18.425 | | | loop: analog 12.691 from the supply, logic 5.7349 from OpenSTA (the whole roatix_ctrl, hold window) |
-| behavioural_settle: settle_ns (<= 2000) | 360.0 | 352.0 | 368.0 | behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd |
-| behavioural_hold: hold_pp_ps (<= 10) | 0.386 | 1.996 | 0.709 | behav, as above |
+| lock_tt_settle, lock_settle: settle_ns (<= 2000) | 568.0 | 360.0 | 568.0 | loop, schematic (bank extracted), roatix_ctrl in d_cosim |
+| lock_tt_hold, lock_hold: hold_pp_ps (<= 10) | 3.205 | 1.457 | 0.983 | loop, as above |
+| model_agreement: model_error_pct (<= 20) | 15.66 | 12.64 | 19.63 | loop: the model (roatix_ctrl itself) on the transistor loop's start |
+| power_mw (<= 50, tt) | 18.731 | | | loop: analog 12.957 from the supply, logic 5.7739 from OpenSTA (the whole roatix_ctrl, hold window) |
+| behavioural_settle: settle_ns (<= 2000) | 352.0 | 488.0 | 488.0 | behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd |
+| behavioural_hold: hold_pp_ps (<= 10) | 0.815 | 2.785 | 4.803 | behav, as above |
 | ten_cycles_count (0) | 0 | 0 | 0 | ten, schematic (bank extracted) |
 | ten_cycles_sign (0) | 0 | 0 | 0 | ten, as above |
-| dco_band_low: dco_f_low_ghz (<= 3.90) | 3.67579 | 3.55755 | 3.79835 | blocks, extracted bank |
-| dco_band_high: dco_f_high_ghz (>= 4.10) | 4.31507 | 4.22226 | 4.40949 | blocks, extracted bank |
-| dco_band_overlap (>= 0.25 band) | 0.8890 | 0.4121 | 1.6079 | blocks, extracted bank |
-| cold_lock: cold_lock_us (<= 40) | 29.150 | 30.446 | 29.742 | blocks, model |
-| jitter_deterministic: dj_pp_ps (<= 4) | 0.8012 | 0.7203 | 0.6539 | blocks, model, worst of 40 targets across one LSB |
-| reference_spur: ref_spur_dbc (<= -45) | -54.26 | -52.14 | -52.85 | blocks, model, as above |
-| jitter_random: rj_ps (<= 2.0 rms, tt) | 0.1022 | | | blocks, estimate (noise budget) |
-| logic_bench: failures (0) | 0 | | | logic: 206 cases on the committed parameter sets, 0 listed misses |
+| dco_band_low: dco_f_low_ghz (<= 3.90) | 3.67258 | 3.55467 | 3.79458 | blocks, extracted bank |
+| dco_band_high: dco_f_high_ghz (>= 4.10) | 4.31016 | 4.21784 | 4.40392 | blocks, extracted bank |
+| dco_band_overlap (>= 0.25 band) | 0.8897 | 0.4114 | 1.6079 | blocks, extracted bank |
+| dco_start_margin (>= 2) | 1.9032 | 1.2428 | 2.7467 | blocks, schematic; pending |
+| cold_lock: cold_lock_us (<= 40) | 29.950 | 31.822 | 29.278 | blocks, model |
+| jitter_deterministic: dj_pp_ps (<= 4) | 0.8486 | 0.7513 | 0.8036 | blocks, model, worst of 40 targets across one LSB |
+| reference_spur: ref_spur_dbc (<= -45) | -51.39 | -49.03 | -52.13 | blocks, model, as above |
+| jitter_random: rj_ps (<= 2.0 rms, tt) | 0.1023 | | | blocks, estimate (noise budget) |
+| edge_dco_start_margin, edge_dco_amplitude, edge_divider_chain | | | | edge, schematic: see Range edges; the DCO rows pending |
+| logic_bench: failures (0) | 0 | | | logic: the committed parameter sets, 0 listed misses |
 | logic_unreachable (>= 1) | 3 | | | logic, as above |
 | logic_reset: unknown_outputs (0) | 0 | | | reset, Icarus RTL |
 | bank_carry_dnl: carry_dnl_lsb (<= 0.1 band) | 0.0024 | 0.0028 | 0.0022 | bank (signoff/dco_bank.toml), extracted |
 | duty_after_trim: duty_error_pct (<= 1.5) | 2.625 | 2.903 | 2.337 | dcc, schematic, worst of five mismatch samples (run below); pending |
-| flow_setup_slow / fast: setup slack, ns (>= 0) | | 0.0797 | 0.6196 | flow: routed logic, stock OpenROAD flow, 5 % derate, one Liberty corner a session (sign-off run of 2fccbd4) |
-| flow_hold_slow / fast: hold slack, ns (>= 0) | | 0.1753 | 0.0555 | flow, as above |
+| flow_setup_slow / fast: setup slack, ns (>= 0) | | 0.1043 | 0.6275 | flow: routed logic, stock OpenROAD flow, 5 % derate, one Liberty corner a session |
+| flow_hold_slow / fast: hold slack, ns (>= 0) | | 0.2281 | 0.0777 | flow, as above |
 | flow_derate: derate_pct (>= 5); flow_routed: route_violations (0) | 5; 0 | | | flow, as above |
 
-Other figures of the same run (not rows):
+The model comparison's nominal figure rose from 9.04 / 9.94 / 12.17 % with the
+dividers and cml2cmos of bd87d69 to 15.66 / 12.64 / 19.63 %, and a model with
+twice the latency reads 38.57 / 28.49 / 27.61 %, so at fast the comparison no
+longer tells it by 1.5 times the nominal (`model_margin` in `signoff/pending`).
+The table below is still that of the sign-off run of 786fd6f.
+
+Other figures of the sign-off run of 786fd6f (not rows):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -189,6 +199,45 @@ start on the other side of lock the model agrees with the transistors to 13.65 %
 from one with frequency and phase opposed it does not (27.50 %, 22.33 % at 64
 steps a DCO cycle; `model_opposed_start` in `signoff/pending`).
 
+### Range edges
+
+The three sign-off corners put every device at one side of its range, but the
+worst headroom and gain lie between them. The `edge` bench runs at the slow and
+fast corners' process and passives at 1.14 V and -40, 27 and 125 °C, through
+signoff's `at`, so each point has its own header. At each point it measures the
+DCO's start-up margin at rest (|G_neg| / G_tank at resonance, the core and the
+loaded tank apart, from an operating point and AC), its settled amplitude at
+bands 0, 31 and 63 (five 2 ns windows in a row within 2 %), and the divider
+chain from a tank-like sine of 0.6 V differential peak, the DCO's amplitude
+floor, at 3.45, 4.0 and 4.6 GHz. The blocks bench prints the same start-up
+margin at its corner.
+
+| edge bench, schematic (bank extracted) | slow -40 °C | slow 125 °C | fast 27 °C | fast 125 °C |
+|---|---|---|---|---|
+| start-up margin, smallest of bands 0 / 31 / 63 (row ≥ 2) | 0.755 | 1.243 | 2.422 | 2.607 |
+| settled amplitude, V differential peak (row ≥ 0.6) | 0.0053 | 0.686 | 0.901 | 0.934 |
+| divider chain errors at 3.45 / 4.0 / 4.6 GHz (row 0) | 0 | 0 | 0 | 0 |
+
+These are `signoff sim signoff/roatix.toml edge --corner C --at temp=T --at
+vdd=1.14` on the circuits of 863cc5f, 3.3 to 4.4 minutes a point. The DCO rows
+are not met: the complementary core leaves too little headroom when both
+thresholds are high (bands 31 and 63 decay at slow, -40 °C), and at tt its margin
+at band 63 is 1.910. They stand in `signoff/pending` until the core is redesigned.
+
+The dividers and cml2cmos now work at every point. The second divider's hold
+pair is four units wide and its clock pair twice as wide on a 0.75 × vdd clock
+common mode, so hot with low-sheet resistors it divides from 51 mV p-p a side at
+its gates (181 mV before, 140 asked); its hold gm·R there is 1.86 to 1.92
+against 2, listed as pending. The first divider's coupling grew to 150 fF, so it
+divides 3.45 to 4.6 GHz from 0.6 V at every corner and edge point, for 7.8 fF
+more tank load a side. cml2cmos has a CML gain stage ahead of its inverters:
+gain 2.42 to 3.28 at 1.15 GHz from 200 mV p-p a side and duty 47.75 to 50.44 %
+over the twelve points run by hand, for 0.27 mW more. The loop bench still runs
+the transistor loop once a corner from its usual start. Larger frequency steps
+let the comparison tell a model with twice the latency by 30 to 47 %, but the
+model itself then drifts 12 to 27 % from the transistors, so the start was kept
+and its 22 % margin stands in `signoff/pending` (`model_margin`).
+
 ### Drawn bank
 
 `dco_bank` is drawn by `layout/dco_bank.py` (the kit's PCells and the script's own
@@ -236,7 +285,7 @@ source, estimate). `make plots` draws them from make's own runs.
                   42 % in, beside the dcc bench's own search (outside CI)
     make flow     the logic through the kit's stock OpenROAD flow and its
                   timing at the slow and fast Liberty (the flow bench)
-    make crossings  the blocks and dcc benches once at each corner crossing
+    make crossings  the blocks, dcc and edge benches once at each corner crossing
                   (outside CI; doc/crossings.md)
     make track    the transistor loop started warm in the tracking gear at each
                   corner beside the model, and at tt until lockdet's flag

@@ -396,3 +396,43 @@ its headers. None of these is mended yet; each stands in signoff/pending.
   bench, tt, 32 steps) the flag also came at edge 513, with the bench's divider
   running from the start, decision runs of at most 12 and the code within two
   quarters in the first window: that cause is not found yet.
+
+## Range edges (edge bench, dividers, cml2cmos)
+- Second divider still short of gm*R 2 when hot with bcs resistors after a wider
+  hold pair (hf 4.6, cf 3 with hf 5 to 7) / more hold width per unit current is
+  too slow at 2.3 GHz at slow, where stage 2 then needs 110 to 243 mV at its
+  gates and the wider clock input takes stage 1's swing / kept hf=4, cf=2 on a
+  0.75 * vdd clock common mode (1.86 to 1.92 hot); the rest needs the replica's
+  swing raised when hot, not tried (div2_hold_gain).
+- Stage 1 lost 4.6 GHz at slow from 0.6 V after its hold went to 1.5 for the hot
+  points / the stronger hold and stage 2's wider clock input slowed it / the
+  coupling caps went from 7 to 10 um (0.75 of the tank swing at the gates) with
+  hf=1.4, 7.8 fF more tank load a side.
+- cml2cmos with its input coupled at the divider's common mode had gain 1.87 at
+  ff, 125 C / its pair sat in triode / the input is biased from a divider that
+  tracks the NMOS threshold.
+- cml2cmos read 53.4 to 54.7 % duty at ss, -40 C from one side of its limiter /
+  the limiter's common mode ripples at 2 GHz / both sides go through their own
+  self-biased inverters, averaged on one node: 47.8 to 50.4 %.
+- DCO deck at slow, 125 C stopped on "singular matrix" at node xbias.d5 once the
+  second divider's clock nodeset followed its new 0.75 * vdd common mode / the
+  first Newton step from that guess was singular; gmin stepping recovered, but
+  the runner rejects the warning / the decks keep the 0.85 * vdd guess for both
+  stages.
+- The edge bench stopped at slow, 1.14 V, 27 C in the clean-clone sign-off run
+  of 863cc5f (its three rows without a figure, CI failed) / the margin deck's
+  first Newton step was singular in the bias block's rppd; gmin stepping found
+  the operating point, but the runner rejects the warning / the margin deck goes
+  straight to gmin stepping (noopiter), the same operating point to every digit.
+- The settled-amplitude test passed a drifting tank with two windows (0.816 V at
+  slow, -40 C, band 0, settling to 0.751) / the bank's inner nodes follow the
+  tank's common mode with tau up to 27 ns / five 2 ns windows in a row within 2 %.
+- The divider chain at ff, 1.14 V, 27 and 125 C stopped at the operating point /
+  gmin stepping failed on tspcdiv8's floating stack nodes, which the runner
+  counts as an error / gminsteps=0, so source stepping finds it.
+
+## Model comparison's margin
+- Larger starts (9 to 11 LSB slow) made latency x2 read 30 to 47 % but the
+  nominal model 12 to 27 % / after the first turn the transistor loop overshoots
+  far more than the model (-29.4 against -16.0 ps at tt) / the start is kept;
+  the margin waits for the model's repair (model_margin).
