@@ -554,7 +554,8 @@ time, *low* costs clarity.
      - high
      - none yet
      - ``make crossings`` (slow_cold), divider chain deck by hand
-     - run C1: not mended (``crossing_slow_cold_c2c``)
+     - run C1: not mended. Run C2 of ``doc/crossings.md`` (863cc5f): mended
+       with R23's cml2cmos, the edge chain divides at ss, 1.14 V, -40 C
    * - B12
      - with resistors at bcs, 125 C and 1.20 V or less the second CML divider
        free-runs at 1.18 to 1.41 GHz with 19 to 100 mV of swing, with ff, tt
@@ -563,7 +564,8 @@ time, *low* costs clarity.
      - none yet
      - ``make crossings`` (fast_hot, slow_pas_fast), cmldiv2 deck by hand
        over supply, temperature and passives
-     - run C1: not mended (``crossing_hot_bcs_div2``)
+     - run C1: not mended. Run C2 (863cc5f): mended with R22's second stage,
+       both dividers divide at every crossing and the edge chain at fast_hot
    * - B13
      - a planted slip in a circuit must move a block row and a model row
      - medium

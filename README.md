@@ -317,8 +317,8 @@ copy, must each turn a met row into a miss: lockdet without its run-length rule
 drawn bank), the fine unit's varactors at 0.68 um (the band overlap at slow) and
 the prop half-unit's at 8.6 um (the model's reference spur). The clean-clone
 sign-off run of 2fccbd4 caught all four. The corner crossings (`make
-crossings`, `doc/crossings.md`) run outside CI; three blocks stop at them,
-and each stands in `signoff/pending`. `doc/datasheet.md` has the ports,
+crossings`, `doc/crossings.md`) run outside CI; in run C2 only the DCO
+still stops (slow, -40 °C), and it stands in `signoff/pending`. `doc/datasheet.md` has the ports,
 registers, results and integration notes.
 
 ## Layout of the repository

@@ -37,14 +37,54 @@ The configuration lives outside `signoff/` because CI runs `signoff run` on
 every configuration there. It includes the locked limits, so signoff judges
 the rows at each crossing exactly as at the three corners.
 
-Note that the blocks bench looks the logic's Liberty delays for its model up by
-the corner's name, and the kit has Liberty only at tt, slow and fast. The
-configuration therefore hands each crossing to the bench under the name of its
-transistors' corner (ss as slow, ff as fast, tt as tt). The model figures at a
-crossing take that corner's logic delay, and the random jitter estimate is made
-only where the transistors are tt.
+The configuration includes `signoff/roatix.toml`, so each crossing runs the
+sign-off's own benches under its own name. The benches take the logic's Liberty
+corner from the crossing's process (ss as slow, ff as fast), since the kit has
+Liberty only at tt, slow and fast, and the random jitter estimate is made
+wherever the transistors are tt. The edge bench's rows carry their own
+temperatures and 1.14 V, so at a crossing it runs at the crossing's process and
+passives at those three points.
 
 ## Results
+
+Run C2 is `make -o build crossings` of 2026-12-22, 18:34 to about 20:10 UTC, on
+commit 863cc5f, beside that commit's clean-clone sign-off run. Every block
+figure is schematic with the bank extracted, the cold lock, jitter and spur are
+model figures, and the duty is schematic with mismatch (samples 1 and 2). Two
+bench stops of this run were solver failures, mended after it in b402059
+(`doc/failures.md`): at fast_hot the divider chain deck's operating point failed
+gmin stepping, so the blocks bench stopped after its DCO figures, and the edge
+bench's margin deck stopped on a singular first Newton step at 27 °C at the
+slow and tt crossings' process. Rerun by hand after the mend, the chain divides
+by 32 at fast_hot (t_div 1075 ps) and the edge bench runs at slow, 27 °C.
+
+| figure (row limit) | kind | slow_cold | fast_hot | tt_pas_slow | tt_pas_fast | slow_pas_fast | fast_pas_slow |
+|---|---|---|---|---|---|---|---|
+| DCO lowest frequency, GHz (<= 3.90) | schematic | - | 3.77550 | 3.54675 | 3.80853 | 3.82614 | 3.53521 |
+| DCO highest frequency, GHz (>= 4.10) | schematic | - | 4.38093 | 4.20774 | 4.42239 | 4.45095 | 4.19928 |
+| band overlap, band (>= 0.25) | schematic | - | 1.2622 | 0.7456 | 1.0834 | 0.7545 | 1.1937 |
+| DCO start-up margin at rest (>= 2) | schematic | - | 2.6067 | 1.7155 | 2.1201 | 1.4952 | 2.0458 |
+| cold lock, us (<= 40) | model | - | - | 29.302 | 29.158 | 30.798 | 29.150 |
+| deterministic jitter, ps p-p (<= 4) | model | - | - | 0.8403 | 0.7826 | 0.6877 | 0.7304 |
+| reference spur, dBc (<= -45) | model | - | - | -50.60 | -52.16 | -52.33 | -49.64 |
+| both dividers divide at 3.45 / 4.0 / 4.6 GHz | schematic | - | - | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
+| second divider's hold gm*R at a 70 mV clock | schematic | - | - | 2.3178 | 2.1658 | 1.9075 | 2.5512 |
+| cml2cmos first-stage gain at 1.15 GHz | schematic | - | - | 2.7913 | 2.8986 | 2.5043 | 3.182 |
+| cml2cmos duty at 1.0 GHz, % | schematic | - | - | 50.374 | 50.426 | 50.288 | 50.426 |
+| divider chain fb period, ns | schematic | - | - | 8.0001 | 8.0001 | 8 | 8.0002 |
+| duty after trim, worst of two samples, % (<= 1.5) | schematic | - | 2.319 | 2.1757 | 2.302 | 2.3591 | 2.0296 |
+
+A dash is a figure the bench did not print: at slow_cold the DCO does not start
+from band 31 up, as before, so the blocks bench stops there. The edge bench at
+the slow crossings' process and passives gives the slow edge points of the
+sign-off run (margin 0.755 at -40 °C, chain divides), and at fast_hot's gives
+the fast ones: margin 2.215 to 2.607, amplitude 0.815 to 0.934 V, the chain
+divides at 3.45, 4.0 and 4.6 GHz from 0.6 V at all three temperatures. So the
+second divider now divides at every crossing, and cml2cmos converts at
+slow_cold (the edge chain at ss, -40 °C); the DCO at slow_cold stays open, as
+does the duty row everywhere. Run C1 (1f18deb, below) is kept for the record.
+
+### Run C1
 
 Run C1 is `make -o build crossings` of 2026-12-21, 23:38 to 00:24 UTC, on
 commit 1f18deb with the crossings files not yet committed. Its circuits and

@@ -180,13 +180,13 @@ it -60.33 dBc. At 32 steps the transistors' limit cycle is larger than at 80
 These are not met in this version and stand in `signoff/pending`:
 
 - Duty after trim is 2.3 to 2.9 % from 50 % against 1.5 % (above).
-- At the corner crossings (`doc/crossings.md`, run C1) three blocks stop. At
-  slow transistors, 1.14 V and -40 °C the DCO does not start from band 17 up,
-  where the lock point lies, and cml2cmos gives no output in the divider chain.
-  With resistors at their low extreme, 125 °C and 1.20 V or less the second
-  divider stops dividing, with any transistor corner. At typical transistors
-  with passives at either extreme, and at fast transistors with slow passives,
-  every row that the blocks bench bears on is met.
+- At slow transistors, 1.14 V and -40 °C the DCO does not start from band 17
+  up, where the lock point lies, and its start-up margin at rest is under 2 at
+  band 63 at tt and slow (edge bench, README). The dividers and cml2cmos work at
+  every crossing and edge point (`doc/crossings.md`, run C2), but the second
+  divider's hold gm·R is 1.86 to 1.92 hot with low-sheet resistors against 2.
+- The model comparison tells a model with twice the latency by 27.61 % at fast
+  against a nominal 19.63 %, under the 1.5 times asked.
 - The loop bench's hold window starts three cycles after the gear shift, not at
   `lock`, and the logic draws 5.8 mW against a 1 mW budget line.
 - From a start with frequency and phase opposed (DCO 3.5 LSB fast, fb 66 ps
