@@ -760,22 +760,15 @@ def settled_amplitude(amps, tol=0.02, run=5, floor=0.1):
     return last, settled
 
 
-def rising_edges(t, v, level):
-    """Times at which v rises through level, interpolated linearly."""
-    import numpy as np
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    return t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
-
-
 def division_ratios(t, v, level, t_from, f_in, skip=2, count=6):
     """The last count periods of v (rising through level) after t_from, in
     periods of f_in, when at least skip rising edges come before them, so that
     the first ones after a reset are never judged; else the periods after
     those skip edges, fewer than count."""
     import numpy as np
-    e = rising_edges(t, v, level)
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import measure
+    e = measure.crossings(t, v, level, "rise")
     e = e[e > t_from]
     e = e[-(count + 1):] if len(e) >= skip + count + 1 else e[skip:]
     return list(np.diff(e) * f_in)

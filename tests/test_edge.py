@@ -91,12 +91,6 @@ def wave(f, t_end, n_per=50, delay=0.0):
     return t, 0.5 + 0.5 * np.sin(2 * math.pi * f * (t - delay))
 
 
-def test_rising_edges_interpolated():
-    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    v = np.array([0.0, 1.0, 0.0, 0.5, 1.5])
-    assert list(rb.rising_edges(t, v, 0.5)) == pytest.approx([0.5, 3.0])
-
-
 def test_division_ratio_of_a_divide_by_32():
     f_in = 4e9
     t, v = wave(f_in / 32, 100e-9, n_per=400, delay=1e-9)
