@@ -1,5 +1,5 @@
 * bias bench: enable from the dead state, DC figures, start-up time, power
-* Stand-in loads: ibias_dco into an NMOS diode sized like dco_core's (w=20u l=0.5u);
+* Stand-in loads: ibias_dco out of a PMOS diode as dco_core's (two 16u / 0.3u units);
 * vbn into the gates of 90 unit tails (both dividers, dcc, cmlbuf) plus its route.
 .include header.spice
 .include cells.spice
@@ -12,9 +12,9 @@ Vss vss 0 0
 Ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 
 XB ibias vbn en vdd vss bias
-* current meter into the stand-in diode
-Vim ibias ibd 0
-XMLD ibd ibd vss vss sg13_lv_nmos w=20u l=0.5u
+* current meter from the stand-in diode into the bias block's sink
+Vim ibd ibias 0
+XMLD ibd ibd vdd vdd sg13_lv_pmos w=16u l=0.3u m=2
 XCW1 ibias vss cparasitic c=40f   ; ibias_dco route to dco_core, ~200 um
 * vbn loads: 90 unit tail gates (drains and sources at vss) and the route
 XMTL vss vbn vss vss sg13_lv_nmos w=4u l=0.26u m=90

@@ -14,11 +14,13 @@
 *             bank and fine drivers, both CML dividers, cml2cmos, DCC and
 *             buffer (the serializer's clock input has its own supply)
 *   p_mw      vdd x idd_ma
+*   amp_drift_pct  amplitude over the window's second half against its first
+*             (a decay by more than dtol, 2 %, is an ERROR: a dying tank)
 * ms per step is printed by benches/ngrun.py from rusage.
 * The deck prints no figure (and an ERROR line) when the oscillation does not
 * start or any measure fails.
 *
-* Parameters (params.spice overrides): band, fine, fh, fq, prop, tstop, tmeas, ncyc,
+* Parameters (params.spice overrides): band, fine, fh, fq, prop, tstop, tmeas, ncyc, dtol,
 * tmax (largest time step: 50 steps a cycle at the top band, 4.35 GHz).
 *
 * With nwin > 0 the deck reads the settled amplitude instead (benches/edge.py): it
@@ -33,8 +35,8 @@
 .include cells.spice
 .include root/circuits/roatix_core.sp
 .include root/benches/fixtures/serload.sp
-.param band=31 fine=32 fh=0 fq=0 prop=0 tstop=16n tmeas=10n ncyc=20 tmax=4.5p vic=0.01 vcm0=0.70
-.param nwin=0 twin=2n nrun=5 wtol=0.02 wfloor=0.1 wdead=0.01
+.param band=31 fine=32 fh=0 fq=0 prop=0 tstop=16n tmeas=10n ncyc=20 tmax=4.5p vic=0.01 vcm0=0.50
+.param nwin=0 twin=2n nrun=5 wtol=0.02 wfloor=0.1 wdead=0.01 dtol=0.02
 .include params.spice
 * band bits from the integer band code (b0 = LSB)
 .param bb0={band-2*floor(band/2)}
@@ -148,7 +150,7 @@ Xload sp sn vddl 0 serload
 * Holding tp and tn 2 x vic apart in the operating point puts a current of
 * 2 vic / Rs (8 mA for vic = 10 mV) in the coil at t = 0: a deterministic kick
 * of a few hundred mV that the core grows to its amplitude within ~2 ns.
-* vcm0 is the oscillating common mode (~0.70 V at tt), so the start does not
+* vcm0 is the oscillating common mode (~0.50 V at tt), so the start does not
 * step the common mode: a step would kick the bank's inner nodes through Cu
 * and they would relax through the 10 kohm bias resistors with tau ~25 ns.
 .ic v(tp)={vcm0+vic} v(tn)={vcm0-vic}
@@ -164,6 +166,7 @@ Xload sp sn vddl 0 serload
 .csparam wtol={wtol}
 .csparam wfloor={wfloor}
 .csparam wdead={wdead}
+.csparam dtol={dtol}
 
 .control
 if nwin > 0
@@ -241,29 +244,54 @@ let m_vmax = -1
 let m_vmin = 1
 let m_vcm = -1
 let m_idd = -1
+let m_tm = -1
+let m_a1max = -1
+let m_a1min = 1
+let m_a2max = -1
+let m_a2min = 1
 let nb = ncyc + 1
+let nm = floor(ncyc / 2) + 1
 meas tran m_ta when vd=0 rise=1 td=$&tmeas
+meas tran m_tm when vd=0 rise=$&nm td=$&tmeas
 meas tran m_tb when vd=0 rise=$&nb td=$&tmeas
-if m_ta > 0 & m_tb > m_ta
+if m_ta > 0 & m_tm > m_ta & m_tb > m_tm
   meas tran m_vmax max vd from=$&m_ta to=$&m_tb
   meas tran m_vmin min vd from=$&m_ta to=$&m_tb
   meas tran m_vcm avg vc from=$&m_ta to=$&m_tb
   meas tran m_idd avg idd from=$&m_ta to=$&m_tb
+  meas tran m_a1max max vd from=$&m_ta to=$&m_tm
+  meas tran m_a1min min vd from=$&m_ta to=$&m_tm
+  meas tran m_a2max max vd from=$&m_tm to=$&m_tb
+  meas tran m_a2min min vd from=$&m_tm to=$&m_tb
 end
 let m_amp = (m_vmax - m_vmin) / 2
+* the window's second half against its first: a tank that decays by more
+* than dtol is no oscillation, whatever its amplitude (a healthy tank settles
+* by under 0.6 % in 2 ns after 10 ns)
+let m_a1 = (m_a1max - m_a1min) / 2
+let m_a2 = (m_a2max - m_a2min) / 2
+let m_drift = 0
+if m_a1 > 0
+  let m_drift = m_a2 / m_a1 - 1
+end
 * figures only when every measure succeeded and the tank oscillates
-* (amplitude above 0.1 V); otherwise an ERROR line and no figures
-if m_ta > 0 & m_tb > m_ta & m_amp > 0.1 & m_vcm > 0 & m_idd > 0
+* (amplitude above 0.1 V, not decaying); otherwise an ERROR line and no figures
+if m_drift < -dtol
+  echo "ERROR: dco bench: the tank decays ($&m_a1 V then $&m_a2 V over the window's halves)"
+end
+if m_ta > 0 & m_tb > m_ta & m_amp > 0.1 & m_vcm > 0 & m_idd > 0 & m_drift >= -dtol
   let f_ghz = ncyc / (m_tb - m_ta) / 1e9
   let amp_vpk = m_amp
   let vcm_v = m_vcm
   let idd_ma = m_idd * 1e3
   let p_mw = m_idd * vddv * 1e3
+  let amp_drift_pct = m_drift * 100
   print f_ghz
   print amp_vpk
   print vcm_v
   print idd_ma
   print p_mw
+  print amp_drift_pct
 else
   echo "ERROR: dco bench: no oscillation or a failed measure (ta $&m_ta tb $&m_tb amp $&m_amp)"
 end

@@ -9,7 +9,7 @@
 .include cells.spice
 .include root/circuits/roatix_core.sp
 .include root/benches/fixtures/serload.sp
-.param tstop=70n tmax=4p vic=0.01 vcm0=0.70 kicks=0
+.param tstop=70n tmax=4p vic=0.01 vcm0=0.50 kicks=0
 .include params.spice
 .include stim.spice
 

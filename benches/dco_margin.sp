@@ -8,7 +8,8 @@
 * core's share, and the rest is the tank's: coil, bank, fine units, wires and every
 * load of roatix_tankload.
 * Writes margin.txt (frequency, G_core, G_tank, B_total, B_core in S, differential)
-* and prints the core's rest point: tail_v, itail_ma, vcm_v.
+* and prints the core's rest point: tap_v (the coil's centre tap), itail_ma (the core's
+* supply current), vcm_v.
 *
 * Parameters (params.spice overrides): band, fine, fh, fq, prop, fstart, fstop, npts.
 *
@@ -136,10 +137,10 @@ Iac tn tp 0 ac 1
 
 .control
 op
-let tail_v = v(xtank.xcore.tail)
+let tap_v = v(xtank.ct)
 let itail_ma = i(vcore) * 1e3
 let vcm_v = (v(tp) + v(tn)) / 2
-print tail_v
+print tap_v
 print itail_ma
 print vcm_v
 ac lin $&npts $&fstart $&fstop

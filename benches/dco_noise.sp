@@ -69,7 +69,8 @@ while j < npts
     let fail = fail + 1
   end
   let nz_all = onoise_spectrum
-  let nz_coil = onoise_r.xtank.xcoil.rs
+  * the coil's two halves (either side of its centre tap), uncorrelated
+  let nz_coil = sqrt(onoise_r.xtank.xcoil.rp^2 + onoise_r.xtank.xcoil.rn^2)
   echo "nz_f0_all_$&j = $&nz_all"
   echo "nz_f0_coil_$&j = $&nz_coil"
   set before = $curplot
@@ -77,14 +78,14 @@ while j < npts
   if $curplot eq $before
     let fail = fail + 1
   end
-  let nz_dev = sqrt(onoise_spectrum^2 - onoise_r.xtank.xcoil.rs^2)
+  let nz_dev = sqrt(onoise_spectrum^2 - onoise_r.xtank.xcoil.rp^2 - onoise_r.xtank.xcoil.rn^2)
   echo "nz_lo_dev_$&j = $&nz_dev"
   set before = $curplot
   noise v(sp_i, sn_i) vftp lin 1 $&fmid $&fmid 1
   if $curplot eq $before
     let fail = fail + 1
   end
-  let nz_dev = sqrt(onoise_spectrum^2 - onoise_r.xtank.xcoil.rs^2)
+  let nz_dev = sqrt(onoise_spectrum^2 - onoise_r.xtank.xcoil.rp^2 - onoise_r.xtank.xcoil.rn^2)
   echo "nz_mid_dev_$&j = $&nz_dev"
   let j = j + 1
 end

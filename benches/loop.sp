@@ -29,7 +29,7 @@
 .include root/circuits/roatix_core.sp
 .include root/benches/fixtures/serload.sp
 .include root/benches/dlf_cosim.sp
-.param tstop=40n tmax=5p tp0=0.62 tn0=0.58
+.param tstop=40n tmax=5p tp0=0.52 tn0=0.48
 .param tpre=25.5n tloop0=26n tsrc_last=18n e0=110p tgear_off=-1 tjump_off=-1 jump=0
 .param tend_off=-1
 .param tpow0_off=0 tpow1_off=8n tper=8n tedge=100p

@@ -38,7 +38,7 @@
 .include root/circuits/roatix_core.sp
 .include root/benches/fixtures/serload.sp
 .include root/benches/ctrl_cosim.sp
-.param tstop=40n tmax=5p tp0=0.62 tn0=0.58
+.param tstop=40n tmax=5p tp0=0.52 tn0=0.48
 .param tpre=25.5n tloop0=26n tsrc_last=18n e0=110p glimit=100 nafter=34 nhold=3
 .param untillock=0 nlock=8
 .param tper=8n tedge=100p

@@ -674,11 +674,11 @@ def tank_split(core_text):
     if not m:
         raise ngrun.BenchError("roatix_tank not found in roatix_core.sp")
     body = m.group(1)
-    core = re.compile(r"^Xcore tp tn (\S+) (\S+) vdd vss dco_core\s*$", re.M)
+    core = re.compile(r"^Xcore tp tn (\S+) (\S+) (\S+) vdd vss dco_core\s*$", re.M)
     if len(core.findall(body)) != 1:
-        raise ngrun.BenchError("roatix_tank's core line is not 'Xcore tp tn IBIAS EN vdd vss "
+        raise ngrun.BenchError("roatix_tank's core line is not 'Xcore tp tn CT IBIAS EN vdd vss "
                                "dco_core': the split tank cannot be made")
-    body = core.sub(r"Xcore cp cn \1 \2 cvdd vss dco_core", body)
+    body = core.sub(r"Xcore cp cn \1 \2 \3 cvdd vss dco_core", body)
     return (".subckt tank_split tp tn cp cn cvdd " + body.replace("tp tn ", "", 1)
             + ".ends tank_split\n")
 
@@ -721,7 +721,7 @@ def dco_start_margin(corner, bands=MARGIN_BANDS, fine=MARGIN_FINE, prefix="margi
                      workers=None):
     """The DCO's start-up margin |G_neg| / G_tank at rest at each band, from
     benches/dco_margin.sp: {band: {"margin", "g_neg", "g_tank", "f_res"}} (S,
-    Hz), under "rest" the core's rest point (tail_v, itail_ma, vcm_v) and
+    Hz), under "rest" the core's rest point (tap_v, itail_ma, vcm_v) and
     under "seconds" the runs' wall time."""
     import numpy as np
     import time
@@ -730,7 +730,7 @@ def dco_start_margin(corner, bands=MARGIN_BANDS, fine=MARGIN_FINE, prefix="margi
     names = {b: "%s_b%02d" % (prefix, b) for b in bands}
     t0 = time.time()
     res = run_many(corner, {names[b]: ("dco_margin.sp", {"band": b, "fine": fine},
-                                       ("tail_v", "itail_ma", "vcm_v"), files)
+                                       ("tap_v", "itail_ma", "vcm_v"), files)
                             for b in bands}, workers)
     out = {"rest": dict(res[names[bands[len(bands) // 2]]][0]),
            "seconds": time.time() - t0}
@@ -791,6 +791,6 @@ def say_start_margin(margin):
         say("dco_gtank_b%02d_ms" % b, m["g_tank"] * 1e3, "%.4f")
         say("dco_fres_b%02d_ghz" % b, m["f_res"] / 1e9, "%.4f")
     rest = margin["rest"]
-    say("dco_rest_tail_v", rest["tail_v"], "%.4f")
+    say("dco_rest_tap_v", rest["tap_v"], "%.4f")
     say("dco_rest_itail_ma", rest["itail_ma"], "%.4f")
     say("dco_rest_vcm_v", rest["vcm_v"], "%.4f")

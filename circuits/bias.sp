@@ -1,4 +1,4 @@
-* bias: Roatix bias block (constant-gm current for dco_core, replica-biased vbn)
+* bias: Roatix bias block (replica-biased vbn, and dco_core's current from it)
 
 .subckt bias ibias_dco vbn en vdd vss
 
@@ -12,7 +12,7 @@ XMP2 pg pg vdd vdd sg13_lv_pmos w=4u l=1u m=2   ; diode of the PMOS mirror
 XMN1 ng ng vss vss sg13_lv_nmos w=2u l=1u       ; 1x, moderate inversion at 25 uA (Vgs ~0.5 V)
 XMN2 pg ng rs vss sg13_lv_nmos w=2u l=1u m=4    ; 4x: I0 = 2/(k'(W/L) RS^2) * (1-1/2)^2
 XRS rs vss vss rppd w=1u l=20.5u b=0            ; ~5.4 kohm sets I0 ~25 uA at tt
-XMP3 ibias_dco pg vdd vdd sg13_lv_pmos w=4u l=1u m=8   ; 4x of MP1: ~100 uA into dco_core's diode
+XMC ibias_dco vbn vss vss sg13_lv_nmos w=4u l=0.26u m=2  ; two CML unit tails: ~0.23 mA out of dco_core's PMOS diode
 
 * ---- start-up
 XMS1 su enb vdd vdd sg13_lv_pmos w=0.15u l=4u   ; weak pull-up, ~2 uA, on only when enabled

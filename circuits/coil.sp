@@ -1,11 +1,14 @@
-* coil: differential tank inductor of the Roatix DCO, pi model
+* coil: differential tank inductor of the Roatix DCO, pi model with a centre tap
 *
 * The kit has no inductor model, so this is the one place in circuits/ with
 * ideal L, R and C. It stays outside every drawn cell and every extraction.
-* No centre tap: the complementary pair in dco_core sets the common mode.
-.subckt coil tp tn
+* The centre tap ct feeds dco_core's current to both tank nodes. The halves are
+* uncoupled: the differential inductance stays 1.00 nH, and the common mode
+* sees the two 0.5 nH halves in parallel.
+.subckt coil tp tn ct
 Lp tp m1 0.5n    ; 1.00 nH in two halves, so the model is symmetric; 4.00 GHz with 1.583 pF
-Rs m1 m2 2.513   ; w L / Q for Q = 10 at 4 GHz (254 ohm parallel), frequency-independent
+Rp m1 ct 1.2565  ; w L / Q for Q = 10 at 4 GHz (254 ohm parallel), frequency-independent
+Rn ct m2 1.2565
 Ln m2 tn 0.5n
 Cst tp 0 20f     ; plate to substrate of a ~1 nH two-turn coil on the top metal, lossless
 Csn tn 0 20f

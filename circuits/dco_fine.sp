@@ -1,40 +1,46 @@
 * dco_fine: fine-tuning MOS-varactor array of the Roatix DCO
 
 * One fine unit: f = 1 adds ~1 LSB.
-* Varactor: sg13_lv_nmos, gate on the tank, source and drain on the driver
-* output s, bulk on vss. s = 0 (f = 1) inverts the channel (high capacitance),
-* s = vdd (f = 0) depletes it (low).
+* Varactor: sg13_lv_nmos, source and drain on the tank, gate on the driver output
+* g, bulk on vss. g = vdd (f = 1) inverts the channel (high capacitance), g = 0
+* (f = 0) depletes it (low). The gate is on the driver, not on the tank: the
+* NMOS-only core holds the tank near 0.49 V while oscillating (0.70 V in the
+* complementary core), where a gate on the tank is barely inverted with its
+* source at 0 V; turned round, the channel sees vdd - 0.49 V. 0.86 um gave
+* 0.30 MHz a unit at band 31 at tt with the gate on the tank and 0.30 turned round.
 * Use rfmode=0 at 0.86 um. The kit's RF card (rfmode=1) widens the charge model
 * by 0.48 um (dwq), so its 0.15 um minimum device swings like 0.86 um here, and its
 * non-quasi-static nodes made the transistor loop five times slower for a
 * negligible correction at l=0.13u and 4 GHz. svaricap is not used: it stops a
 * transient above 50 C.
 .subckt dco_fine_unit tp tn f vdd vss
-XMn s f vss vss sg13_lv_nmos w=0.3u l=0.13u     ; own inverter a unit: the varactors' f0 currents cancel
-XMp s f vdd vdd sg13_lv_pmos w=0.45u l=0.13u    ; at s, so its size hardly matters to Q
-XVp s tp s vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0   ; one LSB (~0.3 MHz at 4 GHz) with XVn
-XVn s tn s vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0
+XMn fb f vss vss sg13_lv_nmos w=0.3u l=0.13u    ; two inverters, so f = 1 puts g at vdd
+XMp fb f vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XMn2 g fb vss vss sg13_lv_nmos w=0.3u l=0.13u   ; own driver a unit: the varactors' f0 currents
+XMp2 g fb vdd vdd sg13_lv_pmos w=0.45u l=0.13u  ; cancel at g, so its size hardly matters to Q
+XVp tp g tp vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0   ; one LSB (~0.38 MHz at band 0, tt) with XVn
+XVn tn g tn vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0
 .ends dco_fine_unit
 *
-* One prop half-unit on tank node t: p = 1 removes ~1/2 LSB. Two inverters, so
-* that p = 1 puts s at vdd (low capacitance).
+* One prop half-unit on tank node t: p = 1 removes ~1/2 LSB. One inverter, so
+* that p = 1 puts g at 0 V (low capacitance).
 .subckt dco_fine_prop t p vdd vss
-XM1n pb p vss vss sg13_lv_nmos w=0.3u l=0.13u
-XM1p pb p vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XM2n s pb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XM2p s pb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XV s t s vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0    ; half a fine unit: p0 and p1 make one LSB
+XM1n g p vss vss sg13_lv_nmos w=0.3u l=0.13u
+XM1p g p vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XV t g t vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0    ; half a fine unit: p0 and p1 make one LSB
 .ends dco_fine_prop
 *
 * One fractional unit (half or quarter): a fine unit with narrower varactors,
-* one on each tank node like the fine unit, so its driver node s stays quiet.
+* one on each tank node like the fine unit, so its driver node g stays quiet.
 * The integral's smallest step is then a quarter LSB, at most a third of the prop
 * step at every corner.
 .subckt dco_fine_frac tp tn f vdd vss params: wv=0.43u
-XMn s f vss vss sg13_lv_nmos w=0.3u l=0.13u      ; the fine unit's driver: s carries only even
-XMp s f vdd vdd sg13_lv_pmos w=0.45u l=0.13u     ; harmonics, so its size hardly matters
-XVp s tp s vss sg13_lv_nmos w={wv} l=0.13u rfmode=0
-XVn s tn s vss sg13_lv_nmos w={wv} l=0.13u rfmode=0
+XMn fb f vss vss sg13_lv_nmos w=0.3u l=0.13u     ; the fine unit's drivers: g carries only even
+XMp fb f vdd vdd sg13_lv_pmos w=0.45u l=0.13u    ; harmonics, so their size hardly matters
+XMn2 g fb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMp2 g fb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XVp tp g tp vss sg13_lv_nmos w={wv} l=0.13u rfmode=0
+XVn tn g tn vss sg13_lv_nmos w={wv} l=0.13u rfmode=0
 .ends dco_fine_frac
 *
 .subckt dco_fine tp tn f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15

@@ -7,8 +7,8 @@
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
 + fh fq p0 p1 vdd vss
-Xcoil tp tn coil
-Xcore tp tn ibias en vdd vss dco_core
+Xcoil tp tn ct coil
+Xcore tp tn ct ibias en vdd vss dco_core
 Xbank tp tn b0 b1 b2 b3 b4 b5 vdd vss dco_bank
 Xfine tp tn
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15

@@ -140,7 +140,7 @@ def test_tank_split_moves_only_the_core():
         text = f.read()
     split = rb.tank_split(text)
     assert split.startswith(".subckt tank_split tp tn cp cn cvdd ibias en b0")
-    assert "Xcore cp cn ibias en cvdd vss dco_core" in split
+    assert "Xcore cp cn ct ibias en cvdd vss dco_core" in split
     assert split.rstrip().endswith(".ends tank_split")
     tank = text[text.index(".subckt roatix_tank"):text.index(".ends roatix_tank")]
     others = [l for l in tank.splitlines()[1:] if not l.startswith("Xcore")]

@@ -436,3 +436,25 @@ its headers. None of these is mended yet; each stands in signoff/pending.
   nominal model 12 to 27 % / after the first turn the transistor loop overshoots
   far more than the model (-29.4 against -16.0 ps at tt) / the start is kept;
   the margin waits for the model's repair (model_margin).
+
+## DCO core without the PMOS pair
+- The complementary core did not start at ss, 1.14 V, -40 C from band 17 up
+  (margin 0.755 at band 63) / Vth_n + |Vth_p| took 1.04 V of the supply, the
+  tail sat at 16 mV in triode / an NMOS pair at vss fed from a PMOS source at
+  the coil's centre tap: one Vgs and one Vdsat in the stack, margin 2.3 to 4.1
+  at band 63 at the corners and edge points (core study runs by hand).
+- The new core's current first came from the constant-gm bias, which falls to
+  0.63 of tt at ss, -40 C (62.6 against 99.4 uA) / its current goes as 1/(k' R^2) /
+  the bias block's sink for the core is a pair of CML unit tails on vbn, whose
+  I*R the replica holds: 118.9 to 153.1 uA a unit over the range against 134.5
+  at tt (bias deck by hand, unit at Vds = vdd).
+- With the gate on the tank the fine range shrank to 11.3 MHz at band 31 at
+  slow (15.2 at tt; the slow overlap would have fallen near 0.1 band) / the
+  NMOS-only tank oscillates about a 0.49 V common mode, against 0.70 V, so the
+  varactor with its source at 0 V was barely inverted / the varactor turned
+  round (gate on a non-inverting driver, source and drain on the tank): 18.0
+  MHz at band 0 at slow, 0.369 MHz a unit at tt as before (DCO deck by hand).
+- The DCO bench's start check (16 ns, 0.1 V) passed a decaying tank / it read
+  one window's peak / the default mode also compares the window's two halves
+  and calls a decay of over 2 % no oscillation (a healthy tank settles by
+  under 0.6 % in 2 ns after 10 ns).
