@@ -90,8 +90,9 @@ Vgrid grid 0 pulse(0 1m 19.0n {hgrid} {hgrid} {hgrid} {3*hgrid} {ngrid})
 Rgrid grid 0 1k
 
 .option method=trap
-* tspcdiv8's stack nodes without a DC path (benches/tspcdiv8.sp)
-.option rshunt=1e10
+* tspcdiv8's stack nodes without a DC path (benches/tspcdiv8.sp); straight to
+* source stepping, since gmin stepping failed on them at ff, 1.14 V, 125 C
+.option rshunt=1e10 gminsteps=0
 .tran 1p 25n 0 {hcap}
 
 .control

@@ -4,22 +4,26 @@
 * Varactor: sg13_lv_nmos, source and drain on the tank, gate on the driver output
 * g, bulk on vss. g = vdd (f = 1) inverts the channel (high capacitance), g = 0
 * (f = 0) depletes it (low). The gate is on the driver, not on the tank: the
-* NMOS-only core holds the tank near 0.49 V while oscillating (0.70 V in the
+* NMOS-only core holds the tank near 0.5 V while oscillating (0.70 V in the
 * complementary core), where a gate on the tank is barely inverted with its
-* source at 0 V; turned round, the channel sees vdd - 0.49 V. 0.86 um gave
-* 0.30 MHz a unit at band 31 at tt with the gate on the tank and 0.30 turned round.
-* Use rfmode=0 at 0.86 um. The kit's RF card (rfmode=1) widens the charge model
-* by 0.48 um (dwq), so its 0.15 um minimum device swings like 0.86 um here, and its
+* source at 0 V (fine range 11.3 MHz at band 31 at slow); turned round, the
+* channel sees vdd - 0.5 V (14.8 MHz).
+* l=0.14u, not the minimum: the channel's share of the capacitance grows and the
+* overlap and junctions do not, so the range grows ~15 % with no fixed load. At
+* l=0.13u the fine range at ss, 1.14 V, -40 C was 1.20 band steps (overlap 0.197
+* band, crossing run); at 0.14 the DCO deck reads 18.3 against 16.0 MHz at band 0.
+* Use rfmode=0. The kit's RF card (rfmode=1) widens the charge model by 0.48 um
+* (dwq), so its 0.15 um minimum device swings like 0.86 um here, and its
 * non-quasi-static nodes made the transistor loop five times slower for a
-* negligible correction at l=0.13u and 4 GHz. svaricap is not used: it stops a
-* transient above 50 C.
+* negligible correction at this length and 4 GHz. svaricap is not used: it stops
+* a transient above 50 C.
 .subckt dco_fine_unit tp tn f vdd vss
 XMn fb f vss vss sg13_lv_nmos w=0.3u l=0.13u    ; two inverters, so f = 1 puts g at vdd
 XMp fb f vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 XMn2 g fb vss vss sg13_lv_nmos w=0.3u l=0.13u   ; own driver a unit: the varactors' f0 currents
 XMp2 g fb vdd vdd sg13_lv_pmos w=0.45u l=0.13u  ; cancel at g, so its size hardly matters to Q
-XVp tp g tp vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0   ; one LSB (~0.38 MHz at band 0, tt) with XVn
-XVn tn g tn vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0
+XVp tp g tp vss sg13_lv_nmos w=0.86u l=0.14u rfmode=0   ; one LSB (~0.4 MHz at band 0, tt) with XVn
+XVn tn g tn vss sg13_lv_nmos w=0.86u l=0.14u rfmode=0
 .ends dco_fine_unit
 *
 * One prop half-unit on tank node t: p = 1 removes ~1/2 LSB. One inverter, so
@@ -27,7 +31,7 @@ XVn tn g tn vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0
 .subckt dco_fine_prop t p vdd vss
 XM1n g p vss vss sg13_lv_nmos w=0.3u l=0.13u
 XM1p g p vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XV t g t vss sg13_lv_nmos w=0.86u l=0.13u rfmode=0    ; half a fine unit: p0 and p1 make one LSB
+XV t g t vss sg13_lv_nmos w=0.86u l=0.14u rfmode=0    ; half a fine unit: p0 and p1 make one LSB
 .ends dco_fine_prop
 *
 * One fractional unit (half or quarter): a fine unit with narrower varactors,
@@ -39,8 +43,8 @@ XMn fb f vss vss sg13_lv_nmos w=0.3u l=0.13u     ; the fine unit's drivers: g ca
 XMp fb f vdd vdd sg13_lv_pmos w=0.45u l=0.13u    ; harmonics, so their size hardly matters
 XMn2 g fb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMp2 g fb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XVp tp g tp vss sg13_lv_nmos w={wv} l=0.13u rfmode=0
-XVn tn g tn vss sg13_lv_nmos w={wv} l=0.13u rfmode=0
+XVp tp g tp vss sg13_lv_nmos w={wv} l=0.14u rfmode=0
+XVn tn g tn vss sg13_lv_nmos w={wv} l=0.14u rfmode=0
 .ends dco_fine_frac
 *
 .subckt dco_fine tp tn f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15

@@ -27,10 +27,13 @@ PROP_LATENCY = 0.03
 
 # ISF transient: kicks of KICK_Q (and twice that at LINEARITY_PHASES of the
 # phases), KICK_CYCLES apart, the first after START_NS; each kick a triangle of
-# KICK_WIDTH
+# KICK_WIDTH. 12 fC is under 1 % of the tank's charge at its peak; with the
+# NMOS-only core 6 fC read 2q against q 5.3 % apart at tt and 11.7 % at tt with
+# bcs passives, 3 fC 11.7 and 20.8 %, 12 fC 3.3 and 6.6 %: a floor that does not
+# grow with q, not a nonlinearity (dco_isf.sp by hand, lock band)
 ISF_PHASES = 20
 LINEARITY_PHASES = 5
-KICK_Q = 6e-15
+KICK_Q = 12e-15
 KICK_WIDTH = 4e-12
 KICK_CYCLES = 9
 SETTLE_CYCLES = 6

@@ -224,10 +224,12 @@ not a measurement.
 
 - Drive `refin` from a 125 MHz source through about 50 Ω with edges of 100 ps or
   less. The buffer is AC coupled and self-biased, so any common mode serves.
-- Place the coil (1.0 nH differential, Q about 10 at 4 GHz) beside the DCO. The
-  schematics model it as a pi network (`circuits/coil.sp`); a drawn coil must be
-  extracted and the band range re-read, since the range holds 3.90 to 4.10 GHz with
-  about 100 MHz of margin at slow.
+- Place the coil (1.0 nH differential, Q about 10 at 4 GHz, with a centre tap)
+  beside the DCO. The core's whole current, 6.3 mA at tt, enters at the centre
+  tap, so its route and the tap are sized for about 8 mA. The schematics model
+  the coil as a pi network with two uncoupled halves (`circuits/coil.sp`); a
+  drawn coil must be extracted and the band range re-read, since the range holds
+  3.90 to 4.10 GHz with about 70 MHz of margin at slow.
 - Keep the routes of `fine`, `band`, `fh` and `fq` short (the benches assume about
   100 µm, 15 fF). The model takes the logic's clock-to-output at the DCO as 0.50 /
   0.74 / 0.32 ns at tt / slow / fast, and the flow's SDC holds those outputs to
