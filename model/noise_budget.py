@@ -169,21 +169,33 @@ def flicker_corner(s_low, s_mid, f_low=FLICKER_LOW, f_mid=FLICKER_MID):
 
 
 def coil_values(cells_text):
-    """Series inductance (H) and resistance (ohm) of the coil subcircuit
-    (.subckt coil ... .ends) in a netlist: the sums of its L and R lines."""
+    """Differential series inductance (H) and resistance (ohm) of the coil
+    subcircuit (.subckt coil ... .ends) in a netlist: the sums of its L and R
+    lines, and for a K line coupling two of its inductors 2 k sqrt(L1 L2) more
+    (both carry the differential current the same way round)."""
     m = re.search(r"^\.subckt\s+coil\b.*?$(.*?)^\.ends", cells_text or "",
                   re.M | re.S | re.I)
     if not m:
         raise ValueError("no .subckt coil in the netlist")
     ind = res = 0.0
+    inds, couplings = {}, []
     for line in m.group(1).splitlines():
         w = line.split()
         if not w or w[0].startswith("*"):
             continue
         if w[0][0] in "Ll":
-            ind += _spice_number(w[3], "coil " + w[0])
+            inds[w[0].lower()] = _spice_number(w[3], "coil " + w[0])
+            ind += inds[w[0].lower()]
         elif w[0][0] in "Rr":
             res += _spice_number(w[3], "coil " + w[0])
+        elif w[0][0] in "Kk":
+            if len(w) < 4:
+                raise ValueError("coil %s: a K line needs two inductors and k" % w[0])
+            couplings.append((w[1].lower(), w[2].lower(), _spice_number(w[3], "coil " + w[0])))
+    for a, b, k in couplings:
+        if a not in inds or b not in inds or not 0 <= k < 1:
+            raise ValueError("coil: K %s %s %g couples no two of its inductors" % (a, b, k))
+        ind += 2 * k * math.sqrt(inds[a] * inds[b])
     if ind <= 0 or res <= 0:
         raise ValueError("coil subcircuit without L or R")
     return ind, res

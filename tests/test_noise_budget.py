@@ -132,6 +132,31 @@ def test_coil_values():
     assert res == pytest.approx(2.513)
 
 
+TAPPED = """.subckt coil tp tn ct
+Lp tp m1 0.3125n
+Rp m1 ct 1.2565
+Rn ct m2 1.2565
+Ln m2 tn 0.3125n
+Kh Lp Ln 0.6
+.ends coil
+"""
+
+
+def test_coil_values_coupled_halves():
+    # 2 L (1 + k) with L 0.3125 nH and k 0.6
+    ind, res = nb.coil_values(TAPPED)
+    assert ind == pytest.approx(1e-9)
+    assert res == pytest.approx(2.513)
+
+
+@pytest.mark.parametrize("text", [TAPPED.replace("Kh Lp Ln 0.6", "Kh Lp Lx 0.6"),
+                                  TAPPED.replace("Kh Lp Ln 0.6", "Kh Lp Ln 1.2"),
+                                  TAPPED.replace("Kh Lp Ln 0.6", "Kh Lp Ln")])
+def test_coil_values_rejects_coupling(text):
+    with pytest.raises(ValueError):
+        nb.coil_values(text)
+
+
 @pytest.mark.parametrize("text", ["", ".subckt other a b\nL1 a b 1n\n.ends\n",
                                   COIL.replace("0.5n", "half"),
                                   COIL.replace("2.513", "2.513ohm"),
