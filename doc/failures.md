@@ -458,3 +458,24 @@ its headers. None of these is mended yet; each stands in signoff/pending.
   one window's peak / the default mode also compares the window's two halves
   and calls a decay of over 2 % no oscillation (a healthy tank settles by
   under 0.6 % in 2 ns after 10 ns).
+- Crossing run on the new core: the band overlap at ss, 1.14 V, -40 C (wcs) was
+  0.197 band against 0.25 (fine range 1.20 band steps) / the turned-round varactor
+  at l=0.13u still loses range when both the threshold and the common mode are
+  high / l=0.14u: the channel's share grows and the overlap and junctions do not,
+  +15 to 18 % range with no fixed load (DCO deck by hand).
+- The noise bench stopped at tt with bcs passives: "kicks not linear", 2q against
+  q 11.7 % apart (5.3 % at tt) / a floor that does not scale with q: 3 fC read
+  20.8 %, 12 fC 6.6 % / kicks of 12 fC, under 1 % of the tank's charge.
+- The loop bench took 64 % more time steps on the new core (211,826 at tt against
+  122,006) / the uncoupled halves of the tapped coil model gave the common mode
+  0.25 nH, a resonance with the tank's capacitance to ground near 2 f0, and the
+  step control followed it (60 ns of the loop deck: 26,517 steps, 16,119 on the
+  old core, 19,416 with k = 0.6, 21,632 with 0.75; a 5.4 pF tap capacitor or none
+  changed nothing) / the coil's halves coupled with k = 0.6, stated as an
+  assumption until a coil is drawn.
+- At ss, 1.14 V, -40 C the detector's characterisation stopped: a resolve time of
+  1257 ps ran past the deck's fine grid of 1100 ps / the grid was sized for the
+  slow corner / the grid runs to 1.6 ns.
+- At ff, 1.14 V, 125 C bbpd_div's operating point failed gmin stepping on
+  tspcdiv8's floating stack nodes (source stepping then found it, but the runner
+  rejects the warning) / as in divchain.sp / gminsteps=0.
