@@ -471,8 +471,11 @@ its headers. None of these is mended yet; each stands in signoff/pending.
   0.25 nH, a resonance with the tank's capacitance to ground near 2 f0, and the
   step control followed it (60 ns of the loop deck: 26,517 steps, 16,119 on the
   old core, 19,416 with k = 0.6, 21,632 with 0.75; a 5.4 pF tap capacitor or none
-  changed nothing) / the coil's halves coupled with k = 0.6, stated as an
-  assumption until a coil is drawn.
+  changed nothing) / not mended: coupled halves (k = 0.6) took the band top at
+  fast from 4.383 to 4.262 GHz and the prop step at tt from 0.384 to 0.286 MHz
+  (prop over quarter 2.67 against 3), and the noise bench's kicks read 23.6 %
+  apart at tt, none of it understood yet, so the halves stay uncoupled and the
+  loop's steps stand in `loop_steps` and `ci_time`.
 - At ss, 1.14 V, -40 C the detector's characterisation stopped: a resolve time of
   1257 ps ran past the deck's fine grid of 1100 ps / the grid was sized for the
   slow corner / the grid runs to 1.6 ns.
