@@ -35,6 +35,40 @@ walk back past one band raises `fail`, which holds until reset. Saturation of th
 integral after lock drops `lock`, walks one band and relocks. The sequencer's states,
 the walks and every register are described in `doc/registers.md`.
 
+## DCO core
+
+The DCO's core is an NMOS cross-coupled pair at ground (2 x 180 um / 0.13 um)
+whose current enters at the coil's centre tap from a PMOS source (56 units of
+16 um / 0.3 um, 28 times the bias block's 0.23 mA at tt). The stack is one Vgs
+and the source's Vdsat, so it fits 1.14 V at ss and -40 °C, where the first,
+complementary core (Vth_n + |Vth_p| = 1.04 V) did not start from band 17 up. The
+bias block derives the core's current from two CML unit tails on the
+replica-held vbn, so it moves by -12 to +14 % over the range (a constant-gm
+current fell to 0.63 of tt at ss, -40 °C). The tank oscillates about a 0.5 V
+common mode, so the fine DAC's varactors are turned round: gate on a
+non-inverting driver, source and drain on the tank, l = 0.14 µm. The wider NMOS
+pair carries the capacitance that the complementary core's PMOS pair did, so
+the bands stay within about 0.5 % of where they were.
+
+Figures by hand on this tree (schematic, bank extracted): the blocks bench at
+tt / slow / fast (`signoff sim signoff/roatix.toml blocks --corner C`) and the
+edge bench's margin and amplitude decks at the edge points (core study runs).
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| start-up margin at rest, smallest of bands 0 / 31 / 63 (≥ 2) | 3.1423 | 2.3172 | 4.0795 | blocks bench by hand |
+| core current at rest, mA (supply of the core) | 6.55 | 5.73 | 7.70 | margin deck by hand |
+| band edges, GHz (≤ 3.90, ≥ 4.10) | 3.62921-4.27507 | 3.52034-4.16896 | 3.73721-4.38331 | blocks bench by hand |
+| band overlap, band (≥ 0.25) | 1.0496 | 0.5786 | 1.7679 | blocks bench by hand |
+| amplitude at band 0, V differential peak; tank common mode, V | 1.0589; 0.506 | | | blocks bench by hand |
+| random jitter, ps rms (estimate) | 0.1066 | | | blocks bench by hand |
+
+At the edge points (slow and fast process and passives, 1.14 V) the margin at
+rest is 2.913 / 2.699 / 2.317 at slow -40 / 27 / 125 °C and 3.780 / 3.521 /
+3.047 at fast, and the settled amplitude at band 63 is 0.828 / 0.806 / 0.772 V
+at slow (margin and windowed amplitude decks of the edge bench, by hand). The
+core draws 7.9 mW at tt against the 10 mW line.
+
 ## Ports
 
 The integrator joins `roatix_core` and `roatix_ctrl` as below and brings out the
@@ -180,11 +214,11 @@ it -60.33 dBc. At 32 steps the transistors' limit cycle is larger than at 80
 These are not met in this version and stand in `signoff/pending`:
 
 - Duty after trim is 2.3 to 2.9 % from 50 % against 1.5 % (above).
-- At slow transistors, 1.14 V and -40 °C the DCO does not start from band 17
-  up, where the lock point lies, and its start-up margin at rest is under 2 at
-  band 63 at tt and slow (edge bench, README). The dividers and cml2cmos work at
-  every crossing and edge point (`doc/crossings.md`, run C2), but the second
-  divider's hold gm·R is 1.86 to 1.92 hot with low-sheet resistors against 2.
+- The result tables of this datasheet come from earlier sign-off runs, on the
+  complementary DCO core; the NMOS-only core's figures so far are the runs by
+  hand in the section DCO core. The dividers and cml2cmos work at every crossing
+  and edge point (`doc/crossings.md`, run C2), but the second divider's hold gm·R
+  is 1.86 to 1.92 hot with low-sheet resistors against 2.
 - The model comparison tells a model with twice the latency by 27.61 % at fast
   against a nominal 19.63 %, under the 1.5 times asked.
 - The loop bench's hold window starts three cycles after the gear shift, not at
