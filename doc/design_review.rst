@@ -298,23 +298,21 @@ time, *low* costs clarity.
        the tail sits at 16.5 mV and carries 0.41 mA, and the tank decays from
        band 17 up; its start-up margin is under 2 at band 63 at tt and slow
      - high
-     - not mended in this landing: the core is redesigned next. The edge
-       bench and the blocks bench now measure the margin at rest
-       (``benches/dco_margin.sp``: operating point and AC of the core and of
-       the loaded tank apart, resonance where the total susceptance crosses
-       zero) and the settled amplitude (``benches/dco.sp`` window by window,
-       five 2 ns windows within 2 %)
+     - an NMOS-only core: the pair (2 x 180 um) at ground, its current from a
+       PMOS source at the coil's centre tap (the pi model gains the tap), the
+       current from two CML unit tails on vbn in the bias block (the
+       constant-gm current fell to 0.63 of tt cold); the fine varactors turned
+       round at l=0.14u for the 0.5 V tank common mode; the DCO bench calls a
+       decay of over 2 % across its window no oscillation
      - ``edge`` bench at the slow and fast process and passives, 1.14 V, -40,
        27 and 125 C (rows ``edge_dco_start_margin``, ``edge_dco_amplitude``);
-       blocks bench ``dco_start_margin`` at every corner
-     - edge bench by hand on this landing's circuits (schematic, bank
-       extracted): margin 0.758 / 0.974 / 1.246 at slow -40 / 27 / 125 C,
-       2.224 / 2.431 / 2.616 at fast; settled amplitude 0.0055 V (bands 31 and
-       63 decay) / 0.0096 V (band 63 decays) / 0.689 V at slow, 0.816 / 0.902
-       / 0.935 V at fast; blocks bench at tt 1.910 (bands 0 / 31 / 63: 2.727 /
-       2.248 / 1.910). Not met: ``signoff/pending``
-       (``dco_start_margin``, ``edge_dco_start_margin``,
-       ``edge_dco_amplitude``, ``crossing_slow_cold_dco``)
+       blocks bench ``dco_start_margin`` at every corner; ``make crossings``
+     - by hand on this tree (schematic, bank extracted): blocks bench margin
+       3.1423 / 2.3172 / 4.0795 at tt / slow / fast; the edge bench's margin
+       deck 2.913 / 2.699 / 2.317 at slow -40 / 27 / 125 C and 3.780 / 3.521 /
+       3.047 at fast; settled amplitude at band 63 0.828 / 0.806 / 0.772 V at
+       slow. Met by hand; the clean-clone sign-off run of this core is still to
+       come
    * - R22
      - hot with bcs resistors the replica pushes more current through the
        second divider's widths, its hold pair's gm*R falls to 1.59 (1.37 with
@@ -384,6 +382,21 @@ time, *low* costs clarity.
      - the loop took 120,223 to 132,206 steps a corner (loop bench on bd87d69,
        14.1 to 15.7 ms a step on this machine, about 30 minutes); the starts of
        R27 took 143,510 to 161,225 steps
+   * - R29
+     - an NMOS-only core removes the PMOS pair's ~0.2 pF (fast's lowest
+       frequency would rise to about 4.04 GHz) and needs about 5 mA for 0.6 V
+       at band 63 at ss, -40 C
+     - high
+     - the NMOS pair is 180 um, not 60, and carries that capacitance; the
+       core's current holds cold (vbn-derived, -12 to +14 % over the range),
+       28 x 0.23 mA = 6.3 mA at tt, 7.9 mW with the diode against the 10 mW line
+     - blocks bench at every corner (band edges, overlap, fine LSB, prop step,
+       prop over quarter, noise budget); ``make crossings``; the loop bench
+     - blocks bench by hand: bands 3.62921-4.27507 / 3.52034-4.16896 /
+       3.73721-4.38331 GHz, overlap 1.0496 / 0.5786 / 1.7679 band; at l=0.13u
+       the crossing run read 0.197 band at ss, 1.14 V, -40 C, hence l=0.14u.
+       Loop bench by hand at l=0.13u: model_error_pct 11.67 / 12.96 / 18.18 %,
+       latency x2 51.19 / 33.51 / 46.54 %, power 23.413 mW at tt
    * - R30
      - a hold gm*R of 2 in the first divider would need five times its hold
        width and triple its tank load
