@@ -40,7 +40,9 @@ devices merged). *Schematic* figures are transistor runs on those netlists;
 at the corner to that run's own block benches (so its DCO gain is the extracted
 bank's); *estimate* is the noise budget. That run's edge bench stopped at one
 point (slow, 27 °C) on a solver warning, mended since (`doc/failures.md`); its
-other figures are as below.
+other figures are as below. The DCO core has been replaced since (NMOS-only, see
+Range edges); no sign-off run of the new core has been made here yet, so the
+table is still that of 863cc5f's complementary core.
 
 | row (limit) | tt | slow | fast | bench, kind |
 |---|---|---|---|---|
@@ -219,10 +221,19 @@ margin at its corner.
 | divider chain errors at 3.45 / 4.0 / 4.6 GHz (row 0) | 0 | 0 | 0 | 0 |
 
 These are `signoff sim signoff/roatix.toml edge --corner C --at temp=T --at
-vdd=1.14` on the circuits of 863cc5f, 3.3 to 4.4 minutes a point. The DCO rows
-are not met: the complementary core leaves too little headroom when both
-thresholds are high (bands 31 and 63 decay at slow, -40 °C), and at tt its margin
-at band 63 is 1.910. They stand in `signoff/pending` until the core is redesigned.
+vdd=1.14` on the circuits of 863cc5f, 3.3 to 4.4 minutes a point, with the
+complementary core: it left too little headroom when both thresholds are high
+(bands 31 and 63 decayed at slow, -40 °C), and at tt its margin at band 63 was
+1.910.
+
+The core is now an NMOS pair at ground fed from a PMOS source at the coil's
+centre tap, its current taken from the replica-held vbn (`circuits/dco_core.sp`,
+the datasheet's section DCO core). By hand on this tree (schematic, bank
+extracted; the edge bench's margin and windowed amplitude decks): margin 2.913 /
+2.699 / 2.317 at slow -40 / 27 / 125 °C and 3.780 / 3.521 / 3.047 at fast,
+settled amplitude at band 63 0.828 / 0.806 / 0.772 V at slow; the blocks bench
+reads 3.1423 / 2.3172 / 4.0795 at tt / slow / fast. The four DCO rows have left
+`signoff/pending`; the new core's sign-off run is still to come.
 
 The dividers and cml2cmos now work at every point. The second divider's hold
 pair is four units wide and its clock pair twice as wide on a 0.75 × vdd clock
