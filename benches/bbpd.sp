@@ -74,16 +74,16 @@ XLep le early vdd vdd sg13_lv_pmos w=0.7u l=0.13u
 Xwe early 0 cparasitic c=10f
 
 * Time-step grid for the test cycle: a dummy pulse train (nothing else on its
-* node) whose corners are breakpoints every 3.9 ps from 11.98 ns to 13.85 ns,
-* so the decision and up to ~1.6 ns of metastable resolution (slow corner,
-* 1 fs from the flip point: ~0.9 ns; ss, 1.14 V, -40 C: 1.26 ns at 0.01 ps,
-* past the 1.1 ns of a first, shorter grid) are integrated on a fine grid; elsewhere
+* node) whose corners are breakpoints every 3.9 ps from 11.98 ns to 14.32 ns,
+* so the decision and up to ~2.1 ns of metastable resolution (slow corner,
+* 1 fs from the flip point: ~0.9 ns; ss, 1.14 V, -40 C: 1.26 ns at 0.01 ps and
+* 1.63 ns at 1 fs, past grids of 1.1 and 1.6 ns) are integrated on a fine grid; elsewhere
 * the step is capped at 19.7 ps. Checked against a
 * 0.97 ps grid: resolve times agree within 7 ps down to 1 fs from the flip
 * point, where a plain 3.9 ps step cap was off by 50 ps. (Step caps and grid
 * are deliberately not round: a cap commensurate with the source's breakpoints
 * stopped ngspice with "timestep too small".)
-Vgrid grid 0 pulse(0 1m 11.98n 3.9p 3.9p 3.9p 11.7p 160)
+Vgrid grid 0 pulse(0 1m 11.98n 3.9p 3.9p 3.9p 11.7p 200)
 Rgrid grid 0 1k
 .option method=trap
 .control

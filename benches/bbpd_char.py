@@ -43,9 +43,9 @@ import ngrun  # noqa: E402
 DECK = os.path.join(HERE, "bbpd.sp")
 PRESET_EARLY = -200.0   # cycle-1 offset (ps) that leaves prop = 0
 PRESET_LATE = 200.0     # cycle-1 offset (ps) that leaves prop = 1
-# benches/bbpd.sp integrates the test cycle on a fine grid up to 13.85 ns,
-# ~1.7 ns after ref rises; resolve times past this are not trusted
-GRID_PS = 1600.0
+# benches/bbpd.sp integrates the test cycle on a fine grid up to 14.32 ns,
+# ~2.1 ns after ref rises; resolve times past this are not trusted
+GRID_PS = 2100.0
 
 
 class Char:

@@ -426,9 +426,11 @@ def bias_points(t, vtp, vtn, t_before, period, n=NOISE_POINTS):
 
 
 def points_text(vtp, vtn):
-    """points.spice for benches/dco_noise.sp: the bias points as vectors."""
+    """points.spice for benches/dco_noise.sp: the bias points as vectors.
+    Each value in parentheses: compose reads "0.08 -0.002" as one difference,
+    and the NMOS-only tank dips a few mV under ground."""
     def row(name, values):
-        return "compose %s values %s" % (name, " ".join("%.6f" % v for v in values))
+        return "compose %s values %s" % (name, " ".join("(%.6f)" % v for v in values))
     return "\n".join([".control", row("vtp_pts", vtp), row("vtn_pts", vtn), ".endc"]) + "\n"
 
 

@@ -310,9 +310,9 @@ def test_tank_noise_rejects(change):
 
 
 def test_points_text():
-    text = nb.points_text([0.7, 1.1], [0.7, 0.3])
-    assert text.splitlines() == [".control", "compose vtp_pts values 0.700000 1.100000",
-                                 "compose vtn_pts values 0.700000 0.300000", ".endc"]
+    text = nb.points_text([0.7, 1.1], [0.7, -0.002])
+    assert text.splitlines() == [".control", "compose vtp_pts values (0.700000) (1.100000)",
+                                 "compose vtn_pts values (0.700000) (-0.002000)", ".endc"]
 
 
 # ---------------------------------------------------------------- detector
