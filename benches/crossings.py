@@ -150,17 +150,39 @@ def bench_error(path):
     return None
 
 
+# the edge rows run at their own points (signoff's `at`), one folder each:
+# the worst over the points is the crossing's figure
+EDGE_WORST = {"dco_start_margin": min, "dco_amp_v": min, "chain_errors": max}
+
+
 def edge_column(edge_spec, corner):
-    """The edge bench's figures at one crossing: {name: text or None} and
-    what is missing."""
-    log = os.path.join(edge_spec, "edge", corner, "command.log")
-    figures = read_figures(log, EDGE)
-    missing = [name for name, _, _ in EDGE if name not in figures]
+    """The edge bench's figures at one crossing, the worst over its points
+    (folders CORNER_temp_T_vdd_V): {name: text or None} and what is missing."""
+    import glob
+    logs = sorted(glob.glob(os.path.join(edge_spec, "edge", corner + "_temp_*", "command.log")))
+    if not logs:
+        raise SummaryError("%s: no edge point folders with a command.log" % os.path.join(
+            edge_spec, "edge", corner + "_temp_*"))
+    found = {name: [] for name, _, _ in EDGE}
     problems = []
-    if missing:
-        problems.append("%s, edge: %d figures missing; %s" % (
-            corner, len(missing), bench_error(log) or "no bench error line"))
-    return {name: figures.get(name) for name, _, _ in EDGE}, problems
+    for log in logs:
+        figures = read_figures(log, EDGE)
+        missing = [name for name, _, _ in EDGE if name not in figures]
+        if missing:
+            problems.append("%s, edge: %d figures missing; %s" % (
+                os.path.basename(os.path.dirname(log)), len(missing),
+                bench_error(log) or "no bench error line"))
+        for name in figures:
+            found[name].append(figures[name])
+    out = {}
+    for name, _, _ in EDGE:
+        values = found[name]
+        if len(values) < len(logs):
+            out[name] = None
+            continue
+        pick = EDGE_WORST[name]
+        out[name] = values[[float(v) for v in values].index(pick(float(v) for v in values))]
+    return out, problems
 
 
 def column(blocks_spec, dcc_spec, corner, samples=None):

@@ -155,7 +155,10 @@ Xload sp sn vddl 0 serload
 * and they would relax through the 10 kohm bias resistors with tau ~25 ns.
 .ic v(tp)={vcm0+vic} v(tn)={vcm0-vic}
 
-.options method=trap
+* Straight to gmin stepping: at tt transistors, wcs passives, 1.14 V, -40 C the
+* first Newton step of the operating point was singular in the bias block's
+* rppd, which the runner rejects (as benches/dco_margin.sp).
+.options method=trap noopiter
 .tran 0.1p {tstop} 0 {tmax}
 .csparam tmeas={tmeas}
 .csparam ncyc={ncyc}
