@@ -36,11 +36,15 @@ def crossing(folder, name, blocks=None, dcc=None, rows=ROWS_BLOCKS, edge=None):
         (sample_run / "command.log").write_text("".join("%s = %s\n" % item for item in figures.items()))
     (folder / name / "blocks.txt").write_text(rows)
     (folder / name / "dcc.txt").write_text(ROWS_DCC)
-    edge_run = folder / name / "edge" / "spec" / "edge" / name
-    edge_run.mkdir(parents=True)
-    figures = {n: "2" for n, *_ in crossings.EDGE} | (edge or {})
-    (edge_run / "command.log").write_text(
-        "".join("%s = %s\n" % item for item in figures.items() if item[1] is not None))
+    # the edge bench's three points; `edge` goes to the -40 C one
+    for temp in (-40, 27, 125):
+        edge_run = folder / name / "edge" / "spec" / "edge" / ("%s_temp_%d_vdd_1.14" % (name, temp))
+        edge_run.mkdir(parents=True)
+        figures = {"dco_start_margin": "2", "dco_amp_v": "2", "chain_errors": "0"}
+        if temp == -40:
+            figures |= edge or {}
+        (edge_run / "command.log").write_text(
+            "".join("%s = %s\n" % item for item in figures.items() if item[1] is not None))
     (folder / name / "edge.txt").write_text(ROWS_EDGE)
 
 
@@ -69,7 +73,25 @@ def test_missing_edge_figure_is_listed(tmp_path):
     crossing(tmp_path, "slow_cold", edge={"dco_amp_v": None})
     text, problems = crossings.summary(str(tmp_path), ["slow_cold"])
     assert "| edge: DCO settled amplitude, smallest (V) | schematic | none |" in text
-    assert problems == ["slow_cold, edge: 1 figures missing; no bench error line"]
+    assert problems == ["slow_cold_temp_-40_vdd_1.14, edge: 1 figures missing; "
+                        "no bench error line"]
+
+
+def test_edge_takes_the_worst_point(tmp_path):
+    crossing(tmp_path, "slow_cold", edge={"dco_start_margin": "2.5", "dco_amp_v": "0.7"})
+    text, problems = crossings.summary(str(tmp_path), ["slow_cold"])
+    assert problems == []
+    assert "| edge: DCO start-up margin at rest | schematic | 2 |" in text
+    assert "| edge: DCO settled amplitude, smallest (V) | schematic | 0.7 |" in text
+
+
+def test_edge_without_points_fails(tmp_path):
+    crossing(tmp_path, "slow_cold")
+    import shutil
+    shutil.rmtree(tmp_path / "slow_cold" / "edge" / "spec" / "edge")
+    (tmp_path / "slow_cold" / "edge" / "spec" / "edge").mkdir()
+    with pytest.raises(crossings.SummaryError, match="no edge point folders"):
+        crossings.summary(str(tmp_path), ["slow_cold"])
 
 
 def test_garbled_figure_fails(tmp_path):
