@@ -311,8 +311,10 @@ time, *low* costs clarity.
        3.1423 / 2.3172 / 4.0795 at tt / slow / fast; the edge bench's margin
        deck 2.913 / 2.699 / 2.317 at slow -40 / 27 / 125 C and 3.780 / 3.521 /
        3.047 at fast; settled amplitude at band 63 0.828 / 0.806 / 0.772 V at
-       slow. Met by hand; the clean-clone sign-off run of this core is still to
-       come
+       slow; crossing run C3 (``doc/crossings.md``): margin 2.2761 to 3.6351,
+       settled amplitude 0.7013 to 0.9696 V over the six crossings' edge points,
+       the DCO oscillating at every band at slow_cold. Met by hand; the
+       clean-clone sign-off run of this core is still to come
    * - R22
      - hot with bcs resistors the replica pushes more current through the
        second divider's widths, its hold pair's gm*R falls to 1.59 (1.37 with
@@ -396,7 +398,12 @@ time, *low* costs clarity.
        3.73721-4.38331 GHz, overlap 1.0496 / 0.5786 / 1.7679 band; at l=0.13u
        the crossing run read 0.197 band at ss, 1.14 V, -40 C, hence l=0.14u.
        Loop bench by hand at l=0.13u: model_error_pct 11.67 / 12.96 / 18.18 %,
-       latency x2 51.19 / 33.51 / 46.54 %, power 23.413 mW at tt
+       latency x2 51.19 / 33.51 / 46.54 %; at l=0.14u (this tree): 14.76 /
+       14.60 / 21.79 %, latency x2 44.33 / 37.60 / 48.58 %, settle 696 / 600 /
+       496 ns, hold 3.686 / 2.230 / 1.150 ps, power 23.345 mW at tt. Crossing
+       run C3: every band, overlap and margin row met at the six crossings
+       (overlap 0.3731 at slow_cold). Not met: ``model_agreement`` at fast in
+       ``signoff/pending``
    * - R30
      - a hold gm*R of 2 in the first divider would need five times its hold
        width and triple its tank load
@@ -560,7 +567,8 @@ time, *low* costs clarity.
      - ``make crossings`` (slow_cold), DCO deck runs and an AC of the tank at
        the operating point by hand
      - run C1 of ``doc/crossings.md``: not mended, in ``signoff/pending``
-       (``crossing_slow_cold_dco``)
+       (``crossing_slow_cold_dco``). Run C3 (83ef057, the NMOS-only core, R21):
+       mended, margin 2.9128 and overlap 0.3731 at slow_cold
    * - B11
      - at slow transistors, 1.14 V and -40 C cml2cmos in the divider chain
        stays within 14 mV of ground, so fb never comes

@@ -232,8 +232,13 @@ the datasheet's section DCO core). By hand on this tree (schematic, bank
 extracted; the edge bench's margin and windowed amplitude decks): margin 2.913 /
 2.699 / 2.317 at slow -40 / 27 / 125 °C and 3.780 / 3.521 / 3.047 at fast,
 settled amplitude at band 63 0.828 / 0.806 / 0.772 V at slow; the blocks bench
-reads 3.1423 / 2.3172 / 4.0795 at tt / slow / fast. The four DCO rows have left
-`signoff/pending`; the new core's sign-off run is still to come.
+reads 3.1423 / 2.3172 / 4.0795 at tt / slow / fast. In the crossing run C3
+(`doc/crossings.md`) the edge bench at the slow points reads margin 2.3172 to
+2.9128, amplitude 0.7716 to 0.8282 V, and at the fast points 3.0473 to 3.7797
+and 0.861 to 0.9386 V, the chain without errors at all six. The four DCO rows
+have left `signoff/pending`; the new core's sign-off run is still to come. In
+the loop bench by hand on this tree the model comparison reads 14.76 / 14.60 /
+21.79 % at tt / slow / fast, so `model_agreement` at fast is pending.
 
 The dividers and cml2cmos now work at every point. The second divider's hold
 pair is four units wide and its clock pair twice as wide on a 0.75 × vdd clock

@@ -47,6 +47,58 @@ passives at those three points.
 
 ## Results
 
+Run C3 is `make crossings`' commands (`build/core/cross.sh`, six crossings at
+once on one core each, outside the repository) of 2026-12-23, 00:15 to about
+01:25 UTC, on the tree of 83ef057 (the NMOS-only DCO core, l=0.14u varactors), with
+three loop benches by hand beside it. Three bench stops of the run were bench
+limits, mended after it and the affected benches rerun at that crossing on the
+mended tree (blocks on e0e1140, edge on 1eefb99): at slow_cold the detector's characterisation
+needed 1.63 ns of resolution past its 1.6 ns grid (rerun: tau 145.1 ps), at
+tt_pas_fast the noise bench lost a bias point to ngspice's reading of a negative
+value (rerun: random jitter 0.103 ps rms), and at tt_pas_slow, -40 °C the edge
+bench's amplitude deck stopped on a singular first Newton step (rerun: margin
+2.8475, amplitude 0.8066 V, chain 0 errors). Every block figure is schematic
+with the bank extracted, the cold lock, jitter and spur are model figures, the
+duty is schematic with mismatch (samples 1 and 2), and the edge figures are the
+worst of the crossing's process and passives at 1.14 V and -40, 27, 125 °C.
+`benches/crossings.py` wrote the table (`build/crossings/summary.md`).
+
+| figure | kind | slow_cold | fast_hot | tt_pas_slow | tt_pas_fast | slow_pas_fast | fast_pas_slow |
+|---|---|---|---|---|---|---|---|
+| DCO lowest frequency (GHz) | schematic | 3.52112 | 3.74718 | 3.50861 | 3.76082 | 3.77763 | 3.49196 |
+| DCO highest frequency (GHz) | schematic | 4.16072 | 4.38828 | 4.16150 | 4.39930 | 4.40815 | 4.15023 |
+| smallest band overlap (band) | schematic | 0.3731 | 1.6777 | 0.9300 | 1.2023 | 0.7619 | 1.4059 |
+| fine range (bands) | schematic | 1.373 | 2.678 | 1.930 | 2.202 | 1.762 | 2.406 |
+| prop over quarter unit | schematic | 3.500 | 3.534 | 3.584 | 3.417 | 3.750 | 3.934 |
+| tank amplitude at band 0 (V peak) | schematic | 1.0138 | 1.0327 | 0.9836 | 1.1469 | 1.1604 | 0.9946 |
+| DCO start-up margin at rest, bands 0, 31, 63 | schematic | 2.9128 | 3.0473 | 2.7491 | 3.6351 | 3.1071 | 3.1081 |
+| cold lock (us) | model | 30.918 | 29.150 | 29.158 | 29.614 | 29.662 | 32.310 |
+| deterministic jitter (ps p-p) | model | 0.6933 | 1.0938 | 0.9444 | 0.8537 | 0.7269 | 0.8894 |
+| reference spur (dBc) | model | -52.34 | -51.56 | -49.43 | -53.62 | -53.67 | -50.08 |
+| both dividers divide at 4.0 GHz | schematic | 1 | 1 | 1 | 1 | 1 | 1 |
+| first divider's highest frequency (GHz) | schematic | 6 | 5 | 5.5 | 6.5 | 5 | 6 |
+| second divider's hold gm*R at a 70 mV clock | schematic | 2.5135 | 1.8659 | 2.3178 | 2.1658 | 1.9075 | 2.5512 |
+| cml2cmos duty at 1.15 GHz (%) | schematic | 47.753 | 50.374 | 50.291 | 50.375 | 50.135 | 50.356 |
+| divider chain fb period (ns) | schematic | 8.0001 | 8 | 8.0001 | 8.0001 | 8 | 8.0002 |
+| bias current (uA) | schematic | 200.32 | 238.81 | 205.75 | 250.96 | 248.43 | 215.71 |
+| detector metastability tau (ps) | schematic | 145.1 | 35.54 | 51.62 | 53.73 | 60.39 | 34.16 |
+| duty error after trim (%) | schematic | 2.0376 | 2.3192 | 2.1761 | 2.1190 | 2.3592 | 2.0302 |
+| edge: DCO start-up margin at rest | schematic | 2.3172 | 3.0473 | 2.2761 | 3.0409 | 3.1071 | 2.2899 |
+| edge: DCO settled amplitude, smallest (V) | schematic | 0.7716 | 0.861 | 0.737 | 0.9155 | 0.9696 | 0.7013 |
+| edge: divider chain errors at 3.45, 4.0, 4.6 GHz | schematic | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Every row met at every crossing but the duty row (2.030 to 2.359 %, as at the
+corners; `roatix:spec:duty_after_trim`). The DCO now starts and keeps
+oscillating at every crossing and edge point: at slow_cold (ss, 1.14 V, -40 °C)
+its margin at rest is 2.9128 and its band overlap 0.3731 (0.197 with the first
+l=0.13u varactors of the new core: blocks bench at slow_cold in a pass on
+17dd8f4 that was stopped for this change). Random jitter, made
+wherever the transistors are tt: 0.1072 / 0.103 ps rms at tt_pas_slow /
+tt_pas_fast. The second divider's hold gm*R stays 1.87 / 1.91 at fast_hot /
+slow_pas_fast (`div2_hold_gain`).
+
+### Run C2
+
 Run C2 is `make -o build crossings` of 2026-12-22, 18:34 to about 20:10 UTC, on
 commit 863cc5f, beside that commit's clean-clone sign-off run. Every block
 figure is schematic with the bank extracted, the cold lock, jitter and spur are

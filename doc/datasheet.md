@@ -219,8 +219,9 @@ These are not met in this version and stand in `signoff/pending`:
   hand in the section DCO core. The dividers and cml2cmos work at every crossing
   and edge point (`doc/crossings.md`, run C2), but the second divider's hold gm·R
   is 1.86 to 1.92 hot with low-sheet resistors against 2.
-- The model comparison tells a model with twice the latency by 27.61 % at fast
-  against a nominal 19.63 %, under the 1.5 times asked.
+- On the NMOS-only core the model comparison reads 21.79 % at fast against 20 %
+  (14.76 / 14.60 % at tt / slow; loop bench by hand), with every wrong model
+  over 37 %.
 - The loop bench's hold window starts three cycles after the gear shift, not at
   `lock`, and the logic draws 5.8 mW against a 1 mW budget line.
 - From a start with frequency and phase opposed (DCO 3.5 LSB fast, fb 66 ps
