@@ -482,3 +482,10 @@ its headers. None of these is mended yet; each stands in signoff/pending.
 - At ff, 1.14 V, 125 C bbpd_div's operating point failed gmin stepping on
   tspcdiv8's floating stack nodes (source stepping then found it, but the runner
   rejects the warning) / as in divchain.sp / gminsteps=0.
+- The fault patches on the new fine DAC crashed instead of failing their rows:
+  fine varactors at 0.46 um left the fine range at 0.825 band steps and the cold
+  start raised FAIL; the prop varactor at 8.6 um gave a negative prop step / the
+  patches were too strong for the turned-round varactor / 0.60 um (overlap
+  0.0835 band at slow) and 2.6 um (spur -44.57 dBc at tt), blocks bench on
+  patched copies; the noise deck goes straight to gmin stepping, since the 2.6 um
+  copy's first Newton step was singular.
