@@ -39,9 +39,13 @@ import measure  # noqa: E402
 import loop as lp  # noqa: E402  (the transistor loop's start and gains)
 
 L_COIL = 1.0e-9        # circuits/coil.sp, differential inductance
-N_RUN = 100            # loop cycles run (settle, then the last 32 held)
-N_ACQ = 46             # reference cycles in acquisition: a fixed gear shift, since
-                       # this loop runs the filter alone, without the sequencer
+N_RUN = 150            # loop cycles run (settle, then the last 32 held)
+N_ACQ = 80             # reference cycles in acquisition: a fixed gear shift, since
+                       # this loop runs the filter alone, without the sequencer. The
+                       # sequencer's calm rule shifts the transistor loop's gear after
+                       # 62 to 88 cycles (loop bench by hand, tt / slow / fast); a
+                       # shift at 46 came inside the model's first overshoot at slow
+                       # and left it slewing on the tracking gains past 100 cycles
 KREL = 48              # the deck's divider release, in DCO cycles
 TPH = 80e-12           # the deck's start, fb late after the lock point: the deck
                        # places fb from the fitted delays, which puts it about 60 ps

@@ -236,6 +236,12 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   step / a 0.1 ps window: period 2.
 - A "lock" with 0.13 ps peak-to-peak / the hand model put 4.000 GHz exactly at a code
   with prop off, so the phase froze / 4.000 GHz needs prop half on, as in silicon.
+- The behavioural bench at slow printed no settle_ns and a hold of 15.4 ps (CI run of
+  0418106) / on the new core the model's first overshoot at slow runs to cycle 46,
+  where the bench's fixed gear shift put it on the tracking gains, which slewed the
+  last 20 ps for over 60 cycles / the shift at cycle 80, beside the transistor
+  loop's 62 to 88, and 150 cycles run: settle 768 / 392 / 680 ns, hold 1.814 /
+  0.749 / 0.703 ps at tt / slow / fast (`signoff sim signoff/roatix.toml behav`).
 
 ## Loop at the corners
 - Loop bench at fast (sign-off run of 1e0e8e0): no settle by the +-5 ps rule and
