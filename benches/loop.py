@@ -43,10 +43,9 @@ import loop_model  # noqa: E402
 # the start; LOOP_PRESET_OFF and LOOP_E0_PS move it (make loop_start, outside CI)
 PRESET_OFF = int(os.environ.get("LOOP_PRESET_OFF", "6"))
                       # LSB above the DCO bench's lock code: the DCO starts slow.
-                      # In the loop the DCO holds about 2 LSB above that code
-                      # (trap's frequency shift is smaller with the loop's shorter
-                      # steps near the logic's events), so the start is about
-                      # 4 LSB from the loop's own lock code (start_offset_lsb)
+                      # With trtol 7 in the loop deck, as in the DCO bench, the
+                      # loop holds within 0.8 LSB of that code, so the start is
+                      # 5.6 to 7.2 LSB from the loop's own (start_offset_lsb)
 E0_FROM_BALANCE = float(os.environ.get("LOOP_E0_PS", "80")) * 1e-12
                       # fb late by this much beyond the detector bench's balance
                       # point at the first loop edge: in the loop the detector

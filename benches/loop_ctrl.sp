@@ -110,6 +110,10 @@ Bband cband 0 V = (v(cb0) + 2 * v(cb1) + 4 * v(cb2) + 8 * v(cb3) + 16 * v(cb4)
 .csparam vddv={vdd}
 
 .control
+* ngspice cuts trtol from 7 to 1 in any deck with an 'A' device (here d_cosim);
+* 7 again, as in the DCO bench that sets the lock code at the same tmax: at 1 the
+* NMOS tank's swing to ground held the step near 6.2 ps and the run took 70 % more steps
+set xtrtol=7
 * ---- up to just before the first loop edge
 stop when time = $&tpre
 run

@@ -112,8 +112,8 @@ def compare_model(c, lk, t_div_ps, refbuf_ps, bp, writes, c_hold, e, e_lock, k_e
     transistor loop: roatix_ctrl with the same register writes, the same
     distance from lock, and its own sequencer shifting the gear and loading
     the integral's mean. Its DCO is scaled so that its lock code is the code
-    the transistor loop held (the loop's DCO runs about 2 LSB above the DCO
-    bench's, trap's shift at the logic's events). At the same code the
+    the transistor loop held (within 0.8 LSB of the DCO bench's, whose time
+    step the loop deck shares). At the same code the
     transistor DCO runs a few tenths of an LSB slower in acquisition than in
     the hold, which can move a turn of the model's decisions by a cycle and
     is most of the nominal error. The error is the largest difference of the

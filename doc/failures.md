@@ -473,15 +473,29 @@ its headers. None of these is mended yet; each stands in signoff/pending.
   q 11.7 % apart (5.3 % at tt) / a floor that does not scale with q: 3 fC read
   20.8 %, 12 fC 6.6 % / kicks of 12 fC, under 1 % of the tank's charge.
 - The loop bench took 64 % more time steps on the new core (211,826 at tt against
-  122,006) / the uncoupled halves of the tapped coil model gave the common mode
-  0.25 nH, a resonance with the tank's capacitance to ground near 2 f0, and the
-  step control followed it (60 ns of the loop deck: 26,517 steps, 16,119 on the
-  old core, 19,416 with k = 0.6, 21,632 with 0.75; a 5.4 pF tap capacitor or none
-  changed nothing) / not mended: coupled halves (k = 0.6) took the band top at
-  fast from 4.383 to 4.262 GHz and the prop step at tt from 0.384 to 0.286 MHz
-  (prop over quarter 2.67 against 3), and the noise bench's kicks read 23.6 %
-  apart at tt, none of it understood yet, so the halves stay uncoupled and the
-  loop's steps stand in `loop_steps` and `ci_time`.
+  122,006; the CI run of 0418106 took 6099 s) / ngspice cuts trtol from 7 to 1 in
+  any deck with an 'A' device ("Reducing trtol to 1 for xspice 'A' devices" in
+  every loop deck's log), and the NMOS tank's swing to ground then held the step
+  near 6.2 ps against tmax 7.8 ps (the old core's stayed at 7.7); the DCO bench,
+  with no 'A' device, ran at tmax (30 ns of dco.sp at tt: 3,854 steps; with one
+  dummy adc_bridge 6,063 of them 1,394 rejected) / `set xtrtol=7` in loop.sp and
+  loop_ctrl.sp, as in the DCO bench that sets the lock code at the same tmax:
+  120,903 / 147,801 / 118,855 steps at tt / slow / fast (slow's run is 26 cycles
+  longer), and the loop holds 40.219 / 30.383 / 29.836 against the DCO bench's
+  40.196 / 30.076 / 30.641 (1.27 LSB above it before). The common-mode resonance
+  first blamed was not the cause: a 5.4 pF tap capacitor or none changed nothing.
+  Coupled halves (k = 0.6) took the band top at fast from 4.383 to 4.262 GHz and
+  the prop step at tt from 0.384 to 0.286 MHz and are not understood; the halves
+  stay uncoupled.
+- With trtol 7 the transistor loop at slow shifted gear at cycle 100, the bench's
+  limit (74 with trtol 1, 81 on the old core) / after the first turn the
+  acquisition limit cycle's runs of equal decisions at slow were 4 and 5 for 40
+  cycles (5 4 4 4 5 5 5 4, then 3s) against the calm rule's 4, where tt and fast
+  fell to runs of 3 after two turns (kp_acq 4 LSB, ki_acq 1/2 LSB a cycle, about
+  two cycles from decision to code), so the cycle that ends 32 calm ones is near
+  chance at slow / not mended: the acquisition gains are the loop's and the
+  model's to set again (the sequencer's 512-cycle rule still shifts the gear in
+  silicon); the loop bench's GEAR_LIMIT stays 100.
 - At ss, 1.14 V, -40 C the detector's characterisation stopped: a resolve time of
   1257 ps ran past the deck's fine grid of 1100 ps / the grid was sized for the
   slow corner / the grid runs to 1.6 ns.
