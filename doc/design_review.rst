@@ -313,8 +313,11 @@ time, *low* costs clarity.
        3.047 at fast; settled amplitude at band 63 0.828 / 0.806 / 0.772 V at
        slow; crossing run C3 (``doc/crossings.md``): margin 2.2761 to 3.6351,
        settled amplitude 0.7013 to 0.9696 V over the six crossings' edge points,
-       the DCO oscillating at every band at slow_cold. Met by hand; the
-       clean-clone sign-off run of this core is still to come
+       the DCO oscillating at every band at slow_cold. Clean-clone sign-off
+       run of 7eaa358: ``dco_start_margin`` 3.1423 / 2.3172 / 4.0795,
+       ``edge_dco_start_margin`` 2.9128 / 2.6993 / 2.3172 at slow -40 / 27 /
+       125 C and 3.7797 / 3.5215 / 3.0473 at fast, ``edge_dco_amplitude``
+       0.7716 to 0.9386 V, ``edge_divider_chain`` 0 at all six: met
    * - R22
      - hot with bcs resistors the replica pushes more current through the
        second divider's widths, its hold pair's gm*R falls to 1.59 (1.37 with
@@ -402,8 +405,15 @@ time, *low* costs clarity.
        14.60 / 21.79 %, latency x2 44.33 / 37.60 / 48.58 %, settle 696 / 600 /
        496 ns, hold 3.686 / 2.230 / 1.150 ps, power 23.345 mW at tt. Crossing
        run C3: every band, overlap and margin row met at the six crossings
-       (overlap 0.3731 at slow_cold). Not met: ``model_agreement`` at fast in
-       ``signoff/pending``
+       (overlap 0.3731 at slow_cold). Clean-clone sign-off run of 7eaa358
+       (the loop deck at trtol 7, as the DCO bench): bands 3.62921-4.27507 /
+       3.52034-4.16896 / 3.73721-4.38331 GHz, overlap 1.0496 / 0.5786 /
+       1.7679, prop over quarter 3.500 / 3.100 / 3.563, spur -52.94 / -51.52 /
+       -47.66 dBc, DJ 0.9452 / 0.7652 / 1.0292 ps, rj 0.1066 ps, power
+       23.304 mW at tt, settle 352 / 560 / 576 ns, hold 1.343 / 1.939 / 0.969
+       ps, model_error_pct 19.28 / 14.10 / 22.06 %, latency x2 26.57 / 30.73 /
+       39.63 %. Not met: ``model_agreement`` at fast and the comparison's
+       ratio at tt (1.378 against 1.5) in ``signoff/pending``
    * - R30
      - a hold gm*R of 2 in the first divider would need five times its hold
        width and triple its tank load
@@ -568,7 +578,9 @@ time, *low* costs clarity.
        the operating point by hand
      - run C1 of ``doc/crossings.md``: not mended, in ``signoff/pending``
        (``crossing_slow_cold_dco``). Run C3 (83ef057, the NMOS-only core, R21):
-       mended, margin 2.9128 and overlap 0.3731 at slow_cold
+       mended, margin 2.9128 and overlap 0.3731 at slow_cold; the edge bench
+       of the clean-clone sign-off run of 7eaa358 at slow, -40 C: margin
+       2.9128, settled amplitude 0.8282 V
    * - B11
      - at slow transistors, 1.14 V and -40 C cml2cmos in the divider chain
        stays within 14 mV of ground, so fb never comes

@@ -31,86 +31,94 @@ are in the specification; the locked limits are `signoff/roatix.limits.toml`.
 ## Results
 
 Every figure below comes from one run: the whole sign-off of commit
-863cc5f (`.ci/run` in a clean clone, `signoff run signoff/dco_bank.toml` and
-`signoff run signoff/roatix.toml`, main run 61 minutes), on the transistor
+7eaa358 (`.ci/run` in a clean clone, `signoff run signoff/dco_bank.toml` and
+`signoff run signoff/roatix.toml`, roatix spec 3578 s), on the transistor
 schematics of `circuits/` with the drawn bank extracted: every bench that holds
 the DCO simulates `dco_bank`'s extracted netlist (capacitance only, parallel
 devices merged). *Schematic* figures are transistor runs on those netlists;
 *model* figures come from the real-number model around the real logic, fitted
 at the corner to that run's own block benches (so its DCO gain is the extracted
-bank's); *estimate* is the noise budget. That run's edge bench stopped at one
-point (slow, 27 °C) on a solver warning, mended since (`doc/failures.md`); its
-other figures are as below. The DCO core has been replaced since (NMOS-only, see
-Range edges); no sign-off run of the new core has been made here yet, so the
-table is still that of 863cc5f's complementary core.
+bank's); *estimate* is the noise budget. The DCO core is the NMOS-only one (see
+Range edges).
 
 | row (limit) | tt | slow | fast | bench, kind |
 |---|---|---|---|---|
-| lock_tt_settle, lock_settle: settle_ns (<= 2000) | 568.0 | 360.0 | 568.0 | loop, schematic (bank extracted), roatix_ctrl in d_cosim |
-| lock_tt_hold, lock_hold: hold_pp_ps (<= 10) | 3.205 | 1.457 | 0.983 | loop, as above |
-| model_agreement: model_error_pct (<= 20) | 15.66 | 12.64 | 19.63 | loop: the model (roatix_ctrl itself) on the transistor loop's start |
-| power_mw (<= 50, tt) | 18.731 | | | loop: analog 12.957 from the supply, logic 5.7739 from OpenSTA (the whole roatix_ctrl, hold window) |
-| behavioural_settle: settle_ns (<= 2000) | 352.0 | 488.0 | 488.0 | behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd |
-| behavioural_hold: hold_pp_ps (<= 10) | 0.815 | 2.785 | 4.803 | behav, as above |
+| lock_tt_settle, lock_settle: settle_ns (<= 2000) | 352.0 | 560.0 | 576.0 | loop, schematic (bank extracted), roatix_ctrl in d_cosim |
+| lock_tt_hold, lock_hold: hold_pp_ps (<= 10) | 1.343 | 1.939 | 0.969 | loop, as above |
+| model_agreement: model_error_pct (<= 20) | 19.28 | 14.10 | 22.06 | loop: the model (roatix_ctrl itself) on the transistor loop's start; pending |
+| power_mw (<= 50, tt) | 23.304 | | | loop: analog 17.533 from the supply, logic 5.7708 from OpenSTA (the whole roatix_ctrl, hold window) |
+| behavioural_settle: settle_ns (<= 2000) | 768.0 | 392.0 | 680.0 | behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd |
+| behavioural_hold: hold_pp_ps (<= 10) | 1.814 | 0.749 | 0.703 | behav, as above |
 | ten_cycles_count (0) | 0 | 0 | 0 | ten, schematic (bank extracted) |
 | ten_cycles_sign (0) | 0 | 0 | 0 | ten, as above |
-| dco_band_low: dco_f_low_ghz (<= 3.90) | 3.67258 | 3.55467 | 3.79458 | blocks, extracted bank |
-| dco_band_high: dco_f_high_ghz (>= 4.10) | 4.31016 | 4.21784 | 4.40392 | blocks, extracted bank |
-| dco_band_overlap (>= 0.25 band) | 0.8897 | 0.4114 | 1.6079 | blocks, extracted bank |
-| dco_start_margin (>= 2) | 1.9032 | 1.2428 | 2.7467 | blocks, schematic; pending |
-| cold_lock: cold_lock_us (<= 40) | 29.950 | 31.822 | 29.278 | blocks, model |
-| jitter_deterministic: dj_pp_ps (<= 4) | 0.8486 | 0.7513 | 0.8036 | blocks, model, worst of 40 targets across one LSB |
-| reference_spur: ref_spur_dbc (<= -45) | -51.39 | -49.03 | -52.13 | blocks, model, as above |
-| jitter_random: rj_ps (<= 2.0 rms, tt) | 0.1023 | | | blocks, estimate (noise budget) |
-| edge_dco_start_margin, edge_dco_amplitude, edge_divider_chain | | | | edge, schematic: see Range edges; the DCO rows pending |
+| dco_band_low: dco_f_low_ghz (<= 3.90) | 3.62921 | 3.52034 | 3.73721 | blocks, extracted bank |
+| dco_band_high: dco_f_high_ghz (>= 4.10) | 4.27507 | 4.16896 | 4.38331 | blocks, extracted bank |
+| dco_band_overlap (>= 0.25 band) | 1.0496 | 0.5786 | 1.7679 | blocks, extracted bank |
+| dco_start_margin (>= 2) | 3.1423 | 2.3172 | 4.0795 | blocks, schematic |
+| cold_lock: cold_lock_us (<= 40) | 29.582 | 30.310 | 29.526 | blocks, model |
+| jitter_deterministic: dj_pp_ps (<= 4) | 0.9452 | 0.7652 | 1.0292 | blocks, model, worst of 40 targets across one LSB |
+| reference_spur: ref_spur_dbc (<= -45) | -52.94 | -51.52 | -47.66 | blocks, model, as above |
+| jitter_random: rj_ps (<= 2.0 rms, tt) | 0.1066 | | | blocks, estimate (noise budget) |
+| edge_dco_start_margin (>= 2), at -40 / 27 / 125 C, 1.14 V | | 2.9128 / 2.6993 / 2.3172 | 3.7797 / 3.5215 / 3.0473 | edge, schematic, slow and fast process and passives |
+| edge_dco_amplitude (>= 0.6 V), as above | | 0.8282 / 0.8057 / 0.7716 | 0.9386 / 0.9068 / 0.8610 | edge, as above |
+| edge_divider_chain (0), as above | | 0 / 0 / 0 | 0 / 0 / 0 | edge, as above |
 | logic_bench: failures (0) | 0 | | | logic: the committed parameter sets, 0 listed misses |
 | logic_unreachable (>= 1) | 3 | | | logic, as above |
 | logic_reset: unknown_outputs (0) | 0 | | | reset, Icarus RTL |
-| bank_carry_dnl: carry_dnl_lsb (<= 0.1 band) | 0.0024 | 0.0028 | 0.0022 | bank (signoff/dco_bank.toml), extracted |
-| duty_after_trim: duty_error_pct (<= 1.5) | 2.625 | 2.903 | 2.337 | dcc, schematic, worst of five mismatch samples (run below); pending |
+| bank_carry_dnl: carry_dnl_lsb (<= 0.1 band) | | 0.0028 (worst) | | bank (signoff/dco_bank.toml), extracted |
+| duty_after_trim: duty_error_pct (<= 1.5) | 2.6256 | 2.9034 | 2.3380 | dcc, schematic, worst of five mismatch samples (run below); pending |
 | flow_setup_slow / fast: setup slack, ns (>= 0) | | 0.1043 | 0.6275 | flow: routed logic, stock OpenROAD flow, 5 % derate, one Liberty corner a session |
 | flow_hold_slow / fast: hold slack, ns (>= 0) | | 0.2281 | 0.0777 | flow, as above |
 | flow_derate: derate_pct (>= 5); flow_routed: route_violations (0) | 5; 0 | | | flow, as above |
 
-The model comparison's nominal figure rose from 9.04 / 9.94 / 12.17 % with the
-dividers and cml2cmos of bd87d69 to 15.66 / 12.64 / 19.63 %, and a model with
-twice the latency reads 38.57 / 28.49 / 27.61 %, so at fast the comparison no
-longer tells it by 1.5 times the nominal (`model_margin` in `signoff/pending`).
-The table below is still that of the sign-off run of 786fd6f.
+The model comparison's nominal figure is 19.28 / 14.10 / 22.06 %, and a model
+with twice the latency reads 26.57 / 30.73 / 39.63 %, so at tt the comparison
+does not tell it by 1.5 times the nominal (1.378) and at fast the nominal figure
+is over the row's 20 % (`model_agreement` and `model_margin` in
+`signoff/pending`). At fast the model follows the transistors within 1.7 ps
+through the slew and the first turn; one decision at cycle 37, with both loops
+within 1.2 ps of their lock points, differs, and the two acquisition limit cycles
+then run a cycle apart.
 
-Other figures of the sign-off run of 786fd6f (not rows):
+Other figures of the same run (not rows):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| loop: the sequencer's gear shift, after loop edge; the model's | 74; 72 | 84; 85 | 70; 68 |
-| loop: longest run of equal decisions in the hold (under 16) | 6 | 7 | 9 |
-| loop: DCO TIE p-p in the hold (ps) | 1.865 | 2.211 | 2.826 |
-| loop: the model on the same start (%), nominal; prop x2; prop x0.5; latency x2 | 9.03; 63.88; 68.21; 21.77 | 9.93; 60.87; 75.95; 22.06 | 12.17; 76.85; 51.56; 31.67 |
-| loop: limit cycle p-p, last 16 cycles (ps); the model's at the held code, last 32 | 0.702; 0.445 | 0.372; 0.319 | 0.500; 0.578 |
-| loop: time steps; ms a step | 124155; 33.316 | 132206; 31.126 | 120223; 34.037 |
-| DCO fine LSB; prop step (MHz, band 0) | 0.3693; 0.3537 | 0.2927; 0.2852 | 0.4760; 0.4472 |
-| half and quarter unit (LSB); prop over quarter (at least 3, R12) | 0.5041, 0.2521; 3.800 | 0.5177, 0.2741; 3.556 | 0.4901, 0.2450; 3.834 |
-| DCO band step at band 0 (MHz); fine range (bands) | 12.5113; 1.889 | 13.2646; 1.412 | 11.6814; 2.608 |
+| loop: the sequencer's gear shift, after loop edge; the model's | 74; 78 | 100; 82 | 72; 72 |
+| loop: longest run of equal decisions in the hold (under 16) | 6 | 7 | 3 |
+| loop: DCO TIE p-p in the hold (ps) | 1.230 | 1.755 | 1.039 |
+| loop: the model on the same start (%), nominal; prop x2; prop x0.5; latency x2 | 19.28; 78.68; 73.01; 26.57 | 14.10; 78.46; 71.98; 30.73 | 22.06; 93.40; 70.84; 39.63 |
+| loop: limit cycle p-p, last 16 cycles (ps); the model's at the held code, last 32 | 0.987; 0.488 | 0.376; 0.336 | 0.800; 0.678 |
+| loop: time steps; ms a step (in CI, other benches beside it) | 120903; 25.259 | 147801; 22.915 | 118855; 25.236 |
+| DCO fine LSB; prop step (MHz, lock band, loop bench) | 0.3438; 0.2955 | 0.3041; 0.2224 | 0.4240; 0.4159 |
+| DCO fine LSB; prop step (MHz, band 0, blocks bench) | 0.4291; 0.3838 | 0.3313; 0.2694 | 0.5740; 0.5475 |
+| half and quarter unit (LSB); prop over quarter (at least 3, R12) | 0.4897, 0.2555; 3.500 | 0.4982, 0.2622; 3.100 | 0.4852, 0.2677; 3.563 |
+| DCO band step at band 0 (MHz); fine range (bands) | 13.3976; 2.050 | 13.4332; 1.579 | 13.2713; 2.768 |
+| DCO amplitude (V peak, band 0); tank common mode (V); IP supply current in the DCO bench (mA) | 1.0589; 0.5060; 14.33 | 0.9702; 0.4907; 12.47 | 1.1544; 0.5263; 16.83 |
 | detector balance offset (ps); metastability tau (ps) | 34; 47.02 | 47.35; 60.41 | 25.49; 33.9 |
-| first divider: highest frequency (GHz) | 6.5 | 5 | 8 |
+| first divider: highest frequency (GHz) | 6 | 4.9 | 7 |
 
-The loop starts from the preset code about 4 LSB from lock with fb 65 to 70 ps
+The loop starts from the preset code 5.6 to 7.2 LSB from lock with fb 62 to 70 ps
 late. The sequencer shifts gears after 32 calm cycles in acquisition and loads
 the integral with its mean over them, so tracking starts where it settles. Each
-corner runs about 125,000 time steps, above the 90,000 that the loop was given:
+corner runs 118,855 to 147,801 time steps (the loop deck at trtol 7, as the DCO
+bench; ngspice sets 1 in a deck with d_cosim, which took 70 % more steps on this
+core), above the 90,000 that the loop was given:
 from this start the start-up, the pull-in, the acquisition's ringing and the
 32-cycle hold already come to about 85 cycles (89,000 steps) with no calm window
 at all, and shorter calm rules tried in the model give up the hold. The
 hold window starts three cycles after the shift, since lockdet's flag needs a
-256-cycle window (both in `signoff/pending`).
+256-cycle window (both in `signoff/pending`). At slow the gear shifted at cycle
+100, the bench's limit: there the acquisition's runs of equal decisions were 4
+and 5 for 40 cycles against the calm rule's 4 (`doc/failures.md`).
 
 The model of the comparison is roatix_ctrl itself around the real-number
 blocks, fitted at the corner to the loop bench's own measurements, from the same
 register writes and start; its sequencer shifts by its own calm rule. The two
 responses are compared over the acquisition, up to the transistor loop's shift.
-Every wrong model reads over 20 % at every corner (prop x2 60.87 to 76.85 %,
-prop x0.5 51.56 to 75.95 %, one more cycle of latency 21.77 to 31.67 %), so
-model_error_pct is given at all three corners: 9.03, 9.93 and 12.17 %.
+Every wrong model reads over 20 % at every corner (prop x2 78.46 to 93.40 %,
+prop x0.5 70.84 to 73.01 %, one more cycle of latency 26.57 to 39.63 %), so
+model_error_pct is given at all three corners: 19.28, 14.10 and 22.06 %.
 
 The logic (`rtl/`) is 4,168 cells and 643 flops at the typical Liberty (Yosys,
 `rtl/syn_ctrl.tcl`, with the warm start of the tracking section below). With the
@@ -228,17 +236,15 @@ complementary core: it left too little headroom when both thresholds are high
 
 The core is now an NMOS pair at ground fed from a PMOS source at the coil's
 centre tap, its current taken from the replica-held vbn (`circuits/dco_core.sp`,
-the datasheet's section DCO core). By hand on this tree (schematic, bank
-extracted; the edge bench's margin and windowed amplitude decks): margin 2.913 /
-2.699 / 2.317 at slow -40 / 27 / 125 °C and 3.780 / 3.521 / 3.047 at fast,
-settled amplitude at band 63 0.828 / 0.806 / 0.772 V at slow; the blocks bench
-reads 3.1423 / 2.3172 / 4.0795 at tt / slow / fast. In the crossing run C3
-(`doc/crossings.md`) the edge bench at the slow points reads margin 2.3172 to
-2.9128, amplitude 0.7716 to 0.8282 V, and at the fast points 3.0473 to 3.7797
-and 0.861 to 0.9386 V, the chain without errors at all six. The four DCO rows
-have left `signoff/pending`; the new core's sign-off run is still to come. In
-the loop bench by hand on this tree the model comparison reads 14.76 / 14.60 /
-21.79 % at tt / slow / fast, so `model_agreement` at fast is pending.
+the datasheet's section DCO core). In the sign-off run of 7eaa358 (schematic,
+bank extracted) the edge bench reads margin 2.9128 / 2.6993 / 2.3172 at slow
+-40 / 27 / 125 °C and 3.7797 / 3.5215 / 3.0473 at fast, settled amplitude
+0.8282 / 0.8057 / 0.7716 V at slow and 0.9386 / 0.9068 / 0.8610 V at fast, the
+chain without errors at all six; the blocks bench reads 3.1423 / 2.3172 /
+4.0795 at tt / slow / fast. The crossing run C3 (`doc/crossings.md`, by hand on
+83ef057's core) met the same rows at the six crossings. The four DCO rows have
+left `signoff/pending`. The model comparison reads 19.28 / 14.10 / 22.06 % at
+tt / slow / fast, so `model_agreement` at fast is pending.
 
 The dividers and cml2cmos now work at every point. The second divider's hold
 pair is four units wide and its clock pair twice as wide on a 0.75 × vdd clock
@@ -330,11 +336,11 @@ yet, is listed with its reason in `signoff/pending`, so the verdict today is
 SIGNOFF OPEN. Four planted faults, each a patch in `tests/faults/` applied to a
 copy, must each turn a met row into a miss: lockdet without its run-length rule
 (the logic bench), one unit of bank bit 5 cut off the tank rails (LVS of the
-drawn bank), the fine unit's varactors at 0.68 um (the band overlap at slow) and
-the prop half-unit's at 8.6 um (the model's reference spur). The clean-clone
-sign-off run of 2fccbd4 caught all four. The corner crossings (`make
-crossings`, `doc/crossings.md`) run outside CI; in run C2 only the DCO
-still stops (slow, -40 °C), and it stands in `signoff/pending`. `doc/datasheet.md` has the ports,
+drawn bank), the fine unit's varactors at 0.60 um (the band overlap at slow) and
+the prop half-unit's at 2.6 um (the model's reference spur). The clean-clone
+sign-off run of 7eaa358 caught all four (5286 s in all). The corner
+crossings (`make crossings`, `doc/crossings.md`) run outside CI; in run C3, on
+the NMOS-only core, every row but the duty row is met at all six. `doc/datasheet.md` has the ports,
 registers, results and integration notes.
 
 ## Layout of the repository

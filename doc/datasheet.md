@@ -50,24 +50,23 @@ non-inverting driver, source and drain on the tank, l = 0.14 µm. The wider NMOS
 pair carries the capacitance that the complementary core's PMOS pair did, so
 the bands stay within about 0.5 % of where they were.
 
-Figures by hand on this tree (schematic, bank extracted): the blocks bench at
-tt / slow / fast (`signoff sim signoff/roatix.toml blocks --corner C`) and the
-edge bench's margin and amplitude decks at the edge points (core study runs).
+Figures of the clean-clone sign-off run of 7eaa358 (schematic, bank extracted):
+the blocks bench at tt / slow / fast and the edge bench at the edge points.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| start-up margin at rest, smallest of bands 0 / 31 / 63 (≥ 2) | 3.1423 | 2.3172 | 4.0795 | blocks bench by hand |
-| core current at rest, mA (supply of the core) | 6.55 | 5.73 | 7.70 | margin deck by hand |
-| band edges, GHz (≤ 3.90, ≥ 4.10) | 3.62921-4.27507 | 3.52034-4.16896 | 3.73721-4.38331 | blocks bench by hand |
-| band overlap, band (≥ 0.25) | 1.0496 | 0.5786 | 1.7679 | blocks bench by hand |
-| amplitude at band 0, V differential peak; tank common mode, V | 1.0589; 0.506 | | | blocks bench by hand |
-| random jitter, ps rms (estimate) | 0.1066 | | | blocks bench by hand |
+| start-up margin at rest, smallest of bands 0 / 31 / 63 (≥ 2) | 3.1423 | 2.3172 | 4.0795 | blocks |
+| core current at rest, mA (supply of the core) | 6.5502 | 5.7250 | 7.7032 | blocks (margin deck) |
+| band edges, GHz (≤ 3.90, ≥ 4.10) | 3.62921-4.27507 | 3.52034-4.16896 | 3.73721-4.38331 | blocks |
+| band overlap, band (≥ 0.25) | 1.0496 | 0.5786 | 1.7679 | blocks |
+| amplitude at band 0, V differential peak; tank common mode, V | 1.0589; 0.5060 | 0.9702; 0.4907 | 1.1544; 0.5263 | blocks |
+| random jitter, ps rms (estimate) | 0.1066 | | | blocks |
 
 At the edge points (slow and fast process and passives, 1.14 V) the margin at
-rest is 2.913 / 2.699 / 2.317 at slow -40 / 27 / 125 °C and 3.780 / 3.521 /
-3.047 at fast, and the settled amplitude at band 63 is 0.828 / 0.806 / 0.772 V
-at slow (margin and windowed amplitude decks of the edge bench, by hand). The
-core draws 7.9 mW at tt against the 10 mW line.
+rest is 2.9128 / 2.6993 / 2.3172 at slow -40 / 27 / 125 °C and 3.7797 / 3.5215 /
+3.0473 at fast, and the settled amplitude, smallest of bands 0 / 31 / 63, is
+0.8282 / 0.8057 / 0.7716 V at slow and 0.9386 / 0.9068 / 0.8610 V at fast (edge
+bench, same run). The core draws 6.55 mA, 7.9 mW at tt, against the 10 mW line.
 
 ## Ports
 
@@ -117,10 +116,9 @@ lock the PLL and trim the duty with no write. The map and the reset values are i
 
 ## Results
 
-The figures below come from the clean-clone sign-off run of 2fccbd4
+The figures below come from the clean-clone sign-off run of 7eaa358
 (`.ci/run`: `signoff run signoff/dco_bank.toml` and `signoff run
-signoff/roatix.toml`, 78 minutes), whose circuits and logic are those of this
-tree. *Schematic* figures are
+signoff/roatix.toml`), on the NMOS-only DCO core. *Schematic* figures are
 transistor runs of `circuits/` with the drawn bank's extracted netlist in place of
 its schematic; *model* figures come from the real-number model around the real
 logic, fitted at the corner to the same run's block benches; *estimate* is the
@@ -130,34 +128,38 @@ their slow extreme) and fast (ff, 1.26 V, -40 °C, passives at their fast extrem
 
 | row (limit) | tt | slow | fast | bench, kind |
 |---|---|---|---|---|
-| settle time, ns (≤ 2000) | 536.0 | 344.0 | 560.0 | loop, schematic, roatix_ctrl in d_cosim |
-| phase error in the hold, ps p-p (≤ 10) | 1.941 | 2.310 | 2.742 | loop, schematic |
-| model against transistors, % (≤ 20) | 9.03 | 9.93 | 12.17 | loop, model on the transistor loop's start |
-| power, mW (≤ 50, tt) | 18.466 | 16.263 | 20.773 | loop: analog from the supply, logic from OpenSTA |
-| settle time, behavioural DCO and divider, ns (≤ 2000) | 360.0 | 352.0 | 368.0 | behav, model DCO and divider, transistor refbuf and bbpd |
-| phase error in the hold, behavioural, ps p-p (≤ 10) | 0.386 | 1.996 | 0.709 | behav |
+| settle time, ns (≤ 2000) | 352.0 | 560.0 | 576.0 | loop, schematic, roatix_ctrl in d_cosim |
+| phase error in the hold, ps p-p (≤ 10) | 1.343 | 1.939 | 0.969 | loop, schematic |
+| model against transistors, % (≤ 20) | 19.28 | 14.10 | 22.06 | loop, model on the transistor loop's start; not met at fast |
+| power, mW (≤ 50, tt) | 23.304 | 20.170 | 27.495 | loop: analog from the supply, logic from OpenSTA |
+| settle time, behavioural DCO and divider, ns (≤ 2000) | 768.0 | 392.0 | 680.0 | behav, model DCO and divider, transistor refbuf and bbpd |
+| phase error in the hold, behavioural, ps p-p (≤ 10) | 1.814 | 0.749 | 0.703 | behav |
 | ten cycles started in lock: count and sign errors (0) | 0, 0 | 0, 0 | 0, 0 | ten, schematic |
-| lowest frequency, GHz (≤ 3.90) | 3.67579 | 3.55755 | 3.79835 | blocks, schematic |
-| highest frequency, GHz (≥ 4.10) | 4.31507 | 4.22226 | 4.40949 | blocks, schematic |
-| band overlap, band (≥ 0.25) | 0.8890 | 0.4121 | 1.6079 | blocks, schematic |
-| cold lock, µs (≤ 40) | 29.150 | 30.446 | 29.742 | blocks, model |
-| deterministic jitter, ps p-p (≤ 4) | 0.8012 | 0.7203 | 0.6539 | blocks, model, worst of 40 targets across one LSB |
-| reference spur, dBc (≤ -45) | -54.26 | -52.14 | -52.85 | blocks, model, as above |
-| random jitter, ps rms (≤ 2.0, tt) | 0.1022 | | | blocks, estimate |
-| bank carry DNL, band (≤ 0.1) | 0.0024 | 0.0028 | 0.0022 | bank, extracted |
-| duty after trim, % from 50 (≤ 1.5) | 2.625 | 2.903 | 2.337 | dcc, schematic, worst of five mismatch samples; not met |
+| lowest frequency, GHz (≤ 3.90) | 3.62921 | 3.52034 | 3.73721 | blocks, schematic |
+| highest frequency, GHz (≥ 4.10) | 4.27507 | 4.16896 | 4.38331 | blocks, schematic |
+| band overlap, band (≥ 0.25) | 1.0496 | 0.5786 | 1.7679 | blocks, schematic |
+| DCO start-up margin (≥ 2) | 3.1423 | 2.3172 | 4.0795 | blocks, schematic |
+| cold lock, µs (≤ 40) | 29.582 | 30.310 | 29.526 | blocks, model |
+| deterministic jitter, ps p-p (≤ 4) | 0.9452 | 0.7652 | 1.0292 | blocks, model, worst of 40 targets across one LSB |
+| reference spur, dBc (≤ -45) | -52.94 | -51.52 | -47.66 | blocks, model, as above |
+| random jitter, ps rms (≤ 2.0, tt) | 0.1066 | | | blocks, estimate |
+| edge points: start-up margin (≥ 2); settled amplitude, V (≥ 0.6); chain errors (0) | | 2.3172; 0.7716; 0 (worst) | 3.0473; 0.8610; 0 (worst) | edge, schematic, 1.14 V, -40 / 27 / 125 °C |
+| bank carry DNL, band (≤ 0.1) | | 0.0028 (worst) | | bank, extracted |
+| duty after trim, % from 50 (≤ 1.5) | 2.6256 | 2.9034 | 2.3380 | dcc, schematic, worst of five mismatch samples; not met |
 | logic bench failures (0); unreachable cases flagged (≥ 1) | 0; 3 | | | logic, Verilator, model around the RTL |
 | unknown outputs under reset (0) | 0 | | | reset, Icarus, RTL |
-| setup slack, ns (≥ 0) | | 0.0797 | 0.6196 | flow: routed logic, slow and fast Liberty, 5 % derate |
-| hold slack, ns (≥ 0) | | 0.1753 | 0.0555 | flow, as above |
+| setup slack, ns (≥ 0) | | 0.1043 | 0.6275 | flow: routed logic, slow and fast Liberty, 5 % derate |
+| hold slack, ns (≥ 0) | | 0.2281 | 0.0777 | flow, as above |
 | route violations (0) | 0 | | | flow: DRC markers, antenna violations and open nets |
 
-The loop starts about 4 LSB off lock with fb 65 to 70 ps late, and the hold window
-is the 32 cycles from three cycles after the gear shift. The model against
+The loop starts 5.6 to 7.2 LSB off lock with fb 62 to 70 ps late, and the hold
+window is the 32 cycles from three cycles after the gear shift. The model against
 transistors compares the phase error of both over the acquisition; a model with
-twice or half the proportional step reads 51.56 to 76.85 % and one with a cycle
-more latency 21.77 to 31.67 %, so the comparison can tell them apart at every
-corner. The duty row is not met: the sensor low-passes the soft CML clock, whose
+twice or half the proportional step reads 70.84 to 93.40 % and one with a cycle
+more latency 26.57 to 39.63 %. At fast the nominal model reads 22.06 %: it
+follows the transistors within 1.7 ps through the slew and the first turn, then
+one decision near lock differs and the two acquisition limit cycles run a cycle
+apart. The duty row is not met: the sensor low-passes the soft CML clock, whose
 mean is about 2 % of duty away from its crossing at 42 and 58 % in, and the trim
 ends there (README, Duty-cycle corrector).
 
@@ -165,16 +167,18 @@ Other figures of the same run:
 
 | figure | tt | slow | fast | bench, kind |
 |---|---|---|---|---|
-| band step at band 0, MHz | 12.5113 | 13.2646 | 11.6814 | blocks, schematic |
-| fine LSB, MHz; fine range, bands | 0.3693; 1.889 | 0.2927; 1.412 | 0.4760; 2.608 | blocks, schematic |
-| prop step, MHz; over the quarter unit (≥ 3) | 0.3537; 3.800 | 0.2852; 3.556 | 0.4472; 3.834 | blocks, schematic |
-| DCO amplitude, V peak differential, band 0 | 1.0066 | | | blocks, schematic |
+| band step at band 0, MHz | 13.3976 | 13.4332 | 13.2713 | blocks, schematic |
+| fine LSB, MHz; fine range, bands | 0.4291; 2.050 | 0.3313; 1.579 | 0.5740; 2.768 | blocks, schematic |
+| prop step, MHz; over the quarter unit (≥ 3) | 0.3838; 3.500 | 0.2694; 3.100 | 0.5475; 3.563 | blocks, schematic |
+| DCO amplitude, V peak differential, band 0 | 1.0589 | 0.9702 | 1.1544 | blocks, schematic |
 | detector offset, ps; metastability τ, ps | 34; 47.02 | 47.35; 60.41 | 25.49; 33.9 | blocks, schematic |
-| first divider's highest input, GHz | 6.5 | 5 | 8 | blocks, schematic |
-| limit cycle in the hold, ps p-p: transistors; model at the same code | 0.702; 0.445 | 0.372; 0.319 | 0.500; 0.578 | loop |
-| DCO TIE in the hold, ps p-p | 1.865 | 2.211 | 2.826 | loop, schematic |
-| duty trim: residual at 42 / 50 / 58 % in, % | 47.37-48.31 / 49.31-50.08 / 51.28-52.07 | 47.10-47.86 / 49.13-50.07 / 51.34-52.12 | 47.66-48.38 / 49.60-50.07 / 51.44-52.00 | dcc, schematic, five samples |
-| duty trim: calibration time, ns | 504 to 984 | 504 to 984 | 504 to 984 | dcc, RTL search on the transistor decisions |
+| first divider's highest input, GHz | 6 | 4.9 | 7 | blocks, schematic |
+| limit cycle in the hold, ps p-p: transistors; model at the same code | 0.987; 0.488 | 0.376; 0.336 | 0.800; 0.678 | loop |
+| DCO TIE in the hold, ps p-p | 1.230 | 1.755 | 1.039 | loop, schematic |
+| gear shift after loop edge: transistors; model | 74; 78 | 100; 82 | 72; 72 | loop |
+
+The duty trim's residuals and calibration times are those of the dcc bench, whose
+circuits this landing did not change (README, Duty-cycle corrector).
 
 ## Tracking on transistors
 
@@ -214,14 +218,12 @@ it -60.33 dBc. At 32 steps the transistors' limit cycle is larger than at 80
 These are not met in this version and stand in `signoff/pending`:
 
 - Duty after trim is 2.3 to 2.9 % from 50 % against 1.5 % (above).
-- The result tables of this datasheet come from earlier sign-off runs, on the
-  complementary DCO core; the NMOS-only core's figures so far are the runs by
-  hand in the section DCO core. The dividers and cml2cmos work at every crossing
-  and edge point (`doc/crossings.md`, run C2), but the second divider's hold gm·R
-  is 1.86 to 1.92 hot with low-sheet resistors against 2.
-- On the NMOS-only core the model comparison reads 21.79 % at fast against 20 %
-  (14.76 / 14.60 % at tt / slow; loop bench by hand), with every wrong model
-  over 37 %.
+- The dividers and cml2cmos work at every crossing and edge point
+  (`doc/crossings.md`), but the second divider's hold gm·R is 1.86 to 1.92 hot
+  with low-sheet resistors against 2.
+- On the NMOS-only core the model comparison reads 22.06 % at fast against 20 %
+  (19.28 / 14.10 % at tt / slow), and at tt a model with twice the latency
+  reads only 1.378 times the nominal figure against 1.5.
 - The loop bench's hold window starts three cycles after the gear shift, not at
   `lock`, and the logic draws 5.8 mW against a 1 mW budget line.
 - From a start with frequency and phase opposed (DCO 3.5 LSB fast, fb 66 ps
@@ -233,25 +235,26 @@ These are not met in this version and stand in `signoff/pending`:
 
 | block | mW at tt | run, kind |
 |---|---|---|
-| whole analog part in the loop (one supply) | 12.691 | loop, schematic |
-| divider chain (two CML ÷2, CML to CMOS, TSPC ÷8) | 3.79 | blocks (divchain bench), schematic |
+| whole analog part in the loop (one supply) | 17.533 | loop, schematic |
+| DCO core at rest | 7.86 | blocks (margin deck: 6.5502 mA at 1.20 V), schematic |
+| divider chain (two CML ÷2, CML to CMOS, TSPC ÷8) | 4.06 | blocks (divchain bench), schematic |
 | DCC, CML buffer, sensor | 2.305, 2.880, 0.017 | dcc, schematic, sample 1 |
-| bias | 0.405 | blocks (bias bench), schematic |
+| bias | 0.556 | blocks (bias bench), schematic |
 | reference buffer | 0.049 | blocks (refbuf bench), schematic |
-| logic (roatix_ctrl) | 5.776 | loop, OpenSTA with the typical Liberty and the loop's activity |
+| logic (roatix_ctrl) | 5.771 | loop, OpenSTA with the typical Liberty and the loop's activity |
 
-The DCO core, bank and fine DAC have no bench of their own. The remainder of the
-loop's analog figure after the blocks above is about 3.2 mW, which includes the
-detector and the logic's drivers at the DCO; this is a subtraction across benches,
-not a measurement.
+Each figure above comes from its own bench and operating point (the core's at
+rest, not oscillating), and the analog ones add to 17.73 mW against the loop's
+17.533, so no remainder across benches is given. The bank, fine DAC and detector
+have no power figure of their own.
 
 ## Plots
 
 | plot | what, run, kind |
 |---|---|
-| `doc/tuning_tt.png` | DCO frequency against band at fine 0 and 64, blocks bench at tt, schematic |
-| `doc/lock_tt.png`, `doc/lock_slow.png`, `doc/lock_fast.png` | phase error and code of the loop bench's lock, schematic |
-| `doc/phase_noise_tt.png` | phase noise by source, noise budget at tt, estimate |
+| `doc/tuning_tt.png` | DCO frequency against band at fine 0 and 64, blocks bench at tt, sign-off run of 7eaa358, schematic |
+| `doc/lock_tt.png`, `doc/lock_slow.png`, `doc/lock_fast.png` | phase error and code of the loop bench's lock, sign-off run of 7eaa358, schematic |
+| `doc/phase_noise_tt.png` | phase noise by source, noise budget at tt, sign-off run of 7eaa358, estimate |
 | `doc/dco_bank_layout.png` | the drawn bank, 271.4 × 227.0 µm |
 | `doc/roatix_ctrl_layout.png` | the routed logic, stock OpenROAD flow |
 
