@@ -43,7 +43,8 @@ N_RUN = 150            # loop cycles run (settle, then the last 32 held)
 N_ACQ = 80             # reference cycles in acquisition: a fixed gear shift, since
                        # this loop runs the filter alone, without the sequencer. The
                        # sequencer's calm rule shifts the transistor loop's gear after
-                       # 62 to 88 cycles (loop bench by hand, tt / slow / fast); a
+                       # 72 to 100 cycles (sign-off run of 7eaa358; 62 to 88 with the
+                       # loop deck at ngspice's trtol 1); a
                        # shift at 46 came inside the model's first overshoot at slow
                        # and left it slewing on the tracking gains past 100 cycles
 KREL = 48              # the deck's divider release, in DCO cycles

@@ -176,9 +176,8 @@ Other figures of the same run:
 | limit cycle in the hold, ps p-p: transistors; model at the same code | 0.987; 0.488 | 0.376; 0.336 | 0.800; 0.678 | loop |
 | DCO TIE in the hold, ps p-p | 1.230 | 1.755 | 1.039 | loop, schematic |
 | gear shift after loop edge: transistors; model | 74; 78 | 100; 82 | 72; 72 | loop |
-
-The duty trim's residuals and calibration times are those of the dcc bench, whose
-circuits this landing did not change (README, Duty-cycle corrector).
+| duty trim: residual at 42 / 50 / 58 % in, % | 47.37-48.31 / 49.31-50.08 / 51.28-52.07 | 47.10-47.86 / 49.13-50.07 / 51.34-52.12 | 47.66-48.37 / 49.60-50.07 / 51.44-52.00 | dcc, schematic, five samples |
+| duty trim: calibration time, ns | 504 to 984 | 504 to 984 | 504 to 984 | dcc, RTL search on the transistor decisions |
 
 ## Tracking on transistors
 

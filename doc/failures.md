@@ -239,9 +239,11 @@ Runs were schematic, at tt unless said; their folders are outside the repository
 - The behavioural bench at slow printed no settle_ns and a hold of 15.4 ps (CI run of
   0418106) / on the new core the model's first overshoot at slow runs to cycle 46,
   where the bench's fixed gear shift put it on the tracking gains, which slewed the
-  last 20 ps for over 60 cycles / the shift at cycle 80, beside the transistor
-  loop's 62 to 88, and 150 cycles run: settle 768 / 392 / 680 ns, hold 1.814 /
-  0.749 / 0.703 ps at tt / slow / fast (`signoff sim signoff/roatix.toml behav`).
+  last 20 ps for over 60 cycles / the shift at cycle 80, among the transistor
+  loop's 72 to 100 (62 to 88 with the loop deck at trtol 1), and 150 cycles run:
+  settle 768 / 392 / 680 ns, hold 1.814 / 0.749 / 0.703 ps at tt / slow / fast
+  (`signoff sim signoff/roatix.toml behav` by hand, the same in the clean-clone
+  sign-off run of 7eaa358).
 
 ## Loop at the corners
 - Loop bench at fast (sign-off run of 1e0e8e0): no settle by the +-5 ps rule and
