@@ -216,6 +216,9 @@ def main():
         rb.say("flip_c0_%d" % duty, k0, "%.3f")
         rb.say("flip_c1_%d" % duty, k1, "%.3f")
         rb.say("sense_err_%d_pct" % duty, (0.5 * (k0 + k1) - k50) * lsb, "%.4f")
+        # the limited clock: its duty where its whole-cycle mean is zero (R26)
+        kz = crossing(codes, [meas[k]["mean0"] for k in codes], 0.0)
+        rb.say("mean_zero_err_%d_pct" % duty, float(np.interp(kz, codes, d0)) - 50.0, "%.4f")
 
         found = dcc_search.search(table(meas, vth), os.path.join(rundir, "search_%d" % duty))
         code = found["trim_signed"]

@@ -356,6 +356,35 @@ time, *low* costs clarity.
        gain 2.42 to 3.28 at 1.15 GHz (slow lowest), duty 47.75 to 50.44 %,
        0.40 mW at tt (0.13 before); the divider chain divides by 32 at tt,
        slow, fast and slow_cold
+   * - R26
+     - the serializer's clock is soft, so its mean and its crossing disagree:
+       at the 50 % crossing the mean of sp - sn is 22 mV at 42 and 58 % in
+       (about 1.9 % of duty), and a sensor that reads the mean trims there
+     - high
+     - three limiting CML stages (6 units, 600 ohm, 18 um pairs) ahead of
+       cmlbuf's driver (``circuits/cmlbuf.sp``), so the serializer sees a
+       clock at the same 0.36 V a side whatever the corrector's offset; the
+       sensor is unchanged; the chop-1 search reaches 32 codes, since the
+       comparator's offset (about 9.4 mV sigma) put one sample's flips 18 to
+       22 codes apart
+     - dcc bench at every corner without mismatch (``sense_err_*_pct``, the
+       sensor's reading against the crossing; ``mean_zero_err_*_pct``, the
+       clock's duty where its mean is zero) and with five samples a corner
+       (``duty_after_trim``); ``make dcc_joint``; chain runs of the duty path
+       at five points by hand; the cmlbuf deck at each corner
+     - benches/dcc.py without mismatch, by hand on this landing's circuits
+       (schematic): reading +0.032 / -0.036 / +0.001 % at 42 / 50 / 58 % in at
+       tt, +0.011 / -0.014 / +0.015 at slow, +0.028 / -0.031 / +0.006 at fast
+       (within 0.3 %: ``sensor_reading`` met); the clock's mean-zero duty
+       0.009 to 0.040 % from 50; residual 0.09 to 0.20 %. Chain runs (scratch
+       deck, no sensor decisions): mean at the 50 % crossing under 0.3 mV at
+       tt, slow, fast and ss 1.14 V -40 C, 0.79 mV (0.14 %) at ff 1.14 V
+       125 C bcs; one and two stages had left 8.3 and 3.0 mV at tt. cmlbuf
+       deck by hand: 675.6 / 569.2 / 745.6 mV p-p at 4 GHz, 5.31 / 4.41 /
+       6.43 mW at tt / slow / fast (2.88 mW at tt before). ``signoff sim
+       signoff/roatix.toml dcc_joint --corner tt``: joint search ends at +18
+       (flips 18 and 18, 9 trials, 504 ns, 49.88 %), the split bench's at +19:
+       one code apart
    * - R27
      - a tracking phase step cannot carry model_agreement: at the rows'
        tracking gain a model with twice the latency reads only 5 to 6 % from

@@ -1,7 +1,7 @@
 // Duty-cycle trim search on the signed trim s (-63..63, the duty rises with
 // s): in each chop state it finds the flip code, the highest code the sensor
 // reads as below 50 %, by a binary search with chop 0 and a step search of at
-// most 16 codes each way with chop 1. The trim is then the mean of the two
+// most 32 codes each way with chop 1. The trim is then the mean of the two
 // switch points, the lower code on a tie, so the comparator's offset cancels;
 // each trial takes one decision, read one edge after the comparator's edge
 // that lies a wait after the change, and the cell gets {tsgn, t5..t0}.
@@ -33,7 +33,7 @@ module dcc_trim (
     localparam logic [1:0] BINARY = 2'd1;
     localparam logic [1:0] STEP   = 2'd2;
     localparam logic [1:0] DONE   = 2'd3;
-    localparam int SPAN = 16;
+    localparam int SPAN = 32;    // +-25 mV of comparator offset at the limited clock's 1.6 mV a code
 
     typedef struct packed {
         logic [1:0]        phase;
@@ -42,7 +42,7 @@ module dcc_trim (
         logic [2:0]        bitpos;
         logic signed [7:0] l0;
         logic signed [7:0] l1;
-        logic [4:0]        steps;
+        logic [5:0]        steps;
         logic              up;
         logic              heading;
         logic              chop;
@@ -149,23 +149,23 @@ module dcc_trim (
                         n.l1 = c.s;
                         if (c.heading && !c.up) begin
                             n.phase = DONE;
-                        end else if (c.s == 8'sd63 || c.steps == 5'(SPAN)) begin
+                        end else if (c.s == 8'sd63 || c.steps == 6'(SPAN)) begin
                             n.phase = DONE;
                             n.miss  = 1'b1;
                         end else begin
                             n.s     = c.s + 8'sd1;
-                            n.steps = c.steps + 5'd1;
+                            n.steps = c.steps + 6'd1;
                         end
                     end else begin
                         if (c.heading && c.up) begin
                             n.phase = DONE;
-                        end else if (c.s == -8'sd63 || c.steps == 5'(SPAN)) begin
+                        end else if (c.s == -8'sd63 || c.steps == 6'(SPAN)) begin
                             n.l1    = c.s - 8'sd1;
                             n.phase = DONE;
                             n.miss  = 1'b1;
                         end else begin
                             n.s     = c.s - 8'sd1;
-                            n.steps = c.steps + 5'd1;
+                            n.steps = c.steps + 6'd1;
                         end
                     end
                     // the mean of the switch points L + 1/2, rounded down

@@ -281,10 +281,10 @@ module ctrl_unit_tb;
         return l;
     endfunction
 
-    // the step search's reach: L1 from L0 - 17 to L0 + 16
+    // the step search's reach: L1 from L0 - 33 to L0 + 32
     function automatic int reach(input int l0, input int l1);
-        if (l1 < l0 - 17) return l0 - 17;
-        if (l1 > l0 + 16) return l0 + 16;
+        if (l1 < l0 - 33) return l0 - 33;
+        if (l1 > l0 + 32) return l0 + 32;
         return l1;
     endfunction
 
@@ -333,7 +333,7 @@ module ctrl_unit_tb;
         check({tag, " chop after"}, chop, 0);
         check({tag, " decisions read with a residual of half a code or more"}, early_reads, 0);
         check({tag, " reads after a wait off the table"}, bad_waits, 0);
-        check_range({tag, " trials"}, trials, 8, 24);
+        check_range({tag, " trials"}, trials, 8, 40);
         $display("%s: trim %b (%0d), flips %0d %0d (settled %0d %0d), %0d trials, %0d cycles, worst residual %0.3f code",
                  tag, trim, signed_trim(trim), got0, got1, l0, l1, trials, cycles, worst_res);
     endtask
@@ -622,8 +622,8 @@ module ctrl_unit_tb;
         end
 
         // an offset past the step search's reach: the flip code is taken just
-        // beyond the 16 codes searched, and the miss is flagged
-        dcc_case(45.5, -2.2, 0, n);
+        // beyond the 32 codes searched, and the miss is flagged
+        dcc_case(45.5, -3.5, 0, n);
         @(negedge clk);
         check("dcc offset past the search: miss flagged", misses, 1);
         d_enable = 1'b0;

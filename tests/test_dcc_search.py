@@ -43,10 +43,16 @@ def test_sign_magnitude_of_minus_one(tmp_path):
     assert format(got["trim"], "07b") == "1000001"
 
 
-def test_step_search_out_of_reach_flags_miss(tmp_path):
+def test_step_search_reaches_32_codes(tmp_path):
     got = dcc_search.search(flip_table(0, 30), tmp_path)
+    assert got["miss"] == 0
+    assert got["flip1"] == 30
+
+
+def test_step_search_out_of_reach_flags_miss(tmp_path):
+    got = dcc_search.search(flip_table(0, 40), tmp_path)
     assert got["miss"] == 1
-    assert got["flip1"] == 16
+    assert got["flip1"] == 32
 
 
 def test_bad_tables_raise(tmp_path):

@@ -27,7 +27,7 @@ shifts to tracking (prop path plus a small integral), loads the integral with it
 calm mean, and lockdet raises `lock` after a 256-cycle window in which the fine code
 stays within one LSB, the fb count is exactly 256 and no run of equal decisions
 exceeds 16. After the first lock the duty trim runs once: a binary search of the
-sensor's flip code with the chop off, a ±16-code search with the chop on, and the
+sensor's flip code with the chop off, a ±32-code search with the chop on, and the
 trim set to the mean of the two flip codes, which cancels the comparator's offset.
 
 A band that cannot reach the target, a watchdog time-out (40 µs by default) or a

@@ -145,6 +145,23 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   +10) / the filter as the limiter drives it settles like poles of 11.5 and 2.4 ns,
   not 4.2 and 4.7, and a wait of b + 1 edges left 0.35 code / the wait is b + 2
   edges (`rtl/dcc_trim.sv`, doc/registers.md).
+- The limited clock: with three 6-unit CML stages ahead of cmlbuf's driver the
+  clock's mean at its 50 % crossing fell from 22 mV to under 0.3 mV (chain runs at
+  tt, slow, fast, ss 1.14 V -40 C and ff 1.14 V 125 C bcs), where one or two
+  pre-amplifier stages had left 15 and 10 mV (pending's attempt 4) / those stages
+  were not driven into limiting: a stage whose output stays within its linear range
+  carries the input's shape, and the mean follows the shape, not the crossing; three
+  stages of gain about 2.5 reach the same 0.36 V a side whatever the offset ahead of
+  them / kept (circuits/cmlbuf.sp). A limiter inside the sensor had moved the
+  crossing it read; in the clock path the serializer sees the limited clock itself.
+- With the limited clock one mismatch sample of five at tt ran the chop-1 search
+  out of reach at every input duty (flips 18 to 22 codes apart, comparator
+  threshold -19.2 mV; residual 0.92 % at 50 % in) / the sensor's input moves 1.6 to
+  2.0 mV a code (tt to slow, no mismatch), and the comparator's offset is about
+  9.4 mV sigma (12 draws of a DC ramp deck of dccsense alone; larger input pair and
+  latch devices gave 5.6 and 6.1 mV, so the latch is not all of it), so the flips
+  of a 3-sigma comparator lie up to 35 codes apart / the chop-1 search reaches 32
+  codes (rtl/dcc_trim.sv), +-25 mV of offset at 1.6 mV a code.
 
 ## Logic and co-simulation
 - A 40-bit d_cosim port hung ngspice / the Icarus shim keeps a port in one 32-bit

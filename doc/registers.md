@@ -268,12 +268,12 @@ twice the offset; the sensor of today swaps the comparator's inputs and needs le
 (DCC_TRIM[11:8], reset 0) adds cycles to every wait, for a slower sensor or to test
 the settling. The search takes 7 binary trials (49 cycles at margin 0), the chop
 change and its trial (10) and 4 cycles a further step trial: 63 cycles (0.50 us) with
-the fewest step trials, two, and at most 123 (0.98 us) with all 17; the margin adds
+the fewest step trials, two, and at most 187 (1.50 us) with all 33; the margin adds
 its cycles once a trial. The earlier fixed wait of 7 cycles took 72 to 192 cycles.
 
 1. Chop 0: a binary search over seven trials finds the flip code L0, the highest
    code that reads below 50 % (-64 when every code reads above).
-2. Chop 1: starting at L0, a step-by-step search of at most 16 codes each way finds
+2. Chop 1: starting at L0, a step-by-step search of at most 32 codes each way finds
    L1 likewise. STICKY bit 4 is set when it reaches its end without a flip; L1 is
    then the last code tried going up, or one below the last code tried going down.
 3. The trim is set to floor((L0 + L1 + 1) / 2), clamped to -63..63: the mean of the
