@@ -215,8 +215,8 @@ time, *low* costs clarity.
        -9.47 and -10.69 (chop 0 and 1), reading -1.92 / -0.03 / +1.93 %; slow,
        19.57 / 0.44 / -19.25, reading -2.02 / -0.01 / +2.03 %; fast, 20.44 /
        0.35 / -20.22, reading -1.88 / -0.03 / +1.89 %. With the limiter: -1.47
-       / -0.33 / +1.02 % at tt, -2.66 / -0.68 / +1.31 at slow. Pending
-       (``sensor_reading``, ``duty_after_trim``)
+       / -0.33 / +1.02 % at tt, -2.66 / -0.68 / +1.31 at slow. Answered by
+       R26's limited clock: within 0.04 % at every corner
    * - R18
      - a joint search of the trim loop against the transistor chain costs
        about as much as all of CI

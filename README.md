@@ -66,7 +66,7 @@ Range edges).
 | logic_unreachable (>= 1) | 3 | | | logic, as above |
 | logic_reset: unknown_outputs (0) | 0 | | | reset, Icarus RTL |
 | bank_carry_dnl: carry_dnl_lsb (<= 0.1 band) | | 0.0028 (worst) | | bank (signoff/dco_bank.toml), extracted |
-| duty_after_trim: duty_error_pct (<= 1.5) | 2.6256 | 2.9034 | 2.3380 | dcc, schematic, worst of five mismatch samples (run below); pending |
+| duty_after_trim: duty_error_pct (<= 1.5) | 2.6256 | 2.9034 | 2.3380 | dcc, schematic, worst of five mismatch samples, with the soft clock; the limited clock (Duty-cycle corrector below) is judged in the sign-off run of b881568 |
 | flow_setup_slow / fast: setup slack, ns (>= 0) | | 0.1043 | 0.6275 | flow: routed logic, stock OpenROAD flow, 5 % derate, one Liberty corner a session |
 | flow_hold_slow / fast: hold slack, ns (>= 0) | | 0.2281 | 0.0777 | flow, as above |
 | flow_derate: derate_pct (>= 5); flow_routed: route_violations (0) | 5; 0 | | | flow, as above |
@@ -155,32 +155,29 @@ the residual is read on transistors at the code where it ends. The joint run
 (`make dcc_joint`) puts dcc_trim in d_cosim against the whole chain with the
 sensor's own settling, at tt and 42 % in, beside the split bench's own search.
 
-| dcc bench, schematic, five mismatch samples a corner | tt | slow | fast |
+The serializer's clock is limited (design review R26): three CML stages of 6
+units ahead of cmlbuf's driver bring the corrector's soft clock to the same
+0.36 V a side whatever its offset, so the clock's whole-cycle mean, which the
+sensor reads, is zero where its crossing is 50 %. Before them the mean at the
+50 % crossing was 22 mV at 42 and 58 % in (about 1.9 % of duty), and the trim
+ended there. The chop-1 search reaches 32 codes, since the comparator's offset
+(about 9.4 mV sigma) against the sensor's 1.6 to 2.0 mV a code put one mismatch
+sample's flips 18 to 22 codes apart.
+
+| dcc bench without mismatch, schematic (by hand on b881568's circuits) | tt | slow | fast |
 |---|---|---|---|
-| duty_error_pct, worst sample (row <= 1.5) | 2.625 | 2.903 | 2.337 |
-| residual duty at 42 / 50 / 58 % in, over the samples (%) | 47.37-48.31 / 49.31-50.08 / 51.28-52.07 | 47.10-47.86 / 49.13-50.07 / 51.34-52.12 | 47.66-48.38 / 49.60-50.07 / 51.44-52.00 |
-| largest distance of the two flip codes (the chop-1 search reaches 16) | 16 | 16 | 16 |
-| samples whose chop-1 search ran out of reach | 1 | 1 | 1 |
-| trim DAC steps, smallest and largest (%, 0.19 nominal) | -0.53, 0.97 | -0.51, 0.95 | -0.60, 1.09 |
-| calibration time (ns) | 504 to 984 | 504 to 984 | 504 to 984 |
-| sensor's reading at 42 / 50 / 58 % in, no mismatch (%) | -1.92 / -0.03 / +1.93 | -2.02 / -0.01 / +2.03 | -1.88 / -0.03 / +1.89 |
-| seconds a sample; ms a step (eight samples at once) | 218 to 222; 2.25 to 2.29 | 217 to 224; 2.24 to 2.31 | 206 to 216; 2.12 to 2.22 |
+| sensor's reading against the crossing at 42 / 50 / 58 % in (%) | +0.032 / -0.036 / +0.001 | +0.011 / -0.014 / +0.015 | +0.028 / -0.031 / +0.006 |
+| clock's duty where its mean is zero, from 50 (%) | 0.040 / 0.024 / 0.009 | 0.018 / 0.023 / 0.028 | 0.036 / 0.024 / 0.012 |
+| residual after the search (%) | 0.141 | 0.199 | 0.167 |
+| trim step (% a code, 50 % in) | 0.239 | 0.313 | 0.227 |
+| power: dcc, cmlbuf, dccsense (mW) | 2.279, 5.253, 0.017 | 1.838, 4.343, 0.015 | 2.850, 6.394, 0.022 |
 
-The rows with mismatch come from `signoff sim signoff/roatix.toml dcc` (five
-samples a corner, on this landing's tree, the same runs as its CI); the reading
-without mismatch from benches/dcc.py run by hand at each corner on the same
-circuits. The joint run (`make dcc_joint`, tt, 42 % in) ends at +10 (flips +10 and +10, 9 trials, 504 ns, 48.0 % left), where the split bench's own search also ends, in 483 s at 3.69 ms a step.
-
-The row is not met. The sensor low-passes the soft clock itself, and the mean of
-a clock whose high and low halves differ in shape sits away from its 50 %
-crossing (design review R17), so the trim ends short of 50 % at 42 and 58 % in.
-A sensor with a chop swap and a three-stage CML limiter ahead of its filter was
-built and run. It read the crossing 1.1 to 2.7 % off, since each of its own
-stages moves the crossing of such a clock by about 1 %. It drew 2.1 mW, and in
-the whole loop at slow it left the model comparison unable to tell a model with
-twice the latency (18.67 % against the 20 % a wrong model must exceed, clean-clone
-CI run of bcc099b), so it was taken out again. The attempts and the reasoning are
-in `signoff/pending` and `doc/failures.md`.
+The reading runs used the search of 16 codes; none of them reached its end. The
+joint run (`make dcc_joint`, tt, 42 % in, by hand on the same circuits) ends at
++18 (flips 18 and 18, 9 trials, 504 ns, 49.88 % left) and the split bench's own
+search at +19, one code apart. The rows with mismatch (five samples a corner)
+come from the sign-off run of the commit that carries these circuits; the README's
+results table above still gives the run of 7eaa358, with the soft clock.
 
 ### Tracking on transistors
 

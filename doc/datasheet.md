@@ -145,7 +145,7 @@ their slow extreme) and fast (ff, 1.26 V, -40 °C, passives at their fast extrem
 | random jitter, ps rms (≤ 2.0, tt) | 0.1066 | | | blocks, estimate |
 | edge points: start-up margin (≥ 2); settled amplitude, V (≥ 0.6); chain errors (0) | | 2.3172; 0.7716; 0 (worst) | 3.0473; 0.8610; 0 (worst) | edge, schematic, 1.14 V, -40 / 27 / 125 °C |
 | bank carry DNL, band (≤ 0.1) | | 0.0028 (worst) | | bank, extracted |
-| duty after trim, % from 50 (≤ 1.5) | 2.6256 | 2.9034 | 2.3380 | dcc, schematic, worst of five mismatch samples; not met |
+| duty after trim, % from 50 (≤ 1.5) | 2.6256 | 2.9034 | 2.3380 | dcc, schematic, worst of five mismatch samples, with the soft clock (the limited clock: README, Duty-cycle corrector) |
 | logic bench failures (0); unreachable cases flagged (≥ 1) | 0; 3 | | | logic, Verilator, model around the RTL |
 | unknown outputs under reset (0) | 0 | | | reset, Icarus, RTL |
 | setup slack, ns (≥ 0) | | 0.1043 | 0.6275 | flow: routed logic, slow and fast Liberty, 5 % derate |
@@ -159,9 +159,11 @@ twice or half the proportional step reads 70.84 to 93.40 % and one with a cycle
 more latency 26.57 to 39.63 %. At fast the nominal model reads 22.06 %: it
 follows the transistors within 1.7 ps through the slew and the first turn, then
 one decision near lock differs and the two acquisition limit cycles run a cycle
-apart. The duty row is not met: the sensor low-passes the soft CML clock, whose
-mean is about 2 % of duty away from its crossing at 42 and 58 % in, and the trim
-ends there (README, Duty-cycle corrector).
+apart. The duty figures of this run come from the soft CML clock, whose mean is
+about 2 % of duty away from its crossing at 42 and 58 % in. cmlbuf now limits the
+clock, and without mismatch the sensor reads its crossing within 0.04 % at every
+corner (dcc bench by hand on b881568; README, Duty-cycle corrector); the rows with
+mismatch come from that commit's sign-off run.
 
 Other figures of the same run:
 
@@ -216,7 +218,7 @@ it -60.33 dBc. At 32 steps the transistors' limit cycle is larger than at 80
 
 These are not met in this version and stand in `signoff/pending`:
 
-- Duty after trim is 2.3 to 2.9 % from 50 % against 1.5 % (above).
+- Duty after trim read 2.3 to 2.9 % from 50 % against 1.5 % with the soft clock (above); the limited clock's figures with mismatch are the sign-off run's of b881568.
 - The dividers and cml2cmos work at every crossing and edge point
   (`doc/crossings.md`), but the second divider's hold gm·R is 1.86 to 1.92 hot
   with low-sheet resistors against 2.
@@ -237,14 +239,15 @@ These are not met in this version and stand in `signoff/pending`:
 | whole analog part in the loop (one supply) | 17.533 | loop, schematic |
 | DCO core at rest | 7.86 | blocks (margin deck: 6.5502 mA at 1.20 V), schematic |
 | divider chain (two CML ÷2, CML to CMOS, TSPC ÷8) | 4.06 | blocks (divchain bench), schematic |
-| DCC, CML buffer, sensor | 2.305, 2.880, 0.017 | dcc, schematic, sample 1 |
+| DCC, CML buffer (with its three limiting stages), sensor | 2.279, 5.253, 0.017 | dcc, schematic, no mismatch, by hand on b881568 (buffer 2.880 before the stages) |
 | bias | 0.556 | blocks (bias bench), schematic |
 | reference buffer | 0.049 | blocks (refbuf bench), schematic |
 | logic (roatix_ctrl) | 5.771 | loop, OpenSTA with the typical Liberty and the loop's activity |
 
 Each figure above comes from its own bench and operating point (the core's at
-rest, not oscillating), and the analog ones add to 17.73 mW against the loop's
-17.533, so no remainder across benches is given. The bank, fine DAC and detector
+rest, not oscillating), and no remainder across benches is given. The loop's
+17.533 mW and the logic's figure are the sign-off run's of 7eaa358, before
+cmlbuf's limiting stages, which add 2.37 mW at tt (dcc bench by hand on b881568). The bank, fine DAC and detector
 have no power figure of their own.
 
 ## Plots
