@@ -55,6 +55,7 @@ TPH = 80e-12           # the deck's start, fb late after the lock point: the dec
 
 
 def main():
+    rb.behind_loop()
     c = rb.Corner()
     # the lock band and code, with prop and the fractional units at the code
     # below lock (roatix_bench.lock_code, the DCO bench's own time step)

@@ -47,11 +47,27 @@ DECKS = {
 
 
 def main():
+    rb.behind_loop()
     c = rb.Corner()
-    # ---- DCO: one run per point of the plan, in parallel with the blocks
+    # The detector's two bisections run one ngspice at a time, and the other
+    # blocks and the start-up margin need no DCO figure: all four start beside
+    # the DCO's points, so that a fault's rerun at three corners on two cores
+    # waits less. Every figure is printed once all have ended.
+    side = cf.ThreadPoolExecutor(4)
+    f_char = side.submit(bbpd_char.characterise_corner, c)
+    f_bal = side.submit(bbpd_char.balance_divider_corner, c)
+    f_res = side.submit(rb.run_many, c, {n: (d, p, e) for n, (d, p, e, _) in DECKS.items()}, 1)
+    f_margin = side.submit(rb.dco_start_margin, c, workers=1)
+
+    # ---- DCO: one run per point of the plan
     plan = rb.dco_plan()
     frac_points = [(0, 0, 0, 1, 0), (0, 0, 0, 0, 1)]
-    freq, extra = rb.dco_measure(c, plan + frac_points, "dco")
+    try:
+        freq, extra = rb.dco_measure(c, plan + frac_points, "dco")
+    finally:
+        side.shutdown(wait=True)
+    res, bp, margin = f_res.result(), f_char.result(), f_margin.result()
+    bal_div = f_bal.result()
     f_half = freq.pop((0, 0, 0, 1, 0))
     f_quarter = freq.pop((0, 0, 0, 0, 1))
     fit = rb.DcoFit(freq)
@@ -98,7 +114,7 @@ def main():
     if st:
         rb.say("dco_ms_per_step", st["ms_per_step"], "%.3f")
     # start-up margin at rest at bands 0, 31 and 63 (R21), as the edge bench reads it
-    rb.say_start_margin(rb.dco_start_margin(c))
+    rb.say_start_margin(margin)
     with open(os.path.join(c.dir, "tuning.csv"), "w") as f:
         f.write("# blocks bench at %s (%s): DCO at fine 0 and 64 of every band,\n"
                 "# measured where the point was run (%d points), else the fit of\n"
@@ -107,21 +123,17 @@ def main():
             for fi in (0, 64):
                 f.write("%d,%d,%.6f\n" % (b, fi, fit.f(b, fi) / 1e9))
 
-    # ---- the other blocks, the detector's balance on the divider's fb beside them
-    ex = cf.ThreadPoolExecutor(1)
-    bal_div = ex.submit(bbpd_char.balance_divider_corner, c)
-    res = rb.run_many(c, {n: (d, p, e) for n, (d, p, e, _) in DECKS.items()})
+    # ---- the other blocks
     for n, (_, _, expect, prefix) in DECKS.items():
         figs, _ = res[n]
         for k in expect:
             rb.say("%s_%s" % (prefix, k), figs[k], "%.5g")
 
-    # ---- detector: offset, metastability time constant, latch delay
-    bp = bbpd_char.characterise_corner(c)
+    # ---- detector: offset, metastability time constant, latch delay, and its
+    # balance with fb from the divider, which the model takes as its offset
     for k in ("offset_ps", "tau_ps", "t_prop_ps"):
         rb.say("bbpd_%s" % k, bp[k], "%.4g")
-    bp["offset_ps"] = bal_div.result()["offset_ps"]
-    ex.shutdown()
+    bp["offset_ps"] = bal_div["offset_ps"]
     rb.say("bbpd_div_offset_ps", bp["offset_ps"], "%.4g")
 
     # ---- model

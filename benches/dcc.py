@@ -182,6 +182,7 @@ def table(meas, vth):
 
 
 def main():
+    rb.behind_loop()
     c = rb.Corner()
     wall = time.time()
     rundir = c.rundir("dcc")

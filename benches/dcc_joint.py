@@ -20,6 +20,7 @@ JOINT = ("final_code", "flip0", "flip1", "trials", "miss", "calib_ns", "duty_pct
 
 
 def main():
+    rb.behind_loop()
     c = rb.Corner()
     wall = time.time()
     split_dir = c.rundir("split")

@@ -63,6 +63,7 @@ def mean_or_none(values):
 
 def main():
     t_start = time.time()
+    rb.behind_loop()
     c = rb.Corner()
     print("# edge bench at %s: %s, %.3g V, %g C" % (c.name, c.kind, c.vdd, c.temp), flush=True)
 

@@ -76,6 +76,18 @@ def jobs():
     return max(1, int(os.environ.get("ROATIX_JOBS", "2")))
 
 
+# niceness of every bench but the loop's (benches/loop.py)
+NICE_BEHIND_LOOP = 5
+
+
+def behind_loop():
+    """Lower this bench's priority, and its ngspice runs', below the loop bench's.
+    The three loops are sign-off's longest path, and every other bench has time
+    to spare beside them; sharing the cores equally stretched the loops by a
+    third (23 to 25 ms a step beside the others, 17.5 to 18.7 alone)."""
+    os.nice(NICE_BEHIND_LOOP)
+
+
 def run_deck(corner, name, deck, params=None, expect=(), files=None):
     """One deck in its own run folder; returns (figures, stats)."""
     return ngrun.run(os.path.join(BENCHES, deck), corner.rundir(name), expect,
@@ -84,9 +96,11 @@ def run_deck(corner, name, deck, params=None, expect=(), files=None):
 
 
 def run_many(corner, tasks, workers=None):
-    """Run tasks {name: (deck, params, expect[, files])} in parallel; all must pass."""
+    """Run tasks {name: (deck, params, expect[, files])} in parallel; all must pass.
+    Threads, not processes: each task waits on its own ngspice, and a bench
+    may call this from several threads at once (benches/blocks.py)."""
     out, errors = {}, []
-    with cf.ProcessPoolExecutor(max_workers=workers or jobs()) as ex:
+    with cf.ThreadPoolExecutor(max_workers=workers or jobs()) as ex:
         futs = {ex.submit(run_deck, corner, n, *t): n for n, t in tasks.items()}
         for fut in cf.as_completed(futs):
             n = futs[fut]

@@ -64,6 +64,7 @@ def check(name, k0, tr, e, fb, dco, t, w, vdd, e_bal):
 
 
 def main():
+    rb.behind_loop()
     c = rb.Corner()
     lk = rb.lock_code(c, "ten", TMAX)
     rb.say("lock_band", lk["band"], "%d")

@@ -52,6 +52,17 @@ Runs were schematic, at tt unless said; their folders are outside the repository
 - Three benches failed at once with ngspice killed by SIGTERM / a broad process
   clean-up (`pkill -f` on the deck's command line) stopped every run that matched,
   not only its own / runs are stopped by their process id only.
+- The landing CI of b881568 ran past its 7200 s in the faults phase (its spec
+  phase had printed) / the limited clock's dcc samples (444 to 773 s each beside
+  the loops, against 245 to 372 s on the soft clock) kept five of sign-off's
+  eight slots busy after the loops, and each planted fault's rerun gets two
+  cores, so its three blocks runs go two then one: 837 / 622 s alone at tt /
+  slow, with the detector's two bisections (about 36 and 16 runs, one ngspice at
+  a time) and the other blocks waiting for the DCO's 24 points / the blocks
+  bench starts the bisections, the other blocks and the start-up margin beside
+  the DCO's points (figures unchanged at tt and slow; 462 s alone at slow beside
+  the tt run), and every bench but the loop runs at nice 5, so the loops, the
+  longest path, keep their cores.
 
 ## Bias and dividers
 - Replica swing 9 % low / the PMOS driving vbn was too small and the amplifier's
