@@ -384,7 +384,13 @@ time, *low* costs clarity.
        6.43 mW at tt / slow / fast (2.88 mW at tt before). ``signoff sim
        signoff/roatix.toml dcc_joint --corner tt``: joint search ends at +18
        (flips 18 and 18, 9 trials, 504 ns, 49.88 %), the split bench's at +19:
-       one code apart
+       one code apart. With mismatch, the clean-clone sign-off run of 5942150
+       (five samples a corner): duty_after_trim 0.0449 to 0.6507 % (worst slow
+       sample 5; 0.446 / 0.651 / 0.461 % at most at tt / slow / fast), so the
+       row (1.5) and its stretch (1) are met; no search missed, flip distances
+       2 to 22 codes within the reach of 32, calibration 536 to 1208 ns;
+       sensor against the crossing -0.456 to +0.271 % with the comparator's
+       threshold at -19.2 to +10.5 mV; the walk's DAC steps -1.07 to +1.81 %
    * - R27
      - a tracking phase step cannot carry model_agreement: at the rows'
        tracking gain a model with twice the latency reads only 5 to 6 % from
