@@ -101,8 +101,9 @@ loop_start: build
 
 # the track bench (benches/track.py) at each corner side by side, and at tt until
 # lockdet's flag at the loop bench's own step (outside CI: about two hours), from
-# the loop bench's run in TRACK_LOOP_RUN; `python3 benches/track_fit.py build/track`
-# then renews the model's prop-step fit, model/prop_fit.txt
+# the loop bench's run in TRACK_LOOP_RUN. It checks the model beside the
+# transistors and never feeds it: the model's parameters come from the blocks
+# bench alone.
 TRACK_CORNERS ?= tt slow fast
 TRACK_LOOP_RUN ?= build/signoff/roatix/spec/loop
 track: build

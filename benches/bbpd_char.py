@@ -145,6 +145,7 @@ def characterise(c, span, res_fs, deltas, hspan):
     # from the flip point of its own latch history
     wrong = 0
     sides = {}
+    law_points = []
     for side, sign, preset, want, flip in (("late", 1, PRESET_EARLY, 1, flip_a),
                                            ("early", -1, PRESET_LATE, 0, flip_b)):
         pts = []
@@ -166,13 +167,37 @@ def characterise(c, span, res_fs, deltas, hspan):
                                    % (side, len(pts)))
         tau, _ = fit_tau(pts)
         sides[side] = tau
+        law_points += [(side, d, t) for d, t in pts]
         for d, t in pts:
             print("# %s side: delta_ps=%g t_prop_ps=%.2f" % (side, d, t))
     out["tau_late_ps"] = sides["late"]
     out["tau_early_ps"] = sides["early"]
     out["tau_ps"] = max(sides.values())
     out["wrong_side"] = wrong
+    out["law_points"] = law_points
     return out
+
+
+def law_window_ps(bp, span=100.0):
+    """The model's law, t_prop_ps + tau_ps ln(window / |d|) for |d| < window
+    (model/rnm/rnm_bbpd.sv), with this characterisation's own t_prop_ps and
+    tau_ps: the window that fits its small-offset points best (least squares in
+    ln window), at most span, the distance t_prop_ps was measured at."""
+    pts = bp.get("law_points") or []
+    if not pts:
+        raise ngrun.BenchError("bbpd_char: no small-offset points for the law")
+    lw = sum(math.log(d) + (t - bp["t_prop_ps"]) / bp["tau_ps"] for _, d, t in pts) / len(pts)
+    return min(span, math.exp(lw))
+
+
+def law_error_ps(bp, window_ps):
+    """Largest difference (ps) between the measured small-offset resolve times
+    and the model's law with this window."""
+    pts = bp.get("law_points") or []
+    if not pts:
+        raise ngrun.BenchError("bbpd_char: no small-offset points for the law check")
+    return max(abs(t - (bp["t_prop_ps"] + bp["tau_ps"] * math.log(window_ps / d)))
+               for _, d, t in pts)
 
 
 def characterise_corner(corner, span=100.0, res_fs=2.0, hspan=0.5,
@@ -216,6 +241,16 @@ def balance_corner(corner, span=100.0, res_fs=500.0, max_runs=12):
         raise ngrun.BenchError("bbpd balance: no flip within +-%g ps" % span)
     return {"offset_ps": 0.5 * (lo + hi) + corr, "offset_res_fs": (hi - lo) * 1e3,
             "runs": c.runs}
+
+
+def divider_clock_edges(chain_figs):
+    """bbpd_div.sp's clock edges (tckr_ps, tckf_ps: 0-100 %) from cml2cmos's
+    10-90 % edges in place (benches/divchain.sp at the same corner), so that the
+    detector-with-divider run sees the corner's own edges (R24)."""
+    rise, fall = chain_figs["ck_rise_ps"], chain_figs["ck_fall_ps"]
+    if not (rise > 0 and fall > 0):
+        raise ngrun.BenchError("divchain: cml2cmos's edges %g / %g ps" % (rise, fall))
+    return {"tckr_ps": "%.4g" % (rise / 0.8), "tckf_ps": "%.4g" % (fall / 0.8)}
 
 
 def balance_divider_corner(corner, span=100.0, res_fs=100.0, preset="early",

@@ -49,9 +49,8 @@ Xlp2 p2 0 cparasitic c=8f
 * the second at tsw, in a stretch where both are low, between the preset and the
 * test edges. cml2cmos's output has 43 / 39 ps rising / falling 10-90 % edges at
 * tt in benches/divchain.sp (67 / 60 at slow, 31 / 27 at fast); tckr_ps, tckf_ps
-* are 0-100 %. With each corner's own edges instead of tt's the balance moved by
-* 0.09 ps at slow and 0.02 ps at fast (bisected to 0.1 ps), so tt's pair serves
-* every corner.
+* are 0-100 %. The benches set them from divchain.sp at the same corner
+* (bbpd_char.divider_clock_edges); the defaults are tt's.
 .param tckpw={0.5n-tckr}
 .param tsw={16n+(tck+tck0)/2+0.75n+tckf/2}
 Vcka cka 0 pulse(0 {vdd} {tck0} {tckr} {tckf} {tckpw} 1n)

@@ -3,7 +3,9 @@
 
 DCO (benches/dco.sp, the tank with its loads): the band extremes, each bit's
 weight, every carry transition, the fine LSB, the prop step and the half and
-quarter units' steps (their ratio to prop, R12), and from them
+quarter units' steps (their ratio to prop, R12), the prop step again at the
+lock point, held and toggled by the detector (benches/prop_dyn.py), the
+latter the model's (R24), and from them
 the overlap of every adjacent band pair (R3):
     overlap(b) = (f(b+1, fine 0) - f(b, fine 64)) / (f(b, 0) - f(b+1, 0))
 read from measured frequencies where both ends were run (the carry pairs)
@@ -25,6 +27,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ngrun  # noqa: E402
 import roatix_bench as rb  # noqa: E402
 import bbpd_char  # noqa: E402
+import prop_dyn  # noqa: E402
 
 # block decks: name -> (deck, params, expected figures, printed prefix)
 DECKS = {
@@ -39,11 +42,30 @@ DECKS = {
                                 "power_mw"), "c2c"),
     "tspc": ("tspcdiv8.sp", {"fin": 1.15}, ("reset_ok", "fb_ratio", "fb_duty_pct", "cnt_ratio",
                                            "t_first_periods"), "tspc"),
-    "chain": ("divchain.sp", {"fin": 4.0}, ("t_div_ps", "fb_period_ns", "power_mw"), "chain"),
     "refbuf": ("refbuf.sp", {}, ("tpd_ps", "trise_ps", "duty_pct", "power_mw",
                                  "jitter_fs_est"), "refbuf"),
     "cmlbuf": ("cmlbuf.sp", {}, ("swing_mvpp",), "cmlbuf"),
 }
+
+# the divider chain, whose cml2cmos edges the detector's balance with the
+# divider then takes (R24)
+CHAIN = ("divchain.sp", {"fin": 4.0}, ("t_div_ps", "fb_period_ns", "power_mw",
+                                       "ck_rise_ps", "ck_fall_ps"), "chain")
+
+
+def rnm_window_ps():
+    sys.path.insert(0, os.path.join(rb.ROOT, "model"))
+    import rnm
+    return rnm.BBPD_WINDOW_PS
+
+
+def chain_and_balance(c):
+    """The chain deck, then the detector's balance with fb and fbb from the
+    divider clocked with the chain's own edges."""
+    deck, params, expect, _ = CHAIN
+    chain = rb.run_deck(c, "chain", deck, params, expect)
+    bal = bbpd_char.balance_divider_corner(c, params=bbpd_char.divider_clock_edges(chain[0]))
+    return chain, bal
 
 
 def main():
@@ -55,7 +77,7 @@ def main():
     # waits less. Every figure is printed once all have ended.
     side = cf.ThreadPoolExecutor(4)
     f_char = side.submit(bbpd_char.characterise_corner, c)
-    f_bal = side.submit(bbpd_char.balance_divider_corner, c)
+    f_bal = side.submit(chain_and_balance, c)
     f_res = side.submit(rb.run_many, c, {n: (d, p, e) for n, (d, p, e, _) in DECKS.items()}, 1)
     f_margin = side.submit(rb.dco_start_margin, c, workers=1)
 
@@ -67,7 +89,8 @@ def main():
     finally:
         side.shutdown(wait=True)
     res, bp, margin = f_res.result(), f_char.result(), f_margin.result()
-    bal_div = f_bal.result()
+    res["chain"], bal_div = f_bal.result()
+    offset_ideal_ps = bp["offset_ps"]      # with ideal fb and fbb, as prop_dyn's fb
     f_half = freq.pop((0, 0, 0, 1, 0))
     f_quarter = freq.pop((0, 0, 0, 0, 1))
     fit = rb.DcoFit(freq)
@@ -106,6 +129,25 @@ def main():
     band, code = fit.lock_point()
     rb.say("dco_lock_band", band, "%d")
     rb.say("dco_lock_fine", code, "%.2f")
+    # prop at the lock point, where the loop uses it (R24): held at either state,
+    # and toggled by the detector once a reference cycle (benches/prop_dyn.py),
+    # which the model takes
+    fine = int(round(code))
+    with cf.ThreadPoolExecutor(1) as ex:
+        f_dyn = ex.submit(prop_dyn.prop_dynamic, c, band, fine, offset_ideal_ps)
+        fl, _ = rb.dco_measure(c, [(band, fine, 0), (band, fine, 1)], "dco_lock")
+        dyn = f_dyn.result()
+    prop_static_hz = fl[(band, fine, 1)] - fl[(band, fine, 0)]
+    prop_lock_hz = dyn["prop_dyn_hz"]
+    prop_lock = (band, fine, fl[(band, fine, 0)], fl[(band, fine, 0)] + prop_lock_hz)
+    wp_b0 = freq[(0, 0, 0)] ** -2 - freq[(0, 0, 1)] ** -2
+    rb.say("dco_prop_lock_mhz", prop_static_hz / 1e6, "%.4f")
+    rb.say("dco_prop_lock_weight_ratio",
+           (fl[(band, fine, 0)] ** -2 - fl[(band, fine, 1)] ** -2) / wp_b0, "%.4f")
+    rb.say("dco_prop_dyn_mhz", prop_lock_hz / 1e6, "%.4f")
+    rb.say("dco_prop_dyn_scatter_mhz", dyn["prop_dyn_scatter_hz"] / 1e6, "%.4f")
+    rb.say("dco_prop_dyn_over_static", prop_lock_hz / prop_static_hz, "%.4f")
+    rb.say("dco_prop_dyn_t_res_ps", dyn["t_res_ps"], "%.1f")
     figs0 = extra[(0, 0, 0)][0]
     for k in ("amp_vpk", "vcm_v", "idd_ma", "p_mw"):
         if k in figs0:
@@ -124,7 +166,7 @@ def main():
                 f.write("%d,%d,%.6f\n" % (b, fi, fit.f(b, fi) / 1e9))
 
     # ---- the other blocks
-    for n, (_, _, expect, prefix) in DECKS.items():
+    for n, (_, _, expect, prefix) in list(DECKS.items()) + [("chain", CHAIN)]:
         figs, _ = res[n]
         for k in expect:
             rb.say("%s_%s" % (prefix, k), figs[k], "%.5g")
@@ -133,6 +175,12 @@ def main():
     # balance with fb from the divider, which the model takes as its offset
     for k in ("offset_ps", "tau_ps", "t_prop_ps"):
         rb.say("bbpd_%s" % k, bp[k], "%.4g")
+    # the model's resolve-time law against the measured small-offset points: with
+    # the window of the latch delay's span, and with the window they fit
+    window_ps = bbpd_char.law_window_ps(bp)
+    rb.say("bbpd_law_err_span_ps", bbpd_char.law_error_ps(bp, rnm_window_ps()), "%.2f")
+    rb.say("bbpd_law_window_ps", window_ps, "%.4g")
+    rb.say("bbpd_law_err_ps", bbpd_char.law_error_ps(bp, window_ps), "%.2f")
     bp["offset_ps"] = bal_div["offset_ps"]
     rb.say("bbpd_div_offset_ps", bp["offset_ps"], "%.4g")
 
@@ -142,14 +190,12 @@ def main():
     import time
     sys.path.insert(0, os.path.join(rb.ROOT, "model"))
     import rnm
-    # the prop step fitted to the transistor loop's tracking (R19)
-    prop_fit = rnm.read_prop_fit(c.name)
-    rb.say("model_prop_fit", prop_fit, "%.4f")
     values, notes = rnm.params_from_blocks(c.name, fit, freq, res["chain"][0]["t_div_ps"],
                                            res["refbuf"][0]["tpd_ps"], bp,
+                                           rb.ctrl_output_ps(c.liberty),
                                            frac=(half_step / lsb, quarter_step / lsb),
-                                           kind=c.kind, prop_fit=prop_fit,
-                                           liberty=c.liberty)
+                                           window_ps=window_ps, kind=c.kind,
+                                           prop_lock=prop_lock)
     model_params = os.path.join(c.dir, "model_params.txt")
     rnm.write_params(model_params, values, notes)
     print("# model parameters in %s; %s" % (model_params, notes[2]), flush=True)
@@ -181,7 +227,7 @@ def main():
             netlist = fh.read()
         noise = noise_budget.estimate(
             noise_deck, netlist, c.temp, c.vdd, band, fine, f_isf,
-            prop_step * (rb.F_OUT / freq[(0, 0, 0)]) ** 3,
+            prop_lock_hz * (rb.F_OUT / prop_lock[2]) ** 3,
             fit.f(band, fine) - fit.f(band, fine + 1),
             res["refbuf"][0]["jitter_fs_est"] * 1e-15, bp["tau_ps"] * 1e-12, c.dir,
             workers=rb.jobs())

@@ -5,7 +5,8 @@
 * Prints fb_period_ns, fb_ratio (period * fin, must be 32), fb_duty_pct, t_div_ps (the
 * input zero crossing that starts the edge to fb rising, traced back stage by stage),
 * power_mw (the four divider blocks), power_bias_mw (bias block with its 100 uA output),
-* c2c_duty_pct (cml2cmos output duty in place), t_cml1_ps .. t_tspc_ps (the four parts).
+* c2c_duty_pct (cml2cmos output duty in place), t_cml1_ps .. t_tspc_ps (the four parts),
+* ck_rise_ps, ck_fall_ps (cml2cmos's output edges in place, 10-90 %).
 .include header.spice
 .include cells.spice
 .param fin=4 amp=0.4 rsrc=50 trst=4n
@@ -73,6 +74,15 @@ meas tran tff2 when v(fb)=$&vh fall=1 td=$&tf2
 meas tran tcr1 when v(ck)=$&vh rise=1 td=$&tf2
 meas tran tcr2 when v(ck)=$&vh rise=5 td=$&tf2
 meas tran tcf1 when v(ck)=$&vh fall=1 td=$&tcr1
+* cml2cmos's output edges in place, 10-90 % (bbpd_div.sp's clock takes them, R24)
+let v10 = v(vdd)[0] * 0.1
+let v90 = v(vdd)[0] * 0.9
+let tdr = tcr1 - 0.15n
+let tdf = tcf1 - 0.15n
+meas tran tr10 when v(ck)=$&v10 rise=1 td=$&tdr
+meas tran tr90 when v(ck)=$&v90 rise=1 td=$&tdr
+meas tran tf90 when v(ck)=$&v90 fall=1 td=$&tdf
+meas tran tf10 when v(ck)=$&v10 fall=1 td=$&tdf
 * trace the edge back: each stage's causing edge is the first crossing after (its
 * output edge minus one period of the stage's input), i.e. the last one before it
 let o1d = v(o1p) - v(o1n)
@@ -91,7 +101,7 @@ meas tran i2 avg i(vd2) from=$&tf2 to=$&tf3
 meas tran i3 avg i(vd3) from=$&tf2 to=$&tf3
 meas tran i4 avg i(vd4) from=$&tf2 to=$&tf3
 meas tran ib avg i(vdd) from=$&tf2 to=$&tf3
-if length(tf2) < 1 | length(tf3) < 1 | length(tff2) < 1 | length(tcr1) < 1 | length(tcr2) < 1 | length(tcf1) < 1 | length(t3) < 1 | length(t2) < 1 | length(t1) < 1 | length(t0) < 1 | length(i1) < 1 | length(i2) < 1 | length(i3) < 1 | length(i4) < 1 | length(ib) < 1
+if length(tf2) < 1 | length(tf3) < 1 | length(tff2) < 1 | length(tcr1) < 1 | length(tcr2) < 1 | length(tcf1) < 1 | length(tr10) < 1 | length(tr90) < 1 | length(tf90) < 1 | length(tf10) < 1 | length(t3) < 1 | length(t2) < 1 | length(t1) < 1 | length(t0) < 1 | length(i1) < 1 | length(i2) < 1 | length(i3) < 1 | length(i4) < 1 | length(ib) < 1
   echo "ERROR: a measure failed"
   let ok = 0
 end
@@ -106,6 +116,8 @@ if ok > 0
   let t_cml2_ps = (t2 - t1) * 1e12
   let t_c2c_ps = (t3 - t2) * 1e12
   let t_tspc_ps = (tf2 - t3) * 1e12
+  let ck_rise_ps = (tr90 - tr10) * 1e12
+  let ck_fall_ps = (tf10 - tf90) * 1e12
   let power_mw = -(i1 + i2 + i3 + i4) * vddv * 1e3
   let power_bias_mw = -ib * vddv * 1e3
   echo "fb_period_ns = $&fb_period_ns"
@@ -117,6 +129,8 @@ if ok > 0
   echo "t_cml2_ps = $&t_cml2_ps"
   echo "t_c2c_ps = $&t_c2c_ps"
   echo "t_tspc_ps = $&t_tspc_ps"
+  echo "ck_rise_ps = $&ck_rise_ps"
+  echo "ck_fall_ps = $&ck_fall_ps"
   echo "power_mw = $&power_mw"
   echo "power_bias_mw = $&power_bias_mw"
 end

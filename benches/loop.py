@@ -2,7 +2,7 @@
 """Roatix `loop` bench: the whole loop on transistors with its logic, at one corner.
 
 1. The DCO's lock point at this corner and at the loop's own time step
-   (roatix_bench.lock_code: six runs of benches/dco.sp).
+   (roatix_bench.lock_code: seven runs of benches/dco.sp, prop at lock among them).
 2. The loop deck (benches/loop_ctrl.sp) with roatix_ctrl in d_cosim. Register
    writes put the sequencer in preset mode with the lock band and the preset
    code PRESET_OFF LSB above lock (the DCO slow), and ACQ starts at the first
@@ -78,12 +78,12 @@ def main():
     if c.name not in LONG_RUN_CORNERS:
         print("note: the transistor loop is not run at corner %s" % c.name)
         return
-    # the longest bench: its DCO runs take four cores while the others start,
+    # the longest bench: its DCO runs take five cores while the others start,
     # unless ROATIX_JOBS says otherwise, and the detector's balance one more
     with cf.ThreadPoolExecutor(1) as ex:
         bal = ex.submit(bbpd_char.balance_corner, c)
-        lk = rb.lock_code(c, "lock", TMAX, extra=((0, 0, 1, 0), (0, 0, 0, 1)),
-                          workers=rb.jobs() if "ROATIX_JOBS" in os.environ else 4)
+        lk = rb.lock_code(c, "lock", TMAX, extra=((0, 0, 1, 0), (0, 0, 0, 1), (0, 1)),
+                          workers=rb.jobs() if "ROATIX_JOBS" in os.environ else 5)
         e_bal = bal.result()["offset_ps"] * 1e-12
     lock = lk["code"]
     preset = int(round(lock)) + PRESET_OFF
@@ -107,7 +107,7 @@ def main():
                       rb.ctrl_port(vdd, writes)])
     # the model's other figures at this corner come in while the loop runs
     with cf.ThreadPoolExecutor(1) as ex:
-        blocks = ex.submit(loop_model.model_blocks, c)
+        blocks = ex.submit(loop_model.model_blocks, c, lk, TMAX)
         figs, st = rb.run_deck(c, "loop_run", "loop_ctrl.sp", params, ("idd_ma", "gear_edge"),
                                files={"stim.spice": stim})
         t_div_ps, refbuf_ps, bp = blocks.result()

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import ngrun  # noqa: E402
 import roatix_bench as rb  # noqa: E402
 import bbpd_char  # noqa: E402
+import prop_dyn  # noqa: E402
 import measure  # noqa: E402
 
 MODEL_LIMIT_PCT = 20.0  # the model_agreement row
@@ -41,19 +42,27 @@ WRONG_MODELS = (
 )
 
 
-def model_blocks(c):
+def model_blocks(c, lk, tmax):
     """The detector, divider and reference buffer figures the model needs
     at this corner: the divider's delay (benches/divchain.sp at 4 GHz), the
     buffer's (benches/refbuf.sp), the detector's metastability time constant
     and latch delay (a lighter bbpd_char run: 100 fs resolution, deltas of 4,
     1 and 0.25 ps), and its balance with fb and fbb from the divider itself
-    (bbpd_char.balance_divider_corner), the model's offset (R20); the balance
-    with ideal fb and fbb stays in offset_ideal_ps."""
-    res = rb.run_many(c, {"model_chain": ("divchain.sp", {"fin": 4.0}, ("t_div_ps",)),
+    (bbpd_char.balance_divider_corner, clocked with the chain's own edges),
+    the model's offset (R20); the balance with ideal fb and fbb stays in
+    offset_ideal_ps; and prop toggled by the detector at the lock search's
+    lower code (benches/prop_dyn.py at the bench's own step tmax), the model's
+    prop step (R24), in prop_dyn_hz."""
+    res = rb.run_many(c, {"model_chain": ("divchain.sp", {"fin": 4.0},
+                                          ("t_div_ps", "ck_rise_ps", "ck_fall_ps")),
                           "model_refbuf": ("refbuf.sp", {}, ("tpd_ps",))}, workers=1)
     bp = bbpd_char.characterise_corner(c, res_fs=100.0, deltas=(4.0, 1.0, 0.25))
     bp["offset_ideal_ps"] = bp["offset_ps"]
-    bp["offset_ps"] = bbpd_char.balance_divider_corner(c)["offset_ps"]
+    dyn = prop_dyn.prop_dynamic(c, lk["band"], lk["lo"], bp["offset_ps"], tmax, "model_prop_dyn")
+    bp["prop_dyn_hz"] = dyn["prop_dyn_hz"]
+    bp["prop_dyn_scatter_hz"] = dyn["prop_dyn_scatter_hz"]
+    bp["offset_ps"] = bbpd_char.balance_divider_corner(
+        c, params=bbpd_char.divider_clock_edges(res["model_chain"][0]))["offset_ps"]
     return res["model_chain"][0]["t_div_ps"], res["model_refbuf"][0]["tpd_ps"], bp
 
 
@@ -72,8 +81,7 @@ def model_params(c, lk, t_div_ps, refbuf_ps, bp):
         x0 = xa - lo * wf + np.polyval(poly, b) - np.polyval(poly, band)
         v["dco_b%02d_f00_hz" % b] = x0 ** -0.5
         v["dco_b%02d_f64_hz" % b] = (x0 + 64 * wf) ** -0.5
-    r1 = lk["round1"]
-    wp = r1[(32, 32, 0)] ** -2 - r1[(32, 32, 1)] ** -2
+    wp = xa - (fr[(band, lo, 0)] + bp["prop_dyn_hz"]) ** -2
     f00 = v["dco_b00_f00_hz"]
     v["dco_prop_step_hz"] = (f00 ** -2 - wp) ** -0.5 - f00
     v["dco_half_unit_lsb"] = (fr[(band, lo, 0, 1, 0)] ** -2 - xa) / wf
@@ -84,17 +92,12 @@ def model_params(c, lk, t_div_ps, refbuf_ps, bp):
     v["bbpd_offset_ps"] = bp["offset_ps"]
     v["bbpd_tau_ps"] = bp["tau_ps"]
     v["bbpd_latch_ps"] = bp["t_prop_ps"]
-    v["bbpd_window_ps"] = rnm.BBPD_WINDOW_PS
+    v["bbpd_window_ps"] = bbpd_char.law_window_ps(bp, rnm.BBPD_WINDOW_PS)
     v["logic_rise_ps"], v["logic_fall_ps"] = ctrl_output_ps(c.liberty)
     return rnm.Params(v)
 
 
-def ctrl_output_ps(corner):
-    """roatix_ctrl's clock-to-output in the loop deck, rising and falling
-    (clock tree, flop, half the output ramp), from rb.CTRL_TIMING."""
-    t = {k: float(v.rstrip("p")) for k, v in rb.CTRL_TIMING[corner].items()}
-    head = t["ctrl_tclk_r"] + t["ctrl_tcq"]
-    return head + t["ctrl_tr"] / 2, head + t["ctrl_tf"] / 2
+ctrl_output_ps = rb.ctrl_output_ps
 
 
 def wrong_models_untold(nominal_pct, wrong):

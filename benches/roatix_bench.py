@@ -503,6 +503,14 @@ CTRL_TIMING = {
 }
 
 
+def ctrl_output_ps(corner):
+    """roatix_ctrl's clock-to-output in the loop deck, rising and falling
+    (clock tree, flop, half the output ramp), from CTRL_TIMING."""
+    t = {k: float(v.rstrip("p")) for k, v in CTRL_TIMING[corner].items()}
+    head = t["ctrl_tclk_r"] + t["ctrl_tcq"]
+    return head + t["ctrl_tr"] / 2, head + t["ctrl_tf"] / 2
+
+
 def ctrl_writes(band, preset, acq_min, gains=GAINS, frac=0, warm=False):
     """The register writes of the loop bench's preset start, as (reference
     edge, address, data): PRESET first, so the DCO reaches its start code

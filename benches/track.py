@@ -186,7 +186,7 @@ def main():
     tmax = T_DCO / STEPS
     rb.say("track_steps_per_dco_cycle", STEPS, "%d")
     workers = rb.jobs()
-    extra = ((0, 0, 1, 0), (0, 0, 0, 1))
+    extra = ((0, 0, 1, 0), (0, 0, 0, 1), (0, 1))
     with cf.ThreadPoolExecutor(2) as ex:
         lk_f = ex.submit(rb.lock_code, c, "lock", tmax, workers, extra)
         lk2_f = ex.submit(rb.lock_code, c, "lock_half", tmax / 2, workers) if CHECK else None
@@ -218,7 +218,7 @@ def main():
             code2, frac2, q2 = start_of(lk2)
             half_f = ex.submit(run_track, c, "track_half", tmax / 2, lk2["band"], code2, frac2,
                                e0, N_CHECK, False)
-        blocks_f = ex.submit(loop_model.model_blocks, c)
+        blocks_f = ex.submit(loop_model.model_blocks, c, lk, tmax)
         figs, st, writes = main_f.result()
         half = half_f.result() if half_f else None
         t_div_ps, refbuf_ps, bp = blocks_f.result()

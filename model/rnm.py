@@ -40,16 +40,6 @@ SCALARS = ("dco_prop_step_hz", "dco_half_unit_lsb", "dco_quarter_unit_lsb",
            "logic_rise_ps", "logic_fall_ps")
 NAMES = TABLE + SCALARS
 
-# The logic's clock-to-output at the DCO, ref rising edge to a fine bit at 50 %:
-# clock tree + flop delay + half the output ramp, from the kit's Liberty
-# figures that benches/dlf_cosim.sp lists (dlf_tclk_r + dlf_tcq + dlf_tr/2,
-# and dlf_tf/2 for a falling bit).
-LIBERTY_PS = {
-    "tt":   (211.4 + 203.0 + 171.8 / 2, 211.4 + 203.0 + 131.2 / 2),
-    "slow": (309.6 + 295.0 + 265.7 / 2, 309.6 + 295.0 + 216.2 / 2),
-    "fast": (147.2 + 144.0 + 110.7 / 2, 147.2 + 144.0 + 89.9 / 2),
-}
-
 # bbpd_char's span: the latch delay is measured with fb this far from the
 # balance point, so the metastability law of the model starts there.
 BBPD_WINDOW_PS = 100.0
@@ -185,46 +175,44 @@ def write_params(path, params, comments=()):
     return params
 
 
-PROP_FIT = os.path.join(HERE, "prop_fit.txt")
-
-
-def read_prop_fit(corner, path=PROP_FIT):
-    """The prop step's factor at a corner from the track bench's fit file
-    ('corner = factor' lines, '#' comments); 1.0 for a corner it does not
-    name. Fails on a missing file or a garbled, repeated or non-positive line."""
-    fits = {}
-    for no, line, name, text, eq in name_value_lines(path, "fit file"):
-        try:
-            x = float(text)
-        except ValueError:
-            x = float("nan")
-        if not eq or not name or name in fits or not math.isfinite(x) or x <= 0:
-            raise ModelError("%s:%d: not a 'corner = factor' line: %r" % (path, no, line))
-        fits[name] = x
-    return fits.get(corner, 1.0)
-
-
-def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, frac=None,
-                       window_ps=BBPD_WINDOW_PS, kind="schematic", prop_fit=1.0,
-                       liberty=None):
+def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, logic_ps, frac=None,
+                       window_ps=BBPD_WINDOW_PS, kind="schematic", prop_lock=None):
     """Model parameters from the blocks bench's measurements at a corner.
 
     fit: the DcoFit of benches/roatix_bench.py; freq: its measured points
     {(band, fine, prop): Hz}; bbpd: the dict of bbpd_char.characterise_corner;
-    frac: (half, quarter) unit steps in fine LSB as measured, or None to take
-    LSB/2 and LSB/4 (said so in the file). The resolve time is measured as
-    t_prop_ps at +-window_ps from the balance point (the bench's span), so the
-    metastability law starts there. liberty names the logic's Liberty corner
-    (tt, slow or fast) when the corner's own name is not one of them.
+    logic_ps: roatix_ctrl's clock-to-output at the DCO, (rising, falling) ps,
+    from its own timing (benches/roatix_bench.py, ctrl_output_ps); prop_lock:
+    (band, fine, f with prop 0, f with prop 1) at the lock point, the step as
+    the detector toggles it (benches/prop_dyn.py), or None to take band 0,
+    fine 0 (said so in the file); frac: (half, quarter) unit steps
+    in fine LSB as measured, or None to take LSB/2 and LSB/4 (said so). The
+    resolve time is measured as t_prop_ps at +-window_ps from the balance point
+    (the bench's span), so the metastability law starts there.
     Returns (values, comments)."""
-    liberty = liberty or corner
-    if liberty not in LIBERTY_PS:
-        raise ModelError("no Liberty figures for corner %r" % liberty)
+    rise, fall = (float(x) for x in logic_ps)
+    if not (rise > 0 and fall > 0):
+        raise ModelError("logic delays must be above 0, got %r" % (logic_ps,))
     v = {}
     for b in range(64):
         v["dco_b%02d_f00_hz" % b] = fit.f(b, 0)
         v["dco_b%02d_f64_hz" % b] = fit.f(b, 64)
-    v["dco_prop_step_hz"] = (freq[(0, 0, 1)] - freq[(0, 0, 0)]) * prop_fit
+    # The model takes prop as a capacitance, one weight in 1/f^2 at every band,
+    # written as its step at band 0, fine 0.
+    f00 = v["dco_b00_f00_hz"]
+    if prop_lock is None:
+        v["dco_prop_step_hz"] = freq[(0, 0, 1)] - freq[(0, 0, 0)]
+        prop_note = "prop step at band 0, fine 0 (no run at the lock point)"
+    else:
+        band, fine, f_off, f_on = prop_lock
+        wp = f_off ** -2 - f_on ** -2
+        if not wp > 0:
+            raise ModelError("prop at band %d, fine %d: no step (%g to %g Hz)"
+                             % (band, fine, f_off, f_on))
+        v["dco_prop_step_hz"] = (f00 ** -2 - wp) ** -0.5 - f00
+        prop_note = ("prop step at the lock point, band %d, fine %d, toggled by the detector "
+                     "(%.4f MHz there, benches/prop_dyn.py), written as its weight at band 0, "
+                     "fine 0" % (band, fine, (f_on - f_off) / 1e6))
     if frac is None:
         v["dco_half_unit_lsb"], v["dco_quarter_unit_lsb"] = 0.5, 0.25
         v["dco_frac_units_measured"] = 0
@@ -241,16 +229,16 @@ def params_from_blocks(corner, fit, freq, t_div_ps, refbuf_ps, bbpd, frac=None,
     v["bbpd_tau_ps"] = bbpd["tau_ps"]
     v["bbpd_latch_ps"] = bbpd["t_prop_ps"]
     v["bbpd_window_ps"] = window_ps
-    v["logic_rise_ps"], v["logic_fall_ps"] = LIBERTY_PS[liberty]
+    v["logic_rise_ps"], v["logic_fall_ps"] = rise, fall
     comments = (
         "Roatix model parameters, blocks bench at corner %s (%s)" % (corner, kind),
-        "DCO: DcoFit at fine 0 and 64 of every band; prop step at band 0, fine 0, times "
-        "%.4f, the track bench's fit (model/prop_fit.txt)" % prop_fit,
+        "DCO: DcoFit at fine 0 and 64 of every band; " + prop_note,
         frac_note,
         "divider delay from divchain.sp, reference buffer from refbuf.sp, detector "
         "from bbpd_char (latch delay at +-%g ps; offset with the divider's fb and fbb, "
         "bbpd_div.sp)" % window_ps,
-        "logic clock-to-output from the %s Liberty figures of benches/dlf_cosim.sp" % liberty,
+        "logic clock-to-output from roatix_ctrl's timing in the loop deck "
+        "(benches/roatix_bench.py, CTRL_TIMING)",
     )
     return v, comments
 

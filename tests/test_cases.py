@@ -41,7 +41,7 @@ def test_readme_and_blocks_sets_share_the_window():
 
     freq = {(0, 0, 0): p["dco_b00_f00_hz"], (0, 0, 1): p["dco_b00_f00_hz"] + p["dco_prop_step_hz"]}
     bbpd = {"offset_ps": 34.0, "tau_ps": 47.0, "t_prop_ps": 200.0}
-    blocks, _ = rnm.params_from_blocks("tt", Fit(), freq, 150.0, 100.0, bbpd)
+    blocks, _ = rnm.params_from_blocks("tt", Fit(), freq, 150.0, 100.0, bbpd, (600.0, 580.0))
     assert blocks["bbpd_window_ps"] == 100.0
     for corner in ("tt", "slow", "fast"):
         assert readme_set(corner)["bbpd_window_ps"] == 100.0

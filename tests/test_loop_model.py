@@ -20,7 +20,10 @@ CB = 9.0e-15        # one band
 CF = 0.24e-15       # one fine unit
 CP = 0.22e-15       # prop unit
 PS = 1e-12
-BP = {"offset_ps": 34.0, "tau_ps": 47.0, "t_prop_ps": 200.0}
+BP = {"offset_ps": 34.0, "tau_ps": 47.0, "t_prop_ps": 200.0,
+      # small-offset resolve times on the model's law with a 100 ps window
+      "law_points": [(s, d, 200.0 + 47.0 * math.log(100.0 / d))
+                     for s in ("late", "early") for d in (4.0, 1.0, 0.25)]}
 T_DIV_PS, REFBUF_PS = 300.0, 150.0
 N_CYCLES = 160
 
@@ -53,7 +56,9 @@ def bench(monkeypatch, tmp_path):
     def dco_measure(corner, points, prefix="dco", tmax=None, workers=None):
         return {p: tank(p) for p in points}, {}
     monkeypatch.setattr(rb, "dco_measure", dco_measure)
-    lk = rb.lock_code(None, "t", extra=((0, 0, 1, 0), (0, 0, 0, 1)))
+    lk = rb.lock_code(None, "t", extra=((0, 0, 1, 0), (0, 0, 0, 1), (0, 1)))
+    # the exact tank's prop toggled at lock is its held step there
+    BP["prop_dyn_hz"] = tank((lk["band"], lk["lo"], 1)) - tank((lk["band"], lk["lo"], 0))
     c = Corner(tmp_path)
     c_hold = lk["code"]
     preset = int(round(c_hold)) + 4

@@ -6,6 +6,7 @@ derived in the comments from closed forms, none from running the code under
 test.
 """
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -433,49 +434,52 @@ def test_missing_parameter_file_fails(tmp_path):
         rnm.run("rnm_dlf", tmp_path / "none.txt", tmp_path / "x.log", {"cycles": 2})
 
 
-def test_params_from_blocks_takes_the_corner_liberty():
+def test_params_from_blocks_takes_the_logic_delays_given():
     class Fit:
         def f(self, band, fine):
             return dco_table()["dco_b%02d_f%02d_hz" % (band, fine)]
     freq = {(0, 0, 0): 4.39e9, (0, 0, 1): 4.39e9 + 0.376e6}
     bbpd = {"offset_ps": 34.0, "tau_ps": 47.0, "t_prop_ps": 210.0}
-    v, notes = rnm.params_from_blocks("slow", Fit(), freq, 310.0, 160.0, bbpd)
+    v, notes = rnm.params_from_blocks("slow", Fit(), freq, 310.0, 160.0, bbpd, (945.35, 920.6))
     p = rnm.Params(v)
-    # slow Liberty: 309.6 + 295 + 265.7/2 rising, 309.6 + 295 + 216.2/2 falling
-    assert p["logic_rise_ps"] == pytest.approx(737.45)
-    assert p["logic_fall_ps"] == pytest.approx(712.7)
+    assert p["logic_rise_ps"] == pytest.approx(945.35)
+    assert p["logic_fall_ps"] == pytest.approx(920.6)
     assert p["dco_prop_step_hz"] == pytest.approx(0.376e6)
+    assert any("band 0" in n for n in notes)
     assert p["dco_frac_units_measured"] == 0
     assert any("assumed" in n for n in notes)
-    v, notes = rnm.params_from_blocks("tt", Fit(), freq, 310.0, 160.0, bbpd, frac=(0.513, 0.256))
+    v, notes = rnm.params_from_blocks("tt", Fit(), freq, 310.0, 160.0, bbpd, (600.0, 580.0),
+                                      frac=(0.513, 0.256))
     p = rnm.Params(v)
     assert (p["dco_half_unit_lsb"], p["dco_quarter_unit_lsb"]) == (0.513, 0.256)
     assert p["dco_frac_units_measured"] == 1
     assert not any("assumed" in n for n in notes)
-    with pytest.raises(rnm.ModelError):
-        rnm.params_from_blocks("nokit", Fit(), freq, 310.0, 160.0, bbpd)
-
-
-def test_prop_fit_file(tmp_path):
-    p = tmp_path / "fit.txt"
-    p.write_text("# comment\ntt = 1.06\nfast = 1.1\n")
-    assert rnm.read_prop_fit("tt", str(p)) == pytest.approx(1.06)
-    assert rnm.read_prop_fit("slow", str(p)) == 1.0
-    for bad in ("tt = 0\n", "tt 1.0\n", "tt = x\n", "tt = 1\ntt = 1.1\n"):
-        p.write_text(bad)
+    for bad in ((0.0, 580.0), (600.0, -1.0)):
         with pytest.raises(rnm.ModelError):
-            rnm.read_prop_fit("tt", str(p))
-    with pytest.raises(rnm.ModelError):
-        rnm.read_prop_fit("tt", str(tmp_path / "none.txt"))
+            rnm.params_from_blocks("tt", Fit(), freq, 310.0, 160.0, bbpd, bad)
 
 
-def test_prop_fit_scales_the_prop_step():
+def test_prop_at_the_lock_point_keeps_its_weight():
+    # a step run at the lock point is written as the same 1/f^2 weight at band 0
     class Fit:
         def f(self, band, fine):
             return dco_table()["dco_b%02d_f%02d_hz" % (band, fine)]
-    freq = {(0, 0, 0): 4.2e9, (0, 0, 1): 4.2004e9}
-    bbpd = {"offset_ps": 40.0, "tau_ps": 45.0, "t_prop_ps": 250.0}
-    v1, _ = rnm.params_from_blocks("tt", Fit(), freq, 310.0, 160.0, bbpd)
-    v2, notes = rnm.params_from_blocks("tt", Fit(), freq, 310.0, 160.0, bbpd, prop_fit=1.5)
-    assert v2["dco_prop_step_hz"] == pytest.approx(1.5 * v1["dco_prop_step_hz"])
-    assert "1.5000" in notes[1]
+    freq = {(0, 0, 0): 4.39e9, (0, 0, 1): 4.39e9 + 0.376e6}
+    bbpd = {"offset_ps": 34.0, "tau_ps": 47.0, "t_prop_ps": 210.0}
+    f_off, f_on = 4.0e9, 4.0e9 + 0.31e6
+    v, notes = rnm.params_from_blocks("tt", Fit(), freq, 310.0, 160.0, bbpd, (600.0, 580.0),
+                                      prop_lock=(30, 33, f_off, f_on))
+    p = rnm.Params(v)
+    f00 = p["dco_b00_f00_hz"]
+    assert f00 ** -2 - (f00 + p["dco_prop_step_hz"]) ** -2 == pytest.approx(f_off ** -2 - f_on ** -2,
+                                                                          rel=1e-9)
+    assert any("lock point, band 30, fine 33" in n for n in notes)
+    with pytest.raises(rnm.ModelError):
+        rnm.params_from_blocks("tt", Fit(), freq, 310.0, 160.0, bbpd, (600.0, 580.0),
+                               prop_lock=(30, 33, f_on, f_off))
+
+
+def test_no_fit_file_feeds_the_model():
+    # model parameters come from CI's block runs only (R24)
+    assert not hasattr(rnm, "read_prop_fit")
+    assert not os.path.exists(os.path.join(rnm.ROOT, "model", "prop_fit.txt"))
