@@ -23,9 +23,12 @@ import measure  # noqa: E402
 T_REF = 8e-9
 T0 = 2e-9            # first ref rising edge
 T_EDGE = 40e-12      # ref's and fb's 0-100 % edges
-T_SETTLE = 24e-9     # windows start at the first switch after this: at tt the DCO's
-                     # frequency still rang by about 0.3 MHz over its first 20 ns
-N_CYCLES = 10        # ref edges at 2, 10, ..., 74 ns: six windows from about 26 ns
+T_SETTLE = 34e-9     # windows start at the first switch after this: the DCO's
+                     # frequency rings after its start, by about 0.3 MHz over the
+                     # first 20 ns at tt and up to 0.9 MHz for 30 ns at fast
+N_CYCLES = 11        # ref edges at 2, 10, ..., 82 ns: six windows from about 34 ns
+TMAX = 6.25e-12      # 40 steps a 4 GHz cycle: trap's frequency shift, about 0.2 %
+                     # of the step here, is the same in both states
 DFB_PS = 100.0       # fb this far from the balance point: the latch resolves in its
                      # plain delay, the model's bbpd_latch_ps, measured at the same span
 
@@ -72,10 +75,8 @@ def prop_dynamic(corner, band, fine, offset_ps, tmax=None, name="dco_prop"):
     prop_dyn_scatter_hz, windows, t_res_ps (mean delay from ref's edge to prop's
     switch), f_mean_hz}. offset_ps: fb's balance point after ref (the detector
     bench's, with ideal fb)."""
-    params = {"band": band, "fine": fine,
+    params = {"band": band, "fine": fine, "tmax": tmax or TMAX,
               "tstop": "%.6g" % (T0 + (N_CYCLES - 1) * T_REF + 1e-9)}
-    if tmax:
-        params["tmax"] = tmax
     rundir = corner.rundir(name)
     ngrun.run(os.path.join(os.path.dirname(os.path.abspath(__file__)), "dco_prop.sp"), rundir,
               ["ran_dco_prop"], header=corner.header, cells=[corner.netlist], params=params,

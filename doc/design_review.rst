@@ -238,9 +238,9 @@ time, *low* costs clarity.
        the realign with the code and its quarters loaded); the track bench
        (``benches/track.py``, ``make track``) starts the transistor loop that
        way in lock at the register values after reset and reads 64 cycles
-       after 40 of settling; the model's prop step is multiplied by the ratio
-       of the per-cycle phase steps where the model reads low
-       (``model/prop_fit.txt``, written by ``benches/track_fit.py``)
+       after 40 of settling; the model's prop step was multiplied by the ratio
+       of the per-cycle phase steps where the model read low, a fit that R24
+       removed (the model takes no figure from runs outside CI)
      - ``make track`` at 80 steps a DCO cycle (circuits and logic of e2a2353,
        schematic, bank extracted; analysis rerun with the committed
        ``benches/track.py``), beside the model at the same target; the edges
@@ -356,6 +356,39 @@ time, *low* costs clarity.
        gain 2.42 to 3.28 at 1.15 GHz (slow lowest), duty 47.75 to 50.44 %,
        0.40 mW at tt (0.13 before); the divider chain divides by 32 at tt,
        slow, fast and slow_cold
+   * - R24
+     - model parameters that no CI run makes: a prop-step fit from track runs
+       outside CI (model/prop_fit.txt), the old filter's logic delays in
+       model/rnm.py, parameter sets of the logic bench from an old sign-off
+     - high
+     - the fit and its writer are gone; the blocks bench runs prop at the lock
+       point held and toggled by the detector once a reference cycle
+       (``benches/dco_prop.sp``, ``benches/prop_dyn.py``: the DCO's mean
+       frequency between prop's switches, its second difference), the toggled
+       step is the model's, and the loop bench's model takes the same run at
+       its own step; the logic delays come from roatix_ctrl's timing
+       (``CTRL_TIMING``); the detector-with-divider run is clocked with the
+       corner's own cml2cmos edges (``divchain.sp`` prints them); the
+       resolve-time law's window is fitted to the detector's small-offset
+       points and its error printed; ``tests/cases/params_*.txt`` regenerated
+       by ``model/cases.py``
+     - blocks bench at every corner (``dco_prop_lock_mhz``,
+       ``dco_prop_dyn_mhz``, ``bbpd_law_*``); loop bench; logic bench on the
+       regenerated sets
+     - ``signoff sim signoff/roatix.toml blocks --corner C`` by hand on this
+       tree (schematic, bank extracted): prop held at the lock point 0.3120 /
+       0.2480 / 0.4000 MHz at tt / slow / fast (band 0: 0.3837 / 0.2694 /
+       0.5379), toggled 0.3039 / 0.2371 / 0.3831 MHz (0.974 / 0.956 / 0.958 of
+       held; scatter of the four second differences 0.015 / 0.006 / 0.015
+       MHz), resolve delay 223 / 311 / 163 ps; law window 3.87 / 4.85 / 3.44 ps,
+       its error 50.2 / 53.7 / 37.4 ps (191 / 216 / 132 with the 100 ps span);
+       cml2cmos edges 40.1 / 31.8, 56.5 / 46.5, 28.8 / 24.0 ps (10-90 %, rise /
+       fall), balance with the divider 47.48 / 71.14 / 34.04 ps; model rows
+       dj_pp_ps 0.8521 / 0.6796 / 0.8540 ps, ref_spur_dbc -51.46 / -53.59 /
+       -51.79 dBc, cold lock 29.158 / 30.054 / 29.166 us, rj 0.1053 ps at tt
+       (sign-off run of 5942150 with the fit: 0.9385 ps DJ at most, spur
+       -50.21 dBc at most). Logic bench on the regenerated sets: 209 cases, no
+       failure. Not run yet: ``make track`` against this model
    * - R26
      - the serializer's clock is soft, so its mean and its crossing disagree:
        at the 50 % crossing the mean of sp - sn is 22 mV at 42 and 58 % in

@@ -31,8 +31,9 @@ def test_readme_set_keeps_extremes_and_range(corner):
     assert p["bbpd_offset_ps"] == r["offset_ps"]
 
 
-def test_readme_and_blocks_sets_share_the_window():
-    # a blocks run writes its latch-delay span, 100 ps, as the metastability window
+def test_blocks_sets_carry_their_fitted_window():
+    # params_from_blocks takes the span, 100 ps, unless given the window that the
+    # detector's small-offset points fit (the blocks bench gives it: a few ps)
     p = readme_set("tt")
 
     class Fit:
@@ -46,7 +47,7 @@ def test_readme_and_blocks_sets_share_the_window():
     for corner in ("tt", "slow", "fast"):
         assert readme_set(corner)["bbpd_window_ps"] == 100.0
         path = os.path.join(ROOT, "tests", "cases", "params_%s.txt" % corner)
-        assert cases.read(path)["bbpd_window_ps"] == 100.0
+        assert 1.0 < cases.read(path)["bbpd_window_ps"] < 100.0
 
 
 def test_slow_overlap_is_the_smallest():

@@ -16,7 +16,7 @@ VDD = 1.2
 def waves(step_hz, drift_hz_per_s=0.0, toggle=True, t_res=250e-12):
     """A sine whose frequency steps by step_hz while prop is high; prop
     switches t_res after each ref edge, high after the even ones."""
-    t = np.arange(0.0, 76e-9, 2e-12)
+    t = np.arange(0.0, prop_dyn.T0 + (prop_dyn.N_CYCLES - 1) * prop_dyn.T_REF + 1e-9, 2e-12)
     k = np.floor((t - prop_dyn.T0 - t_res) / prop_dyn.T_REF)
     high = (k >= 0) & ((k % 2 == 0) | (not toggle))
     f = 4.0e9 + drift_hz_per_s * t + np.where(high, step_hz / 2, -step_hz / 2)

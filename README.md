@@ -189,10 +189,11 @@ the realign straight into TRACK, with the integral loaded at PRESET's code and i
 quarters (PRESET[14:13], the layout of CODE[14:13]). From the loop bench's held
 code and lock point, at the register values after reset, it runs 104 cycles at 80
 steps a DCO cycle and reads the last 64, beside the model on the same start at the
-same target. The per-cycle phase step of the transistors is 1.050 / 1.097 / 1.100
-times the model's at tt / slow / fast, so the blocks bench's model now takes its
-prop step times those factors (`model/prop_fit.txt`, written by
-`benches/track_fit.py`); the spur read from the DCO's own edges is -56.74 /
+same target. The per-cycle phase step of the transistors was 1.050 / 1.097 / 1.100
+times the model's at tt / slow / fast. The model no longer takes any figure from
+these runs: its prop step is the blocks bench's own, prop toggled by the detector at
+the lock point (`benches/prop_dyn.py`), so `make track` checks the model and never
+feeds it; it has not been run again against that model. The spur read from the DCO's own edges is -56.74 /
 -58.96 / -57.92 dBc against the model's -56.35 / -56.54 / -58.42 at the same
 target. At tt at the loop bench's 32 steps the warm-started transistor loop
 raises lockdet's flag at loop edge 513 (4.10 us after TRACK). The figures are in

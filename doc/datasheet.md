@@ -200,8 +200,9 @@ are one target each.
 | spur, dBc: transistors (DCO edges, 16 a cycle); model | -56.74; -56.35 | -58.96; -56.54 | -57.92; -58.42 |
 | lock point, ps: transistors; model | 45.83; 47.47 | 68.78; 71.14 | 33.10; 34.07 |
 
-The model's prop step is multiplied by the step ratio (1.050 / 1.097 / 1.100,
-`model/prop_fit.txt`) in the blocks bench. At tt the transistor loop holds period
+These runs (make track on e2a2353) are from before the model took its prop step
+from the toggled prop run (`benches/prop_dyn.py`); no figure of them feeds the model,
+and they have not been run again against it. At tt the transistor loop holds period
 2 from cycle 44 (0.28 ps p-p from there); the 64-cycle window's first cycles still
 settle. Against a run at 160 steps the divider's edge moves 0.094 ps and the
 reference buffer's 0.077 ps at tt.

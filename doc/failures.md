@@ -242,6 +242,18 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   ends before %s / the value is read with %f alone, trailing text checked apart.
 - Verilator "Null pointer dereferenced" at start-up in the logic bench /
   task-local variables referenced inside fork branches / module-scope variables.
+- The toggled prop run (benches/prop_dyn.py) read 0.301 MHz +- 0.088 at fast
+  against 0.400 held, with its windows from 18 ns (blocks bench by hand) / the
+  DCO's frequency rings after its start, up to 0.9 MHz for about 30 ns at fast
+  (0.3 MHz over 20 ns at tt), so the first second difference took the ring, not
+  the step / the windows start at 34 ns. That ring also lies under dco.sp's
+  10 to 16 ns window; not looked into yet.
+- The model's resolve-time law, t_prop + tau ln(100 ps / |d|), read the
+  detector's small-offset points 132 to 216 ps long (blocks bench by hand at
+  slow and fast) / the law took the latch delay's 100 ps span as the window
+  where metastability starts / the window is fitted to those points (3.4 to
+  4.9 ps), leaving 37 to 54 ps; the two sides' own slopes differ (34 and 47 ps
+  at tt), which one tau cannot follow.
 
 ## Noise budget
 - The DCO's start-up drift read as kick steps / the deck starts from a small
