@@ -29,6 +29,9 @@ import roatix_bench as rb  # noqa: E402
 import bbpd_char  # noqa: E402
 import prop_dyn  # noqa: E402
 
+# ngspice runs at once for the DCO's points, unless ROATIX_JOBS says otherwise
+PLAN_WORKERS = rb.jobs() if "ROATIX_JOBS" in os.environ else 4
+
 # block decks: name -> (deck, params, expected figures, printed prefix)
 DECKS = {
     "bias": ("bias.sp", {}, ("ibias_ua", "vbn_v", "swing_mv", "power_mw"), "bias"),
@@ -74,7 +77,9 @@ def main():
     # The detector's two bisections run one ngspice at a time, and the other
     # blocks and the start-up margin need no DCO figure: all four start beside
     # the DCO's points, so that a fault's rerun at three corners on two cores
-    # waits less. Every figure is printed once all have ended.
+    # waits less. Every figure is printed once all have ended. The DCO's points
+    # take PLAN_WORKERS: a fault's third corner runs once the other two have
+    # ended, with the cores to spare.
     side = cf.ThreadPoolExecutor(4)
     f_char = side.submit(bbpd_char.characterise_corner, c)
     f_bal = side.submit(chain_and_balance, c)
@@ -85,7 +90,7 @@ def main():
     plan = rb.dco_plan()
     frac_points = [(0, 0, 0, 1, 0), (0, 0, 0, 0, 1)]
     try:
-        freq, extra = rb.dco_measure(c, plan + frac_points, "dco")
+        freq, extra = rb.dco_measure(c, plan + frac_points, "dco", workers=PLAN_WORKERS)
     finally:
         side.shutdown(wait=True)
     res, bp, margin = f_res.result(), f_char.result(), f_margin.result()

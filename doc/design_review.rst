@@ -670,11 +670,18 @@ time, *low* costs clarity.
    * - B13
      - a planted slip in a circuit must move a block row and a model row
      - medium
-     - two circuit faults on the blocks bench: the fine unit's varactors at
-       0.68 um (``fine_unit_narrow``, the overlap at slow) and the prop
-       half-unit's at 8.6 um (``prop_unit_wide``, the model's spur)
-     - sign-off faults check; blocks bench on patched copies by hand
+     - two circuit faults: the prop half-unit's varactor at 2.6 um
+       (``prop_unit_wide``, the model's spur, blocks bench) and the second
+       divider at its first-cut sizes (``div2_first_cut``, the edge bench's
+       divider chain), which replaced the fine unit's narrow varactors
+       (``fine_unit_narrow``, the overlap at slow) since a fault on the
+       blocks bench reruns about 7,200 core-seconds and one on the edge bench
+       about 2,700
+     - sign-off faults check; blocks and edge benches on patched copies by hand
      - patched copies: overlap 0.1191 band at slow (row at least 0.25),
        spur -41.10 dBc at tt (row at most -45); clean-clone sign-off run of
        2fccbd4: both caught, with lockdet_runlength (faults 3 of 3; the
-       layout's bank_unit_open in signoff/dco_bank.toml, 1 of 1)
+       layout's bank_unit_open in signoff/dco_bank.toml, 1 of 1).
+       ``div2_first_cut``: the edge bench at fast, 1.14 V, 125 C on a patched
+       copy of 3e80233 gives chain_errors 2 (0 unpatched; the slow point at
+       -40 C was not run patched)

@@ -334,8 +334,9 @@ yet, is listed with its reason in `signoff/pending`, so the verdict today is
 SIGNOFF OPEN. Four planted faults, each a patch in `tests/faults/` applied to a
 copy, must each turn a met row into a miss: lockdet without its run-length rule
 (the logic bench), one unit of bank bit 5 cut off the tank rails (LVS of the
-drawn bank), the fine unit's varactors at 0.60 um (the band overlap at slow) and
-the prop half-unit's at 2.6 um (the model's reference spur). The clean-clone
+drawn bank), the second divider at its first-cut sizes (the edge bench's divider
+chain at the fast corner, 125 C) and the prop half-unit's varactor at 2.6 um (the
+model's reference spur). The clean-clone
 sign-off run of 7eaa358 caught all four (5286 s in all). The corner
 crossings (`make crossings`, `doc/crossings.md`) run outside CI; in run C3, on
 the NMOS-only core, every row but the duty row is met at all six. `doc/datasheet.md` has the ports,

@@ -63,6 +63,15 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   the DCO's points (figures unchanged at tt and slow; 462 s alone at slow beside
   the tt run), and every bench but the loop runs at nice 5, so the loops, the
   longest path, keep their cores.
+- The blocks bench took 2,575 / 2,272 / 2,347 core-seconds at tt / slow / fast
+  (3e80233, the three corners by hand side by side, 1,312 / 1,006 / 1,060 s),
+  and each of its two planted faults reran all three, about 14,400 of CI's
+  core-seconds / the toggled prop run (about 200 s) follows the DCO's points,
+  and the DCO deck is three quarters of the bench / the fine unit's fault made
+  way for one on the edge bench (six points of about 450 core-seconds; the
+  second divider at its first-cut sizes), the DCO's points run on four workers
+  so that a fault's third corner has the cores that the other two leave, and
+  the flow takes all eight cores, as nothing runs beside it.
 
 ## Bias and dividers
 - Replica swing 9 % low / the PMOS driving vbn was too small and the amplifier's
