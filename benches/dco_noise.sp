@@ -48,7 +48,7 @@ Hsn sn_i 0 Vftn 0.5
 .csparam flo={flo}
 .csparam fmid={fmid}
 
-* Straight to gmin stepping: with a wide prop varactor (the planted fault
+* Straight to gmin stepping: with a wide prop varactor (a former planted fault,
 * prop_unit_wide) the first Newton step at tt was singular in the bias block's
 * rppd, which the runner rejects (as benches/dco_margin.sp and dco.sp).
 .option noopiter

@@ -670,8 +670,10 @@ time, *low* costs clarity.
    * - B13
      - a planted slip in a circuit must move a block row and a model row
      - medium
-     - two circuit faults: the prop half-unit's varactor at 2.6 um
-       (``prop_unit_wide``, the model's spur, blocks bench) and the second
+     - two circuit faults: the prop half-unit drawn three-fold
+       (``prop_unit_triple``, the model's spur, blocks bench; it replaced the
+       varactor at 2.6 um, ``prop_unit_wide``, which the model on the toggled
+       prop step no longer catches) and the second
        divider at its first-cut sizes (``div2_first_cut``, the edge bench's
        divider chain), which replaced the fine unit's narrow varactors
        (``fine_unit_narrow``, the overlap at slow) since a fault on the
@@ -684,4 +686,5 @@ time, *low* costs clarity.
        layout's bank_unit_open in signoff/dco_bank.toml, 1 of 1).
        ``div2_first_cut``: the edge bench at fast, 1.14 V, 125 C on a patched
        copy of 3e80233 gives chain_errors 2 (0 unpatched; the slow point at
-       -40 C was not run patched)
+       -40 C was not run patched); ``prop_unit_triple``: the blocks bench at
+       fast on a patched copy of 3e80233 gives -38.76 dBc (-51.79 unpatched)

@@ -335,7 +335,7 @@ SIGNOFF OPEN. Four planted faults, each a patch in `tests/faults/` applied to a
 copy, must each turn a met row into a miss: lockdet without its run-length rule
 (the logic bench), one unit of bank bit 5 cut off the tank rails (LVS of the
 drawn bank), the second divider at its first-cut sizes (the edge bench's divider
-chain at the fast corner, 125 C) and the prop half-unit's varactor at 2.6 um (the
+chain at the fast corner, 125 C) and the prop half-unit drawn three-fold (the
 model's reference spur). The clean-clone
 sign-off run of 7eaa358 caught all four (5286 s in all). The corner
 crossings (`make crossings`, `doc/crossings.md`) run outside CI; in run C3, on

@@ -72,6 +72,16 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   second divider at its first-cut sizes), the DCO's points run on four workers
   so that a fault's third corner has the cores that the other two leave, and
   the flow takes all eight cores, as nothing runs beside it.
+- The planted fault prop_unit_wide (the prop varactor at 2.6 um) no longer
+  failed reference_spur / since R24 the model takes the prop step toggled at
+  the lock point (0.30 to 0.38 MHz, under the band-0 held step it took before),
+  and a wider varactor raises that step at most 1.74 times (4.3 um; 0.2203 MHz
+  at 6.0 um, 0.3831 drawn, toggled at fast), as its small driver lets the gate
+  follow the tank: the model with the step 1.878 times read -47.87 / -45.89 dBc
+  at tt / fast (model/rnm.py on the blocks runs' parameters by hand), found
+  before CI reached its faults / the fault is the prop half-unit three-fold
+  (m=3 on inverter and varactor): 1.1816 MHz toggled, spur -38.76 dBc at fast
+  (blocks bench on a patched copy, against -51.79).
 
 ## Bias and dividers
 - Replica swing 9 % low / the PMOS driving vbn was too small and the amplifier's
