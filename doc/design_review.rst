@@ -389,6 +389,30 @@ time, *low* costs clarity.
        (sign-off run of 5942150 with the fit: 0.9385 ps DJ at most, spur
        -50.21 dBc at most). Logic bench on the regenerated sets: 209 cases, no
        failure. Not run yet: ``make track`` against this model
+   * - R25
+     - the model comparison barely told a wrong model (latency x2 21.77 /
+       22.06 % at tt / slow against the 20 % bar) and only from the bench's
+       one start; from the opposed start at tt the nominal model read 27.50 %
+       and latency x2 16.20 %
+     - high
+     - the comparison stays on the acquisition from the bench's start (R27),
+       with the model run on roatix_ctrl itself (its calm rule and the mean
+       load at the gear shift), and the bench prints how far each wrong model
+       clears the bar (``model_wrong_least_pct``, ``model_wrong_over_nominal``,
+       ``model_wrong_short``: over 25 % and 1.5 times the nominal); the other
+       starts run outside CI (``make loop_start``, R28)
+     - loop bench at every corner; ``make loop_start`` from the opposed and
+       mirrored starts
+     - clean-clone sign-off run of 0bf209c (schematic, bank extracted):
+       nominal 11.12 / 15.07 / 23.70 % at tt / slow / fast, latency x2 42.52 /
+       32.57 / 41.61 %, prop x2 79.04 / 75.69 / 95.83 %, prop x0.5 79.83 /
+       75.56 / 77.16 %; each wrong model 32.57 % at least and 1.756 times the
+       nominal at least (``model_wrong_short`` 0 at every corner): the margin is
+       met. Before, the run of 5942150: nominal 10.46 / 15.12 / 23.20 %, latency
+       x2 42.63 / 32.58 / 42.90 %. The nominal figure at fast misses 20 %
+       (``model_agreement``), and the opposed start was not run again on this
+       tree: ``model_opposed_start`` in ``signoff/pending`` (27.50 % on
+       e2a2353, 22.33 % at 64 steps a DCO cycle)
    * - R26
      - the serializer's clock is soft, so its mean and its crossing disagree:
        at the 50 % crossing the mean of sp - sn is 22 mV at 42 and 58 % in
@@ -443,8 +467,12 @@ time, *low* costs clarity.
        short of the margin; with this landing's dividers and cml2cmos see R31. The larger starts raise latency x2 to 30.25 to
        47.46 % but the nominal model to 20.30 / 15.72 / 25.00 % (11 LSB) and
        27.44 / 11.84 / 16.22 % (12 LSB): after the first turn the transistor
-       loop overshoots to -29.4 ps against the model's -16.0 at tt. Not met:
-       ``model_margin`` in ``signoff/pending``, waiting for the model's repair
+       loop overshoots to -29.4 ps against the model's -16.0 at tt. With the
+       model on roatix_ctrl itself the margin is met from the bench's start:
+       clean-clone sign-off runs of 5942150 (latency x2 42.63 / 32.58 / 42.90 %
+       against 10.46 / 15.12 / 23.20) and 0bf209c (42.52 / 32.57 / 41.61 %
+       against 11.12 / 15.07 / 23.70; R25); ``model_margin`` has left
+       ``signoff/pending``
    * - R28
      - a second transistor loop response in CI (acquisition from both sides)
        would take about 137 minutes of loop alone on the slower machine
@@ -687,4 +715,8 @@ time, *low* costs clarity.
        ``div2_first_cut``: the edge bench at fast, 1.14 V, 125 C on a patched
        copy of 3e80233 gives chain_errors 2 (0 unpatched; the slow point at
        -40 C was not run patched); ``prop_unit_triple``: the blocks bench at
-       fast on a patched copy of 3e80233 gives -38.76 dBc (-51.79 unpatched)
+       fast on a patched copy of 3e80233 gives -38.76 dBc (-51.79 unpatched). Clean-clone sign-off run of 0bf209c: faults 3 of 3
+       caught in 1367 s: ``prop_unit_triple`` -41.02 / -45.71 / -38.76 dBc at
+       tt / slow / fast (toggled prop 0.9180 / 0.7159 / 1.1816 MHz),
+       ``div2_first_cut`` chain_errors 2 at fast, 125 C (0 at the other five
+       points), ``lockdet_runlength`` logic_bench 3
