@@ -50,22 +50,22 @@ non-inverting driver, source and drain on the tank, l = 0.14 µm. The wider NMOS
 pair carries the capacitance that the complementary core's PMOS pair did, so
 the bands stay within about 0.5 % of where they were.
 
-Figures of the clean-clone sign-off run of 7eaa358 (schematic, bank extracted):
+Figures of the clean-clone sign-off run of 0bf209c (schematic, bank extracted):
 the blocks bench at tt / slow / fast and the edge bench at the edge points.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| start-up margin at rest, smallest of bands 0 / 31 / 63 (≥ 2) | 3.1423 | 2.3172 | 4.0795 | blocks |
+| start-up margin at rest, smallest of bands 0 / 31 / 63 (≥ 2) | 3.1435 | 2.3178 | 4.0813 | blocks |
 | core current at rest, mA (supply of the core) | 6.5502 | 5.7250 | 7.7032 | blocks (margin deck) |
-| band edges, GHz (≤ 3.90, ≥ 4.10) | 3.62921-4.27507 | 3.52034-4.16896 | 3.73721-4.38331 | blocks |
-| band overlap, band (≥ 0.25) | 1.0496 | 0.5786 | 1.7679 | blocks |
-| amplitude at band 0, V differential peak; tank common mode, V | 1.0589; 0.5060 | 0.9702; 0.4907 | 1.1544; 0.5263 | blocks |
-| random jitter, ps rms (estimate) | 0.1066 | | | blocks |
+| band edges, GHz (≤ 3.90, ≥ 4.10) | 3.62918-4.27495 | 3.52028-4.16887 | 3.73725-4.38313 | blocks |
+| band overlap, band (≥ 0.25) | 1.0496 | 0.5780 | 1.7719 | blocks |
+| amplitude at band 0, V differential peak; tank common mode, V | 1.0595; 0.5060 | 0.9708; 0.4908 | 1.1525; 0.5259 | blocks |
+| random jitter, ps rms (estimate) | 0.1053 | | | blocks |
 
 At the edge points (slow and fast process and passives, 1.14 V) the margin at
-rest is 2.9128 / 2.6993 / 2.3172 at slow -40 / 27 / 125 °C and 3.7797 / 3.5215 /
-3.0473 at fast, and the settled amplitude, smallest of bands 0 / 31 / 63, is
-0.8282 / 0.8057 / 0.7716 V at slow and 0.9386 / 0.9068 / 0.8610 V at fast (edge
+rest is 2.9139 / 2.7002 / 2.3178 at slow -40 / 27 / 125 °C and 3.7813 / 3.5228 /
+3.0483 at fast, and the settled amplitude, smallest of bands 0 / 31 / 63, is
+0.8279 / 0.8052 / 0.7721 V at slow and 0.9387 / 0.9070 / 0.8613 V at fast (edge
 bench, same run). The core draws 6.55 mA, 7.9 mW at tt, against the 10 mW line.
 
 ## Ports
@@ -116,9 +116,10 @@ lock the PLL and trim the duty with no write. The map and the reset values are i
 
 ## Results
 
-The figures below come from the clean-clone sign-off run of 7eaa358
+The figures below come from the clean-clone sign-off run of 0bf209c
 (`.ci/run`: `signoff run signoff/dco_bank.toml` and `signoff run
-signoff/roatix.toml`), on the NMOS-only DCO core. *Schematic* figures are
+signoff/roatix.toml`), on the NMOS-only DCO core with the limited clock at the
+serializer, the model on the prop step toggled by the detector. *Schematic* figures are
 transistor runs of `circuits/` with the drawn bank's extracted netlist in place of
 its schematic; *model* figures come from the real-number model around the real
 logic, fitted at the corner to the same run's block benches; *estimate* is the
@@ -128,58 +129,57 @@ their slow extreme) and fast (ff, 1.26 V, -40 °C, passives at their fast extrem
 
 | row (limit) | tt | slow | fast | bench, kind |
 |---|---|---|---|---|
-| settle time, ns (≤ 2000) | 352.0 | 560.0 | 576.0 | loop, schematic, roatix_ctrl in d_cosim |
-| phase error in the hold, ps p-p (≤ 10) | 1.343 | 1.939 | 0.969 | loop, schematic |
-| model against transistors, % (≤ 20) | 19.28 | 14.10 | 22.06 | loop, model on the transistor loop's start; not met at fast |
-| power, mW (≤ 50, tt) | 23.304 | 20.170 | 27.495 | loop: analog from the supply, logic from OpenSTA |
-| settle time, behavioural DCO and divider, ns (≤ 2000) | 768.0 | 392.0 | 680.0 | behav, model DCO and divider, transistor refbuf and bbpd |
-| phase error in the hold, behavioural, ps p-p (≤ 10) | 1.814 | 0.749 | 0.703 | behav |
+| settle time, ns (≤ 2000) | 552.0 | 576.0 | 608.0 | loop, schematic, roatix_ctrl in d_cosim |
+| phase error in the hold, ps p-p (≤ 10) | 1.224 | 5.233 | 2.642 | loop, schematic |
+| model against transistors, % (≤ 20) | 11.12 | 15.07 | 23.70 | loop, model on the transistor loop's start; not met at fast |
+| power, mW (≤ 50, tt) | 25.923 | 22.187 | 30.299 | loop: analog from the supply, logic from OpenSTA |
+| settle time, behavioural DCO and divider, ns (≤ 2000) | 512.0 | 480.0 | 616.0 | behav, model DCO and divider, transistor refbuf and bbpd |
+| phase error in the hold, behavioural, ps p-p (≤ 10) | 1.147 | 0.604 | 0.703 | behav |
 | ten cycles started in lock: count and sign errors (0) | 0, 0 | 0, 0 | 0, 0 | ten, schematic |
-| lowest frequency, GHz (≤ 3.90) | 3.62921 | 3.52034 | 3.73721 | blocks, schematic |
-| highest frequency, GHz (≥ 4.10) | 4.27507 | 4.16896 | 4.38331 | blocks, schematic |
-| band overlap, band (≥ 0.25) | 1.0496 | 0.5786 | 1.7679 | blocks, schematic |
-| DCO start-up margin (≥ 2) | 3.1423 | 2.3172 | 4.0795 | blocks, schematic |
-| cold lock, µs (≤ 40) | 29.582 | 30.310 | 29.526 | blocks, model |
-| deterministic jitter, ps p-p (≤ 4) | 0.9452 | 0.7652 | 1.0292 | blocks, model, worst of 40 targets across one LSB |
-| reference spur, dBc (≤ -45) | -52.94 | -51.52 | -47.66 | blocks, model, as above |
-| random jitter, ps rms (≤ 2.0, tt) | 0.1066 | | | blocks, estimate |
-| edge points: start-up margin (≥ 2); settled amplitude, V (≥ 0.6); chain errors (0) | | 2.3172; 0.7716; 0 (worst) | 3.0473; 0.8610; 0 (worst) | edge, schematic, 1.14 V, -40 / 27 / 125 °C |
+| lowest frequency, GHz (≤ 3.90) | 3.62918 | 3.52028 | 3.73725 | blocks, schematic |
+| highest frequency, GHz (≥ 4.10) | 4.27495 | 4.16887 | 4.38313 | blocks, schematic |
+| band overlap, band (≥ 0.25) | 1.0496 | 0.5780 | 1.7719 | blocks, schematic |
+| DCO start-up margin (≥ 2) | 3.1435 | 2.3178 | 4.0813 | blocks, schematic |
+| cold lock, µs (≤ 40) | 29.158 | 30.054 | 29.166 | blocks, model |
+| deterministic jitter, ps p-p (≤ 4) | 0.8521 | 0.6796 | 0.8540 | blocks, model, worst of 40 targets across one LSB |
+| reference spur, dBc (≤ -45) | -51.46 | -53.59 | -51.79 | blocks, model, as above |
+| random jitter, ps rms (≤ 2.0, tt) | 0.1053 | | | blocks, estimate |
+| edge points: start-up margin (≥ 2); settled amplitude, V (≥ 0.6); chain errors (0) | | 2.3178; 0.7721; 0 (worst) | 3.0483; 0.8613; 0 (worst) | edge, schematic, 1.14 V, -40 / 27 / 125 °C |
 | bank carry DNL, band (≤ 0.1) | | 0.0028 (worst) | | bank, extracted |
-| duty after trim, % from 50 (≤ 1.5) | 2.6256 | 2.9034 | 2.3380 | dcc, schematic, worst of five mismatch samples, with the soft clock (the limited clock: README, Duty-cycle corrector) |
+| duty after trim, % from 50 (≤ 1.5) | 0.4458 | 0.6507 | 0.4609 | dcc, schematic, worst of five mismatch samples, limited clock |
 | logic bench failures (0); unreachable cases flagged (≥ 1) | 0; 3 | | | logic, Verilator, model around the RTL |
 | unknown outputs under reset (0) | 0 | | | reset, Icarus, RTL |
-| setup slack, ns (≥ 0) | | 0.1043 | 0.6275 | flow: routed logic, slow and fast Liberty, 5 % derate |
-| hold slack, ns (≥ 0) | | 0.2281 | 0.0777 | flow, as above |
+| setup slack, ns (≥ 0) | | 0.0965 | 0.6268 | flow: routed logic, slow and fast Liberty, 5 % derate |
+| hold slack, ns (≥ 0) | | 0.1702 | 0.0468 | flow, as above |
 | route violations (0) | 0 | | | flow: DRC markers, antenna violations and open nets |
 
 The loop starts 5.6 to 7.2 LSB off lock with fb 62 to 70 ps late, and the hold
 window is the 32 cycles from three cycles after the gear shift. The model against
 transistors compares the phase error of both over the acquisition; a model with
-twice or half the proportional step reads 70.84 to 93.40 % and one with a cycle
-more latency 26.57 to 39.63 %. At fast the nominal model reads 22.06 %: it
-follows the transistors within 1.7 ps through the slew and the first turn, then
-one decision near lock differs and the two acquisition limit cycles run a cycle
-apart. The duty figures of this run come from the soft CML clock, whose mean is
-about 2 % of duty away from its crossing at 42 and 58 % in. cmlbuf now limits the
-clock, and without mismatch the sensor reads its crossing within 0.04 % at every
-corner (dcc bench by hand on b881568; README, Duty-cycle corrector); the rows with
-mismatch come from that commit's sign-off run.
+twice or half the proportional step reads 75.56 to 95.83 % and one with a cycle
+more latency 32.57 to 42.52 %, at least 1.756 times the nominal figure. At fast
+the nominal model reads 23.70 % against 20 (`model_agreement` in
+`signoff/pending`); on the soft clock's run it followed the transistors within
+1.7 ps through the slew and the first turn, then one decision near lock differed
+and the two acquisition limit cycles ran a cycle apart. cmlbuf limits the
+serializer's clock, so its mean is its crossing, and the duty after trim reads
+0.0449 to 0.6507 % from 50 over the fifteen mismatch samples.
 
 Other figures of the same run:
 
 | figure | tt | slow | fast | bench, kind |
 |---|---|---|---|---|
-| band step at band 0, MHz | 13.3976 | 13.4332 | 13.2713 | blocks, schematic |
-| fine LSB, MHz; fine range, bands | 0.4291; 2.050 | 0.3313; 1.579 | 0.5740; 2.768 | blocks, schematic |
-| prop step, MHz; over the quarter unit (≥ 3) | 0.3838; 3.500 | 0.2694; 3.100 | 0.5475; 3.563 | blocks, schematic |
-| DCO amplitude, V peak differential, band 0 | 1.0589 | 0.9702 | 1.1544 | blocks, schematic |
-| detector offset, ps; metastability τ, ps | 34; 47.02 | 47.35; 60.41 | 25.49; 33.9 | blocks, schematic |
+| band step at band 0, MHz | 13.3969 | 13.4326 | 13.2607 | blocks, schematic |
+| fine LSB, MHz; fine range, bands | 0.4290; 2.050 | 0.3312; 1.578 | 0.5745; 2.773 | blocks, schematic |
+| prop step at band 0, MHz; over the quarter unit (≥ 3) | 0.3837; 3.500 | 0.2694; 3.100 | 0.5379; 3.501 | blocks, schematic |
+| prop step toggled by the detector at the lock point, MHz (the model's) | 0.3039 | 0.2371 | 0.3831 | blocks, schematic |
+| detector offset (ideal fb; with the divider's fb), ps; metastability τ, ps | 34; 47.48; 47.02 | 47.35; 71.14; 60.41 | 25.49; 34.04; 33.9 | blocks, schematic |
 | first divider's highest input, GHz | 6 | 4.9 | 7 | blocks, schematic |
-| limit cycle in the hold, ps p-p: transistors; model at the same code | 0.987; 0.488 | 0.376; 0.336 | 0.800; 0.678 | loop |
-| DCO TIE in the hold, ps p-p | 1.230 | 1.755 | 1.039 | loop, schematic |
-| gear shift after loop edge: transistors; model | 74; 78 | 100; 82 | 72; 72 | loop |
-| duty trim: residual at 42 / 50 / 58 % in, % | 47.37-48.31 / 49.31-50.08 / 51.28-52.07 | 47.10-47.86 / 49.13-50.07 / 51.34-52.12 | 47.66-48.37 / 49.60-50.07 / 51.44-52.00 | dcc, schematic, five samples |
-| duty trim: calibration time, ns | 504 to 984 | 504 to 984 | 504 to 984 | dcc, RTL search on the transistor decisions |
+| tracking limit cycle (last 16 cycles), ps p-p: transistors; model at the same code | 1.173; 0.138 | 2.296; 0.288 | 1.195; 0.656 | loop |
+| DCO TIE in the hold, ps p-p | 1.162 | 1.987 | 0.760 | loop, schematic |
+| gear shift after loop edge: transistors; model | 72; 74 | 77; 72 | 76; 75 | loop |
+| duty trim: duty at 42 / 50 / 58 % in after the search, % | 49.82-50.17 / 49.70-50.09 / 49.55-50.04 | 49.35-50.05 / 49.54-50.22 / 49.73-50.28 | 49.73-50.31 / 49.75-50.07 / 49.54-49.94 | dcc, schematic, five samples |
+| duty trim: calibration time, ns | 536 to 1208 | 536 to 1080 | 600 to 1112 | dcc, RTL search on the transistor decisions |
 
 ## Tracking on transistors
 
@@ -219,15 +219,14 @@ it -60.33 dBc. At 32 steps the transistors' limit cycle is larger than at 80
 
 These are not met in this version and stand in `signoff/pending`:
 
-- Duty after trim read 2.3 to 2.9 % from 50 % against 1.5 % with the soft clock (above); the limited clock's figures with mismatch are the sign-off run's of b881568.
 - The dividers and cml2cmos work at every crossing and edge point
   (`doc/crossings.md`), but the second divider's hold gm·R is 1.86 to 1.92 hot
   with low-sheet resistors against 2.
-- On the NMOS-only core the model comparison reads 22.06 % at fast against 20 %
-  (19.28 / 14.10 % at tt / slow), and at tt a model with twice the latency
-  reads only 1.378 times the nominal figure against 1.5.
+- The model comparison reads 23.70 % at fast against 20 % (11.12 / 15.07 % at
+  tt / slow); every wrong model reads at least 32.57 % and 1.756 times the
+  nominal figure.
 - The loop bench's hold window starts three cycles after the gear shift, not at
-  `lock`, and the logic draws 5.8 mW against a 1 mW budget line.
+  `lock`, and the logic draws 5.98 mW against a 1 mW budget line.
 - From a start with frequency and phase opposed (DCO 3.5 LSB fast, fb 66 ps
   late, tt) the model's response lies 27.50 % from the transistors' (22.33 % at
   64 steps a DCO cycle) against 20 %; from the other side of lock it lies 13.65 %
@@ -237,27 +236,26 @@ These are not met in this version and stand in `signoff/pending`:
 
 | block | mW at tt | run, kind |
 |---|---|---|
-| whole analog part in the loop (one supply) | 17.533 | loop, schematic |
+| whole analog part in the loop (one supply) | 19.941 | loop, schematic |
 | DCO core at rest | 7.86 | blocks (margin deck: 6.5502 mA at 1.20 V), schematic |
 | divider chain (two CML ÷2, CML to CMOS, TSPC ÷8) | 4.06 | blocks (divchain bench), schematic |
-| DCC, CML buffer (with its three limiting stages), sensor | 2.279, 5.253, 0.017 | dcc, schematic, no mismatch, by hand on b881568 (buffer 2.880 before the stages) |
+| DCC, CML buffer (with its three limiting stages), sensor | 2.304, 5.311, 0.017 | dcc, schematic, tt mismatch sample 1 (2.88 mW for the buffer before the stages) |
 | bias | 0.556 | blocks (bias bench), schematic |
 | reference buffer | 0.049 | blocks (refbuf bench), schematic |
-| logic (roatix_ctrl) | 5.771 | loop, OpenSTA with the typical Liberty and the loop's activity |
+| logic (roatix_ctrl) | 5.982 | loop, OpenSTA with the typical Liberty and the loop's activity |
 
 Each figure above comes from its own bench and operating point (the core's at
-rest, not oscillating), and no remainder across benches is given. The loop's
-17.533 mW and the logic's figure are the sign-off run's of 7eaa358, before
-cmlbuf's limiting stages, which add 2.37 mW at tt (dcc bench by hand on b881568). The bank, fine DAC and detector
+rest, not oscillating), and no remainder across benches is given. Every figure
+is the clean-clone sign-off run's of 0bf209c. The bank, fine DAC and detector
 have no power figure of their own.
 
 ## Plots
 
 | plot | what, run, kind |
 |---|---|
-| `doc/tuning_tt.png` | DCO frequency against band at fine 0 and 64, blocks bench at tt, sign-off run of 7eaa358, schematic |
-| `doc/lock_tt.png`, `doc/lock_slow.png`, `doc/lock_fast.png` | phase error and code of the loop bench's lock, sign-off run of 7eaa358, schematic |
-| `doc/phase_noise_tt.png` | phase noise by source, noise budget at tt, sign-off run of 7eaa358, estimate |
+| `doc/tuning_tt.png` | DCO frequency against band at fine 0 and 64, blocks bench at tt, sign-off run of 0bf209c, schematic |
+| `doc/lock_tt.png`, `doc/lock_slow.png`, `doc/lock_fast.png` | phase error and code of the loop bench's lock, sign-off run of 0bf209c, schematic |
+| `doc/phase_noise_tt.png` | phase noise by source, noise budget at tt, sign-off run of 0bf209c, estimate |
 | `doc/dco_bank_layout.png` | the drawn bank, 271.4 × 227.0 µm |
 | `doc/roatix_ctrl_layout.png` | the routed logic, stock OpenROAD flow |
 
