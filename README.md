@@ -31,8 +31,8 @@ are in the specification; the locked limits are `signoff/roatix.limits.toml`.
 ## Results
 
 Every figure below comes from one run: the whole sign-off of commit
-7eaa358 (`.ci/run` in a clean clone, `signoff run signoff/dco_bank.toml` and
-`signoff run signoff/roatix.toml`, roatix spec 3578 s), on the transistor
+0bf209c (`.ci/run` in a clean clone, `signoff run signoff/dco_bank.toml` and
+`signoff run signoff/roatix.toml`, roatix spec 4060 s), on the transistor
 schematics of `circuits/` with the drawn bank extracted: every bench that holds
 the DCO simulates `dco_bank`'s extracted netlist (capacitance only, parallel
 devices merged). *Schematic* figures are transistor runs on those netlists;
@@ -43,58 +43,58 @@ Range edges).
 
 | row (limit) | tt | slow | fast | bench, kind |
 |---|---|---|---|---|
-| lock_tt_settle, lock_settle: settle_ns (<= 2000) | 352.0 | 560.0 | 576.0 | loop, schematic (bank extracted), roatix_ctrl in d_cosim |
-| lock_tt_hold, lock_hold: hold_pp_ps (<= 10) | 1.343 | 1.939 | 0.969 | loop, as above |
-| model_agreement: model_error_pct (<= 20) | 19.28 | 14.10 | 22.06 | loop: the model (roatix_ctrl itself) on the transistor loop's start; pending |
-| power_mw (<= 50, tt) | 23.304 | | | loop: analog 17.533 from the supply, logic 5.7708 from OpenSTA (the whole roatix_ctrl, hold window) |
-| behavioural_settle: settle_ns (<= 2000) | 768.0 | 392.0 | 680.0 | behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd |
-| behavioural_hold: hold_pp_ps (<= 10) | 1.814 | 0.749 | 0.703 | behav, as above |
+| lock_tt_settle, lock_settle: settle_ns (<= 2000) | 552.0 | 576.0 | 608.0 | loop, schematic (bank extracted), roatix_ctrl in d_cosim |
+| lock_tt_hold, lock_hold: hold_pp_ps (<= 10) | 1.224 | 5.233 | 2.642 | loop, as above |
+| model_agreement: model_error_pct (<= 20) | 11.12 | 15.07 | 23.70 | loop: the model (roatix_ctrl itself) on the transistor loop's start; pending |
+| power_mw (<= 50, tt) | 25.923 | | | loop: analog 19.941 from the supply, logic 5.9819 from OpenSTA (the whole roatix_ctrl, hold window) |
+| behavioural_settle: settle_ns (<= 2000) | 512.0 | 480.0 | 616.0 | behav: Verilog-A DCO and XSPICE divider (model) with transistor refbuf and bbpd |
+| behavioural_hold: hold_pp_ps (<= 10) | 1.147 | 0.604 | 0.703 | behav, as above |
 | ten_cycles_count (0) | 0 | 0 | 0 | ten, schematic (bank extracted) |
 | ten_cycles_sign (0) | 0 | 0 | 0 | ten, as above |
-| dco_band_low: dco_f_low_ghz (<= 3.90) | 3.62921 | 3.52034 | 3.73721 | blocks, extracted bank |
-| dco_band_high: dco_f_high_ghz (>= 4.10) | 4.27507 | 4.16896 | 4.38331 | blocks, extracted bank |
-| dco_band_overlap (>= 0.25 band) | 1.0496 | 0.5786 | 1.7679 | blocks, extracted bank |
-| dco_start_margin (>= 2) | 3.1423 | 2.3172 | 4.0795 | blocks, schematic |
-| cold_lock: cold_lock_us (<= 40) | 29.582 | 30.310 | 29.526 | blocks, model |
-| jitter_deterministic: dj_pp_ps (<= 4) | 0.9452 | 0.7652 | 1.0292 | blocks, model, worst of 40 targets across one LSB |
-| reference_spur: ref_spur_dbc (<= -45) | -52.94 | -51.52 | -47.66 | blocks, model, as above |
-| jitter_random: rj_ps (<= 2.0 rms, tt) | 0.1066 | | | blocks, estimate (noise budget) |
-| edge_dco_start_margin (>= 2), at -40 / 27 / 125 C, 1.14 V | | 2.9128 / 2.6993 / 2.3172 | 3.7797 / 3.5215 / 3.0473 | edge, schematic, slow and fast process and passives |
-| edge_dco_amplitude (>= 0.6 V), as above | | 0.8282 / 0.8057 / 0.7716 | 0.9386 / 0.9068 / 0.8610 | edge, as above |
+| dco_band_low: dco_f_low_ghz (<= 3.90) | 3.62918 | 3.52028 | 3.73725 | blocks, extracted bank |
+| dco_band_high: dco_f_high_ghz (>= 4.10) | 4.27495 | 4.16887 | 4.38313 | blocks, extracted bank |
+| dco_band_overlap (>= 0.25 band) | 1.0496 | 0.5780 | 1.7719 | blocks, extracted bank |
+| dco_start_margin (>= 2) | 3.1435 | 2.3178 | 4.0813 | blocks, schematic |
+| cold_lock: cold_lock_us (<= 40) | 29.158 | 30.054 | 29.166 | blocks, model |
+| jitter_deterministic: dj_pp_ps (<= 4) | 0.8521 | 0.6796 | 0.8540 | blocks, model, worst of 40 targets across one LSB |
+| reference_spur: ref_spur_dbc (<= -45) | -51.46 | -53.59 | -51.79 | blocks, model, as above |
+| jitter_random: rj_ps (<= 2.0 rms, tt) | 0.1053 | | | blocks, estimate (noise budget) |
+| edge_dco_start_margin (>= 2), at -40 / 27 / 125 C, 1.14 V | | 2.9139 / 2.7002 / 2.3178 | 3.7813 / 3.5228 / 3.0483 | edge, schematic, slow and fast process and passives |
+| edge_dco_amplitude (>= 0.6 V), as above | | 0.8279 / 0.8052 / 0.7721 | 0.9387 / 0.9070 / 0.8613 | edge, as above |
 | edge_divider_chain (0), as above | | 0 / 0 / 0 | 0 / 0 / 0 | edge, as above |
 | logic_bench: failures (0) | 0 | | | logic: the committed parameter sets, 0 listed misses |
 | logic_unreachable (>= 1) | 3 | | | logic, as above |
 | logic_reset: unknown_outputs (0) | 0 | | | reset, Icarus RTL |
 | bank_carry_dnl: carry_dnl_lsb (<= 0.1 band) | | 0.0028 (worst) | | bank (signoff/dco_bank.toml), extracted |
-| duty_after_trim: duty_error_pct (<= 1.5) | 2.6256 | 2.9034 | 2.3380 | dcc, schematic, worst of five mismatch samples, with the soft clock; the limited clock (Duty-cycle corrector below) is judged in the sign-off run of b881568 |
-| flow_setup_slow / fast: setup slack, ns (>= 0) | | 0.1043 | 0.6275 | flow: routed logic, stock OpenROAD flow, 5 % derate, one Liberty corner a session |
-| flow_hold_slow / fast: hold slack, ns (>= 0) | | 0.2281 | 0.0777 | flow, as above |
+| duty_after_trim: duty_error_pct (<= 1.5) | 0.4458 | 0.6507 | 0.4609 | dcc, schematic, worst of five mismatch samples, the limited clock (Duty-cycle corrector below) |
+| flow_setup_slow / fast: setup slack, ns (>= 0) | | 0.0965 | 0.6268 | flow: routed logic, stock OpenROAD flow, 5 % derate, one Liberty corner a session |
+| flow_hold_slow / fast: hold slack, ns (>= 0) | | 0.1702 | 0.0468 | flow, as above |
 | flow_derate: derate_pct (>= 5); flow_routed: route_violations (0) | 5; 0 | | | flow, as above |
 
-The model comparison's nominal figure is 19.28 / 14.10 / 22.06 %, and a model
-with twice the latency reads 26.57 / 30.73 / 39.63 %, so at tt the comparison
-does not tell it by 1.5 times the nominal (1.378) and at fast the nominal figure
-is over the row's 20 % (`model_agreement` and `model_margin` in
-`signoff/pending`). At fast the model follows the transistors within 1.7 ps
-through the slew and the first turn; one decision at cycle 37, with both loops
-within 1.2 ps of their lock points, differs, and the two acquisition limit cycles
-then run a cycle apart.
+The model comparison's nominal figure is 11.12 / 15.07 / 23.70 %, and a model
+with twice the latency reads 42.52 / 32.57 / 41.61 %, so every wrong model reads
+over 25 % and at least 1.756 times the nominal, but at fast the nominal figure
+is over the row's 20 % (`model_agreement` in `signoff/pending`). In the soft
+clock's run (7eaa358) the model followed the transistors within 1.7 ps through
+the slew and the first turn at fast; one decision at cycle 37, with both loops
+within 1.2 ps of their lock points, differed, and the two acquisition limit
+cycles then ran a cycle apart.
 
 Other figures of the same run (not rows):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| loop: the sequencer's gear shift, after loop edge; the model's | 74; 78 | 100; 82 | 72; 72 |
-| loop: longest run of equal decisions in the hold (under 16) | 6 | 7 | 3 |
-| loop: DCO TIE p-p in the hold (ps) | 1.230 | 1.755 | 1.039 |
-| loop: the model on the same start (%), nominal; prop x2; prop x0.5; latency x2 | 19.28; 78.68; 73.01; 26.57 | 14.10; 78.46; 71.98; 30.73 | 22.06; 93.40; 70.84; 39.63 |
-| loop: limit cycle p-p, last 16 cycles (ps); the model's at the held code, last 32 | 0.987; 0.488 | 0.376; 0.336 | 0.800; 0.678 |
-| loop: time steps; ms a step (in CI, other benches beside it) | 120903; 25.259 | 147801; 22.915 | 118855; 25.236 |
-| DCO fine LSB; prop step (MHz, lock band, loop bench) | 0.3438; 0.2955 | 0.3041; 0.2224 | 0.4240; 0.4159 |
-| DCO fine LSB; prop step (MHz, band 0, blocks bench) | 0.4291; 0.3838 | 0.3313; 0.2694 | 0.5740; 0.5475 |
-| half and quarter unit (LSB); prop over quarter (at least 3, R12) | 0.4897, 0.2555; 3.500 | 0.4982, 0.2622; 3.100 | 0.4852, 0.2677; 3.563 |
-| DCO band step at band 0 (MHz); fine range (bands) | 13.3976; 2.050 | 13.4332; 1.579 | 13.2713; 2.768 |
-| DCO amplitude (V peak, band 0); tank common mode (V); IP supply current in the DCO bench (mA) | 1.0589; 0.5060; 14.33 | 0.9702; 0.4907; 12.47 | 1.1544; 0.5263; 16.83 |
+| loop: the sequencer's gear shift, after loop edge; the model's | 72; 74 | 77; 72 | 76; 75 |
+| loop: longest run of equal decisions in the hold (under 16) | 4 | 14 | 5 |
+| loop: DCO TIE p-p in the hold (ps) | 1.162 | 1.987 | 0.760 |
+| loop: the model on the same start (%), nominal; prop x2; prop x0.5; latency x2 | 11.12; 79.04; 79.83; 42.52 | 15.07; 75.69; 75.56; 32.57 | 23.70; 95.83; 77.16; 41.61 |
+| loop: limit cycle p-p, last 16 cycles (ps); the model's at the held code, last 32 | 1.173; 0.138 | 2.296; 0.288 | 1.195; 0.656 |
+| loop: time steps; ms a step (in CI, other benches beside it) | 118857; 22.622 | 124162; 21.837 | 122918; 22.932 |
+| DCO fine LSB; prop step (MHz, lock band, loop bench) | 0.3518; 0.3031 | 0.2961; 0.2296 | 0.4320; 0.4159 |
+| DCO fine LSB; prop step (MHz, band 0, blocks bench) | 0.4290; 0.3837 | 0.3312; 0.2694 | 0.5745; 0.5379 |
+| half and quarter unit (LSB); prop over quarter (at least 3, R12) | 0.5110, 0.2555; 3.500 | 0.5247, 0.2623; 3.100 | 0.5015, 0.2675; 3.501 |
+| DCO band step at band 0 (MHz); fine range (bands) | 13.3969; 2.050 | 13.4326; 1.578 | 13.2607; 2.773 |
+| DCO amplitude (V peak, band 0); tank common mode (V); IP supply current in the DCO bench (mA) | 1.0595; 0.5060; 16.28 | 0.9708; 0.4908; 14.23 | 1.1525; 0.5259; 19.07 |
 | detector balance offset (ps); metastability tau (ps) | 34; 47.02 | 47.35; 60.41 | 25.49; 33.9 |
 | first divider: highest frequency (GHz) | 6 | 4.9 | 7 |
 
@@ -176,8 +176,8 @@ The reading runs used the search of 16 codes; none of them reached its end. The
 joint run (`make dcc_joint`, tt, 42 % in, by hand on the same circuits) ends at
 +18 (flips 18 and 18, 9 trials, 504 ns, 49.88 % left) and the split bench's own
 search at +19, one code apart. The rows with mismatch (five samples a corner)
-come from the sign-off run of the commit that carries these circuits; the README's
-results table above still gives the run of 7eaa358, with the soft clock.
+are in the results table above (sign-off run of 0bf209c): 0.0449 to 0.6507 % from
+50 over the fifteen samples.
 
 ### Tracking on transistors
 
@@ -234,14 +234,14 @@ complementary core: it left too little headroom when both thresholds are high
 
 The core is now an NMOS pair at ground fed from a PMOS source at the coil's
 centre tap, its current taken from the replica-held vbn (`circuits/dco_core.sp`,
-the datasheet's section DCO core). In the sign-off run of 7eaa358 (schematic,
-bank extracted) the edge bench reads margin 2.9128 / 2.6993 / 2.3172 at slow
--40 / 27 / 125 °C and 3.7797 / 3.5215 / 3.0473 at fast, settled amplitude
-0.8282 / 0.8057 / 0.7716 V at slow and 0.9386 / 0.9068 / 0.8610 V at fast, the
-chain without errors at all six; the blocks bench reads 3.1423 / 2.3172 /
-4.0795 at tt / slow / fast. The crossing run C3 (`doc/crossings.md`, by hand on
+the datasheet's section DCO core). In the sign-off run of 0bf209c (schematic,
+bank extracted) the edge bench reads margin 2.9139 / 2.7002 / 2.3178 at slow
+-40 / 27 / 125 °C and 3.7813 / 3.5228 / 3.0483 at fast, settled amplitude
+0.8279 / 0.8052 / 0.7721 V at slow and 0.9387 / 0.9070 / 0.8613 V at fast, the
+chain without errors at all six; the blocks bench reads 3.1435 / 2.3178 /
+4.0813 at tt / slow / fast. The crossing run C3 (`doc/crossings.md`, by hand on
 83ef057's core) met the same rows at the six crossings. The four DCO rows have
-left `signoff/pending`. The model comparison reads 19.28 / 14.10 / 22.06 % at
+left `signoff/pending`. The model comparison reads 11.12 / 15.07 / 23.70 % at
 tt / slow / fast, so `model_agreement` at fast is pending.
 
 The dividers and cml2cmos now work at every point. The second divider's hold
@@ -337,7 +337,8 @@ copy, must each turn a met row into a miss: lockdet without its run-length rule
 drawn bank), the second divider at its first-cut sizes (the edge bench's divider
 chain at the fast corner, 125 C) and the prop half-unit drawn three-fold (the
 model's reference spur). The clean-clone
-sign-off run of 7eaa358 caught all four (5286 s in all). The corner
+sign-off run of 0bf209c caught all four (5529 s in all; the roatix faults in
+1367 s). The corner
 crossings (`make crossings`, `doc/crossings.md`) run outside CI; in run C3, on
 the NMOS-only core, every row but the duty row is met at all six. `doc/datasheet.md` has the ports,
 registers, results and integration notes.
