@@ -47,6 +47,84 @@ passives at those three points.
 
 ## Results
 
+Run C4 takes two of the six crossings, slow_cold and fast_hot, on the tree of
+0bf209c (the limited clock at the serializer, the model on the toggled prop step),
+2026-12-24, 01:22 to about 02:15 UTC, by hand with the commands of `make
+crossings` but two workers a bench (ROATIX_JOBS=2), beside three `make track`
+runs. `benches/crossings.py build/crossings slow_cold fast_hot` wrote the table.
+Every block row is met at both. One dcc sample stopped on a bench limit: at
+slow_cold, sample 1, the comparator's threshold (-7.38 mV) put one chop state's
+flip at 58 % in below code -32, the end of the bench's walk window for 58 %
+(`WINDOW` in `benches/dcc.py`), so the bench stopped without a figure (sample 2:
+duty error after trim 0.1380 %, its 58 % flips at -20.4 and -31.5). It stands in `signoff/pending`
+(`crossing_slow_cold_dcc_window`). The other four crossings were not run again
+on this tree.
+
+| figure | kind | slow_cold | fast_hot |
+|---|---|---|---|
+| DCO lowest frequency (GHz) | schematic | 3.52108 | 3.74714 |
+| DCO highest frequency (GHz) | schematic | 4.16060 | 4.38821 |
+| smallest band overlap (band) | schematic | 0.3746 | 1.6750 |
+| its band pair, lower band | schematic | 0 | 0 |
+| band step at band 0 (MHz) | schematic | 13.3194 | 12.9949 |
+| fine LSB at band 0 (MHz) | schematic | 0.2861 | 0.5431 |
+| fine range (bands) | schematic | 1.375 | 2.675 |
+| prop over quarter unit | schematic | 3.500 | 3.534 |
+| lock band | schematic | 12 | 34 |
+| lock fine code | schematic | 41.63 | 28.81 |
+| tank amplitude at band 0 (V peak) | schematic | 1.0140 | 1.0331 |
+| DCO start-up margin at rest, bands 0, 31, 63 | schematic | 2.9139 | 3.0483 |
+| cold lock (us) | model | 31.486 | 29.734 |
+| deterministic jitter (ps p-p) | model | 0.6180 | 1.0337 |
+| reference spur (dBc) | model | -53.83 | -49.93 |
+| both dividers divide at 4.0 GHz | schematic | 1 | 1 |
+| both dividers divide at 3.45 GHz | schematic | 1 | 1 |
+| both dividers divide at 4.6 GHz | schematic | 1 | 1 |
+| first divider's highest frequency (GHz) | schematic | 6 | 5 |
+| second divider's hold gm*R at a 70 mV clock | schematic | 2.5135 | 1.8659 |
+| the same with gds | schematic | 2.1572 | 1.476 |
+| second divider's smallest dividing clock (mV p-p) | schematic | 32.335 | 50.952 |
+| divider swings at 4.0 GHz, first (mV) | schematic | 279.76 | 218.43 |
+| divider swings at 4.0 GHz, second (mV) | schematic | 249.01 | 206.09 |
+| divider swings at 4.6 GHz, first (mV) | schematic | 249.31 | 183.78 |
+| divider swings at 4.6 GHz, second (mV) | schematic | 222.03 | 173.41 |
+| cml2cmos duty at 1.0 GHz (%) | schematic | 48.803 | 50.398 |
+| cml2cmos duty at 1.15 GHz (%) | schematic | 47.753 | 50.374 |
+| cml2cmos first-stage gain at 1.15 GHz | schematic | 2.5013 | 2.5635 |
+| cml2cmos delay (ps) | schematic | 535.15 | 287.08 |
+| tspcdiv8 reset_ok | schematic | 1 | 1 |
+| tspcdiv8 fb ratio | schematic | 8 | 8 |
+| tspcdiv8 cnt ratio | schematic | 4 | 4 |
+| divider chain fb period (ns) | schematic | 8.0001 | 8 |
+| refbuf duty (%) | schematic | 50.084 | 50.068 |
+| refbuf delay (ps) | schematic | 138.21 | 88.713 |
+| bias current (uA) | schematic | 200.32 | 238.81 |
+| bias replica swing (mV) | schematic | 342.63 | 349.25 |
+| cmlbuf swing (mV p-p) | schematic | 672.07 | 564.94 |
+| detector balance offset (ps) | schematic | 46.8 | 31.72 |
+| detector metastability tau (ps) | schematic | 145.1 | 35.54 |
+| duty error after trim (%) | schematic | none | 0.6729 |
+| duty after trim, 42 % in (%) | schematic | 49.7674 to 50.1380 | 49.3271 to 49.7899 |
+| duty after trim, 50 % in (%) | schematic | 49.7478 to 50.0394 | 49.7213 to 50.0641 |
+| duty after trim, 58 % in (%) | schematic | none | 49.6852 to 50.0821 |
+| code of 50 % crossing duty, 42 % in | schematic | 18.698 to 21.394 | 8.461 to 9.566 |
+| code of 50 % crossing duty, 50 % in | schematic | -6.363 to -2.420 | -3.118 to -2.029 |
+| code of 50 % crossing duty, 58 % in | schematic | none | -15.326 to -14.332 |
+| flip-code distance, 42 % in | schematic | 12 | 8 |
+| flip-code distance, 58 % in | schematic | none | 7 |
+| searches out of reach, 42 % in | schematic | 0 | 0 |
+| searches out of reach, 50 % in | schematic | 0 | 0 |
+| searches out of reach, 58 % in | schematic | none | 0 |
+| smallest trim step (%) | schematic | none | -1.1733 |
+| largest trim step (%) | schematic | none | 1.8359 |
+| serializer clock swing (mV p-p) | schematic | 647.6 to 653.0 | 536.4 to 552.3 |
+
+| figure | kind | slow_cold | fast_hot |
+|---|---|---|---|
+| edge: DCO start-up margin at rest | schematic | 2.3178 | 3.0483 |
+| edge: DCO settled amplitude, smallest (V) | schematic | 0.7721 | 0.8613 |
+| edge: divider chain errors at 3.45, 4.0, 4.6 GHz | schematic | 0 | 0 |
+
 Run C3 is `make crossings`' commands (`build/core/cross.sh`, six crossings at
 once on one core each, outside the repository) of 2026-12-23, 00:15 to about
 01:25 UTC, on the tree of 83ef057 (the NMOS-only DCO core, l=0.14u varactors), with

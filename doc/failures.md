@@ -83,6 +83,11 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   (m=3 on inverter and varactor): 1.1816 MHz toggled, spur -38.76 dBc at fast
   (blocks bench on a patched copy, against -51.79).
 
+- Crossing run C4 (slow_cold, dcc sample 1) gave no duty figure / the
+  comparator's threshold put one chop state's 58 % flip below code -32, the end
+  of the bench's 58 % walk / not mended yet (`crossing_slow_cold_dcc_window` in
+  signoff/pending).
+
 ## Bias and dividers
 - Replica swing 9 % low / the PMOS driving vbn was too small and the amplifier's
   output pinned at 0.44 V / 20 um.
