@@ -267,7 +267,15 @@ time, *low* costs clarity.
        model's 0.127 ps p-p, DCO TIE 1.045 against 0.221, spur -59.31 against
        -59.02 dBc; over the 256 before it the spur reads -60.33 dBc at 16.6 MHz
        (that run's model took the ideal-source offset: it started before the
-       change)
+       change). ``make track`` on 0bf209c (the model on
+       the toggled prop step, no fit), from that commit's CI loop runs, tt /
+       slow / fast: phase step 0.205 / 0.130 / 0.311 against 0.195 / 0.124 /
+       0.283 ps; limit cycle 0.582 / 0.436 / 0.822 against 0.474 / 0.540 /
+       0.284 ps p-p; DCO TIE 0.760 / 0.656 / 0.915 against 0.591 / 0.710 /
+       0.402; spur -58.36 / -58.24 / -58.55 against -55.07 / -57.83 / -53.80
+       dBc; lock points 1.65 / 2.39 / 1.03 ps apart; edges at 80 against 160
+       steps 0.098 / 0.081 / 0.158 ps (fast over the 0.1 ps rule). The run at
+       tt until lockdet's flag was not repeated
    * - R20
      - the model agreed with the transistor loop from the bench's start only,
        and put the lock point 12 ps early at tt: its detector offset came from

@@ -187,27 +187,28 @@ Other figures of the same run:
 tracking gear, at the register values after reset (prop alone, the integral
 1/32 LSB a cycle), from the loop bench's held code and lock point, and reads the
 last 64 of 104 cycles at 80 steps a DCO cycle; the model runs the same start at
-the same target. Circuits and logic of e2a2353, schematic with the bank extracted,
-the analysis rerun with the committed `benches/track.py`. The deterministic
-jitter and spur rows keep their model figures (worst of 40 targets, above); these
-are one target each.
+the same target. Runs of 2026-12-24 on 0bf209c's circuits and logic, from the
+loop runs of that commit's clean-clone sign-off run (schematic, bank extracted;
+the model's parameters from the track bench's own block runs at the corner, prop
+toggled by the detector). Outside CI: they check the model and feed nothing. The
+deterministic jitter and spur rows keep their model figures (worst of 40
+targets, above); these are one target each.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| per-cycle phase step, ps: transistors; model | 0.184; 0.175 | 0.165; 0.150 | 0.242; 0.220 |
-| limit cycle, ps p-p: transistors; model | 0.457; 0.199 | 0.594; 0.478 | 0.618; 0.589 |
-| DCO TIE, ps p-p: transistors; model | 0.605; 0.322 | 0.755; 0.618 | 0.788; 0.691 |
-| spur, dBc: transistors (DCO edges, 16 a cycle); model | -56.74; -56.35 | -58.96; -56.54 | -57.92; -58.42 |
-| lock point, ps: transistors; model | 45.83; 47.47 | 68.78; 71.14 | 33.10; 34.07 |
+| per-cycle phase step, ps: transistors; model | 0.205; 0.195 | 0.130; 0.124 | 0.311; 0.283 |
+| limit cycle, ps p-p: transistors; model | 0.582; 0.474 | 0.436; 0.540 | 0.822; 0.284 |
+| DCO TIE, ps p-p: transistors; model | 0.760; 0.591 | 0.656; 0.710 | 0.915; 0.402 |
+| spur, dBc: transistors (DCO edges, 16 a cycle); model | -58.36; -55.07 | -58.24; -57.83 | -58.55; -53.80 |
+| lock point, ps: transistors; model | 45.80; 47.45 | 68.77; 71.16 | 33.01; 34.04 |
+| edge move at 80 against 160 steps, ps: divider; reference buffer | 0.098; 0.077 | 0.081; 0.051 | 0.158; 0.098 |
 
-These runs (make track on e2a2353) are from before the model took its prop step
-from the toggled prop run (`benches/prop_dyn.py`); no figure of them feeds the model,
-and they have not been run again against it. At tt the transistor loop holds period
-2 from cycle 44 (0.28 ps p-p from there); the 64-cycle window's first cycles still
-settle. Against a run at 160 steps the divider's edge moves 0.094 ps and the
-reference buffer's 0.077 ps at tt.
+At fast the divider's edge moves 0.158 ps between 80 and 160 steps, over the
+0.1 ps rule, so fast's transistor figures carry that step error. The model's
+lock point lies 1.03 to 2.39 ps from the transistors'.
 
-At tt at the loop bench's 32 steps the same warm start runs until lockdet's flag,
+At tt at the loop bench's 32 steps the same warm start ran until lockdet's flag
+(make track on e2a2353's circuits and logic, before the toggled prop step),
 which rises at loop edge 513, 4.10 us after TRACK (two windows: the first was not
 judged good, the cause not found yet). Over the 64 cycles before the flag the
 limit cycle reads 0.796 ps p-p and the DCO's TIE 1.045 ps against the model's
