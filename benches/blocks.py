@@ -30,7 +30,7 @@ import bbpd_char  # noqa: E402
 import prop_dyn  # noqa: E402
 
 # ngspice runs at once for the DCO's points, unless ROATIX_JOBS says otherwise
-PLAN_WORKERS = rb.jobs() if "ROATIX_JOBS" in os.environ else 4
+PLAN_WORKERS = rb.jobs(4)
 
 # block decks: name -> (deck, params, expected figures, printed prefix)
 DECKS = {

@@ -83,7 +83,7 @@ def main():
     with cf.ThreadPoolExecutor(1) as ex:
         bal = ex.submit(bbpd_char.balance_corner, c)
         lk = rb.lock_code(c, "lock", TMAX, extra=((0, 0, 1, 0), (0, 0, 0, 1), (0, 1)),
-                          workers=rb.jobs() if "ROATIX_JOBS" in os.environ else 5)
+                          workers=rb.jobs(5))
         e_bal = bal.result()["offset_ps"] * 1e-12
     lock = lk["code"]
     preset = int(round(lock)) + PRESET_OFF

@@ -66,14 +66,15 @@ def netlist_kind(path):
     return "schematic, %s extracted" % " ".join(cells) if cells else "schematic"
 
 
-def jobs():
-    """How many ngspice runs a bench starts at once by default: two unless
+def jobs(default=2):
+    """How many ngspice runs a bench starts at once: default (two) unless
     ROATIX_JOBS says otherwise. signoff runs every bench at every corner side
     by side, but shares the cores among the planted faults (two each for the
     three of signoff/roatix.toml on eight cores), and a blocks bench rerun for
     a fault one run at a time left half of them idle. The loop bench, the
-    longest, takes four for its own DCO characterisation (benches/loop.py)."""
-    return max(1, int(os.environ.get("ROATIX_JOBS", "2")))
+    longest, takes five for its own DCO characterisation (benches/loop.py),
+    and the blocks bench four for the DCO's points (benches/blocks.py)."""
+    return max(1, int(os.environ.get("ROATIX_JOBS", str(default))))
 
 
 # niceness of every bench but the loop's (benches/loop.py)
