@@ -83,11 +83,6 @@ Runs were schematic, at tt unless said; their folders are outside the repository
   (m=3 on inverter and varactor): 1.1816 MHz toggled, spur -38.76 dBc at fast
   (blocks bench on a patched copy, against -51.79).
 
-- Crossing run C4 (slow_cold, dcc sample 1) gave no duty figure / the
-  comparator's threshold put one chop state's 58 % flip below code -32, the end
-  of the bench's 58 % walk / not mended yet (`crossing_slow_cold_dcc_window` in
-  signoff/pending).
-
 ## Bias and dividers
 - Replica swing 9 % low / the PMOS driving vbn was too small and the amplifier's
   output pinned at 0.44 V / 20 um.
@@ -441,7 +436,10 @@ its headers. None of these is mended yet; each stands in signoff/pending.
   bench stop (no oscillation at band 63 at slow), which is a crash and not a
   catch / the planted slip became 0.68 um (two digits swapped), which keeps the
   DCO running and takes the overlap at slow to 0.119 band.
-
+- Crossing run C4 (slow_cold, dcc sample 1) gave no duty figure / the
+  comparator's threshold put one chop state's 58 % flip below code -32, the end
+  of the bench's 58 % walk / not mended yet (`crossing_slow_cold_dcc_window` in
+  signoff/pending).
 
 ## Tracking on transistors (track bench)
 - Half-step run 10 MHz fast, its decisions apart from the full-step run's from
@@ -468,6 +466,10 @@ its headers. None of these is mended yet; each stands in signoff/pending.
   bench, tt, 32 steps) the flag also came at edge 513, with the bench's divider
   running from the start, decision runs of at most 12 and the code within two
   quarters in the first window: that cause is not found yet.
+- make track on 0bf209c at fast read the divider's edge 0.158 ps apart between
+  80 and 160 steps, over the 0.1 ps rule (0.098 and 0.081 ps at tt and slow) /
+  cause not examined; the step of 80 a DCO cycle had been checked at tt only /
+  not mended yet (`track_step_fast` in signoff/pending).
 
 ## Range edges (edge bench, dividers, cml2cmos)
 - Second divider still short of gm*R 2 when hot with bcs resistors after a wider
