@@ -728,3 +728,10 @@ time, *low* costs clarity.
        tt / slow / fast (toggled prop 0.9180 / 0.7159 / 1.1816 MHz),
        ``div2_first_cut`` chain_errors 2 at fast, 125 C (0 at the other five
        points), ``lockdet_runlength`` logic_bench 3
+   * - B14
+     - the datasheet gave one target's cold lock and no word on walks after
+       temperature drift
+     - low
+     - the row gives the sweep's worst; Operation names the walk
+     - logic bench by hand on 0e6eceb
+     - worst cold lock 35.826 us, slow, model

@@ -30,9 +30,10 @@ are in the specification; the locked limits are `signoff/roatix.limits.toml`.
 
 ## Results
 
-Every figure below comes from one run: the whole sign-off of commit
-0bf209c (`.ci/run` in a clean clone, `signoff run signoff/dco_bank.toml` and
-`signoff run signoff/roatix.toml`, roatix spec 4060 s), on the transistor
+Every figure below, unless its row names another run, comes from one run: the
+whole sign-off of commit 0bf209c (`.ci/run` in a clean clone, `signoff run
+signoff/dco_bank.toml` and `signoff run signoff/roatix.toml`, roatix spec
+4060 s), on the transistor
 schematics of `circuits/` with the drawn bank extracted: every bench that holds
 the DCO simulates `dco_bank`'s extracted netlist (capacitance only, parallel
 devices merged). *Schematic* figures are transistor runs on those netlists;
@@ -55,7 +56,7 @@ Range edges).
 | dco_band_high: dco_f_high_ghz (>= 4.10) | 4.27495 | 4.16887 | 4.38313 | blocks, extracted bank |
 | dco_band_overlap (>= 0.25 band) | 1.0496 | 0.5780 | 1.7719 | blocks, extracted bank |
 | dco_start_margin (>= 2) | 3.1435 | 2.3178 | 4.0813 | blocks, schematic |
-| cold_lock: cold_lock_us (<= 40) | 29.158 | 30.054 | 29.166 | blocks, model |
+| cold_lock: cold_lock_us (<= 40) | 29.158 | 30.054 | 29.166 | blocks, model, one target each; 35.826 worst over the logic bench's sweep at slow (logic bench by hand on 0e6eceb, model) |
 | jitter_deterministic: dj_pp_ps (<= 4) | 0.8521 | 0.6796 | 0.8540 | blocks, model, worst of 40 targets across one LSB |
 | reference_spur: ref_spur_dbc (<= -45) | -51.46 | -53.59 | -51.79 | blocks, model, as above |
 | jitter_random: rj_ps (<= 2.0 rms, tt) | 0.1053 | | | blocks, estimate (noise budget) |
@@ -137,9 +138,9 @@ possible updates and lets the decision select one. The flow figures in the table
 come from the flow bench of the clean-clone sign-off run of 2fccbd4, and
 `bash flow/run.sh` by hand on the same logic (10 minutes on four cores) gave the
 same; the routed logic is `doc/roatix_ctrl_layout.png`. In the logic
-bench every R13 case locks under 40 us (worst cold lock of the slow sweep
-36.246 us), and after a realign fb comes 293.6 to 1284.1 ps after the reference
-at the slow set.
+bench (by hand on 0e6eceb) every R13 case locks under 40 us (worst in the
+Results table), and after a realign fb comes 464.7 to 1510.8 ps after the
+reference at the slow set.
 
 ### Duty-cycle corrector
 

@@ -32,8 +32,10 @@ trim set to the mean of the two flip codes, which cancels the comparator's offse
 
 A band that cannot reach the target, a watchdog time-out (40 µs by default) or a
 walk back past one band raises `fail`, which holds until reset. Saturation of the
-integral after lock drops `lock`, walks one band and relocks. The sequencer's states,
-the walks and every register are described in `doc/registers.md`.
+integral after lock drops `lock`, walks one band and relocks. A temperature change
+after lock can take the integral to a rail, since the settled code may lie within 16
+codes of one, and the loop then walks a band, with `lock` low while it relocks. The
+sequencer's states, the walks and every register are described in `doc/registers.md`.
 
 ## DCO core
 
@@ -116,9 +118,9 @@ lock the PLL and trim the duty with no write. The map and the reset values are i
 
 ## Results
 
-The figures below come from the clean-clone sign-off run of 0bf209c
-(`.ci/run`: `signoff run signoff/dco_bank.toml` and `signoff run
-signoff/roatix.toml`), on the NMOS-only DCO core with the limited clock at the
+The figures below come from the clean-clone sign-off run of 0bf209c, unless a
+row names another run (`.ci/run`: `signoff run signoff/dco_bank.toml` and
+`signoff run signoff/roatix.toml`), on the NMOS-only DCO core with the limited clock at the
 serializer, the model on the prop step toggled by the detector. *Schematic* figures are
 transistor runs of `circuits/` with the drawn bank's extracted netlist in place of
 its schematic; *model* figures come from the real-number model around the real
@@ -140,7 +142,7 @@ their slow extreme) and fast (ff, 1.26 V, -40 °C, passives at their fast extrem
 | highest frequency, GHz (≥ 4.10) | 4.27495 | 4.16887 | 4.38313 | blocks, schematic |
 | band overlap, band (≥ 0.25) | 1.0496 | 0.5780 | 1.7719 | blocks, schematic |
 | DCO start-up margin (≥ 2) | 3.1435 | 2.3178 | 4.0813 | blocks, schematic |
-| cold lock, µs (≤ 40) | 29.158 | 30.054 | 29.166 | blocks, model |
+| cold lock, µs (≤ 40) | 29.158 | 30.054 | 29.166 | blocks, model, one target each; 35.826 worst over the logic bench's sweep at slow (logic bench by hand on 0e6eceb, model) |
 | deterministic jitter, ps p-p (≤ 4) | 0.8521 | 0.6796 | 0.8540 | blocks, model, worst of 40 targets across one LSB |
 | reference spur, dBc (≤ -45) | -51.46 | -53.59 | -51.79 | blocks, model, as above |
 | random jitter, ps rms (≤ 2.0, tt) | 0.1053 | | | blocks, estimate |
