@@ -138,7 +138,7 @@ possible updates and lets the decision select one. The flow figures in the table
 come from the flow bench of the clean-clone sign-off run of 2fccbd4, and
 `bash flow/run.sh` by hand on the same logic (10 minutes on four cores) gave the
 same; the routed logic is `doc/roatix_ctrl_layout.png`. In the logic
-bench (by hand on 0e6eceb) every R13 case locks under 40 us (worst in the
+bench (model, by hand on 0e6eceb) every R13 case locks under 40 us (worst in the
 Results table), and after a realign fb comes 464.7 to 1510.8 ps after the
 reference at the slow set.
 
